@@ -1,0 +1,41 @@
+import argparse
+import sys
+
+from . import figures
+from .wave import DataError, print_figure, read
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure")
+    parser.add_argument("bench", choices=["function", "calibration", "settling", "stability", "power", "startup"])
+    parser.add_argument("data", nargs="+")
+    parser.add_argument("--window-us", type=float, default=5.0, help="power: averaging window")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.bench == "stability":
+            results = figures.stability(args.data)
+        elif args.bench == "startup":
+            results = {}
+            for index, path in enumerate(args.data):
+                for name, value in figures.startup(read(path)).items():
+                    results[f"{name}_{index}"] = value
+            results["settled_us"] = max(results[f"settled_us_{index}"] for index in range(len(args.data)))
+        else:
+            if len(args.data) != 1:
+                parser.error("one data file")
+            columns = read(args.data[0])
+            if args.bench == "power":
+                results = figures.power(columns, args.window_us * 1e-6)
+            else:
+                results = getattr(figures, args.bench)(columns)
+        for name, value in results.items():
+            print_figure(name, float(value))
+    except DataError as error:
+        print(f"measure {args.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

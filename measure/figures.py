@@ -1,0 +1,238 @@
+import re
+from pathlib import Path
+
+import numpy as np
+
+from . import gamma
+from .wave import DataError, column, crossings, value_at
+
+# a code must hold this long to count as a settled window
+MIN_WINDOW = 1e-6
+# sample this long before the next edge
+GUARD = 20e-9
+
+
+def _bits(columns, prefix, count, threshold):
+    bits = [column(columns, f"{prefix}{index}") > threshold for index in range(count)]
+    return sum(bit.astype(int) << index for index, bit in enumerate(bits))
+
+
+def _windows(time, code, start):
+    """(first, last, code) spans of constant code after start, short glitches left out."""
+    keep = time >= start
+    time, code = time[keep], code[keep]
+    if len(time) < 2:
+        raise DataError("no record after the start time")
+    edges = np.nonzero(np.diff(code))[0]
+    starts = np.concatenate(([0], edges + 1))
+    ends = np.concatenate((edges + 1, [len(time) - 1]))
+    spans = []
+    for first, last in zip(starts, ends):
+        if time[last] - time[first] >= MIN_WINDOW:
+            spans.append((time[first], time[last], int(code[first])))
+    return spans
+
+
+def _rise(columns, name, threshold, after=None):
+    time = column(columns, "time")
+    times = crossings(time, column(columns, name), threshold)
+    if after is not None:
+        times = times[times > after]
+    if len(times) == 0:
+        raise DataError(f"{name} never rises through {threshold:g} V")
+    return float(times[0])
+
+
+def function(columns):
+    """Settled code windows after calibration against the gamma table."""
+    time = column(columns, "time")
+    out = column(columns, "out")
+    vdd = column(columns, "vdd")[-1]
+    vddd = column(columns, "vddd")[-1]
+    done = _rise(columns, "cal_done", vddd / 2)
+    code = _bits(columns, "code", 6, vdd / 2)
+
+    figures = {}
+    worst = None
+    for first, last, value in _windows(time, code, done):
+        sample = last - GUARD if last < time[-1] else last
+        error = float(gamma.error_lsb(value, value_at(time, out, sample)))
+        name = f"code_{value}_error_lsb"
+        if name not in figures or abs(error) > abs(figures[name]):
+            figures[name] = error
+        if worst is None or abs(error) > worst:
+            worst = abs(error)
+    if worst is None:
+        raise DataError("no settled code window after calibration")
+    figures["worst_error_lsb"] = worst
+    return figures
+
+
+def calibration(columns):
+    """Clocks, offsets before and after trim, and the trim step from the track phases."""
+    time = column(columns, "time")
+    out = column(columns, "out")
+    vp = column(columns, "vp")
+    vdd = column(columns, "vdd")[-1]
+    vddd = column(columns, "vddd")[-1]
+
+    release = _rise(columns, "rst_n", vddd / 2)
+    done = _rise(columns, "cal_done", vddd / 2, after=release)
+    edges = crossings(time, column(columns, "clk"), vddd / 2)
+    clocks = int(np.count_nonzero((edges > release) & (edges <= done)))
+
+    opens = crossings(time, column(columns, "fb_open"), vdd / 2)
+    opens = opens[(opens > release) & (opens < done)]
+    if len(opens) < 2:
+        raise DataError("fewer than two integrate phases during calibration")
+    trim = _bits(columns, "trim", 5, vdd / 2)
+    residual = []
+    codes = []
+    for when in opens:
+        sample = when - GUARD
+        residual.append(value_at(time, out, sample) - value_at(time, vp, sample))
+        codes.append(float(np.interp(sample, time, trim)))
+    codes = np.round(codes)
+    if np.ptp(codes) == 0:
+        raise DataError("the trim code never changed during calibration")
+    step = np.polyfit(codes, residual, 1)[0]
+
+    if time[-1] - done < MIN_WINDOW:
+        raise DataError("the record ends too soon after calibration")
+    final = out[-1] - vp[-1]
+    return {
+        "clocks": clocks,
+        "offset_mv": abs(final) * 1e3,
+        "offset_signed_mv": final * 1e3,
+        "offset_before_mv": abs(residual[0]) * 1e3,
+        "offset_before_signed_mv": residual[0] * 1e3,
+        "trim_step_mv": step * 1e3,
+        "trim_code": int(round(float(trim[-1]))),
+    }
+
+
+def settling(columns, tolerance=5e-3):
+    """Full-scale steps: time to stay within tolerance of the final value, and slew."""
+    time = column(columns, "time")
+    out = column(columns, "out")
+    vdd = column(columns, "vdd")[-1]
+    step = column(columns, "step")
+    edges = np.sort(np.concatenate((crossings(time, step, vdd / 2, True),
+                                    crossings(time, step, vdd / 2, False))))
+    if len(edges) < 2:
+        raise DataError("fewer than two steps in the record")
+    bounds = np.concatenate((edges, [time[-1]]))
+
+    figures = {}
+    for start, end in zip(bounds[:-1], bounds[1:]):
+        span = (time >= start) & (time <= end)
+        t, v = time[span], out[span]
+        final = v[-1]
+        initial = value_at(time, out, start)
+        tail = t >= t[-1] - MIN_WINDOW
+        if t[-1] - t[0] < 2 * MIN_WINDOW or np.ptp(v[tail]) > tolerance / 2:
+            raise DataError("output still moving at the end of a step window")
+        outside = np.nonzero(np.abs(v - final) > tolerance)[0]
+        settle = t[outside[-1] + 1] - start if len(outside) else 0.0
+        low = initial + 0.1 * (final - initial)
+        high = initial + 0.9 * (final - initial)
+        rising = final > initial
+        t10 = crossings(t, v, low, rising)
+        t90 = crossings(t, v, high, rising)
+        if not len(t10) or not len(t90):
+            raise DataError("no 10 to 90 percent transition in a step window")
+        slew = abs(0.8 * (final - initial)) / (t90[0] - t10[0]) * 1e-6
+        direction = "rise" if rising else "fall"
+        figures[f"settle_{direction}_us"] = max(figures.get(f"settle_{direction}_us", 0.0), settle * 1e6)
+        key = f"slew_{direction}_v_per_us"
+        figures[key] = min(figures.get(key, np.inf), slew)
+    if "settle_rise_us" not in figures or "settle_fall_us" not in figures:
+        raise DataError("the record needs a rising and a falling step")
+    figures["settle_us"] = max(figures["settle_rise_us"], figures["settle_fall_us"])
+    return figures
+
+
+def loop_figures(frequency, loop):
+    """Unity-gain frequency, phase margin and DC gain of one loop-gain sweep."""
+    magnitude = np.abs(loop)
+    if magnitude[0] <= 1:
+        raise DataError("loop gain is below unity at the lowest frequency")
+    below = np.nonzero(magnitude < 1)[0]
+    if not len(below):
+        raise DataError("loop gain never falls below unity")
+    index = below[0]
+    log_f = np.log10(frequency[index - 1:index + 1])
+    log_m = np.log10(magnitude[index - 1:index + 1])
+    log_ugf = np.interp(0.0, log_m[::-1], log_f[::-1])
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    # loop gain of the negative-feedback loop, so it starts near 0 deg and the margin is 180 + phase
+    phase -= 360.0 * np.round(phase[0] / 360.0)
+    if abs(phase[0]) > 90:
+        raise DataError("loop gain does not start near 0 deg; is its sign inverted?")
+    phase_at = np.interp(log_ugf, np.log10(frequency), phase)
+    return {
+        "ugf_mhz": 10 ** log_ugf * 1e-6,
+        "phase_margin_deg": 180.0 + phase_at,
+        "dc_gain_db": 20 * np.log10(magnitude[0]),
+    }
+
+
+def stability(paths, least_points=13):
+    """Worst phase margin over common-mode points, each file named stability_VCM.dat."""
+    from .wave import read
+
+    points = []
+    for path in paths:
+        match = re.search(r"_(-?\d+(?:\.\d+)?)\.dat$", Path(path).name)
+        if not match:
+            raise DataError(f"{path}: no common-mode value in the file name")
+        columns = read(path, complex_columns=True)
+        figures = loop_figures(np.real(column(columns, "frequency")), column(columns, "loop"))
+        points.append((float(match.group(1)), figures))
+    if len(points) < least_points:
+        raise DataError(f"{len(points)} common-mode points, at least {least_points} needed")
+    points.sort()
+    figures = {}
+    for vcm, point in points:
+        tag = f"{vcm:.2f}".replace(".", "p")
+        figures[f"phase_margin_deg_{tag}"] = point["phase_margin_deg"]
+        figures[f"ugf_mhz_{tag}"] = point["ugf_mhz"]
+    worst_vcm, worst = min(points, key=lambda item: item[1]["phase_margin_deg"])
+    figures.update(worst)
+    figures["worst_vcm_v"] = worst_vcm
+    return figures
+
+
+def power(columns, window):
+    """Average current delivered by each supply over the last window seconds."""
+    time = column(columns, "time")
+    if time[-1] - time[0] < window:
+        raise DataError("the record is shorter than the averaging window")
+    span = time >= time[-1] - window
+    figures = {}
+    total = 0.0
+    for name in ("avdd", "dvdd", "vrefh"):
+        current = column(columns, f"i_{name}")
+        delivered = -np.trapezoid(current[span], time[span]) / (time[span][-1] - time[span][0])
+        figures[f"{name}_ua"] = delivered * 1e6
+        total += delivered
+    figures["supply_ua"] = total * 1e6
+    return figures
+
+
+def startup(columns, share=0.95):
+    """Time after the supply ramp ends until the bias current stays above share of its final value."""
+    time = column(columns, "time")
+    supply = column(columns, "vdd")
+    current = np.abs(column(columns, "ibias"))
+    ramp_end = time[np.nonzero(supply >= supply.max() * (1 - 1e-6))[0][0]]
+    final = current[-1]
+    if final <= 0:
+        raise DataError("no bias current at the end of the record")
+    if time[-1] - ramp_end < MIN_WINDOW:
+        raise DataError("the record ends too soon after the supply ramp")
+    low = np.nonzero((time >= ramp_end) & (current < share * final))[0]
+    if len(low) and low[-1] + 1 >= len(time):
+        raise DataError("bias current never settled")
+    settled = time[low[-1] + 1] - ramp_end if len(low) else 0.0
+    return {"settled_us": settled * 1e6, "final_ua": final * 1e6}

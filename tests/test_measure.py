@@ -1,0 +1,174 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
+
+import signals  # noqa: E402
+from measure import figures, gamma  # noqa: E402
+from measure.__main__ import main  # noqa: E402
+from measure.wave import DataError, read  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def roundtrip(tmp_path, columns, name="record.dat"):
+    return read(signals.write(tmp_path / name, columns))
+
+
+def test_gamma_ends_and_steps():
+    assert gamma.target(0) == pytest.approx(0.3)
+    assert gamma.target(63) == pytest.approx(2.7)
+    assert gamma.local_lsb(63) == pytest.approx(17.4e-3, abs=0.1e-3)
+    assert gamma.local_lsb(0) == pytest.approx(365e-3, abs=1e-3)
+    # a middle code takes the smaller neighbouring step, which is the one above
+    assert gamma.local_lsb(30) == pytest.approx(gamma.target(31) - gamma.target(30))
+    with pytest.raises(ValueError):
+        gamma.local_lsb(64)
+
+
+@pytest.mark.parametrize("errors", [[(0, -0.1), (63, 0.3), (20, 0.05)], [(63, 0.3), (0, -0.1), (20, 0.05)]])
+def test_function_worst_either_order(tmp_path, errors):
+    result = figures.function(roundtrip(tmp_path, signals.function_record(errors)))
+    assert result["worst_error_lsb"] == pytest.approx(0.3, rel=1e-3)
+    assert result["code_0_error_lsb"] == pytest.approx(-0.1, rel=1e-3)
+
+
+def test_function_sign_of_error(tmp_path):
+    result = figures.function(roundtrip(tmp_path, signals.function_record([(62, -0.4), (1, 0.2)])))
+    assert result["code_62_error_lsb"] == pytest.approx(-0.4, rel=1e-3)
+    assert result["worst_error_lsb"] == pytest.approx(0.4, rel=1e-3)
+
+
+def test_function_needs_calibration_done(tmp_path):
+    columns = signals.function_record([(0, 0.1)])
+    columns["cal_done"][:] = 0
+    with pytest.raises(DataError):
+        figures.function(roundtrip(tmp_path, columns))
+
+
+@pytest.mark.parametrize("offset", [6.3e-3, -4.2e-3])
+def test_calibration_known_search(tmp_path, offset):
+    columns, code = signals.calibration_record(offset, 1e-3)
+    result = figures.calibration(roundtrip(tmp_path, columns))
+    assert result["clocks"] == 56
+    assert result["trim_step_mv"] == pytest.approx(1.0, rel=1e-3)
+    assert result["offset_before_signed_mv"] == pytest.approx(offset * 1e3 - 0.5, abs=1e-3)
+    assert result["offset_signed_mv"] == pytest.approx((offset + (code - 16) * 1e-3) * 1e3, abs=1e-3)
+    assert result["offset_mv"] <= 0.5 + 1e-6
+    assert result["trim_code"] == code
+
+
+def test_calibration_step_sign(tmp_path):
+    columns, _ = signals.calibration_record(3e-3, -0.7e-3)
+    result = figures.calibration(roundtrip(tmp_path, columns))
+    assert result["trim_step_mv"] == pytest.approx(-0.7, rel=1e-3)
+
+
+def test_settling_known_time(tmp_path):
+    result = figures.settling(roundtrip(tmp_path, signals.step_record(1.2e6, 0.1e-6)))
+    expected = signals.step_settle(1.2e6, 0.1e-6) * 1e6
+    assert result["settle_rise_us"] == pytest.approx(expected, abs=0.01)
+    assert result["settle_us"] == pytest.approx(expected, abs=0.01)
+    assert result["slew_rise_v_per_us"] == pytest.approx(1.2, rel=0.01)
+    assert result["slew_fall_v_per_us"] == pytest.approx(1.2, rel=0.01)
+
+
+def test_settling_picks_slower_edge(tmp_path):
+    slow = signals.step_record(0.6e6, 0.1e-6)
+    fast = signals.step_record(1.2e6, 0.1e-6)
+    mixed = dict(fast)
+    late = fast["time"] >= 25e-6
+    mixed["out"] = np.where(late, slow["out"], fast["out"])
+    result = figures.settling(roundtrip(tmp_path, mixed))
+    assert result["settle_us"] == pytest.approx(signals.step_settle(0.6e6, 0.1e-6) * 1e6, abs=0.01)
+    assert result["slew_fall_v_per_us"] == pytest.approx(0.6, rel=0.01)
+
+
+def test_settling_unsettled_window_fails(tmp_path):
+    with pytest.raises(DataError):
+        figures.settling(roundtrip(tmp_path, signals.step_record(0.1e6, 0.3e-6)))
+
+
+def test_loop_known_margin():
+    frequency, loop = signals.loop_record(1e4, 100.0, 2e6)
+    result = figures.loop_figures(frequency, loop)
+    # gain-bandwidth 1 MHz, second pole at 2 MHz: unity gain at 0.910 MHz, 65.5 deg
+    assert result["ugf_mhz"] == pytest.approx(0.910, rel=0.01)
+    assert result["phase_margin_deg"] == pytest.approx(180 - 90 - math.degrees(math.atan(0.910 / 2)), abs=0.3)
+    assert result["dc_gain_db"] == pytest.approx(80, abs=0.01)
+
+
+def test_loop_inverted_sign_fails():
+    frequency, loop = signals.loop_record(1e4, 100.0, 2e6)
+    with pytest.raises(DataError):
+        figures.loop_figures(frequency, -loop)
+
+
+@pytest.mark.parametrize("worst_first", [True, False])
+def test_stability_worst_point_either_order(tmp_path, worst_first):
+    paths = []
+    for index in range(13):
+        vcm = 0.3 + 0.2 * index
+        pole2 = 0.8e6 if index == (0 if worst_first else 12) else 4e6
+        frequency, loop = signals.loop_record(1e4, 100.0, pole2)
+        paths.append(signals.write_loop(tmp_path / f"stability_{vcm:.3f}.dat", frequency, loop))
+    result = figures.stability(paths)
+    assert result["worst_vcm_v"] == pytest.approx(0.3 if worst_first else 2.7)
+    assert result["phase_margin_deg"] < 50
+
+
+def test_stability_needs_thirteen_points(tmp_path):
+    frequency, loop = signals.loop_record(1e4, 100.0, 4e6)
+    paths = [signals.write_loop(tmp_path / f"stability_{v:.1f}.dat", frequency, loop) for v in (0.3, 1.5)]
+    with pytest.raises(DataError):
+        figures.stability(paths)
+
+
+def test_power_sum_and_sign(tmp_path):
+    time = np.linspace(0, 20e-6, 401)
+    columns = {"time": time, "i_avdd": np.full(time.shape, -100e-6), "i_dvdd": np.full(time.shape, -2e-6),
+               "i_vrefh": np.full(time.shape, -40e-6)}
+    result = figures.power(roundtrip(tmp_path, columns), 5e-6)
+    assert result["supply_ua"] == pytest.approx(142.0, rel=1e-6)
+    assert result["vrefh_ua"] == pytest.approx(40.0, rel=1e-6)
+
+
+def test_startup_known_time(tmp_path):
+    result = figures.startup(roundtrip(tmp_path, signals.startup_record(10e-6, 1e-6)))
+    assert result["settled_us"] == pytest.approx(math.log(20), abs=0.02)
+
+
+def test_startup_later_of_two(tmp_path, capsys):
+    fast = signals.write(tmp_path / "fast.dat", signals.startup_record(10e-6, 0.5e-6))
+    slow = signals.write(tmp_path / "slow.dat", signals.startup_record(10e-6, 1.5e-6))
+    for order in ((fast, slow), (slow, fast)):
+        assert main(["startup", str(order[0]), str(order[1])]) == 0
+        printed = capsys.readouterr().out
+        assert f"settled_us = {1.5 * math.log(20):.6g}"[:16] in printed
+
+
+def test_garbled_record_fails():
+    with pytest.raises(DataError):
+        read(CASES / "garbled.dat")
+
+
+def test_short_row_fails():
+    with pytest.raises(DataError):
+        read(CASES / "short_row.dat")
+
+
+def test_missing_record_fails_on_the_command_line(tmp_path, capsys):
+    assert main(["function", str(tmp_path / "absent.dat")]) == 1
+    assert "absent.dat" in capsys.readouterr().err
+
+
+def test_missing_column_fails(tmp_path):
+    columns = signals.function_record([(0, 0.1)])
+    del columns["code3"]
+    with pytest.raises(DataError):
+        figures.function(roundtrip(tmp_path, columns))
