@@ -1,0 +1,26 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -20 -30 20 -30 {}
+L 4 -20 30 20 30 {}
+L 4 -20 -30 -20 30 {}
+L 4 20 -30 20 30 {}
+L 4 -40 -10 -20 -10 {}
+B 5 -42.5 -12.5 -37.5 -7.5 {name=A dir=in}
+T {A} -17 -15 0 0 0.1 0.1 {}
+L 4 -40 10 -20 10 {}
+B 5 -42.5 7.5 -37.5 12.5 {name=B dir=in}
+T {B} -17 5 0 0 0.1 0.1 {}
+L 4 20 0 40 0 {}
+B 5 37.5 -2.5 42.5 2.5 {name=Y dir=out}
+L 4 0 -30 0 -50 {}
+B 5 -2.5 -52.5 2.5 -47.5 {name=AVDD dir=inout}
+L 4 0 30 0 50 {}
+B 5 -2.5 47.5 2.5 52.5 {name=VSS dir=inout}
+T {@symname} -15 -5 0 0 0.2 0.2 {}
