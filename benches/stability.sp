@@ -1,0 +1,93 @@
+buffer loop gain over the input common-mode range
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.param vdd=3.3 vddd=1.2
+.temp 27
+
+.include ../build/netlist/bias.spice
+.include ../build/netlist/trimdac.spice
+.include ../build/netlist/buffer.spice
+.include ../build/netlist/tgate.spice
+
+vsup avdd 0 {vdd}
+xbias avdd 0 ipre vbp vbn vbpc vbnc vref bias
+xpre ipre ipre 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
+
+* trim code 16, half off
+xtrim 0 0 0 0 avdd avdd avdd avdd avdd 0 0 avdd vbp avdd 0 suma sumb trimdac
+xbuf vp vn avdd 0 vbp vbpc vbnc vref out suma sumb buffer
+
+vcm src 0 dc 1.5
+xrs src vp 0 rppd w=1u l=27u m=1 b=0
+cvp vp 0 0.2p
+cload out 0 30p
+
+* loop broken at VN, closed at DC through lbrk and driven at AC through cbrk
+xsw out fb avdd 0 avdd 0 tgate
+lbrk fb vn 1e6
+cbrk vn inj 1
+vinj inj 0 dc 0 ac 1
+
+.control
+set num_threads=1
+let cm = vector(17)
+let cm[0]=0.3
+let cm[1]=0.5
+let cm[2]=0.7
+let cm[3]=0.9
+let cm[4]=1.1
+let cm[5]=1.2
+let cm[6]=1.3
+let cm[7]=1.4
+let cm[8]=1.5
+let cm[9]=1.7
+let cm[10]=1.9
+let cm[11]=2.1
+let cm[12]=2.3
+let cm[13]=2.42
+let cm[14]=2.5
+let cm[15]=2.6
+let cm[16]=2.7
+let pm = vector(17)
+let ugf = vector(17)
+let gain = vector(17)
+let k = 0
+while k < 17
+  let vset = cm[k]
+  alter vcm dc = vset
+  ac dec 20 1 100meg
+  let loop = -v(out)/v(vn)
+  let loopdb = db(loop)
+  let loopph = 180/pi*cph(loop)
+  meas ac fu when loopdb=0
+  meas ac phu find loopph at=fu
+  meas ac g0 find loopdb at=1
+  let pm[k] = 180 + phu
+  let ugf[k] = fu/1e6
+  let gain[k] = g0
+  let pmk = pm[k]
+  let ugk = ugf[k]
+  let gk = gain[k]
+  echo "cm $&vset V: pm $&pmk deg, ugf $&ugk MHz, gain $&gk dB"
+  destroy
+  let k = k + 1
+end
+let worst = 0
+let k = 1
+while k < 17
+  if pm[k] < pm[worst]
+    let worst = k
+  end
+  let k = k + 1
+end
+let wcm = cm[worst]
+let wpm = pm[worst]
+let wug = ugf[worst]
+let wg = gain[worst]
+echo "worst_vcm = $&wcm"
+echo "phase_margin_deg = $&wpm"
+echo "ugf_mhz = $&wug"
+echo "dc_gain_db = $&wg"
+.endc
+.end
