@@ -1,8 +1,13 @@
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := PDK=ihp-sg13g2 xschem --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' -n -s -q -x
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 
-.PHONY: netlist
+.PHONY: all netlist rtl venv test sim check clean
+all: netlist rtl
+
 netlist: $(NETLISTS)
 
 # xschem exits 1 with no netlist when HOME has no .xschem folder
@@ -10,3 +15,28 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) -o $(@D) -N $(@F) $< >/dev/null
 	@test -s $@
+
+rtl: build/rtl/nestap_cal.vvp
+
+build/rtl/nestap_cal.vvp: rtl/nestap_cal_cosim.sv rtl/nestap_cal.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+$(VENV)/.done:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet pytest numpy
+	touch $@
+
+venv: $(VENV)/.done
+
+test: venv
+	$(PYTHON) -m pytest -q tests
+
+sim: all
+	signoff sim signoff/nestap.toml function --corner tt
+
+check: all test
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

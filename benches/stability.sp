@@ -49,45 +49,19 @@ let cm[13]=2.42
 let cm[14]=2.5
 let cm[15]=2.6
 let cm[16]=2.7
-let pm = vector(17)
-let ugf = vector(17)
-let gain = vector(17)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
 let k = 0
 while k < 17
   let vset = cm[k]
   alter vcm dc = vset
   ac dec 20 1 100meg
   let loop = -v(out)/v(vn)
-  let loopdb = db(loop)
-  let loopph = 180/pi*cph(loop)
-  meas ac fu when loopdb=0
-  meas ac phu find loopph at=fu
-  meas ac g0 find loopdb at=1
-  let pm[k] = 180 + phu
-  let ugf[k] = fu/1e6
-  let gain[k] = g0
-  let pmk = pm[k]
-  let ugk = ugf[k]
-  let gk = gain[k]
-  echo "cm $&vset V: pm $&pmk deg, ugf $&ugk MHz, gain $&gk dB"
+  set file = stability_{$&vset}.dat
+  wrdata $file loop
   destroy
   let k = k + 1
 end
-let worst = 0
-let k = 1
-while k < 17
-  if pm[k] < pm[worst]
-    let worst = k
-  end
-  let k = k + 1
-end
-let wcm = cm[worst]
-let wpm = pm[worst]
-let wug = ugf[worst]
-let wg = gain[worst]
-echo "worst_vcm = $&wcm"
-echo "phase_margin_deg = $&wpm"
-echo "ugf_mhz = $&wug"
-echo "dc_gain_db = $&wg"
 .endc
 .end

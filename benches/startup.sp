@@ -33,43 +33,15 @@ xslow avdd_s bias_s channel_load
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+set wr_singlescale
+set wr_vecnames
+option method=gear reltol=1e-4 numdgt=7
 tran 20n 1.06m 0 0.2u
-
-meas tran ifast_end avg i(vfast) from=50u to=60u
-meas tran islow_end avg i(vslow) from=1.05m to=1.06m
-let rf = i(vfast)/ifast_end
-let rs = i(vslow)/islow_end
-meas tran rf_ramp find rf at=10u
-meas tran rs_ramp find rs at=1m
-
-let tf = 0
-if rf_ramp < 0.95
-  meas tran tf95 when rf=0.95 rise=last from=10u to=60u
-  let tf = (tf95 - 10u)/1u
-end
-let ts = 0
-if rs_ramp < 0.95
-  meas tran ts95 when rs=0.95 rise=last from=1m to=1.06m
-  let ts = (ts95 - 1m)/1u
-end
-* a dead core also gives a steady final value, so treat a final current under 1 uA as no start
-if ifast_end < 1u
-  let tf = 999
-end
-if islow_end < 1u
-  let ts = 999
-end
-let settled_us = tf
-if ts > tf
-  let settled_us = ts
-end
-let iff = ifast_end*1e6
-let iss = islow_end*1e6
-echo "bias_current_fast_ua = $&iff"
-echo "bias_current_slow_ua = $&iss"
-echo "settled_fast_us = $&tf"
-echo "settled_slow_us = $&ts"
-echo "settled_us = $&settled_us"
+let vdd = v(avdd_f)
+let ibias = i(vfast)
+wrdata startup_fast.dat vdd ibias
+let vdd = v(avdd_s)
+let ibias = i(vslow)
+wrdata startup_slow.dat vdd ibias
 .endc
 .end

@@ -183,12 +183,16 @@ def stability(paths, least_points=13):
 
     points = []
     for path in paths:
-        match = re.search(r"_(-?\d+(?:\.\d+)?)\.dat$", Path(path).name)
+        match = re.search(r"_([-+0-9.eE]+)\.dat$", Path(path).name)
         if not match:
             raise DataError(f"{path}: no common-mode value in the file name")
         columns = read(path, complex_columns=True)
         figures = loop_figures(np.real(column(columns, "frequency")), column(columns, "loop"))
-        points.append((float(match.group(1)), figures))
+        try:
+            vcm = float(match.group(1))
+        except ValueError:
+            raise DataError(f"{path}: no common-mode value in the file name") from None
+        points.append((vcm, figures))
     if len(points) < least_points:
         raise DataError(f"{len(points)} common-mode points, at least {least_points} needed")
     points.sort()
@@ -220,17 +224,21 @@ def power(columns, window):
     return figures
 
 
-def startup(columns, share=0.95):
-    """Time after the supply ramp ends until the bias current stays above share of its final value."""
+def startup(columns, share=0.95, least_current=1e-6):
+    """Time after the supply ramp ends until the bias current stays above share of its final value.
+
+    A core that never starts leaves only leakage, which is steady too, so a final current below
+    least_current counts as never settled: the whole record after the ramp.
+    """
     time = column(columns, "time")
     supply = column(columns, "vdd")
     current = np.abs(column(columns, "ibias"))
     ramp_end = time[np.nonzero(supply >= supply.max() * (1 - 1e-6))[0][0]]
     final = current[-1]
-    if final <= 0:
-        raise DataError("no bias current at the end of the record")
     if time[-1] - ramp_end < MIN_WINDOW:
         raise DataError("the record ends too soon after the supply ramp")
+    if final < least_current:
+        return {"settled_us": (time[-1] - ramp_end) * 1e6, "final_ua": final * 1e6}
     low = np.nonzero((time >= ramp_end) & (current < share * final))[0]
     if len(low) and low[-1] + 1 >= len(time):
         raise DataError("bias current never settled")

@@ -172,3 +172,15 @@ def test_missing_column_fails(tmp_path):
     del columns["code3"]
     with pytest.raises(DataError):
         figures.function(roundtrip(tmp_path, columns))
+
+
+def test_startup_dead_core_never_settles(tmp_path):
+    columns = signals.startup_record(10e-6, 1e-6, final=20e-9)
+    result = figures.startup(roundtrip(tmp_path, columns))
+    assert result["settled_us"] == pytest.approx(40.0, abs=0.01)
+
+
+def test_stability_reads_ngspice_number_names(tmp_path):
+    frequency, loop = signals.loop_record(1e4, 100.0, 2e6)
+    paths = [signals.write_loop(tmp_path / f"stability_{0.3 + 0.2 * k:e}.dat", frequency, loop) for k in range(13)]
+    assert figures.stability(paths)["worst_vcm_v"] == pytest.approx(0.3)

@@ -1,0 +1,64 @@
+Design review
+=============
+
+The channel plan was reviewed before circuit work by reading and hand calculation, with cases worked at the worst corner. A second reading of the plan and the specification added case P1. The table keeps each fault that held, its severity, the change made, and the run that covers it. "Exists" means the covering run is in the repository now; "later" means it is still on the pending list (``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Reset released at the end of a 10 us supply ramp started the first decision while the bias was still starting and OUT was still slewing to 2.42 V. The kept MSB cannot be undone by a sign-only search, so offsets of +3 to +7 mV ended near 3.5 to 7.7 mV.
+     - serious
+     - Ten wait clocks after reset, and a 5 us start-up limit on the bias, so the first decision sees a settled output (done on clock 56 of 64).
+     - function and calibration benches release RST_N at the ramp's end (exists); bias_startup row (exists); a run with the bias slowed to 5 us (later).
+   * - R2
+     - DVDD up first, RST_N following it and AVDD still ramping over 1 ms: the comparator never moves, the trim ends at 00000 or 11111 and CAL_DONE still rises.
+     - serious
+     - RST_N may be released only once AVDD and DVDD are both in range. The datasheet states it.
+     - a run with DVDD first and a 1 ms AVDD ramp, RST_N at AVDD valid (later).
+   * - R3
+     - StrongARM kickback of 25 to 70 fC dips VP by 80 to 300 mV behind about 7 kOhm of string and switches, always reading OUT above VP, which shifts the mean final offset to -1.5 mV or worse.
+     - serious
+     - A resistor-loaded preamp (gain about 5, on only during calibration) isolates the latch from VP and OUT. Kickback has its own line in the offset budget.
+     - comparator bench with the real source networks, bounded by the decision-error goal (exists at tt; corners later); mean of offset_mv over samples (later).
+   * - R4
+     - The trim step follows I_D/g_m of the n-pair and spreads from 0.65 to 1.5 mV over corners. At ss_hot a one-sided residual takes the whole offset budget.
+     - serious
+     - A half-step cell on during the search centres the residual within half a step. Untrimmed offset sigma at most 2.5 mV. Step budgeted 0.65 to 1.5 mV.
+     - calibration bench prints trim_step_mv at every corner (exists); offset_calibrated over 8 samples at four corners (exists); model yield run (later).
+   * - R5
+     - Constant-gm currents fall to about 0.6 of typical at ss_cold, so a 40 uA sink slews below 1 V/us and the 5 us stretch fails.
+     - moderate
+     - The second stage carries 60 uA at typical.
+     - settling bench prints rise and fall slew (exists at tt; every corner in the full run).
+   * - R6
+     - Resistor and capacitor corners move f_u by about 1.5 times, and both input pairs conduct near 1.5 V, so the margin falls to 47 to 51 deg at ff_cold.
+     - serious
+     - Hand-over at about 1.3 V, f_u window 0.7 to 1.7 MHz, 55 deg target at the worst common-mode point.
+     - stability bench sweeps 13 common-mode points from 0.3 to 2.7 V at every corner (exists).
+   * - R7
+     - Contact heads (-950 ppm/K against +170 ppm/K of the body) move mid-code taps by up to 4.5 mV over corners, so a model with designed ratios misses agreement by 2.5 mV.
+     - moderate
+     - Steps at least 4 um wide. The model takes its 64 taps from a DC run of the string at each corner.
+     - code_error at ff_cold and ss_hot (exists); model_agreement (later).
+   * - R8
+     - A whole-channel transient of 56 us takes about 3 minutes, and the plan repeated it in several benches, for about 200 CPU-minutes.
+     - moderate
+     - The model finds its trim by a DC search, and faults aim at short benches. Each bench's run time is recorded in the README.
+     - run times in the README (exists).
+   * - R9
+     - The trim current follows 1/(beta R) while the offset barely moves, so a trim set at -30 C is about 8.5 mV wrong at 80 C.
+     - moderate
+     - None in this version. The drift is reported. A ratiometric trim is the change if it must be bounded.
+     - model run at -30 C then 80 C (later).
+   * - P1
+     - VREFH and VREFL still at 0 V when RST_N is released: VP sits near 0 V, the n-pair is off, and every decision reads the same way. The trim ends at 00000 or 11111 and code 48 stays about 15 mV wrong until the next reset.
+     - serious
+     - RST_N may be released only once AVDD and DVDD are in range and VREFH and VREFL have settled. The datasheet's port table states it.
+     - calibration_late_reference bench: references rise after the supplies and RST_N follows them (exists).

@@ -1,0 +1,82 @@
+.subckt channel CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CAL FB_OPEN CMP_CLK CMP
++ VREFH VREFL OUT AVDD DVDD VSS
+
+* level shifters from the logic
+xup_code0 CODE0 DA0 DAB0 DVDD AVDD VSS level_up
+xup_code1 CODE1 DA1 DAB1 DVDD AVDD VSS level_up
+xup_code2 CODE2 DA2 DAB2 DVDD AVDD VSS level_up
+xup_code3 CODE3 DA3 DAB3 DVDD AVDD VSS level_up
+xup_code4 CODE4 DA4 DAB4 DVDD AVDD VSS level_up
+xup_code5 CODE5 DA5 DAB5 DVDD AVDD VSS level_up
+xup_trim0 TRIM0 TA0 TAB0 DVDD AVDD VSS level_up
+xup_trim1 TRIM1 TA1 TAB1 DVDD AVDD VSS level_up
+xup_trim2 TRIM2 TA2 TAB2 DVDD AVDD VSS level_up
+xup_trim3 TRIM3 TA3 TAB3 DVDD AVDD VSS level_up
+xup_trim4 TRIM4 TA4 TAB4 DVDD AVDD VSS level_up
+xup_cal CAL CALA CALAB DVDD AVDD VSS level_up
+xup_fb FB_OPEN FBA FBAB DVDD AVDD VSS level_up
+xup_strobe CMP_CLK STROBE STROBEB DVDD AVDD VSS level_up
+
+* gamma dac
+xdac DA0 DA1 DA2 DA3 DA4 DA5 VREFH VREFL VP AVDD VSS dac
+
+* buffer with its bias and trim
+xbias AVDD VSS IPRE VBP VBN VBPC VBNC VREF bias
+xtrim TA0 TA1 TA2 TA3 TA4 TAB0 TAB1 TAB2 TAB3 TAB4 CALA CALAB VBP AVDD VSS SUMA SUMB trimdac
+xbuf VP VN AVDD VSS VBP VBPC VBNC VREF OUT SUMA SUMB buffer
+
+* feedback: OUT to VN in track and normal use, VP to VN while integrating
+xfb_close OUT VN FBAB FBA AVDD VSS tgate
+xfb_open VP VN FBA FBAB AVDD VSS tgate
+
+* comparator, Q high when OUT is above VP
+xpre OUT VP PREP PREN CALA CALAB IPRE AVDD VSS preamp
+xlatch PREP PREN STROBE LATCHQ LATCHQB AVDD VSS strongarm
+xdown LATCHQB CMP DVDD VSS level_down
+
+* wire loads, estimated from a floorplan with the string and tap array (180 x 120 um) on the
+* left, decoders and level shifters in a 60 um column beside them, the buffer with trim dac and
+* bias (150 x 120 um) on the right and the comparator under the buffer; 0.2 fF/um of metal2
+cw_code0 CODE0 VSS 20f
+cw_code1 CODE1 VSS 20f
+cw_code2 CODE2 VSS 20f
+cw_code3 CODE3 VSS 20f
+cw_code4 CODE4 VSS 20f
+cw_code5 CODE5 VSS 20f
+cw_trim0 TRIM0 VSS 20f
+cw_trim1 TRIM1 VSS 20f
+cw_trim2 TRIM2 VSS 20f
+cw_trim3 TRIM3 VSS 20f
+cw_trim4 TRIM4 VSS 20f
+cw_cal CAL VSS 20f
+cw_fb FB_OPEN VSS 20f
+cw_strobe CMP_CLK VSS 20f
+cw_ta0 TA0 VSS 40f
+cw_ta1 TA1 VSS 40f
+cw_ta2 TA2 VSS 40f
+cw_ta3 TA3 VSS 40f
+cw_ta4 TA4 VSS 40f
+cw_tab0 TAB0 VSS 40f
+cw_tab1 TAB1 VSS 40f
+cw_tab2 TAB2 VSS 40f
+cw_tab3 TAB3 VSS 40f
+cw_tab4 TAB4 VSS 40f
+cw_cala CALA VSS 50f
+cw_calab CALAB VSS 50f
+cw_fba FBA VSS 30f
+cw_fbab FBAB VSS 30f
+cw_strobea STROBE VSS 30f
+cw_vp VP VSS 40f
+cw_vn VN VSS 20f
+cw_out OUT VSS 30f
+cw_prep PREP VSS 5f
+cw_pren PREN VSS 5f
+cw_cmp CMP VSS 20f
+cw_vbp VBP VSS 40f
+cw_vbpc VBPC VSS 20f
+cw_vbnc VBNC VSS 20f
+cw_vref VREF VSS 20f
+cw_ipre IPRE VSS 20f
+cw_suma SUMA VSS 10f
+cw_sumb SUMB VSS 10f
+.ends channel
