@@ -1,0 +1,42 @@
+nestap channel: power-up calibration at code 48
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.param vdd=3.3 vddd=1.2
+.temp 27
+.param ref_start=0 reset_time=10u
+.include common/channel_top.sp
+
+* display code 48 throughout
+vd0 d0 0 0
+vd1 d1 0 0
+vd2 d2 0 0
+vd3 d3 0 0
+vd4 d4 0 {vddd}
+vd5 d5 0 {vddd}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+shell ln -sf $ROOT/build/rtl/nestap_cal.vvp nestap_cal.vvp
+option method=gear reltol=1e-4 numdgt=7
+save v(out) v(xch.vp) v(clk) v(rst_n) v(cal_done) v(avdd) v(dvdd) v(xch.fba)
++ v(xch.ta0) v(xch.ta1) v(xch.ta2) v(xch.ta3) v(xch.ta4)
+tran 10n 76u 0 50n
+let vdd = v(avdd)
+let vddd = v(dvdd)
+let out = v(out)
+let vp = v(xch.vp)
+let clk = v(clk)
+let rst_n = v(rst_n)
+let cal_done = v(cal_done)
+let fb_open = v(xch.fba)
+let trim0 = v(xch.ta0)
+let trim1 = v(xch.ta1)
+let trim2 = v(xch.ta2)
+let trim3 = v(xch.ta3)
+let trim4 = v(xch.ta4)
+wrdata calibration.dat out vp clk rst_n cal_done fb_open trim0 trim1 trim2 trim3 trim4 vdd vddd
+.endc
+.end

@@ -1,0 +1,131 @@
+"""Calibrate the channel in a transient, then sweep all 64 codes in DC at the trim it found."""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure import figures, gamma  # noqa: E402
+from measure.wave import DataError, print_figure, read  # noqa: E402
+
+LEVELS = ["decoder3to8", "tap_array", "dac", "channel", "logic"]
+FIGURE = re.compile(r"^code_(\d+)_volts = (\S+)$")
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise DataError(f"{name} is not set; run through signoff")
+    return value
+
+
+def preamble(title):
+    lines = [title, f".include {environment('SIGNOFF_HEADER')}", f".include {environment('SIGNOFF_NETLIST')}"]
+    lines += [f".include {ROOT / 'spice' / (level + '.sp')}" for level in LEVELS]
+    return lines
+
+
+def fixture():
+    """The channel's stimulus from the calibration bench, without its cell includes."""
+    text = (ROOT / "benches" / "common" / "channel_top.sp").read_text()
+    return [line for line in text.splitlines() if not line.lower().startswith(".include")]
+
+
+def run(deck, name, folder):
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join(deck) + "\n.end\n")
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^Error|simulation interrupted|aborted", result.stdout, re.M | re.I):
+        raise DataError(f"ngspice failed on {name}; see {name}.log")
+    return result.stdout
+
+
+def calibrate(folder):
+    deck = preamble("nestap codes: calibration transient")
+    deck += [".param ref_start=0 reset_time=10u"] + fixture()
+    deck += ["vd0 d0 0 0", "vd1 d1 0 0", "vd2 d2 0 0", "vd3 d3 0 0", "vd4 d4 0 {vddd}", "vd5 d5 0 {vddd}"]
+    deck += [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"shell ln -sf {ROOT / 'build' / 'rtl' / 'nestap_cal.vvp'} nestap_cal.vvp",
+        "option method=gear reltol=1e-4 numdgt=7",
+        "save v(out) v(xch.vp) v(clk) v(rst_n) v(cal_done) v(avdd) v(dvdd) v(xch.fba)"
+        " v(xch.ta0) v(xch.ta1) v(xch.ta2) v(xch.ta3) v(xch.ta4)",
+        "tran 10n 76u 0 50n",
+        "let vdd = v(avdd)", "let vddd = v(dvdd)", "let out = v(out)", "let vp = v(xch.vp)",
+        "let clk = v(clk)", "let rst_n = v(rst_n)", "let cal_done = v(cal_done)", "let fb_open = v(xch.fba)",
+    ] + [f"let trim{bit} = v(xch.ta{bit})" for bit in range(5)] + [
+        "wrdata calibration.dat out vp clk rst_n cal_done fb_open trim0 trim1 trim2 trim3 trim4 vdd vddd",
+        ".endc",
+    ]
+    run(deck, "calibration", folder)
+    return figures.calibration(read(folder / "calibration.dat"))
+
+
+def sweep(folder, trim):
+    vddd = float(environment("SIGNOFF_VDDD"))
+    deck = preamble("nestap codes: dc sweep at the found trim")
+    deck += [
+        "vavdd avdd 0 {vdd}",
+        "vdvdd dvdd 0 {vddd}",
+        "vrefh refh_src 0 2.7",
+        "rrefh refh_src vrefh 50",
+        "vrefl refl_src 0 0.3",
+        "rrefl refl_src vrefl 50",
+    ]
+    deck += [f"vcode{bit} code{bit} 0 0" for bit in range(6)]
+    deck += [f"vtrim{bit} trim{bit} 0 {{{'vddd' if trim >> bit & 1 else 0}}}" for bit in range(5)]
+    deck += [
+        "vcal cal 0 0",
+        "vfb fb_open 0 0",
+        "vstrobe cmp_clk 0 0",
+        "xch code0 code1 code2 code3 code4 code5 trim0 trim1 trim2 trim3 trim4 cal fb_open cmp_clk cmp",
+        "+ vrefh vrefl out avdd dvdd 0 channel",
+        "cpanel out 0 30p",
+        ".control",
+        "set num_threads=1",
+        "option reltol=1e-6",
+    ]
+    for code in range(gamma.CODES):
+        deck += [f"alter vcode{bit} dc = {vddd if code >> bit & 1 else 0}" for bit in range(6)]
+        deck += ["op", "let volts = v(out)", f"echo \"code_{code}_volts = $&volts\"", "destroy all"]
+    deck += [".endc"]
+    stdout = run(deck, "sweep", folder)
+
+    volts = {}
+    for line in stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            volts[int(match.group(1))] = float(match.group(2))
+    missing = sorted(set(range(gamma.CODES)) - set(volts))
+    if missing:
+        raise DataError(f"the sweep printed no voltage for codes {missing}")
+    return volts
+
+
+def main():
+    try:
+        folder = Path(environment("SIGNOFF_DIR"))
+        calibration = calibrate(folder)
+        volts = sweep(folder, calibration["trim_code"])
+        worst = 0.0
+        for code, value in sorted(volts.items()):
+            error = float(gamma.error_lsb(code, value))
+            print_figure(f"code_{code}_error_lsb", error)
+            worst = max(worst, abs(error))
+        print_figure("trim_code", calibration["trim_code"])
+        print_figure("worst_error_lsb", worst)
+    except (DataError, OSError) as error:
+        print(f"codes: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

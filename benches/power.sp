@@ -1,0 +1,32 @@
+nestap channel: supply current settled after calibration
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.param vdd=3.3 vddd=1.2
+.temp 27
+.param ref_start=0 reset_time=10u
+.include common/channel_top.sp
+
+* display code 48 throughout
+vd0 d0 0 0
+vd1 d1 0 0
+vd2 d2 0 0
+vd3 d3 0 0
+vd4 d4 0 {vddd}
+vd5 d5 0 {vddd}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+shell ln -sf $ROOT/build/rtl/nestap_cal.vvp nestap_cal.vvp
+option method=gear reltol=1e-4 numdgt=7
+save i(vavdd) i(vdvdd) i(vrefh)
+tran 10n 86u 0 50n
+* average over the last 10 us, well after calibration ends at 66 us
+let i_avdd = i(vavdd)
+let i_dvdd = i(vdvdd)
+let i_vrefh = i(vrefh)
+wrdata power.dat i_avdd i_dvdd i_vrefh
+.endc
+.end
