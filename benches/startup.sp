@@ -9,10 +9,11 @@ bias start-up from a fast and a slow supply ramp
 .include ../build/netlist/trimdac.spice
 .include ../build/netlist/buffer.spice
 .include ../build/netlist/tgate.spice
+.include ../build/netlist/preamp.spice
 
 .subckt channel_load avdd avdd_bias
 xbias avdd_bias 0 ipre vbp vbn vbpc vbnc vref bias
-xpre ipre ipre 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
+xpre out vp prep pren avdd 0 ipre avdd 0 preamp
 xtrim 0 0 0 0 avdd avdd avdd avdd avdd 0 0 avdd vbp avdd 0 suma sumb trimdac
 xbuf vp vn avdd 0 vbp vbpc vbnc vref out suma sumb buffer
 xsw out vn avdd 0 avdd 0 tgate

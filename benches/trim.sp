@@ -9,10 +9,11 @@ trim dac transfer in unity gain at the code-48 tap
 .include ../build/netlist/trimdac.spice
 .include ../build/netlist/buffer.spice
 .include ../build/netlist/tgate.spice
+.include ../build/netlist/preamp.spice
 
 vsup avdd 0 {vdd}
 xbias avdd 0 ipre vbp vbn vbpc vbnc vref bias
-xpre ipre ipre 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
+xpre out vp prep pren 0 avdd ipre avdd 0 preamp
 
 vs0 s0 0 0
 et0 t0 0 vol='v(avdd)*v(s0)'

@@ -1,0 +1,132 @@
+* comparator: preamp and strongarm between the buffer output and the code-48 tap
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.param vdd=3.3 vddd=1.2
+.temp 27
+
+.include ../build/netlist/preamp.spice
+.include ../build/netlist/strongarm.spice
+.include ../build/netlist/level_up.spice
+.include ../build/netlist/level_down.spice
+.include ../build/netlist/tgate.spice
+
+* string thevenin resistance at code 48
+.param rstring=6.2k
+.param vtap=2.42
+
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {vddd}
+vavdd_cmp avdd_cmp 0 {vdd}
+
+* cal and strobe from dvdd through the real shifters
+vcal cal 0 pwl(0 0 0.2u 0 0.201u {vddd} 4u {vddd} 4.001u 0)
+vstrobe strobe 0 pwl(0 0 3u 0 3.001u {vddd} 4u {vddd} 4.001u 0)
+xup_cal cal en enb dvdd avdd 0 level_up
+xup_clk strobe clk clkb dvdd avdd 0 level_up
+
+* 5 uA from a pmos mirror, as in the bias block
+iref bias_ref 0 5u
+xpm_ref bias_ref bias_ref avdd avdd sg13_hv_pmos w=2u l=2u ng=1 m=1
+xpm_real ib_real bias_ref avdd avdd sg13_hv_pmos w=2u l=2u ng=1 m=1
+xpm_stiff ib_stiff bias_ref avdd avdd sg13_hv_pmos w=2u l=2u ng=1 m=1
+
+* input difference for each copy, set by the control block
+vdiff_real diff_real 0 0
+vdiff_stiff diff_stiff 0 0
+vtap tap 0 {vtap}
+
+* real networks: string resistance, two tgates and the vp load; out on 30 pF
+xrstring tap vp_a 0 rppd w=1e-6 l={(rstring - 70) * 1.006e-6 / 260} m=1 b=0
+xtg1 vp_a vp_b avdd 0 avdd 0 tgate
+xtg2 vp_b vp avdd 0 avdd 0 tgate
+xcvp vp 0 cap_cmim w=11.5e-6 l=11.5e-6 m=1
+bout out_src 0 v=v(tap) + v(diff_real)
+rout out_src out 10k
+cout out 0 30p
+xpa_real out vp pa_p pa_n en enb ib_real avdd_cmp 0 preamp
+xsa_real pa_p pa_n clk q_real qb_real avdd_cmp 0 strongarm
+xdown_real qb_real cmp_real dvdd 0 level_down
+.ic v(q_real)=0 v(out)={vtap}
+
+* stiff copy
+bout_stiff out_stiff 0 v=v(tap) + v(diff_stiff)
+xpa_stiff out_stiff tap sp_p sp_n en enb ib_stiff avdd 0 preamp
+xsa_stiff sp_p sp_n clk q_stiff qb_stiff avdd 0 strongarm
+xdown_stiff qb_stiff cmp_stiff dvdd 0 level_down
+.ic v(q_stiff)=0
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+
+* preamp gain from the stiff copy at +-10 mV
+alter vdiff_stiff dc = 0.01
+tran 1n 3u
+meas tran pos_p find v(sp_p) at=2.99u
+meas tran pos_n find v(sp_n) at=2.99u
+set split_pos = "$&pos_p - $&pos_n"
+alter vdiff_stiff dc = -0.01
+tran 1n 3u
+meas tran neg_p find v(sp_p) at=2.99u
+meas tran neg_n find v(sp_n) at=2.99u
+let gain = ($split_pos - neg_p + neg_n) / 0.02
+echo "preamp_gain = $&gain"
+
+* bisection on both copies, 14 steps from +-20 mV
+set low_real = -0.02
+set high_real = 0.02
+set low_stiff = -0.02
+set high_stiff = 0.02
+set dip_worst = 0
+let step = 0
+repeat 14
+  let mid = ($low_real + $high_real) / 2
+  set mid_real = "$&mid"
+  let mid = ($low_stiff + $high_stiff) / 2
+  set mid_stiff = "$&mid"
+  alter vdiff_real dc = $mid_real
+  alter vdiff_stiff dc = $mid_stiff
+  tran 1n 3.9u
+  meas tran vp_before find v(vp) at=2.99u
+  meas tran vp_low min v(vp) from=3u to=3.9u
+  meas tran q_real_end find v(q_real) at=3.9u
+  meas tran q_stiff_end find v(q_stiff) at=3.9u
+  let dip = vp_before - vp_low
+  if dip gt $dip_worst
+    set dip_worst = "$&dip"
+  end
+  if q_real_end gt 1.65
+    set high_real = $mid_real
+  else
+    set low_real = $mid_real
+  end
+  if q_stiff_end gt 1.65
+    set high_stiff = $mid_stiff
+  else
+    set low_stiff = $mid_stiff
+  end
+end
+let trip_real = ($low_real + $high_real) / 2 * 1000
+let trip_stiff = ($low_stiff + $high_stiff) / 2 * 1000
+let kickback = trip_real - trip_stiff
+let dip_mv = $dip_worst * 1000
+echo "trip_mv = $&trip_real"
+echo "trip_stiff_mv = $&trip_stiff"
+echo "kickback_mv = $&kickback"
+echo "vp_dip_mv = $&dip_mv"
+
+* latch resolve time 1 mV above the stiff trip point, then idle current after cal
+let over = trip_stiff / 1000 + 0.001
+set over = "$&over"
+alter vdiff_stiff dc = $over
+alter vdiff_real dc = 0
+tran 1n 6u
+meas tran resolve trig v(clk) val=1.65 rise=1 targ v(q_stiff) val=1.65 rise=1
+meas tran idle avg i(vavdd_cmp) from=5u to=6u
+let resolve_ns = resolve * 1e9
+let idle_na = -idle * 1e9
+echo "resolve_ns = $&resolve_ns"
+echo "idle_na = $&idle_na"
+.endc
+.end

@@ -1,0 +1,152 @@
+* calibration logic under co-simulation with the level shifters and latch
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.param vdd=3.3 vddd=1.2
+.temp 27
+
+.include ../build/netlist/level_up.spice
+.include ../build/netlist/level_down.spice
+.include ../build/netlist/strongarm.spice
+.include ../build/netlist/inv_hv.spice
+
+* supplies
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {vddd}
+vvdd_half avdd_half 0 {vdd/2}
+vvddd_half dvdd_half 0 {vddd/2}
+
+* clock, reset and code_in stimulus (dvdd levels)
+vclk clk 0 pulse(0 {vddd} 0.5u 1n 1n 0.499u 1u)
+vrst rst_n 0 pwl(0 0 2.51u 0 2.511u {vddd})
+rcode_hi dvdd code_one 1k
+rcode_lo code_zero 0 1k
+aclk_in [clk cmp_a code_zero code_one code_zero code_one code_zero code_one rst_n]
++ [d_clk d_cmp d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_rst_n] to_digital
+.model to_digital adc_bridge in_low={vddd/2} in_high={vddd/2}
+
+* calibration logic; the .vvp is linked into the run folder by the control block
+acal [d_clk d_cmp d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_rst_n]
++ [d_cal_done d_cmp_clk d_fb_open d_cal d_trim4 d_trim3 d_trim2 d_trim1 d_trim0
++ d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0] nestap_cal
+.model nestap_cal d_cosim simulation="ivlng" sim_args=["nestap_cal.vvp"]
+
+aout [d_cal_done d_cmp_clk d_fb_open d_cal d_trim4 d_trim3 d_trim2 d_trim1 d_trim0
++ d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0]
++ [cal_done cmp_clk fb_open cal trim4 trim3 trim2 trim1 trim0 dac5 dac4 dac3 dac2 dac1 dac0] to_dvdd
+.model to_dvdd dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n
+
+* level shifters into avdd, each output loaded by an hv inverter
+xup_cmp_clk cmp_clk h_cmp_clk hb_cmp_clk dvdd avdd 0 level_up
+xup_fb_open fb_open h_fb_open hb_fb_open dvdd avdd 0 level_up
+xup_cal cal h_cal hb_cal dvdd avdd 0 level_up
+xup_trim4 trim4 h_trim4 hb_trim4 dvdd avdd 0 level_up
+xup_trim3 trim3 h_trim3 hb_trim3 dvdd avdd 0 level_up
+xup_trim2 trim2 h_trim2 hb_trim2 dvdd avdd 0 level_up
+xup_trim1 trim1 h_trim1 hb_trim1 dvdd avdd 0 level_up
+xup_trim0 trim0 h_trim0 hb_trim0 dvdd avdd 0 level_up
+xup_dac5 dac5 h_dac5 hb_dac5 dvdd avdd 0 level_up
+xup_dac4 dac4 h_dac4 hb_dac4 dvdd avdd 0 level_up
+xup_dac3 dac3 h_dac3 hb_dac3 dvdd avdd 0 level_up
+xup_dac2 dac2 h_dac2 hb_dac2 dvdd avdd 0 level_up
+xup_dac1 dac1 h_dac1 hb_dac1 dvdd avdd 0 level_up
+xup_dac0 dac0 h_dac0 hb_dac0 dvdd avdd 0 level_up
+
+xld_fb_open h_fb_open ld_fb_open avdd 0 inv_hv
+xldb_fb_open hb_fb_open ldb_fb_open avdd 0 inv_hv
+xld_cal h_cal ld_cal avdd 0 inv_hv
+xldb_cal hb_cal ldb_cal avdd 0 inv_hv
+xld_trim4 h_trim4 ld_trim4 avdd 0 inv_hv
+xldb_trim4 hb_trim4 ldb_trim4 avdd 0 inv_hv
+xld_trim3 h_trim3 ld_trim3 avdd 0 inv_hv
+xldb_trim3 hb_trim3 ldb_trim3 avdd 0 inv_hv
+xld_trim2 h_trim2 ld_trim2 avdd 0 inv_hv
+xldb_trim2 hb_trim2 ldb_trim2 avdd 0 inv_hv
+xld_trim1 h_trim1 ld_trim1 avdd 0 inv_hv
+xldb_trim1 hb_trim1 ldb_trim1 avdd 0 inv_hv
+xld_trim0 h_trim0 ld_trim0 avdd 0 inv_hv
+xldb_trim0 hb_trim0 ldb_trim0 avdd 0 inv_hv
+xld_dac5 h_dac5 ld_dac5 avdd 0 inv_hv
+xldb_dac5 hb_dac5 ldb_dac5 avdd 0 inv_hv
+xld_dac4 h_dac4 ld_dac4 avdd 0 inv_hv
+xldb_dac4 hb_dac4 ldb_dac4 avdd 0 inv_hv
+xld_dac3 h_dac3 ld_dac3 avdd 0 inv_hv
+xldb_dac3 hb_dac3 ldb_dac3 avdd 0 inv_hv
+xld_dac2 h_dac2 ld_dac2 avdd 0 inv_hv
+xldb_dac2 hb_dac2 ldb_dac2 avdd 0 inv_hv
+xld_dac1 h_dac1 ld_dac1 avdd 0 inv_hv
+xldb_dac1 hb_dac1 ldb_dac1 avdd 0 inv_hv
+xld_dac0 h_dac0 ld_dac0 avdd 0 inv_hv
+xldb_dac0 hb_dac0 ldb_dac0 avdd 0 inv_hv
+xldb_cmp_clk hb_cmp_clk ldb_cmp_clk avdd 0 inv_hv
+
+* comparator latch strobed by the shifted cmp_clk
+* the input pattern makes the decisions 1 0 1 1 0, so the trim ends at 01001
+vcm cm 0 2.42
+vpattern pattern 0 pwl(0 -5m 19.8u -5m 19.81u 5m 28.8u 5m 28.81u -5m 37.8u -5m 37.81u 5m
++ 55.8u 5m 55.81u -5m)
+binp inp_src 0 v=v(cm)+v(pattern)
+rinp inp_src inp 100
+rinn cm inn 100
+xsa inp inn h_cmp_clk sa_q sa_qb avdd 0 strongarm
+.ic v(sa_q)=0
+
+* decision back into dvdd; qb in gives cmp high when the buffer output is above vp
+xdown sa_qb cmp_a dvdd 0 level_down
+ccmp_load cmp_a 0 5f
+
+.control
+set num_threads=1
+shell ln -sf `printenv ROOT || echo ../../..`/build/rtl/nestap_cal.vvp nestap_cal.vvp
+option method=gear reltol=1e-4
+tran 1n 62u
+
+meas tran t_rst when v(rst_n)=0.6 rise=1
+meas tran t_done when v(cal_done)=0.6 rise=1
+let done_us = (t_done - t_rst) * 1e6
+echo "cal_done_us = $&done_us"
+
+let edges = 0
+let k = 1
+while k <= 80
+  meas tran t_edge when v(clk)=0.6 rise=$&k
+  if (t_edge gt t_rst) & (t_edge lt t_done + 2n)
+    let edges = edges + 1
+  end
+  if t_edge gt t_done
+    break
+  end
+  let k = k + 1
+end
+echo "clocks = $&edges"
+
+let last = length(time) - 1
+let trim_end = (v(h_trim4)[last] gt 1.65) * 16 + (v(h_trim3)[last] gt 1.65) * 8
+let trim_end = trim_end + (v(h_trim2)[last] gt 1.65) * 4 + (v(h_trim1)[last] gt 1.65) * 2
+let trim_end = trim_end + (v(h_trim0)[last] gt 1.65)
+echo "trim_code = $&trim_end"
+let code_end = (v(h_dac5)[last] gt 1.65) * 32 + (v(h_dac4)[last] gt 1.65) * 16
+let code_end = code_end + (v(h_dac3)[last] gt 1.65) * 8 + (v(h_dac2)[last] gt 1.65) * 4
+let code_end = code_end + (v(h_dac1)[last] gt 1.65) * 2 + (v(h_dac0)[last] gt 1.65)
+echo "dac_code_end = $&code_end"
+
+meas tran up_rise trig v(cmp_clk) val=0.6 rise=1 targ v(h_cmp_clk) val=1.65 rise=1
+meas tran up_fall trig v(cmp_clk) val=0.6 fall=1 targ v(h_cmp_clk) val=1.65 fall=1
+meas tran upb_rise trig v(cmp_clk) val=0.6 fall=1 targ v(hb_cmp_clk) val=1.65 rise=1
+meas tran upb_fall trig v(cmp_clk) val=0.6 rise=1 targ v(hb_cmp_clk) val=1.65 fall=1
+meas tran down_rise trig v(sa_qb) val=1.65 fall=1 targ v(cmp_a) val=0.6 rise=1
+meas tran down_fall trig v(sa_qb) val=1.65 rise=1 targ v(cmp_a) val=0.6 fall=1
+let up_rise_ns = up_rise * 1e9
+let up_fall_ns = up_fall * 1e9
+let upb_rise_ns = upb_rise * 1e9
+let upb_fall_ns = upb_fall * 1e9
+let down_rise_ns = down_rise * 1e9
+let down_fall_ns = down_fall * 1e9
+echo "level_up_rise_ns = $&up_rise_ns"
+echo "level_up_fall_ns = $&up_fall_ns"
+echo "level_up_outb_rise_ns = $&upb_rise_ns"
+echo "level_up_outb_fall_ns = $&upb_fall_ns"
+echo "level_down_rise_ns = $&down_rise_ns"
+echo "level_down_fall_ns = $&down_fall_ns"
+.endc
+.end
