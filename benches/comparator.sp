@@ -73,13 +73,12 @@ meas tran neg_n find v(sp_n) at=2.99u
 let gain = ($split_pos - neg_p + neg_n) / 0.02
 echo "preamp_gain = $&gain"
 
-* bisection on both copies, 14 steps from +-20 mV
+* bisection on both copies, 14 steps from +-20 mV; each step is one row of comparator.dat
+echo "diff_real decision_real diff_stiff decision_stiff dip" > comparator.dat
 set low_real = -0.02
 set high_real = 0.02
 set low_stiff = -0.02
 set high_stiff = 0.02
-set dip_worst = 0
-let step = 0
 repeat 14
   let mid = ($low_real + $high_real) / 2
   set mid_real = "$&mid"
@@ -92,32 +91,25 @@ repeat 14
   meas tran vp_low min v(vp) from=3u to=3.9u
   meas tran q_real_end find v(q_real) at=3.9u
   meas tran q_stiff_end find v(q_stiff) at=3.9u
+  meas tran supply find v(avdd) at=3.9u
   let dip = vp_before - vp_low
-  if dip gt $dip_worst
-    set dip_worst = "$&dip"
-  end
-  if q_real_end gt 1.65
+  let decision_real = q_real_end gt supply / 2
+  let decision_stiff = q_stiff_end gt supply / 2
+  echo "$mid_real $&decision_real $mid_stiff $&decision_stiff $&dip" >> comparator.dat
+  if decision_real
     set high_real = $mid_real
   else
     set low_real = $mid_real
   end
-  if q_stiff_end gt 1.65
+  if decision_stiff
     set high_stiff = $mid_stiff
   else
     set low_stiff = $mid_stiff
   end
 end
-let trip_real = ($low_real + $high_real) / 2 * 1000
-let trip_stiff = ($low_stiff + $high_stiff) / 2 * 1000
-let kickback = trip_real - trip_stiff
-let dip_mv = $dip_worst * 1000
-echo "trip_mv = $&trip_real"
-echo "trip_stiff_mv = $&trip_stiff"
-echo "kickback_mv = $&kickback"
-echo "vp_dip_mv = $&dip_mv"
 
 * latch resolve time 1 mV above the stiff trip point, then idle current after cal
-let over = trip_stiff / 1000 + 0.001
+let over = ($low_stiff + $high_stiff) / 2 + 0.001
 set over = "$&over"
 alter vdiff_stiff dc = $over
 alter vdiff_real dc = 0

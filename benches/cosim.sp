@@ -25,7 +25,7 @@ aclk_in [clk cmp_a code_zero code_one code_zero code_one code_zero code_one rst_
 + [d_clk d_cmp d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_rst_n] to_digital
 .model to_digital adc_bridge in_low={vddd/2} in_high={vddd/2}
 
-* calibration logic; the .vvp is linked into the run folder by the control block
+* calibration logic; the image is linked into the run folder before the transient
 acal [d_clk d_cmp d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_rst_n]
 + [d_cal_done d_cmp_clk d_fb_open d_cal d_trim4 d_trim3 d_trim2 d_trim1 d_trim0
 + d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0] nestap_cal
@@ -97,56 +97,27 @@ ccmp_load cmp_a 0 5f
 
 .control
 set num_threads=1
-shell ln -sf `printenv ROOT || echo ../../..`/build/rtl/nestap_cal.vvp nestap_cal.vvp
-option method=gear reltol=1e-4
+shell ln -sf $ROOT/build/rtl/nestap_cal.vvp nestap_cal.vvp
+set wr_singlescale
+set wr_vecnames
+option method=gear reltol=1e-4 numdgt=7
 tran 1n 62u
 
-meas tran t_rst when v(rst_n)=0.6 rise=1
-meas tran t_done when v(cal_done)=0.6 rise=1
-let done_us = (t_done - t_rst) * 1e6
-echo "cal_done_us = $&done_us"
-
-let edges = 0
-let k = 1
-while k <= 80
-  meas tran t_edge when v(clk)=0.6 rise=$&k
-  if (t_edge gt t_rst) & (t_edge lt t_done + 2n)
-    let edges = edges + 1
-  end
-  if t_edge gt t_done
-    break
-  end
-  let k = k + 1
-end
-echo "clocks = $&edges"
-
-let last = length(time) - 1
-let trim_end = (v(h_trim4)[last] gt 1.65) * 16 + (v(h_trim3)[last] gt 1.65) * 8
-let trim_end = trim_end + (v(h_trim2)[last] gt 1.65) * 4 + (v(h_trim1)[last] gt 1.65) * 2
-let trim_end = trim_end + (v(h_trim0)[last] gt 1.65)
-echo "trim_code = $&trim_end"
-let code_end = (v(h_dac5)[last] gt 1.65) * 32 + (v(h_dac4)[last] gt 1.65) * 16
-let code_end = code_end + (v(h_dac3)[last] gt 1.65) * 8 + (v(h_dac2)[last] gt 1.65) * 4
-let code_end = code_end + (v(h_dac1)[last] gt 1.65) * 2 + (v(h_dac0)[last] gt 1.65)
-echo "dac_code_end = $&code_end"
-
-meas tran up_rise trig v(cmp_clk) val=0.6 rise=1 targ v(h_cmp_clk) val=1.65 rise=1
-meas tran up_fall trig v(cmp_clk) val=0.6 fall=1 targ v(h_cmp_clk) val=1.65 fall=1
-meas tran upb_rise trig v(cmp_clk) val=0.6 fall=1 targ v(hb_cmp_clk) val=1.65 rise=1
-meas tran upb_fall trig v(cmp_clk) val=0.6 rise=1 targ v(hb_cmp_clk) val=1.65 fall=1
-meas tran down_rise trig v(sa_qb) val=1.65 fall=1 targ v(cmp_a) val=0.6 rise=1
-meas tran down_fall trig v(sa_qb) val=1.65 rise=1 targ v(cmp_a) val=0.6 fall=1
-let up_rise_ns = up_rise * 1e9
-let up_fall_ns = up_fall * 1e9
-let upb_rise_ns = upb_rise * 1e9
-let upb_fall_ns = upb_fall * 1e9
-let down_rise_ns = down_rise * 1e9
-let down_fall_ns = down_fall * 1e9
-echo "level_up_rise_ns = $&up_rise_ns"
-echo "level_up_fall_ns = $&up_fall_ns"
-echo "level_up_outb_rise_ns = $&upb_rise_ns"
-echo "level_up_outb_fall_ns = $&upb_fall_ns"
-echo "level_down_rise_ns = $&down_rise_ns"
-echo "level_down_fall_ns = $&down_fall_ns"
+let clk = v(clk)
+let rst_n = v(rst_n)
+let cal_done = v(cal_done)
+let cmp_clk = v(cmp_clk)
+let vdd = v(avdd)
+let vddd = v(dvdd)
+let strobe = v(h_cmp_clk)
+let strobe_bar = v(hb_cmp_clk)
+let latch_qb = v(sa_qb)
+let cmp = v(cmp_a)
+let trim0 = v(h_trim0)
+let trim1 = v(h_trim1)
+let trim2 = v(h_trim2)
+let trim3 = v(h_trim3)
+let trim4 = v(h_trim4)
+wrdata cosim.dat clk rst_n cal_done cmp_clk strobe strobe_bar latch_qb cmp trim0 trim1 trim2 trim3 trim4 vdd vddd
 .endc
 .end

@@ -7,7 +7,7 @@ from .wave import DataError, print_figure, read
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure")
-    parser.add_argument("bench", choices=["function", "calibration", "settling", "stability", "power", "startup"])
+    parser.add_argument("bench", choices=["function", "calibration", "settling", "stability", "power", "startup", "comparator", "cosim"])
     parser.add_argument("data", nargs="+")
     parser.add_argument("--window-us", type=float, default=5.0, help="power: averaging window")
     args = parser.parse_args(argv)
@@ -24,7 +24,7 @@ def main(argv=None):
         else:
             if len(args.data) != 1:
                 parser.error("one data file")
-            columns = read(args.data[0])
+            columns = read(args.data[0], ordered=args.bench != "comparator")
             if args.bench == "power":
                 results = figures.power(columns, args.window_us * 1e-6)
             else:

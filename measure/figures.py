@@ -244,3 +244,67 @@ def startup(columns, share=0.95, least_current=1e-6):
         raise DataError("bias current never settled")
     settled = time[low[-1] + 1] - ramp_end if len(low) else 0.0
     return {"settled_us": settled * 1e6, "final_ua": final * 1e6}
+
+
+def trip_point(difference, decision):
+    """Input difference where the decisions change from 0 to 1, from a search's (difference, decision) pairs."""
+    difference = np.asarray(difference, dtype=float)
+    decision = np.asarray(decision, dtype=float)
+    if np.any((decision != 0) & (decision != 1)):
+        raise DataError("a decision is neither 0 nor 1")
+    ones = difference[decision == 1]
+    zeros = difference[decision == 0]
+    if not len(ones) or not len(zeros):
+        raise DataError("the trip point lies outside the searched range")
+    if zeros.max() >= ones.min():
+        raise DataError("decisions do not change once with the input difference (hysteresis or noise)")
+    return (zeros.max() + ones.min()) / 2
+
+
+def comparator(columns):
+    """Trip point with the real source networks and with stiff inputs, their difference, and VP's dip."""
+    real = trip_point(column(columns, "diff_real"), column(columns, "decision_real"))
+    stiff = trip_point(column(columns, "diff_stiff"), column(columns, "decision_stiff"))
+    return {
+        "trip_mv": real * 1e3,
+        "trip_stiff_mv": stiff * 1e3,
+        "kickback_mv": (real - stiff) * 1e3,
+        "vp_dip_mv": float(np.max(column(columns, "dip"))) * 1e3,
+    }
+
+
+def delay(time, source, source_level, target, target_level, rising_source, rising_target):
+    """Time from the first source edge to the next target edge."""
+    edges = crossings(time, source, source_level, rising_source)
+    if not len(edges):
+        raise DataError("no source edge")
+    after = crossings(time, target, target_level, rising_target)
+    after = after[after >= edges[0]]
+    if not len(after):
+        raise DataError("no target edge after the source edge")
+    return float(after[0] - edges[0])
+
+
+def cosim(columns):
+    """Clocks to done, the final trim and the level-shifter delays of the co-simulation deck."""
+    time = column(columns, "time")
+    vdd = column(columns, "vdd")[-1]
+    vddd = column(columns, "vddd")[-1]
+    release = _rise(columns, "rst_n", vddd / 2)
+    done = _rise(columns, "cal_done", vddd / 2, after=release)
+    edges = crossings(time, column(columns, "clk"), vddd / 2)
+    strobe = column(columns, "cmp_clk")
+    shifted = column(columns, "strobe")
+    shifted_bar = column(columns, "strobe_bar")
+    latch = column(columns, "latch_qb")
+    decision = column(columns, "cmp")
+    return {
+        "clocks": int(np.count_nonzero((edges > release) & (edges <= done))),
+        "trim_code": int(_bits(columns, "trim", 5, vdd / 2)[-1]),
+        "level_up_rise_ns": delay(time, strobe, vddd / 2, shifted, vdd / 2, True, True) * 1e9,
+        "level_up_fall_ns": delay(time, strobe, vddd / 2, shifted, vdd / 2, False, False) * 1e9,
+        "level_up_outb_rise_ns": delay(time, strobe, vddd / 2, shifted_bar, vdd / 2, False, True) * 1e9,
+        "level_up_outb_fall_ns": delay(time, strobe, vddd / 2, shifted_bar, vdd / 2, True, False) * 1e9,
+        "level_down_rise_ns": delay(time, latch, vdd / 2, decision, vddd / 2, False, True) * 1e9,
+        "level_down_fall_ns": delay(time, latch, vdd / 2, decision, vddd / 2, True, False) * 1e9,
+    }

@@ -7,10 +7,11 @@ class DataError(ValueError):
     pass
 
 
-def read(path, complex_columns=False):
+def read(path, complex_columns=False, ordered=True):
     """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames) by name.
 
     With complex_columns, a name that appears twice is read as real and imaginary parts.
+    A table that is no sweep (ordered=False) may have a first column in any order.
     """
     try:
         with open(path) as handle:
@@ -28,7 +29,7 @@ def read(path, complex_columns=False):
         raise DataError(f"{path}: rows do not match the {len(names)} named columns")
     if not np.all(np.isfinite(values)):
         raise DataError(f"{path}: non-finite value")
-    if np.any(np.diff(values[:, 0]) < 0):
+    if ordered and np.any(np.diff(values[:, 0]) < 0):
         raise DataError(f"{path}: scale column is not monotonic")
 
     columns = {}

@@ -184,3 +184,43 @@ def test_stability_reads_ngspice_number_names(tmp_path):
     frequency, loop = signals.loop_record(1e4, 100.0, 2e6)
     paths = [signals.write_loop(tmp_path / f"stability_{0.3 + 0.2 * k:e}.dat", frequency, loop) for k in range(13)]
     assert figures.stability(paths)["worst_vcm_v"] == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("real,stiff", [(0.49e-3, -0.001e-3), (-2.5e-3, 1.0e-3)])
+def test_comparator_known_trip(tmp_path, real, stiff):
+    path = signals.write(tmp_path / "comparator.dat", signals.comparator_record(real, stiff))
+    result = figures.comparator(read(path, ordered=False))
+    resolution = 0.04 / 2 ** 14 * 1e3
+    assert result["trip_mv"] == pytest.approx(real * 1e3, abs=resolution)
+    assert result["kickback_mv"] == pytest.approx((real - stiff) * 1e3, abs=2 * resolution)
+    assert result["vp_dip_mv"] == pytest.approx(17.0)
+
+
+def test_comparator_hysteresis_fails():
+    with pytest.raises(DataError):
+        figures.trip_point([0.0, 0.001, -0.001], [1, 0, 0])
+
+
+def test_comparator_out_of_range_fails():
+    with pytest.raises(DataError):
+        figures.trip_point([0.0, 0.01, 0.015], [0, 0, 0])
+
+
+def test_comparator_garbled_decision_fails():
+    with pytest.raises(DataError):
+        figures.trip_point([0.0, 0.01], [0, 0.5])
+
+
+@pytest.mark.parametrize("rise,fall", [(0.5e-9, 2.4e-9), (2.4e-9, 0.5e-9)])
+def test_cosim_delays_known(tmp_path, rise, fall):
+    time, strobe, shifted, shifted_bar, latch_qb, cmp = signals.shifted_edges(rise, fall)
+    assert figures.delay(time, strobe, 0.6, shifted, 1.65, True, True) == pytest.approx(rise, abs=0.2e-9)
+    assert figures.delay(time, strobe, 0.6, shifted, 1.65, False, False) == pytest.approx(fall, abs=0.2e-9)
+    assert figures.delay(time, strobe, 0.6, shifted_bar, 1.65, True, False) == pytest.approx(fall, abs=0.2e-9)
+    assert figures.delay(time, latch_qb, 1.65, cmp, 0.6, False, True) == pytest.approx(rise, abs=0.2e-9)
+
+
+def test_delay_without_target_edge_fails():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(DataError):
+        figures.delay(time, np.where(time > 0.5e-6, 1.2, 0.0), 0.6, np.zeros(101), 1.65, True, True)

@@ -109,3 +109,36 @@ def startup_record(ramp, tau, final=10e-6):
     vdd = np.minimum(time / ramp, 1.0) * 3.3
     current = np.where(time < ramp, 0.0, final * (1 - np.exp(-(time - ramp) / tau)))
     return {"time": time, "vdd": vdd, "ibias": current}
+
+
+def bisection(threshold, steps=14, span=0.02):
+    """The (difference, decision) pairs of a bisection on an ideal comparator with this trip point."""
+    low, high = -span, span
+    pairs = []
+    for _ in range(steps):
+        middle = (low + high) / 2
+        decision = 1 if middle > threshold else 0
+        pairs.append((middle, decision))
+        if decision:
+            high = middle
+        else:
+            low = middle
+    return pairs
+
+
+def comparator_record(real, stiff, dips=(0.010, 0.017)):
+    first, second = bisection(real), bisection(stiff)
+    return {"diff_real": np.array([p[0] for p in first]), "decision_real": np.array([p[1] for p in first]),
+            "diff_stiff": np.array([p[0] for p in second]), "decision_stiff": np.array([p[1] for p in second]),
+            "dip": np.resize(np.array(dips), len(first))}
+
+
+def shifted_edges(rise_delay, fall_delay, vdd=3.3, vddd=1.2):
+    """A DVDD strobe pulse and its AVDD copies after known delays, plus a latch and its level-down copy."""
+    time = np.arange(0, 4e-6, 0.1e-9)
+    strobe = np.where((time >= 1e-6) & (time < 2e-6), vddd, 0.0)
+    shifted = np.where((time >= 1e-6 + rise_delay) & (time < 2e-6 + fall_delay), vdd, 0.0)
+    shifted_bar = vdd - np.where((time >= 1e-6 + fall_delay) & (time < 2e-6 + rise_delay), vdd, 0.0)
+    latch_qb = np.where(time < 2.5e-6, vdd, 0.0)
+    cmp = np.where(time >= 2.5e-6 + rise_delay, vddd, 0.0)
+    return time, strobe, shifted, shifted_bar, latch_qb, cmp
