@@ -3,7 +3,6 @@ nestap channel: power-up calibration at code 48
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=3.3 vddd=1.2
-.temp 27
 .param ref_start=0 reset_time=10u
 .include common/channel_top.sp
 

@@ -3,7 +3,6 @@ nestap channel: calibration with the references rising after the supplies
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=3.3 vddd=1.2
-.temp 27
 * references start 5 us after the supplies are up, reset follows them
 .param ref_start=15u reset_time=25u
 .include common/channel_top.sp

@@ -5,14 +5,15 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import figures, gamma  # noqa: E402
-from measure.wave import DataError, print_figure, read  # noqa: E402
+from measure.wave import DataError, column, print_figure, read  # noqa: E402
 
 LEVELS = ["decoder3to8", "tap_array", "dac", "channel", "logic"]
-FIGURE = re.compile(r"^code_(\d+)_volts = (\S+)$")
 
 
 def environment(name):
@@ -69,7 +70,6 @@ def calibrate(folder):
 
 
 def sweep(folder, trim):
-    vddd = float(environment("SIGNOFF_VDDD"))
     deck = preamble("nestap codes: dc sweep at the found trim")
     deck += [
         "vavdd avdd 0 {vdd}",
@@ -78,8 +78,12 @@ def sweep(folder, trim):
         "rrefh refh_src vrefh 50",
         "vrefl refl_src 0 0.3",
         "rrefl refl_src vrefl 50",
+        "* the code's bits from one swept index, so that each point starts from the last one",
+        "vindex index 0 0",
     ]
-    deck += [f"vcode{bit} code{bit} 0 0" for bit in range(6)]
+    for bit in range(6):
+        deck += [f"bcode{bit} code{bit} 0 v={{vddd}} * (floor((v(index) + 0.5) / {2 ** bit})"
+                 f" - 2 * floor((v(index) + 0.5) / {2 ** (bit + 1)}))"]
     deck += [f"vtrim{bit} trim{bit} 0 {{{'vddd' if trim >> bit & 1 else 0}}}" for bit in range(5)]
     deck += [
         "vcal cal 0 0",
@@ -90,23 +94,21 @@ def sweep(folder, trim):
         "cpanel out 0 30p",
         ".control",
         "set num_threads=1",
-        "option reltol=1e-6",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option reltol=1e-6 numdgt=9",
+        f"dc vindex 0 {gamma.CODES - 1} 1",
+        "let out = v(out)",
+        "wrdata sweep.dat out",
+        ".endc",
     ]
-    for code in range(gamma.CODES):
-        deck += [f"alter vcode{bit} dc = {vddd if code >> bit & 1 else 0}" for bit in range(6)]
-        deck += ["op", "let volts = v(out)", f"echo \"code_{code}_volts = $&volts\"", "destroy all"]
-    deck += [".endc"]
-    stdout = run(deck, "sweep", folder)
+    run(deck, "sweep", folder)
 
-    volts = {}
-    for line in stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            volts[int(match.group(1))] = float(match.group(2))
-    missing = sorted(set(range(gamma.CODES)) - set(volts))
-    if missing:
-        raise DataError(f"the sweep printed no voltage for codes {missing}")
-    return volts
+    columns = read(folder / "sweep.dat")
+    index = column(columns, "v-sweep")
+    if len(index) != gamma.CODES or np.any(np.abs(index - np.arange(gamma.CODES)) > 1e-6):
+        raise DataError("the sweep did not cover every code once")
+    return dict(zip(range(gamma.CODES), column(columns, "out")))
 
 
 def main():

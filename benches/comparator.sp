@@ -3,7 +3,6 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=3.3 vddd=1.2
-.temp 27
 
 .include ../build/netlist/preamp.spice
 .include ../build/netlist/strongarm.spice

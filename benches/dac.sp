@@ -3,7 +3,6 @@ dac dc transfer, all 64 codes
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=3.3 vddd=1.2
-.temp 27
 
 .include ../build/netlist/inv_hv.spice
 .include ../build/netlist/tgate.spice

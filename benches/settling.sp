@@ -3,7 +3,6 @@ nestap dac and buffer: full-scale code steps into 30 pF
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=3.3 vddd=1.2
-.temp 27
 
 .include ../build/netlist/inv_hv.spice
 .include ../build/netlist/tgate.spice

@@ -3,7 +3,6 @@ buffer loop gain over the input common-mode range
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=3.3 vddd=1.2
-.temp 27
 
 .include ../build/netlist/bias.spice
 .include ../build/netlist/trimdac.spice

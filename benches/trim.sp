@@ -3,7 +3,6 @@ trim dac transfer in unity gain at the code-48 tap
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=3.3 vddd=1.2
-.temp 27
 
 .include ../build/netlist/bias.spice
 .include ../build/netlist/trimdac.spice
