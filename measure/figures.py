@@ -68,18 +68,22 @@ def function(columns):
     return figures
 
 
+def _sequence(columns):
+    """Reset release, calibration done, and the clock edges between them."""
+    vddd = column(columns, "vddd")[-1]
+    release = _rise(columns, "rst_n", vddd / 2)
+    done = _rise(columns, "cal_done", vddd / 2, after=release)
+    edges = crossings(column(columns, "time"), column(columns, "clk"), vddd / 2)
+    return release, done, int(np.count_nonzero((edges > release) & (edges <= done)))
+
+
 def calibration(columns):
     """Clocks, offsets before and after trim, and the trim step from the track phases."""
     time = column(columns, "time")
     out = column(columns, "out")
     vp = column(columns, "vp")
     vdd = column(columns, "vdd")[-1]
-    vddd = column(columns, "vddd")[-1]
-
-    release = _rise(columns, "rst_n", vddd / 2)
-    done = _rise(columns, "cal_done", vddd / 2, after=release)
-    edges = crossings(time, column(columns, "clk"), vddd / 2)
-    clocks = int(np.count_nonzero((edges > release) & (edges <= done)))
+    release, done, clocks = _sequence(columns)
 
     opens = crossings(time, column(columns, "fb_open"), vdd / 2)
     opens = opens[(opens > release) & (opens < done)]
@@ -290,16 +294,14 @@ def cosim(columns):
     time = column(columns, "time")
     vdd = column(columns, "vdd")[-1]
     vddd = column(columns, "vddd")[-1]
-    release = _rise(columns, "rst_n", vddd / 2)
-    done = _rise(columns, "cal_done", vddd / 2, after=release)
-    edges = crossings(time, column(columns, "clk"), vddd / 2)
+    _, _, clocks = _sequence(columns)
     strobe = column(columns, "cmp_clk")
     shifted = column(columns, "strobe")
     shifted_bar = column(columns, "strobe_bar")
     latch = column(columns, "latch_qb")
     decision = column(columns, "cmp")
     return {
-        "clocks": int(np.count_nonzero((edges > release) & (edges <= done))),
+        "clocks": clocks,
         "trim_code": int(_bits(columns, "trim", 5, vdd / 2)[-1]),
         "level_up_rise_ns": delay(time, strobe, vddd / 2, shifted, vdd / 2, True, True) * 1e9,
         "level_up_fall_ns": delay(time, strobe, vddd / 2, shifted, vdd / 2, False, False) * 1e9,
