@@ -35,14 +35,15 @@ def fixture():
     return [line for line in text.splitlines() if not line.lower().startswith(".include")]
 
 
-def run(deck, name, folder):
+def run(deck, name, folder, may_fail=False):
     path = folder / f"{name}.sp"
     path.write_text("\n".join(deck) + "\n.end\n")
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^Error|simulation interrupted|aborted", result.stdout, re.M | re.I):
+    failed = result.returncode != 0 or re.search(r"^Error|simulation interrupted|aborted", result.stdout, re.M | re.I)
+    if failed and not may_fail:
         raise DataError(f"ngspice failed on {name}; see {name}.log")
-    return result.stdout
+    return not failed
 
 
 def calibrate(folder):
@@ -69,17 +70,15 @@ def calibrate(folder):
     return figures.calibration(read(folder / "calibration.dat"))
 
 
-def sweep(folder, trim):
-    deck = preamble("nestap codes: dc sweep at the found trim")
-    deck += [
+def dc_channel(trim, index_source):
+    deck = [
         "vavdd avdd 0 {vdd}",
         "vdvdd dvdd 0 {vddd}",
         "vrefh refh_src 0 2.7",
         "rrefh refh_src vrefh 50",
         "vrefl refl_src 0 0.3",
         "rrefl refl_src vrefl 50",
-        "* the code's bits from one swept index, so that each point starts from the last one",
-        "vindex index 0 0",
+        index_source,
     ]
     for bit in range(6):
         deck += [f"bcode{bit} code{bit} 0 v={{vddd}} * (floor((v(index) + 0.5) / {2 ** bit})"
@@ -96,20 +95,48 @@ def sweep(folder, trim):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "* 1 TOhm from every node to ground, so that idle nodes (IPRE, the latch) cannot stall the sweep",
+        "* 1 TOhm from every node to ground, so that idle nodes (IPRE, the latch) cannot stall the solver",
         "option reltol=1e-6 numdgt=9 rshunt=1e12",
-        f"dc vindex 0 {gamma.CODES - 1} 1",
-        "let out = v(out)",
-        "wrdata sweep.dat out",
-        ".endc",
     ]
-    run(deck, "sweep", folder)
+    return deck
 
-    columns = read(folder / "sweep.dat")
-    index = column(columns, "v-sweep")
-    if len(index) != gamma.CODES or np.any(np.abs(index - np.arange(gamma.CODES)) > 1e-6):
-        raise DataError("the sweep did not cover every code once")
-    return dict(zip(range(gamma.CODES), column(columns, "out")))
+
+def sweep(folder, trim):
+    """One DC sweep over a code index; codes where it stops get an operating point of their own."""
+    deck = preamble("nestap codes: dc sweep at the found trim")
+    deck += dc_channel(trim, "vindex index 0 0")
+    deck += [f"dc vindex 0 {gamma.CODES - 1} 1", "let out = v(out)", "wrdata sweep.dat out", ".endc"]
+    volts = {}
+    if run(deck, "sweep", folder, may_fail=True) or (folder / "sweep.dat").exists():
+        try:
+            columns = read(folder / "sweep.dat")
+            for index, value in zip(column(columns, "v-sweep"), column(columns, "out")):
+                volts[int(round(index))] = float(value)
+        except DataError:
+            volts = {}
+
+    missing = [code for code in range(gamma.CODES) if code not in volts]
+    if missing:
+        # the latches of the level shifters can stop a sweep where many bits flip at once
+        deck = preamble("nestap codes: operating points where the sweep stopped")
+        deck += dc_channel(trim, "vindex index 0 0")
+        for code in missing:
+            deck += [f"alter vindex dc = {code}", "op", "let volts = v(out)",
+                     f"echo \"code_{code}_volts = $&volts\"", "destroy all"]
+        deck += [".endc"]
+        run(deck, "points", folder, may_fail=True)
+        text = (folder / "points.log").read_text()
+        for code in missing:
+            match = re.search(rf"^code_{code}_volts = (\S+)$", text, re.M)
+            if match:
+                try:
+                    volts[code] = float(match.group(1))
+                except ValueError:
+                    pass
+    missing = [code for code in range(gamma.CODES) if code not in volts or not np.isfinite(volts[code])]
+    if missing:
+        raise DataError(f"no output voltage for codes {missing}; see sweep.log and points.log")
+    return volts
 
 
 def main():
