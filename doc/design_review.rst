@@ -26,7 +26,7 @@ The channel plan was reviewed before circuit work by reading and hand calculatio
      - StrongARM kickback of 25 to 70 fC dips VP by 80 to 300 mV behind about 7 kOhm of string and switches, always reading OUT above VP, which shifts the mean final offset to -1.5 mV or worse.
      - serious
      - A resistor-loaded preamp (gain about 5, on only during calibration) isolates the latch from VP and OUT. Kickback has its own line in the offset budget.
-     - comparator bench with the real source networks, bounded by the decision-error goal (exists at tt; corners later); mean of offset_mv over samples (later).
+     - comparator bench with the real source networks at every corner, row comparator_trip and the decision-error goal (exists); offset_calibrated over 8 samples at four corners (exists).
    * - R4
      - The trim step follows I_D/g_m of the n-pair and spreads from 0.65 to 1.5 mV over corners. At ss_hot a one-sided residual takes the whole offset budget.
      - serious
@@ -36,7 +36,7 @@ The channel plan was reviewed before circuit work by reading and hand calculatio
      - Constant-gm currents fall to about 0.6 of typical at ss_cold, so a 40 uA sink slews below 1 V/us and the 5 us stretch fails.
      - moderate
      - The second stage carries 60 uA at typical.
-     - settling bench prints rise and fall slew (exists at tt; every corner in the full run).
+     - settling bench prints rise and fall slew at every corner (exists).
    * - R6
      - Resistor and capacitor corners move f_u by about 1.5 times, and both input pairs conduct near 1.5 V, so the margin falls to 47 to 51 deg at ff_cold.
      - serious
@@ -61,4 +61,4 @@ The channel plan was reviewed before circuit work by reading and hand calculatio
      - VREFH and VREFL still at 0 V when RST_N is released: VP sits near 0 V, the n-pair is off, and every decision reads the same way. The trim ends at 00000 or 11111 and code 48 stays about 15 mV wrong until the next reset.
      - serious
      - RST_N may be released only once AVDD and DVDD are in range and VREFH and VREFL have settled. The datasheet's port table states it.
-     - calibration_late_reference bench: references rise after the supplies and RST_N follows them (exists).
+     - calibration_late_reference bench, row offset_late_reference: the references rise 5 us after the supplies and RST_N follows them (exists).
