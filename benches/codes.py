@@ -71,9 +71,13 @@ def calibrate(folder):
 
 
 def dc_channel(trim, index_source):
+    """The channel's analog path at a fixed trim, inputs at AVDD levels as the shifters deliver them.
+
+    The level shifters and the latch are left out of the DC runs: their cross-coupled stages have two
+    solutions, and a DC sweep that has to jump between them stopped at random codes.
+    """
     deck = [
         "vavdd avdd 0 {vdd}",
-        "vdvdd dvdd 0 {vddd}",
         "vrefh refh_src 0 2.7",
         "rrefh refh_src vrefh 50",
         "vrefl refl_src 0 0.3",
@@ -81,21 +85,26 @@ def dc_channel(trim, index_source):
         index_source,
     ]
     for bit in range(6):
-        deck += [f"bcode{bit} code{bit} 0 v={{vddd}} * (floor((v(index) + 0.5) / {2 ** bit})"
+        deck += [f"bcode{bit} code{bit} 0 v={{vdd}} * (floor((v(index) + 0.5) / {2 ** bit})"
                  f" - 2 * floor((v(index) + 0.5) / {2 ** (bit + 1)}))"]
-    deck += [f"vtrim{bit} trim{bit} 0 {{{'vddd' if trim >> bit & 1 else 0}}}" for bit in range(5)]
+    for bit in range(5):
+        high, low = ("{vdd}", "0") if trim >> bit & 1 else ("0", "{vdd}")
+        deck += [f"vtrim{bit} trim{bit} 0 {high}", f"vtrimb{bit} trimb{bit} 0 {low}"]
     deck += [
-        "vcal cal 0 0",
-        "vfb fb_open 0 0",
-        "vstrobe cmp_clk 0 0",
-        "xch code0 code1 code2 code3 code4 code5 trim0 trim1 trim2 trim3 trim4 cal fb_open cmp_clk cmp",
-        "+ vrefh vrefl out avdd dvdd 0 channel",
+        "xdac code0 code1 code2 code3 code4 code5 vrefh vrefl vp avdd 0 dac",
+        "xbias avdd 0 ipre vbp vbn vbpc vbnc vref bias",
+        "xtrim trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 0 avdd vbp avdd 0 suma sumb trimdac",
+        "xbuf vp vn avdd 0 vbp vbpc vbnc vref out suma sumb buffer",
+        "* feedback closed, preamp off, as after calibration",
+        "xfb_close out vn avdd 0 avdd 0 tgate",
+        "xfb_open vp vn 0 avdd avdd 0 tgate",
+        "xpre out vp prep pren 0 avdd ipre avdd 0 preamp",
         "cpanel out 0 30p",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "* 1 TOhm from every node to ground, so that idle nodes (IPRE, the latch) cannot stall the solver",
+        "* 1 TOhm from every node to ground, so that the idle preamp bias input cannot stall the solver",
         "option reltol=1e-6 numdgt=9 rshunt=1e12",
     ]
     return deck
@@ -115,27 +124,34 @@ def sweep(folder, trim):
         except DataError:
             volts = {}
 
-    missing = [code for code in range(gamma.CODES) if code not in volts]
-    if missing:
-        # the latches of the level shifters can stop a sweep where many bits flip at once
+    # a second pass with more solver iterations takes what the first leaves
+    for attempt, options in enumerate(["", "option itl1=1000 gminsteps=50 srcsteps=50"]):
+        missing = [code for code in range(gamma.CODES) if code not in volts]
+        if not missing:
+            break
         deck = preamble("nestap codes: operating points where the sweep stopped")
         deck += dc_channel(trim, "vindex index 0 0")
+        if options:
+            deck += [options]
         for code in missing:
             deck += [f"alter vindex dc = {code}", "op", "let volts = v(out)",
                      f"echo \"code_{code}_volts = $&volts\"", "destroy all"]
         deck += [".endc"]
-        run(deck, "points", folder, may_fail=True)
-        text = (folder / "points.log").read_text()
+        name = f"points{attempt}"
+        run(deck, name, folder, may_fail=True)
+        text = (folder / f"{name}.log").read_text()
         for code in missing:
             match = re.search(rf"^code_{code}_volts = (\S+)$", text, re.M)
             if match:
                 try:
-                    volts[code] = float(match.group(1))
+                    value = float(match.group(1))
                 except ValueError:
-                    pass
-    missing = [code for code in range(gamma.CODES) if code not in volts or not np.isfinite(volts[code])]
+                    continue
+                if np.isfinite(value):
+                    volts[code] = value
+    missing = [code for code in range(gamma.CODES) if code not in volts]
     if missing:
-        raise DataError(f"no output voltage for codes {missing}; see sweep.log and points.log")
+        raise DataError(f"no output voltage for codes {missing}; see sweep.log and the points logs")
     return volts
 
 

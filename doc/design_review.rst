@@ -61,4 +61,4 @@ The channel plan was reviewed before circuit work by reading and hand calculatio
      - VREFH and VREFL still at 0 V when RST_N is released: VP sits near 0 V, the n-pair is off, and every decision reads the same way. The trim ends at 00000 or 11111 and code 48 stays about 15 mV wrong until the next reset.
      - serious
      - RST_N may be released only once AVDD and DVDD are in range and VREFH and VREFL have settled. The datasheet's port table states it.
-     - calibration_late_reference bench, row offset_late_reference: the references rise 5 us after the supplies and RST_N follows them (exists).
+     - calibration_late_reference bench, row offset_late_reference: the references rise 5 us after the supplies and RST_N follows them (exists). A recorded run outside CI with the references 40 us late and RST_N at 10 us showed the fault (trim 11100, 12.6 mV).
