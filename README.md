@@ -21,11 +21,11 @@ The target is the panel's gamma table, V_k = 0.3 + 2.4 (k/63)^(1/2.2) V. The str
 
 ## Results
 
-The figures below come from the whole run `signoff run signoff/nestap.toml` on 2026-12-23 (schematic netlists with estimated wire loads, eight fixed-seed mismatch samples where a row asks for them). Every figure is from the schematic: nothing is drawn yet, so no figure comes from an extracted layout, and the model does not exist yet. The worst value over the corners is given, with the corner where it occurred.
+The figures below come from the whole run `signoff run signoff/nestap.toml` that `bash .ci/run` made on a clean clone on 2026-12-23 (schematic netlists with estimated wire loads, eight fixed-seed mismatch samples where a row asks for them). Every figure is from the schematic: nothing is drawn yet, so no figure comes from an extracted layout, and the model does not exist yet. The worst value over the corners is given, with the corner where it occurred.
 
 | row | limit | result | where | status |
 |---|---|---|---|---|
-| code_error | at most 0.5 LSB | CODE_ERROR | CODE_WHERE | met |
+| code_error | at most 0.5 LSB | 0.106 LSB | ff_cold | met |
 | offset_calibrated (8 samples a corner) | at most 2.0 mV | 0.68 mV | ss_hot, sample 4 | met |
 | offset_untrimmed (reported) | at most 15.5 mV | 5.53 mV | ss_hot, sample 6 | met (stretch) |
 | calibration_clocks | at most 64 | 56 | every corner | met |
@@ -103,19 +103,17 @@ While `cal` is high the logic forces the code to 48, so VP holds the code-48 tap
 
 ## Run times
 
-Wall time of each bench at tt on one ngspice thread, from the whole run above on this 8-core machine. The whole `signoff run signoff/nestap.toml` took 21 minutes (160 CPU-minutes), with the codes bench at the corners where its sweep had not yet been given its fallback.
+Wall time of each bench at tt on one ngspice thread, from the whole run above on an 8-core machine. The whole `bash .ci/run`, with the builds, the unit tests and `signoff run signoff/nestap.toml`, took 22.5 minutes (165 CPU-minutes).
 
 | bench | what runs | seconds at tt |
 |---|---|---|
-| function | whole channel with its logic, 126 us transient | 166 |
+| function | whole channel with its logic, 126 us transient | 173 |
 | calibration | whole channel, 76 us transient, once a sample | 98 |
-| calibration_late_reference | whole channel, 91 us transient | 112 |
-| power | whole channel, 86 us transient | 111 |
-| codes | calibration transient, then a DC sweep of 64 codes | 362 |
-| cosim | logic, 14 shifters and the latch, 62 us transient | 173 |
-| comparator | preamp and latch, 16 short transients | 66 |
-| settling | dac and buffer, 42 us transient | 26 |
-| startup | bias and its loads, 1.06 ms transient | 9 |
-| stability | buffer loop gain at 17 common-mode points | 3 |
-
-The codes bench runs over the 4 minutes a corner that the plan allows, because most points of its DC sweep need gmin stepping. It is listed in `signoff/pending` with its time.
+| calibration_late_reference | whole channel, 91 us transient | 138 |
+| power | whole channel, 86 us transient | 107 |
+| codes | calibration transient, then a DC sweep of 64 codes | 219 |
+| cosim | logic, 14 shifters and the latch, 62 us transient | 160 |
+| comparator | preamp and latch, 16 short transients | 62 |
+| settling | dac and buffer, 42 us transient | 23 |
+| startup | bias and its loads, 1.06 ms transient | 8 |
+| stability | buffer loop gain at 17 common-mode points | 2 |
