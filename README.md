@@ -59,6 +59,8 @@ Other figures of the same run: the buffer's unity-gain frequency lies between 0.
 | `make sim` | builds the netlists and the logic, then runs the whole channel (function bench) at tt and prints its figures |
 | `make check` | builds everything from source, runs the unit tests, then `signoff run` on each configuration in `signoff/` |
 
+One bench at one corner runs with `signoff sim signoff/nestap.toml BENCH --corner tt`. The decks that co-simulate the logic link the Icarus image through `$ROOT`, which signoff fills in, so they are not meant to be run by hand.
+
 `signoff` is the project's sign-off tool and must be on PATH, with ngspice 45, xschem, Icarus Verilog and the IHP SG13G2 PDK under `$PDK_ROOT`. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is on the open list, `signoff/pending`, which CI prints.
 
 ## Ports
