@@ -11,7 +11,7 @@ At the planned 4 um width both rppd heads of a step add 17.5 Ohm, which is 4.02 
 Latch hysteresis from the SR latch
 ----------------------------------
 
-The first StrongARM drove its NAND SR latch straight from the latch nodes. The SR latch loaded the two nodes unequally, depending on its stored state, so the comparator kept its previous decision for inputs up to about 5 mV. Inverters now buffer both latch nodes into a NOR SR latch, and the comparator bench finds a trip point of 0.49 mV with the real source networks at tt.
+The first StrongARM drove its NAND SR latch straight from the latch nodes. The SR latch loaded the two nodes unequally, depending on its stored state, so the comparator kept its previous decision for inputs up to about 5 mV. Inverters now buffer both latch nodes into a NOR SR latch. In the clean-clone CI run of 2026-12-23 (schematic) the comparator bench finds a trip point of 0.49 mV with the real source networks at tt and 0.61 mV at worst (ff_cold).
 
 Unequal source impedance at the latch inputs
 --------------------------------------------
@@ -36,9 +36,9 @@ At ss and -30 C the bias core snaps on so fast that ngspice stopped with "timest
 Calibration before the references are up
 ----------------------------------------
 
-A run at tt outside CI, made from a copy of the calibration_late_reference bench with the references rising from 40 us to 50 us and RST_N released at 10 us, ended with the trim at 11100 and 12.6 mV of offset at code 48, where the same channel calibrates to 0.5 mV. While VP sits near 0 V the n-pair is off and the early decisions carry no information about the offset. With the references starting at 15 us the first decision (at 28 us) already saw settled references, and the result was normal. The port table now requires VREFH and VREFL to have settled before RST_N is released, and the calibration_late_reference bench, with RST_N following the references, holds that order at every corner.
+A run at tt outside CI, made from a copy of the calibration_late_reference bench with the references rising from 40 us to 50 us and RST_N released at 10 us, ended with the trim at 11100 and 12.6 mV of offset at code 48, where the same channel calibrates to 0.5 mV in the calibration bench at tt (schematic). While VP sits near 0 V the n-pair is off and the early decisions carry no information about the offset. With the references starting at 15 us the first decision (at 28 us) already saw settled references, and the result was normal. The port table now requires VREFH and VREFL to have settled before RST_N is released, and the calibration_late_reference bench, with RST_N following the references, holds that order at every corner.
 
 Code sweep stopping at random codes
 -----------------------------------
 
-The first codes bench swept all 64 codes in one DC run of the whole channel. At ss_cold an operating point came out as NaN at code 2, and at tt and ss_hot the sweep stopped at codes 63 and 58. The cross-coupled level shifters and the comparator latch each have two DC solutions, and the solver had to jump between them wherever code bits flipped. The DC runs now hold the channel's analog path alone (DAC, bias, trim DAC, buffer, feedback switches and the idle preamp), fed at AVDD levels as the shifters deliver them, with 1 TOhm from every node to ground for the idle preamp bias input. A code where the sweep still stops gets an operating point of its own, and a second pass with more solver iterations takes what is left. At tt and ss_hot the sweep still stops at code 63, whose own operating point then converges.
+The first codes bench swept all 64 codes in one DC run of the whole channel. At ss_cold an operating point came out as NaN at code 2, and at tt and ss_hot the sweep stopped at codes 63 and 58. The cross-coupled level shifters and the comparator latch each have two DC solutions, and the solver had to jump between them wherever code bits flipped. The DC runs now hold the channel's analog path alone (DAC, bias, trim DAC, buffer, feedback switches and the idle preamp), fed at AVDD levels as the shifters deliver them, with 1 TOhm from every node to ground for the idle preamp bias input. A code where the sweep still stops gets an operating point of its own, and a second pass with more solver iterations takes what is left. In the development runs at tt and ss_hot the sweep still stopped at code 63, whose own operating point then converged, and in the clean-clone CI run of 2026-12-23 every corner gave all 64 codes.
