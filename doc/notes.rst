@@ -41,4 +41,4 @@ A run at tt outside CI, made from a copy of the calibration_late_reference bench
 Code sweep stopping at random codes
 -----------------------------------
 
-The first codes bench swept all 64 codes in one DC run of the whole channel. At ss_cold an operating point came out as NaN at code 2, and at tt and ss_hot the sweep stopped at codes 63 and 58. The cross-coupled level shifters and the comparator latch each have two DC solutions, and the solver had to jump between them wherever code bits flipped. The DC runs now hold the channel's analog path alone (DAC, bias, trim DAC, buffer, feedback switches and the idle preamp), fed at AVDD levels as the shifters deliver them, with 1 TOhm from every node to ground for the idle preamp bias input. A code where the sweep still stops gets an operating point of its own, and a second pass with more solver iterations takes what is left. In the development runs at tt and ss_hot the sweep still stopped at code 63, whose own operating point then converged, and in the clean-clone CI run of 2026-12-23 every corner gave all 64 codes.
+The first codes bench swept all 64 codes in one DC run of the whole channel. At ss_cold an operating point came out as NaN at code 2, and at tt and ss_hot the sweep stopped at codes 63 and 58. The cross-coupled level shifters and the comparator latch each have two DC solutions, and the solver had to jump between them wherever code bits flipped. The DC runs now hold the channel's analog path alone (DAC, bias, trim DAC, buffer, feedback switches and the idle preamp), fed at AVDD levels as the shifters deliver them, with 1 TOhm from every node to ground for the idle preamp bias input. A code where the sweep still stops gets an operating point of its own, and a second pass with more solver iterations takes what is left. In a development run of the new sweep at ss_hot it still stopped at code 63, whose own operating point then converged, and in the clean-clone CI run of 2026-12-23 every corner gave all 64 codes.
