@@ -47,6 +47,9 @@ def run(deck, name, folder, may_fail=False):
 
 
 def calibrate(folder):
+    image = ROOT / "build" / "rtl" / "nestap_cal.vvp"
+    if not image.is_file():
+        raise DataError(f"Icarus image {image} is missing; run make rtl")
     deck = preamble("nestap codes: calibration transient")
     deck += [".param ref_start=0 reset_time=10u"] + fixture()
     deck += ["vd0 d0 0 0", "vd1 d1 0 0", "vd2 d2 0 0", "vd3 d3 0 0", "vd4 d4 0 {vddd}", "vd5 d5 0 {vddd}"]
@@ -55,7 +58,7 @@ def calibrate(folder):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"shell ln -sf {ROOT / 'build' / 'rtl' / 'nestap_cal.vvp'} nestap_cal.vvp",
+        f"shell ln -sf {image} nestap_cal.vvp",
         "option method=gear reltol=1e-4 numdgt=7",
         "save v(out) v(xch.vp) v(clk) v(rst_n) v(cal_done) v(avdd) v(dvdd) v(xch.fba)"
         " v(xch.ta0) v(xch.ta1) v(xch.ta2) v(xch.ta3) v(xch.ta4)",

@@ -96,6 +96,12 @@ ccmp_load cmp_a 0 5f
 
 .control
 set num_threads=1
+* ngspice idles for ever when d_cosim cannot open its image, so stop here instead
+shell test -f $ROOT/build/rtl/nestap_cal.vvp
+if $shellstatus <> 0
+  echo "error: Icarus image $ROOT/build/rtl/nestap_cal.vvp is missing; run make rtl"
+  quit 1
+end
 shell ln -sf $ROOT/build/rtl/nestap_cal.vvp nestap_cal.vvp
 set wr_singlescale
 set wr_vecnames
