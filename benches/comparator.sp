@@ -61,12 +61,12 @@ option method=gear reltol=1e-4
 
 * preamp gain from the stiff copy at +-10 mV
 alter vdiff_stiff dc = 0.01
-tran 1n 3u
+tran 1n 3u 0 10n
 meas tran pos_p find v(sp_p) at=2.99u
 meas tran pos_n find v(sp_n) at=2.99u
 set split_pos = "$&pos_p - $&pos_n"
 alter vdiff_stiff dc = -0.01
-tran 1n 3u
+tran 1n 3u 0 10n
 meas tran neg_p find v(sp_p) at=2.99u
 meas tran neg_n find v(sp_n) at=2.99u
 let gain = ($split_pos - neg_p + neg_n) / 0.02
@@ -85,7 +85,7 @@ repeat 14
   set mid_stiff = "$&mid"
   alter vdiff_real dc = $mid_real
   alter vdiff_stiff dc = $mid_stiff
-  tran 1n 3.9u
+  tran 1n 3.9u 0 10n
   meas tran vp_before find v(vp) at=2.99u
   meas tran vp_low min v(vp) from=3u to=3.9u
   meas tran q_real_end find v(q_real) at=3.9u
@@ -112,7 +112,7 @@ let over = ($low_stiff + $high_stiff) / 2 + 0.001
 set over = "$&over"
 alter vdiff_stiff dc = $over
 alter vdiff_real dc = 0
-tran 1n 6u
+tran 1n 6u 0 10n
 meas tran resolve trig v(clk) val=1.65 rise=1 targ v(q_stiff) val=1.65 rise=1
 meas tran idle avg i(vavdd_cmp) from=5u to=6u
 let resolve_ns = resolve * 1e9

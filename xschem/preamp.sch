@@ -8,16 +8,16 @@ T {opens the bias input while disabled} 160 -60 0 0 0.2 0.2 {}
 T {bias diode, long for matching} 580 -60 0 0 0.2 0.2 {}
 T {tail off while disabled} 1000 -60 0 0 0.2 0.2 {}
 T {1:1 tail, 5 uA} 1420 -60 0 0 0.2 0.2 {}
-T {wide pair near weak inversion for gm and offset} 160 200 0 0 0.2 0.2 {}
-T {load sets gain about 5} 1000 200 0 0 0.2 0.2 {}
+T {80 um2 a side near weak inversion, 1.3 mV offset sigma} 160 200 0 0 0.2 0.2 {}
+T {load sets gain about 10} 1000 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 -100 0 0 {name=MS l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 -100 0 0 {name=MB l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 940 -100 0 0 {name=MOFF l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1360 -100 0 0 {name=MT l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 160 0 0 {name=M1 l=1u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 160 0 0 {name=M2 l=1u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 940 160 0 0 {name=R1 w=0.5e-6 l=190u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1360 160 0 0 {name=R2 w=0.5e-6 l=190u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 160 0 0 {name=M1 l=2u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 160 0 0 {name=M2 l=2u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 940 160 0 0 {name=R1 w=0.5e-6 l=380u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1360 160 0 0 {name=R2 w=0.5e-6 l=380u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 120 -130 0 0 {name=l1 lab=IB}
 C {lab_pin.sym} 80 -100 0 0 {name=l2 lab=EN}
 C {lab_pin.sym} 120 -70 0 0 {name=l3 lab=BG}

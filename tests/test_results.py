@@ -1,0 +1,90 @@
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+
+import results  # noqa: E402
+
+CONFIG = """
+kind = "models"
+[[spec]]
+name = "settling"
+figure = "settling.settle_us"
+max = 10
+unit = "us"
+[[spec]]
+name = "phase_margin"
+figure = "stability.phase_margin_deg"
+min = 50
+unit = "deg"
+[[spec]]
+name = "model_agreement"
+figure = "model.agreement_mv"
+max = 2.0
+unit = "mV"
+"""
+
+
+def project(tmp_path, settling, margins, pending="demo:spec:model_agreement  the model is not built\n"):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "demo.toml").write_text(CONFIG)
+    (tmp_path / "signoff" / "pending").write_text(pending)
+    folder = tmp_path / "build" / "signoff" / "demo"
+    (folder / "spec").mkdir(parents=True)
+    report = {"checks": {"spec": {"items": [{"name": "settling", "status": "pass"}, {"name": "phase_margin", "status": "pass"}]}}}
+    (folder / "report.json").write_text(json.dumps(report))
+    rows = ["row,where,value,unit,netlist"]
+    rows += [f"settling,{where},{value},us,extracted" for where, value in settling]
+    rows += [f"phase_margin,{where},{value},deg,schematic" for where, value in margins]
+    (folder / "spec" / "values.csv").write_text("\n".join(rows) + "\n")
+    return tmp_path
+
+
+def lines(tmp_path):
+    body = results.table(["signoff/demo.toml"], tmp_path, results.read_pending(tmp_path / "signoff" / "pending"))
+    return {line.split(" | ")[0].lstrip("| "): line for line in body.splitlines()[2:]}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_corner_either_order(tmp_path, order):
+    settling = [("tt", 2.1), ("ss_cold", 4.2)][::order]
+    margins = [("tt", 65.0), ("ff_cold", 55.5)][::order]
+    table = lines(project(tmp_path, settling, margins))
+    assert "| 4.2 us | ss_cold | extracted layout | met |" in table["settling"]
+    assert "| 55.5 deg | ff_cold | schematic | met |" in table["phase_margin"]
+
+
+def test_missed_and_pending(tmp_path):
+    table = lines(project(tmp_path, [("tt", 2.0), ("ss_cold", 11.0)], [("tt", 49.0)]))
+    assert "| 11 us | ss_cold |" in table["settling"] and table["settling"].endswith("| missed |")
+    assert table["phase_margin"].endswith("| missed |")
+    assert "open: the model is not built" in table["model_agreement"]
+
+
+def test_row_without_value_or_pending_fails(tmp_path):
+    with pytest.raises(results.ResultsError):
+        lines(project(tmp_path, [("tt", 2.0)], [("tt", 60.0)], pending=""))
+
+
+def test_missing_and_garbled_report_fail(tmp_path):
+    project(tmp_path, [("tt", 2.0)], [("tt", 60.0)])
+    report = tmp_path / "build" / "signoff" / "demo" / "report.json"
+    report.write_text("{not json")
+    with pytest.raises(results.ResultsError):
+        lines(tmp_path)
+    report.unlink()
+    with pytest.raises(results.ResultsError):
+        lines(tmp_path)
+
+
+def test_write_replaces_block(tmp_path, monkeypatch):
+    project(tmp_path, [("tt", 2.0)], [("tt", 60.0)])
+    readme = tmp_path / "README.md"
+    readme.write_text(f"intro\n{results.BEGIN}\nold\n{results.END}\nrest\n")
+    monkeypatch.chdir(tmp_path)
+    assert results.main(["--run", "a test run", "--write", "README.md", "signoff/demo.toml"]) == 0
+    text = readme.read_text()
+    assert "old" not in text and "a test run" in text and text.endswith("rest\n")
