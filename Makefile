@@ -24,7 +24,7 @@ build/rtl/nestap_cal.vvp: rtl/nestap_cal_cosim.sv rtl/nestap_cal.sv
 
 $(VENV)/.done:
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet pytest numpy
+	$(VENV)/bin/pip install --quiet pytest numpy klayout
 	touch $@
 
 venv: $(VENV)/.done
