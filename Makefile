@@ -22,7 +22,7 @@ build/rtl/nestap_cal.vvp: rtl/nestap_cal_cosim.sv rtl/nestap_cal.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
-$(VENV)/.done:
+$(VENV)/.done: Makefile
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet pytest numpy klayout
 	touch $@

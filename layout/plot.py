@@ -7,7 +7,8 @@ import klayout.lay as lay
 
 from rules import LayoutError, read_layout
 
-WIDTH_PX = 1000
+LONGEST_SIDE_PX = [1000, 800, 640, 500]
+LIMIT_BYTES = 300_000
 LAYER_PROPERTIES = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
 
@@ -22,6 +23,8 @@ def side_by_side(paths):
         source = read_layout(path)
         if right is None:
             core.dbu = source.dbu
+        elif source.dbu != core.dbu:
+            raise LayoutError(f"{path}: database unit {source.dbu} um, the first file has {core.dbu} um")
         cell = core.create_cell(source.top_cell().name)
         cell.copy_tree(source.top_cell())
         box = cell.bbox()
@@ -53,15 +56,19 @@ def plot(paths, image):
     view.max_hier()
     view.zoom_fit()
 
-    # wide cells set the width, tall ones the height
-    scale = WIDTH_PX / max(extent.width(), extent.height())
-    width = max(1, round(extent.width() * scale))
-    height = max(1, round(extent.height() * scale))
+    # a dense layout compresses badly, so narrower images are tried until one is small enough
     Path(image).parent.mkdir(parents=True, exist_ok=True)
-    view.save_image_with_options(str(image), width, height, 0, 1, 0, extent, False)
-    if not Path(image).is_file():
-        raise LayoutError(f"{image}: not written")
-    return width, height
+    for longest in LONGEST_SIDE_PX:
+        scale = longest / max(extent.width(), extent.height())
+        width = max(1, round(extent.width() * scale))
+        height = max(1, round(extent.height() * scale))
+        view.save_image_with_options(str(image), width, height, 0, 1, 0, extent, False)
+        if not Path(image).is_file():
+            raise LayoutError(f"{image}: not written")
+        if Path(image).stat().st_size <= LIMIT_BYTES:
+            return width, height
+    Path(image).unlink()
+    raise LayoutError(f"{image}: over {LIMIT_BYTES // 1000} kB even at {width} x {height} px")
 
 
 def main(argv):

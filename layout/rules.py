@@ -33,7 +33,7 @@ WIDE_RULES = {
     "topmetal2": [(5.0, 50.0, 5.0)],
 }
 
-# the farthest point can fall between samples, so the figure can read low by at most 1.21 steps
+# the farthest point can fall between samples, so the figure can read up to 0.12 um low
 SAMPLE_STEP_UM = 0.1
 
 GDS_HEADER = b"\x00\x06\x00\x02"
@@ -164,11 +164,28 @@ def tie_distance(cell):
         raise LayoutError(f"{cell.path}: N+ Activ outside NWell but no contacted substrate tie")
 
     # n+ never overlaps a tie, so the distance to the tie outline is the distance to the tie
-    points = sample_points(nplus, cell.dbu_of(SAMPLE_STEP_UM))
-    distance = nearest_distance(points, segments_of(ties))
-    worst = int(np.argmax(distance))
-    x, y = points[worst]
-    return distance[worst] * cell.dbu, x * cell.dbu, y * cell.dbu
+    segments = segments_of(ties)
+    low = np.minimum(segments[:, :2], segments[:, 2:])
+    high = np.maximum(segments[:, :2], segments[:, 2:])
+    step = cell.dbu_of(SAMPLE_STEP_UM)
+    worst = None
+
+    for polygon in nplus.each():
+        # no point of the box lies farther from a tie than its corner's distance plus the diagonal
+        box = polygon.bbox()
+        corner = np.array([[box.left, box.bottom]], dtype=float)
+        reach = nearest_distance(corner, segments)[0] + math.hypot(box.width(), box.height())
+        near = np.all(low <= (box.right + reach, box.top + reach), axis=1)
+        near &= np.all(high >= (box.left - reach, box.bottom - reach), axis=1)
+
+        points = sample_points(db.Region(polygon), step)
+        distance = nearest_distance(points, segments[near])
+        index = int(np.argmax(distance))
+        if worst is None or distance[index] > worst[0]:
+            worst = (distance[index], *points[index])
+
+    distance, x, y = worst
+    return distance * cell.dbu, x * cell.dbu, y * cell.dbu
 
 
 def smallest_space(cell, metal, wide, run, start):
