@@ -51,6 +51,7 @@ def plot(paths, image):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
     view.show_layout(core, False)
     view.load_layer_props(str(properties), False)
     view.max_hier()
