@@ -62,3 +62,43 @@ The channel plan was reviewed before circuit work by reading and hand calculatio
      - serious
      - RST_N may be released only once AVDD and DVDD are in range and VREFH and VREFL have settled. The datasheet's port table states it.
      - calibration_late_reference bench, row offset_late_reference: the references rise 5 us after the supplies and RST_N follows them (exists). A recorded run outside CI with the references 40 us late and RST_N at 10 us showed the fault (trim 11100, 12.6 mV).
+
+Review of the core layout, model, logic and crossings plan
+-----------------------------------------------------------
+
+Once the whole channel worked on the schematic, the plan for the drawn core, the model, the logic's verification and the crossings was read again against the specification. Cases L1 to L4 changed the plan. Case L5 was checked against the built buffer and did not hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - The model wrote the residual as V_os - s (c - 16), the opposite sign to the logic, which clears a trial bit when OUT is above VP. Such a model runs to a rail (V_os = +3 mV with s = 1 mV ends at code 0 and +19 mV), and a logic bench written from it fails against the RTL.
+     - serious
+     - One convention for the model, the logic bench and the RTL: the offset at trim code c is V_os + s (c - 15.5), a trial sees V_os + s (c - 16) + e and clears its bit when that is positive, and the code saturates at 0 and 31.
+     - logic_bench with offsets beyond the range and on a threshold, model_agreement and the yield run (later).
+   * - L2
+     - Once the buffer and trim DAC are simulated from their extraction, a slip patched into their schematics (a quarter-size Miller capacitor) moves no figure, and only LVS fails.
+     - moderate
+     - Circuit faults sit in cells that stay schematics and that their bench reads: the first in the bias, the one that moves a model figure in the string. A slip in the drawn core is the layout fault, patched into the layout script.
+     - bias start-up fault, caught by bias_startup (exists); string fault on the model bench (later); layout fault in signoff/core.toml (exists).
+   * - L3
+     - The level shifters are weakest at ss, -30 C, DVDD 1.08 V and AVDD 3.6 V, a combination no lock corner holds. A shifter that does not flip stops cal, fb_open, the trim and the strobe.
+     - serious
+     - The slow-cold crossing is ss, -30 C, AVDD 3.6 V, DVDD 1.08 V, with the co-simulation and function benches run there.
+     - crossings runs in doc/crossings.rst (exists).
+   * - L4
+     - The layout table split the n-pair into fingers that extract at twice the schematic width, and listed 32 trim units against 1 + 2 + 4 + 8 + 16 = 31, which breaks the half-step cancellation or LVS.
+     - serious
+     - Four 2.25u/6u units a side for the n-pair, four 10u/6u a side for the p-pair, two 8u/8u a side for the bottom mirror, 31 trim units and the half-step unit. LVS merges parallel units, so the schematics keep their sizes.
+     - LVS of signoff/core.toml (exists).
+   * - L5
+     - Estimated from a 0.7 MHz unity-gain frequency, the tail would carry 1.7 uA at ss_cold, so I_tail/C_c would be 0.45 V/us and settling about 7.4 us.
+     - did not hold
+     - None needed. The built buffer has an 8 uA tail and a 3.75 pF Miller capacitor, and the whole run of 2026-12-23 measured 1.17 V/us rising and 1.42 V/us falling at ss_cold (schematic). Both slew limits, I_tail/C_c and I_2/C_L, are in the budget.
+     - settling bench, rise and fall slew rates at every corner on the extracted core (exists).

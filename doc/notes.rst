@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Failures met while building the first channel, each with its cause and the fix that stands in the design or the benches now.
+Failures met while building the channel and its drawn core, each with its cause and the fix that stands in the design or the benches now.
 
 String contact heads over 4 percent
 -----------------------------------
@@ -42,3 +42,10 @@ Code sweep stopping at random codes
 -----------------------------------
 
 The first codes bench swept all 64 codes in one DC run of the whole channel. At ss_cold an operating point came out as NaN at code 2, and at tt and ss_hot the sweep stopped at codes 63 and 58. The cross-coupled level shifters and the comparator latch each have two DC solutions, and the solver had to jump between them wherever code bits flipped. The DC runs now hold the channel's analog path alone (DAC, bias, trim DAC, buffer, feedback switches and the idle preamp), fed at AVDD levels as the shifters deliver them, with 1 TOhm from every node to ground for the idle preamp bias input. A code where the sweep still stops gets an operating point of its own, and a second pass with more solver iterations takes what is left. In a development run of the new sweep at ss_hot it still stopped at code 63, whose own operating point then converged, and in the clean-clone CI run of 2026-12-23 every corner gave all 64 codes.
+
+Comparator offset over mismatch
+-------------------------------
+
+The first comparator bench ran without mismatch. With the eight fixed-seed samples at tt its trip point with the real source networks spread from -9.63 mV to +5.68 mV (sigma about 4.8 mV), and one sample lay beyond the 9.2 mV of the comparator_trip row, against the 2.5 mV sigma of the offset budget. A DC run of the preamp alone over 30 samples gave 2.65 mV sigma, so the 20 um2 input pair took the budget by itself, and the StrongARM's 1.8 um2 pair and 0.45 um2 latch devices, divided by a gain of 5, added the rest. The preamp pair is now 40u/2u a side (1.34 mV sigma in the same DC run), its loads are twice as long for a gain of about 10, and the latch pair and cross-coupled devices have four times their area. With these sizes the eight samples at each corner lie within -2.53 and +3.01 mV (sigma 1.78 mV at tt), in development runs with ``signoff sim`` of the comparator bench (schematic). One sample of the first sizes had stopped with "timestep too small" at the strobe. None of the 32 samples of the new sizes did.
+
+The bisection transients of that bench had no step limit of their own, so ngspice took its 1 ns print step as the largest step. A 10 ns limit moves the trip point by at most 5 uV, one bisection step, and cuts the bench from about 60 s to about 17 s of CPU time a sample.
