@@ -419,4 +419,207 @@ hwire metal6 $nz_y $nz_x [expr {$cx1 + 5.0}] 2.0
 vwire metal6 [expr {$cx1 + 5.0}] $nz_y $c1_y 2.0
 
 write_gds buffer
+
+# trim dac
+
+cellname create trimdac
+load trimdac
+set tracks [dict create]
+
+# Weights by row, bottom to top, for the two inner columns. Every pair
+# (0, r) and (1, 15 - r) carries one weight, so each weight is symmetric
+# about the array centre, and the unit bit and the half step share the
+# middle pair.
+set weights {4 3 4 2 4 3 4 0 1 4 3 4 2 4 3 4}
+set inner0 [lmap bit $weights {expr {"D$bit"}}]
+set inner1 [lmap bit [lreverse $weights] {expr {"D$bit"}}]
+set inner1 [lreplace $inner1 8 8 DH]
+set columns [list \
+    [lrepeat 18 {}] \
+    [concat {{}} $inner0 {{}}] \
+    [concat {{}} $inner1 {{}}] \
+    [lrepeat 18 {}] \
+]
+
+set unit [list w 0.5 l 33 nf 1 m 18 guard 1 topc 1 botc 0 doverlap 0 \
+    diff_spacing 0.61 diff_gate_space 0.6 viasrc 0 viadrn 100 viagate 0]
+# the gate contact moves up to clear the drain's Metal2 at l = 0.5 um
+set switch [list w 0.5 l 0.5 nf 12 guard 1 topc 1 botc 0 doverlap 0 \
+    diff_spacing 0.61 diff_gate_space 0.6 gate_to_polycont 0.4 \
+    viasrc 100 viadrn 100 viagate 100]
+set switch_fingers {
+    {SUMA TRIMB0 D0} {SUMB TRIM0 D0} {SUMA TRIMB1 D1} {SUMB TRIM1 D1}
+    {SUMA TRIMB2 D2} {SUMB TRIM2 D2} {SUMA TRIMB3 D3} {SUMB TRIM3 D3}
+    {SUMA TRIMB4 D4} {SUMB TRIM4 D4} {SUMB HALFB DH} {VSS HALF DH}
+}
+set bus_nets {D0 D1 D2 D3 D4 DH}
+set sd_nets {SUMA SUMB VSS AVDD}
+set gate_nets {TRIM0 TRIMB0 TRIM1 TRIMB1 TRIM2 TRIMB2 TRIM3 TRIMB3 TRIM4 TRIMB4 HALF HALFB}
+
+set rail_x 2.0
+set x_start [expr {$rail_x + 5.0}]
+
+# switch row, its tracks below for drains and above for gates
+set sd_y [dict create]
+set k 0
+foreach net $sd_nets {
+    dict set sd_y $net [expr {2.0 + $k * $pitch}]
+    incr k
+}
+set switch_y [expr {2.0 + ($k - 1) * $pitch + 1.6}]
+set switch_x 48.0
+lassign [device switches sg13_hv_pmos $switch_x $switch_y $switch] sx1 sy1 sx2 sy2
+set gate_y [dict create]
+set k 0
+foreach net $gate_nets {
+    dict set gate_y $net [expr {$sy2 + 1.6 + $k * $pitch}]
+    incr k
+}
+set bus_y [dict create]
+set k 0
+foreach net $bus_nets {
+    dict set bus_y $net [expr {$sy2 + 1.6 + ([llength $gate_nets] + 0.5) * $pitch + $k * $pitch}]
+    incr k
+}
+set array_y [expr {[dict get $bus_y DH] + 2.0}]
+
+set span [dict create]
+proc widen {key x} {
+    upvar span span
+    if {[dict exists $span $key]} {
+        lassign [dict get $span $key] lo hi
+        dict set span $key [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+    } else {
+        dict set span $key [list $x $x]
+    }
+}
+
+set xp 0
+foreach finger $switch_fingers {
+    lassign $finger d g s
+    lassign [pin switches D$xp] x y
+    vwire metal2 $x $y [dict get $sd_y $d]
+    via 2 $x [dict get $sd_y $d]
+    widen $d $x
+    lassign [pin switches G$xp] x y
+    vwire metal2 $x $y [dict get $gate_y $g]
+    via 2 $x [dict get $gate_y $g]
+    widen $g $x
+    lassign [pin switches S$xp] x y
+    stack 2 4 $x $y
+    vwire metal4 $x $y [dict get $bus_y $s]
+    via 4 $x [dict get $bus_y $s]
+    widen $s $x
+    incr xp
+}
+lassign [pin switches B] bx by
+set by [snap $by]
+set tab_x [expr {$sx1 - 0.7}]
+rect metal1 [expr {$tab_x - 0.15}] [expr {$by - 0.08}] $bx [expr {$by + 0.08}]
+via 1 $tab_x $by
+vwire metal2 $tab_x $by [dict get $sd_y AVDD]
+via 2 $tab_x [dict get $sd_y AVDD]
+hwire metal3 [dict get $sd_y AVDD] [expr {$rail_x + 1.5}] $tab_x
+via 2 [expr {$rail_x + 1.5}] [dict get $sd_y AVDD]
+foreach net {SUMA SUMB VSS} {
+    lassign [dict get $span $net] lo hi
+    hwire metal3 [dict get $sd_y $net] $lo $hi
+    port_label $net metal3 $lo [dict get $sd_y $net]
+}
+foreach net $gate_nets {
+    lassign [dict get $span $net] lo hi
+    hwire metal3 [dict get $gate_y $net] [expr {$sx1 - 1.0}] $hi
+    port_label $net metal3 [expr {$sx1 - 1.0}] [dict get $gate_y $net]
+}
+
+# unit columns, drains left on Metal2 to Metal3 tracks in the channel,
+# sources right on Metal1 to the ring, gates to Metal2 straps
+set x $x_start
+set top 0
+set straps {}
+set col 0
+foreach nets $columns {
+    set used {}
+    foreach net $nets {
+        if {$net ne {} && $net ni $used} {lappend used $net}
+    }
+    set used [lsort $used]
+    set track_x [dict create]
+    set k 0
+    foreach net $used {
+        dict set track_x $net [expr {$x + 1.0 + $k * $pitch}]
+        incr k
+    }
+    if {$k > 0} {set x [expr {$x + 1.0 + $k * $pitch + 0.6}]}
+    set name unit$col
+    lassign [device $name sg13_hv_pmos $x $array_y $unit] ux1 uy1 ux2 uy2
+    set top [expr {max($top, $uy2)}]
+    lassign [pin $name B] bx ring_y
+    set centre [expr {($ux1 + $ux2) / 2.0}]
+    set vbp_x [expr {$centre - 2.0}]
+    set avdd_x [expr {$centre + 2.0}]
+    set low [dict create]
+    set row 0
+    foreach net $nets {
+        lassign [pin $name D$row] dx dy
+        lassign [pin $name S$row] sx sy
+        lassign [pin $name G$row] gx gy
+        hwire metal1 $sy $sx [expr {$ux2 - 0.3}] 0.2
+        if {$net eq {}} {
+            hwire metal1 $dy [expr {$ux1 + 0.3}] $dx 0.2
+            hwire metal2 $dy [expr {$dx - 0.6}] $dx
+            via 1 $avdd_x $gy
+        } else {
+            set tx [dict get $track_x $net]
+            hwire metal2 $dy $tx $dx
+            via 2 $tx $dy
+            if {![dict exists $low $net]} {dict set low $net $dy}
+            dict set high $net $dy
+            via 1 $vbp_x $gy
+            set has_vbp 1
+        }
+        if {$row == 0} {set first_gate $gy}
+        set last_gate $gy
+        incr row
+    }
+    via 1 $avdd_x $ring_y
+    vwire metal2 $avdd_x $ring_y [expr {$top + 4.0}]
+    lappend straps $avdd_x
+    if {$k > 0} {
+        vwire metal2 $vbp_x $first_gate [expr {$top + 1.6}]
+        via 2 $vbp_x [expr {$top + 1.6}]
+        lappend vbp_straps $vbp_x
+        foreach net $used {
+            set tx [dict get $track_x $net]
+            set bottom [dict get $bus_y $net]
+            vwire metal3 $tx $bottom [dict get $high $net]
+            stack 3 5 $tx $bottom
+            widen $net $tx
+        }
+    }
+    set x [expr {$ux2 + 3.0}]
+    incr col
+}
+
+# trim buses on Metal5 between the array and the switches
+foreach net $bus_nets {
+    lassign [dict get $span $net] lo hi
+    hwire metal5 [dict get $bus_y $net] $lo $hi
+}
+
+# bias line and supply rails
+set vbp_y [expr {$top + 1.6}]
+hwire metal3 $vbp_y [lindex $vbp_straps 0] [lindex $vbp_straps end]
+port_label VBP metal3 [lindex $vbp_straps 0] $vbp_y
+set rail_top [expr {$top + 3.0}]
+set right [expr {$x - 3.0}]
+foreach layer {metal1 metal2} {
+    rect $layer $rail_x 0.5 [expr {$rail_x + 3.0}] [expr {$rail_top + 3.0}]
+    rect $layer $rail_x $rail_top $right [expr {$rail_top + 3.0}]
+}
+rect via1 [expr {$rail_x + 0.2}] 0.7 [expr {$rail_x + 2.8}] [expr {$rail_top + 2.8}]
+rect via1 [expr {$rail_x + 0.2}] [expr {$rail_top + 0.2}] [expr {$right - 0.2}] [expr {$rail_top + 2.8}]
+port_label AVDD metal2 [expr {$rail_x + 1.5}] 1.0
+
+write_gds trimdac
 quit -noprompt
