@@ -5,7 +5,7 @@ XSCHEM := PDK=ihp-sg13g2 xschem --rcfile xschemrc --tcl 'set top_is_subckt 1; se
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all netlist rtl venv test sim check clean
+.PHONY: all netlist rtl layout venv test sim check clean
 all: netlist rtl
 
 netlist: $(NETLISTS)
@@ -15,6 +15,15 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) -o $(@D) -N $(@F) $< >/dev/null
 	@test -s $@
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+# magic exits 0 whatever the script did, so the GDS files are the verdict
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/buffer.gds build/layout/trimdac.gds
+	$(MAGIC) layout/core.tcl </dev/null >build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
+	@for cell in buffer trimdac; do test -s build/layout/$$cell.gds || { tail -20 build/layout.log; echo "build/layout/$$cell.gds is missing or empty"; exit 1; }; done
 
 rtl: build/rtl/nestap_cal.vvp
 

@@ -313,10 +313,10 @@ proc channel {x_left rails ports} {
     foreach net $ports {
         if {[dict exists $rail_x $net]} {
             set x [expr {[lindex [dict get $rail_x $net] 0] + 1.5}]
-            port_label $net metal2 $x [expr {$y_lo - 1.0}]
+            port_label $net metal2 $x [expr {$y_lo - 1.9}]
         } elseif {[dict exists $trunk_x $net]} {
             set ys [lsort -real [lmap track [dict get $tracks $net] {lindex $track 0}]]
-            port_label $net metal4 [dict get $trunk_x $net] [lindex $ys 0]
+            port_label $net metal4 [dict get $trunk_x $net] [expr {[lindex $ys 0] + 0.4}]
         } elseif {[dict exists $tracks $net]} {
             lassign [lindex [dict get $tracks $net] 0] y x1 x2
             port_label $net metal3 [expr {($x1 + $x2) / 2.0}] $y
@@ -524,7 +524,7 @@ via 2 [expr {$rail_x + 1.5}] [dict get $sd_y AVDD]
 foreach net {SUMA SUMB VSS} {
     lassign [dict get $span $net] lo hi
     hwire metal3 [dict get $sd_y $net] $lo $hi
-    port_label $net metal3 $lo [dict get $sd_y $net]
+    port_label $net metal3 [expr {$lo + 0.4}] [dict get $sd_y $net]
 }
 foreach net $gate_nets {
     lassign [dict get $span $net] lo hi
@@ -610,7 +610,7 @@ foreach net $bus_nets {
 # bias line and supply rails
 set vbp_y [expr {$top + 1.6}]
 hwire metal3 $vbp_y [lindex $vbp_straps 0] [lindex $vbp_straps end]
-port_label VBP metal3 [lindex $vbp_straps 0] $vbp_y
+port_label VBP metal3 [expr {[lindex $vbp_straps 0] + 0.4}] $vbp_y
 set rail_top [expr {$top + 3.0}]
 set right [expr {$x - 3.0}]
 foreach layer {metal1 metal2} {
@@ -619,7 +619,7 @@ foreach layer {metal1 metal2} {
 }
 rect via1 [expr {$rail_x + 0.2}] 0.7 [expr {$rail_x + 2.8}] [expr {$rail_top + 2.8}]
 rect via1 [expr {$rail_x + 0.2}] [expr {$rail_top + 0.2}] [expr {$right - 0.2}] [expr {$rail_top + 2.8}]
-port_label AVDD metal2 [expr {$rail_x + 1.5}] 1.0
+port_label AVDD metal2 [expr {$rail_x + 1.5}] 0.6
 
 write_gds trimdac
 quit -noprompt
