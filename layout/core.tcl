@@ -523,7 +523,7 @@ hwire metal3 [dict get $sd_y AVDD] [expr {$rail_x + 1.5}] $tab_x
 via 2 [expr {$rail_x + 1.5}] [dict get $sd_y AVDD]
 foreach net {SUMA SUMB VSS} {
     lassign [dict get $span $net] lo hi
-    hwire metal3 [dict get $sd_y $net] $lo $hi
+    hwire metal3 [dict get $sd_y $net] $lo [expr {max($hi, $lo + 1.0)}]
     port_label $net metal3 [expr {$lo + 0.4}] [dict get $sd_y $net]
 }
 foreach net $gate_nets {
