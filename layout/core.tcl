@@ -162,7 +162,7 @@ proc band {y x devices} {
         dict set sd_y $net [expr {$y + $k * $pitch}]
         incr k
     }
-    set row_y [expr {$y + ($k - 1) * $pitch + 1.6}]
+    set row_y [expr {$y + ($k - 1) * $pitch + 0.8}]
 
     # place
     set top $row_y
@@ -205,7 +205,7 @@ proc band {y x devices} {
     set gate_y [dict create]
     set k 0
     foreach net $gate_nets {
-        dict set gate_y $net [expr {$top + 1.6 + $k * $pitch}]
+        dict set gate_y $net [expr {$top + 0.8 + $k * $pitch}]
         incr k
     }
 
@@ -241,7 +241,7 @@ proc band {y x devices} {
             add_track $net [dict get $gate_y $net] {*}$range
         }
     }
-    return [list $cursor [expr {$top + 1.6 + ([llength $gate_nets] - 1) * $pitch}] $terminals]
+    return [list $cursor [expr {$top + 0.8 + ([llength $gate_nets] - 1) * $pitch}] $terminals]
 }
 
 # join every net's tracks through the channel, label the ports
@@ -349,50 +349,51 @@ set tracks [dict create]
 set x0 20.0
 set y 2.0
 
-# bottom mirror, cascodes to the mirror, n tail mirror, second stage, nulling resistor
+# bottom mirror, its cascodes and the second stage
 set mirror [fingers {D A B B A D} {A {GA XA VSS} B {GB XA VSS} D {VSS VSS VSS}}]
 lassign [band $y $x0 [list \
     [list mbottom sg13_hv_nmos [mos_params sg13_hv_nmos 8 8 6] VSS $mirror] \
     [list mcasn sg13_hv_nmos [mos_params sg13_hv_nmos 4 1 2] VSS {{XA VBNC GA} {X VBNC GB}}] \
-    [list mtail sg13_hv_nmos [mos_params sg13_hv_nmos 4 4 2] VSS {{NT NT VSS} {TN NT VSS}}] \
     [list msecond sg13_hv_nmos [mos_params sg13_hv_nmos 10 1 4] VSS [repeat 4 {OUT X VSS}]] \
 ]] right_b1 top_b1
-set y [expr {$top_b1 + 2.0}]
+set y [expr {$top_b1 + 1.0}]
 
+# n-pair with the nulling resistor, then the n-pair's other row with the tail mirror
 set npair_top [fingers {D A B B A D} {A {SUMA VN TN} B {SUMB VP TN} D {VSS VSS VSS}}]
 set npair_bottom [fingers {D B A A B D} {A {SUMA VN TN} B {SUMB VP TN} D {VSS VSS VSS}}]
 lassign [band $y $x0 [list \
     [list npair0 sg13_hv_nmos [mos_params sg13_hv_nmos 2.25 6 6] VSS $npair_bottom] \
     [list rzero rppd {w 1 l 38 bar 0 orient 90 extra {R1 X down}} VSS {}] \
 ]] right_b2 top_b2 terminals_b2
-set y [expr {$top_b2 + 2.0}]
+set y [expr {$top_b2 + 1.0}]
 lassign [band $y $x0 [list \
     [list npair1 sg13_hv_nmos [mos_params sg13_hv_nmos 2.25 6 6] VSS $npair_top] \
+    [list mtail sg13_hv_nmos [mos_params sg13_hv_nmos 4 4 2] VSS {{NT NT VSS} {TN NT VSS}}] \
 ]] right_b3 top_b3
-set y [expr {$top_b3 + 2.0}]
+set y [expr {$top_b3 + 1.0}]
 
 set ppair_map {A {GA VN TP} B {GB VP TP} S {NT VREF TP} D {TP TP TP}}
 lassign [band $y $x0 [list \
     [list ppair0 sg13_hv_pmos [mos_params sg13_hv_pmos 10 6 8] TP [fingers {D S A B B A S D} $ppair_map]] \
 ]] right_b4 top_b4
-set y [expr {$top_b4 + 2.0}]
+set y [expr {$top_b4 + 1.0}]
 lassign [band $y $x0 [list \
     [list ppair1 sg13_hv_pmos [mos_params sg13_hv_pmos 10 6 8] TP [fingers {D S B A A B S D} $ppair_map]] \
 ]] right_b5 top_b5
-set y [expr {$top_b5 + 2.0}]
+set y [expr {$top_b5 + 1.0}]
 
 set fold [fingers [concat D [lrepeat 11 A B] D] {A {SUMA VBP AVDD} B {SUMB VBP AVDD} D {AVDD AVDD AVDD}}]
 lassign [band $y $x0 [list \
     [list mfold sg13_hv_pmos [mos_params sg13_hv_pmos 4 4 24] AVDD $fold] \
     [list mcasp sg13_hv_pmos [mos_params sg13_hv_pmos 8 1 2] AVDD {{XA VBPC SUMA} {X VBPC SUMB}}] \
 ]] right_b6 top_b6
-set y [expr {$top_b6 + 2.0}]
+set y [expr {$top_b6 + 1.0}]
 
 set load_row [concat [lrepeat 30 {OUT VBP AVDD}] [lrepeat 4 {TP VBP AVDD}]]
 lassign [band $y $x0 [list \
     [list mload0 sg13_hv_pmos [mos_params sg13_hv_pmos 2 2 34] AVDD $load_row] \
 ]] right_b7 top_b7
-set y [expr {$top_b7 + 2.0}]
+set y [expr {$top_b7 + 1.0}]
 lassign [band $y $x0 [list \
     [list mload1 sg13_hv_pmos [mos_params sg13_hv_pmos 2 2 34] AVDD $load_row] \
 ]] right_b8 top_b8
