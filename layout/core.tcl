@@ -130,7 +130,7 @@ proc add_track {net y x1 x2} {
 
 proc mos_params {kind w l nf} {
     return [list w $w l $l nf $nf guard 1 topc 1 botc 0 doverlap 0 \
-        diff_spacing 0.61 diff_gate_space 0.6 viasrc 100 viadrn 100 viagate 100]
+        diff_spacing 0.45 diff_gate_space 0.6 viasrc 100 viadrn 100 viagate 100]
 }
 
 # devices: list of {name kind params ring_net fingers}, fingers a list of {d g s}
@@ -172,9 +172,9 @@ proc band {y x devices} {
         lassign $dev name kind params ring fingers
         set orient 0
         if {[dict exists $params orient]} {set orient [dict get $params orient]}
-        set gen [dict remove $params extra orient]
+        set gen [dict remove $params extra orient tall]
         lassign [device $name $kind $cursor $row_y $gen $orient] x1 y1 x2 y2
-        if {$y2 > $top} {set top $y2}
+        if {$y2 > $top && ![dict exists $params tall]} {set top $y2}
         set xp 0
         foreach finger $fingers {
             lassign $finger d g s
@@ -349,22 +349,22 @@ set tracks [dict create]
 set x0 20.0
 set y 2.0
 
-# bottom mirror, its cascodes and the second stage
+# bottom mirror, its cascodes and the nulling resistor
 set mirror [fingers {D A B B A D} {A {GA XA VSS} B {GB XA VSS} D {VSS VSS VSS}}]
 lassign [band $y $x0 [list \
     [list mbottom sg13_hv_nmos [mos_params sg13_hv_nmos 8 8 6] VSS $mirror] \
     [list mcasn sg13_hv_nmos [mos_params sg13_hv_nmos 4 1 2] VSS {{XA VBNC GA} {X VBNC GB}}] \
-    [list msecond sg13_hv_nmos [mos_params sg13_hv_nmos 10 1 4] VSS [repeat 4 {OUT X VSS}]] \
+    [list rzero rppd {w 1 l 38 bar 0 tall 1 extra {R2 X down}} VSS {}] \
 ]] right_b1 top_b1
 set y [expr {$top_b1 + 1.0}]
 
-# n-pair with the nulling resistor, then the n-pair's other row with the tail mirror
+# n-pair rows, the lower one with the second stage, the upper one with the tail mirror
 set npair_top [fingers {D A B B A D} {A {SUMA VN TN} B {SUMB VP TN} D {VSS VSS VSS}}]
 set npair_bottom [fingers {D B A A B D} {A {SUMA VN TN} B {SUMB VP TN} D {VSS VSS VSS}}]
 lassign [band $y $x0 [list \
     [list npair0 sg13_hv_nmos [mos_params sg13_hv_nmos 2.25 6 6] VSS $npair_bottom] \
-    [list rzero rppd {w 1 l 38 bar 0 orient 90 extra {R1 X down}} VSS {}] \
-]] right_b2 top_b2 terminals_b2
+    [list msecond sg13_hv_nmos [mos_params sg13_hv_nmos 10 1 4] VSS [repeat 4 {OUT X VSS}]] \
+]] right_b2 top_b2
 set y [expr {$top_b2 + 1.0}]
 lassign [band $y $x0 [list \
     [list npair1 sg13_hv_nmos [mos_params sg13_hv_nmos 2.25 6 6] VSS $npair_top] \
@@ -379,13 +379,13 @@ lassign [band $y $x0 [list \
 set y [expr {$top_b4 + 1.0}]
 lassign [band $y $x0 [list \
     [list ppair1 sg13_hv_pmos [mos_params sg13_hv_pmos 10 6 8] TP [fingers {D S B A A B S D} $ppair_map]] \
+    [list mcasp sg13_hv_pmos [mos_params sg13_hv_pmos 8 1 2] AVDD {{XA VBPC SUMA} {X VBPC SUMB}}] \
 ]] right_b5 top_b5
 set y [expr {$top_b5 + 1.0}]
 
 set fold [fingers [concat D [lrepeat 11 A B] D] {A {SUMA VBP AVDD} B {SUMB VBP AVDD} D {AVDD AVDD AVDD}}]
 lassign [band $y $x0 [list \
     [list mfold sg13_hv_pmos [mos_params sg13_hv_pmos 4 4 24] AVDD $fold] \
-    [list mcasp sg13_hv_pmos [mos_params sg13_hv_pmos 8 1 2] AVDD {{XA VBPC SUMA} {X VBPC SUMB}}] \
 ]] right_b6 top_b6
 set y [expr {$top_b6 + 1.0}]
 
@@ -400,7 +400,7 @@ lassign [band $y $x0 [list \
 
 set trunks [channel 2.0 {VSS AVDD} {VP VN AVDD VSS VBP VBPC VBNC VREF OUT SUMA SUMB}]
 
-# miller capacitor beside the second stage
+# miller capacitor beside the second stage and the resistor
 set cap_x [expr {max($right_b1, $right_b2, $right_b3) + 4.0}]
 lassign [device ccomp cap_cmim $cap_x 2.0 {w 50 l 50 wmax 50 lmax 50}] cx1 cy1 cx2 cy2
 
@@ -412,8 +412,8 @@ hwire metal3 $out_y $out_x2 $out_x
 stack 3 5 $out_x $out_y
 hwire metal5 $out_y $out_x [expr {$cx1 + 2.0}] 1.0
 
-# top plate to the resistor end on TopMetal1
-lassign [pin rzero R2] nz_x nz_y
+# top plate to the resistor's upper end on TopMetal1
+lassign [pin rzero R1] nz_x nz_y
 stack 2 6 $nz_x $nz_y
 lassign [pin ccomp C1] c1_x c1_y
 hwire metal6 $nz_y $nz_x [expr {$cx1 + 5.0}] 2.0
