@@ -4,7 +4,6 @@ drc off
 snap internal
 
 set pitch 0.8
-set wire 0.3
 
 proc snap {v} {
     return [format %.3f [expr {round($v / 0.005) * 0.005}]]
@@ -115,11 +114,9 @@ layout.write(sys.argv[1])
 
 # mos rows, tracks and trunks
 #
-# A band is one row of generated devices. Source and drain contacts drop
-# on Metal2 to Metal3 tracks below the row, gates rise to tracks above it,
-# and each ring reaches its own net through a Metal1 tab at its left.
-# Tracks run left into a channel of Metal4 trunks, one trunk a net, and
-# the supply tracks run on to the Metal1 and Metal2 rails at the far left.
+# Contacts drop on Metal2 to Metal3 tracks below each row and gates rise
+# to tracks above it. The tracks run left to one Metal4 trunk a net, or
+# on to the supply rails.
 
 set tracks [dict create]
 
@@ -128,7 +125,10 @@ proc add_track {net y x1 x2} {
     dict lappend tracks $net [list $y $x1 $x2]
 }
 
-proc mos_params {kind w l nf} {
+# The wider finger and ring spacing leaves room for a Metal2 drop at
+# every contact, and keeps the ring's implant clear of the gates on the
+# side without a gate contact.
+proc mos_params {w l nf} {
     return [list w $w l $l nf $nf guard 1 topc 1 botc 0 doverlap 0 \
         diff_spacing 0.45 diff_gate_space 0.6 viasrc 100 viadrn 100 viagate 100]
 }
@@ -180,7 +180,8 @@ proc band {y x devices} {
             lassign $finger d g s
             foreach {label net side} [list D$xp $d down S$xp $s down G$xp $g up] {
                 set at [pin $name $label]
-                if {$at ne {}} {lappend terminals [list $net $side {*}$at]}
+                if {$at eq {}} {error "no label $label on $name"}
+                lappend terminals [list $net $side {*}$at]
             }
             incr xp
         }
@@ -220,7 +221,7 @@ proc band {y x devices} {
             set track [dict get $gate_y $net]
             set key g/$net
         } else {
-            continue
+            error "terminal $terminal has no side"
         }
         vwire metal2 $tx $ty $track
         via 2 $tx $track
@@ -324,11 +325,6 @@ proc channel {x_left rails ports} {
             error "port $net has no wire"
         }
     }
-    return $trunk_x
-}
-
-proc repeat {count item} {
-    return [lrepeat $count $item]
 }
 
 # pattern letters map to fingers, for example {A B B A} with A {SUMA VN TN}
@@ -349,56 +345,60 @@ set tracks [dict create]
 set x0 20.0
 set y 2.0
 
-# bottom mirror, its cascodes and the nulling resistor
+# bottom mirror in 8u/8u units, its cascodes, the nulling resistor upright
 set mirror [fingers {D A B B A D} {A {GA XA VSS} B {GB XA VSS} D {VSS VSS VSS}}]
 lassign [band $y $x0 [list \
-    [list mbottom sg13_hv_nmos [mos_params sg13_hv_nmos 8 8 6] VSS $mirror] \
-    [list mcasn sg13_hv_nmos [mos_params sg13_hv_nmos 4 1 2] VSS {{XA VBNC GA} {X VBNC GB}}] \
+    [list mbottom sg13_hv_nmos [mos_params 8 8 6] VSS $mirror] \
+    [list mcasn sg13_hv_nmos [mos_params 4 1 2] VSS {{XA VBNC GA} {X VBNC GB}}] \
     [list rzero rppd {w 1 l 38 bar 0 tall 1 extra {R2 X down}} VSS {}] \
 ]] right_b1 top_b1
 set y [expr {$top_b1 + 1.0}]
 
-# n-pair rows, the lower one with the second stage, the upper one with the tail mirror
+# n-pair in 2.25u/6u units, BAAB under ABBA, the second stage as four 10u
+# fingers and the n tail mirror beside it
 set npair_top [fingers {D A B B A D} {A {SUMA VN TN} B {SUMB VP TN} D {VSS VSS VSS}}]
 set npair_bottom [fingers {D B A A B D} {A {SUMA VN TN} B {SUMB VP TN} D {VSS VSS VSS}}]
 lassign [band $y $x0 [list \
-    [list npair0 sg13_hv_nmos [mos_params sg13_hv_nmos 2.25 6 6] VSS $npair_bottom] \
-    [list msecond sg13_hv_nmos [mos_params sg13_hv_nmos 10 1 4] VSS [repeat 4 {OUT X VSS}]] \
+    [list npair0 sg13_hv_nmos [mos_params 2.25 6 6] VSS $npair_bottom] \
+    [list msecond sg13_hv_nmos [mos_params 10 1 4] VSS [lrepeat 4 {OUT X VSS}]] \
 ]] right_b2 top_b2
 set y [expr {$top_b2 + 1.0}]
 lassign [band $y $x0 [list \
-    [list npair1 sg13_hv_nmos [mos_params sg13_hv_nmos 2.25 6 6] VSS $npair_top] \
-    [list mtail sg13_hv_nmos [mos_params sg13_hv_nmos 4 4 2] VSS {{NT NT VSS} {TN NT VSS}}] \
+    [list npair1 sg13_hv_nmos [mos_params 2.25 6 6] VSS $npair_top] \
+    [list mtail sg13_hv_nmos [mos_params 4 4 2] VSS {{NT NT VSS} {TN NT VSS}}] \
 ]] right_b3 top_b3
 set y [expr {$top_b3 + 1.0}]
 
+# p-pair in 10u/6u units, with the tail switch's units inside the end dummies
 set ppair_map {A {GA VN TP} B {GB VP TP} S {NT VREF TP} D {TP TP TP}}
 lassign [band $y $x0 [list \
-    [list ppair0 sg13_hv_pmos [mos_params sg13_hv_pmos 10 6 8] TP [fingers {D S A B B A S D} $ppair_map]] \
+    [list ppair0 sg13_hv_pmos [mos_params 10 6 8] TP [fingers {D S A B B A S D} $ppair_map]] \
 ]] right_b4 top_b4
 set y [expr {$top_b4 + 1.0}]
 lassign [band $y $x0 [list \
-    [list ppair1 sg13_hv_pmos [mos_params sg13_hv_pmos 10 6 8] TP [fingers {D S B A A B S D} $ppair_map]] \
-    [list mcasp sg13_hv_pmos [mos_params sg13_hv_pmos 8 1 2] AVDD {{XA VBPC SUMA} {X VBPC SUMB}}] \
+    [list ppair1 sg13_hv_pmos [mos_params 10 6 8] TP [fingers {D S B A A B S D} $ppair_map]] \
+    [list mcasp sg13_hv_pmos [mos_params 8 1 2] AVDD {{XA VBPC SUMA} {X VBPC SUMB}}] \
 ]] right_b5 top_b5
 set y [expr {$top_b5 + 1.0}]
 
+# fold sources interleaved on one gate line
 set fold [fingers [concat D [lrepeat 11 A B] D] {A {SUMA VBP AVDD} B {SUMB VBP AVDD} D {AVDD AVDD AVDD}}]
 lassign [band $y $x0 [list \
-    [list mfold sg13_hv_pmos [mos_params sg13_hv_pmos 4 4 24] AVDD $fold] \
+    [list mfold sg13_hv_pmos [mos_params 4 4 24] AVDD $fold] \
 ]] right_b6 top_b6
 set y [expr {$top_b6 + 1.0}]
 
+# second-stage load, 30 units a row, and four tail-source units at each row end
 set load_row [concat [lrepeat 30 {OUT VBP AVDD}] [lrepeat 4 {TP VBP AVDD}]]
 lassign [band $y $x0 [list \
-    [list mload0 sg13_hv_pmos [mos_params sg13_hv_pmos 2 2 34] AVDD $load_row] \
+    [list mload0 sg13_hv_pmos [mos_params 2 2 34] AVDD $load_row] \
 ]] right_b7 top_b7
 set y [expr {$top_b7 + 1.0}]
 lassign [band $y $x0 [list \
-    [list mload1 sg13_hv_pmos [mos_params sg13_hv_pmos 2 2 34] AVDD $load_row] \
+    [list mload1 sg13_hv_pmos [mos_params 2 2 34] AVDD $load_row] \
 ]] right_b8 top_b8
 
-set trunks [channel 2.0 {VSS AVDD} {VP VN AVDD VSS VBP VBPC VBNC VREF OUT SUMA SUMB}]
+channel 2.0 {VSS AVDD} {VP VN AVDD VSS VBP VBPC VBNC VREF OUT SUMA SUMB}
 
 # miller capacitor beside the second stage and the resistor
 set cap_x [expr {max($right_b1, $right_b2, $right_b3) + 4.0}]
@@ -442,6 +442,7 @@ set columns [list \
     [lrepeat 18 {}] \
 ]
 
+# one ring a column of 18 units, the outer columns and rows dummies
 set unit [list w 0.5 l 33 nf 1 m 18 guard 1 topc 1 botc 0 doverlap 0 \
     diff_spacing 0.61 diff_gate_space 0.6 viasrc 0 viadrn 100 viagate 0]
 # the gate contact moves up to clear the drain's Metal2 at l = 0.5 um
@@ -460,7 +461,7 @@ set gate_nets {TRIM0 TRIMB0 TRIM1 TRIMB1 TRIM2 TRIMB2 TRIM3 TRIMB3 TRIM4 TRIMB4 
 set rail_x 2.0
 set x_start [expr {$rail_x + 5.0}]
 
-# switch row, its tracks below for drains and above for gates
+# switch row, its tracks below for drains and above for gates, then the trim buses
 set sd_y [dict create]
 set k 0
 foreach net $sd_nets {
@@ -468,8 +469,7 @@ foreach net $sd_nets {
     incr k
 }
 set switch_y [expr {2.0 + ($k - 1) * $pitch + 1.6}]
-set switch_x 48.0
-lassign [device switches sg13_hv_pmos $switch_x $switch_y $switch] sx1 sy1 sx2 sy2
+lassign [device switches sg13_hv_pmos $x_start $switch_y $switch] sx1 sy1 sx2 sy2
 set gate_y [dict create]
 set k 0
 foreach net $gate_nets {
@@ -495,22 +495,95 @@ proc widen {key x} {
     }
 }
 
+# unit columns, drains left on Metal2 to Metal3 tracks in the channel,
+# sources right on Metal1 to the ring, gates to Metal2 straps
+set x $x_start
+set top 0
+set col 0
+foreach nets $columns {
+    set used {}
+    foreach net $nets {
+        if {$net ne {} && $net ni $used} {lappend used $net}
+    }
+    set used [lsort $used]
+    set track_x [dict create]
+    set k 0
+    foreach net $used {
+        dict set track_x $net [expr {$x + 1.0 + $k * $pitch}]
+        incr k
+    }
+    if {$k > 0} {set x [expr {$x + 1.0 + $k * $pitch + 0.6}]}
+    set name unit$col
+    lassign [device $name sg13_hv_pmos $x $array_y $unit] ux1 uy1 ux2 uy2
+    if {$col == 1} {set active_bbox [list $ux1 $uy1 $ux2 $uy2]}
+    set top [expr {max($top, $uy2)}]
+    lassign [pin $name B] bx ring_y
+    set centre [expr {($ux1 + $ux2) / 2.0}]
+    set vbp_x [expr {$centre - 2.0}]
+    set avdd_x [expr {$centre + 2.0}]
+    set high [dict create]
+    set row 0
+    foreach net $nets {
+        lassign [pin $name D$row] dx dy
+        lassign [pin $name S$row] sx sy
+        lassign [pin $name G$row] gx gy
+        hwire metal1 $sy $sx [expr {$ux2 - 0.3}] 0.2
+        if {$net eq {}} {
+            hwire metal1 $dy [expr {$ux1 + 0.3}] $dx 0.2
+            hwire metal2 $dy [expr {$dx - 0.6}] $dx
+            via 1 $avdd_x $gy
+        } else {
+            set tx [dict get $track_x $net]
+            hwire metal2 $dy $tx $dx
+            via 2 $tx $dy
+            dict set high $net $dy
+            via 1 $vbp_x $gy
+        }
+        if {$row == 0} {set first_gate $gy}
+        incr row
+    }
+    via 1 $avdd_x $ring_y
+    vwire metal2 $avdd_x $ring_y [expr {$top + 4.0}]
+    if {$k > 0} {
+        vwire metal2 $vbp_x $first_gate [expr {$top + 1.6}]
+        via 2 $vbp_x [expr {$top + 1.6}]
+        lappend vbp_straps $vbp_x
+        foreach net $used {
+            set tx [dict get $track_x $net]
+            set bottom [dict get $bus_y $net]
+            vwire metal3 $tx $bottom [dict get $high $net]
+            stack 3 5 $tx $bottom
+            widen $net $tx
+        }
+    }
+    set array_right $ux2
+    set x [expr {$ux2 + 3.0}]
+    incr col
+}
+
+# switches under the middle of the first active column, clear of the channels
+set centre [expr {([lindex $active_bbox 0] + [lindex $active_bbox 2]) / 2.0}]
+select cell switches
+move to [snap [expr {$centre - ($sx2 - $sx1) / 2.0}]]um [snap $sy1]um
+lassign [box values] sx1 sy1 sx2 sy2
+select clear
+
 set xp 0
 foreach finger $switch_fingers {
     lassign $finger d g s
-    lassign [pin switches D$xp] x y
-    vwire metal2 $x $y [dict get $sd_y $d]
-    via 2 $x [dict get $sd_y $d]
-    widen $d $x
-    lassign [pin switches G$xp] x y
-    vwire metal2 $x $y [dict get $gate_y $g]
-    via 2 $x [dict get $gate_y $g]
-    widen $g $x
-    lassign [pin switches S$xp] x y
-    stack 2 4 $x $y
-    vwire metal4 $x $y [dict get $bus_y $s]
-    via 4 $x [dict get $bus_y $s]
-    widen $s $x
+    lassign [pin switches D$xp] px py
+    vwire metal2 $px $py [dict get $sd_y $d]
+    via 2 $px [dict get $sd_y $d]
+    widen $d $px
+    lassign [pin switches G$xp] px py
+    vwire metal2 $px $py [dict get $gate_y $g]
+    via 2 $px [dict get $gate_y $g]
+    widen $g $px
+    lassign [pin switches S$xp] px py
+    stack 2 4 $px $py
+    vwire metal4 $px $py [dict get $bus_y $s]
+    via 4 $px [dict get $bus_y $s]
+    widen $s $px
     incr xp
 }
 lassign [pin switches B] bx by
@@ -533,75 +606,6 @@ foreach net $gate_nets {
     port_label $net metal3 [expr {$sx1 - 1.0}] [dict get $gate_y $net]
 }
 
-# unit columns, drains left on Metal2 to Metal3 tracks in the channel,
-# sources right on Metal1 to the ring, gates to Metal2 straps
-set x $x_start
-set top 0
-set straps {}
-set col 0
-foreach nets $columns {
-    set used {}
-    foreach net $nets {
-        if {$net ne {} && $net ni $used} {lappend used $net}
-    }
-    set used [lsort $used]
-    set track_x [dict create]
-    set k 0
-    foreach net $used {
-        dict set track_x $net [expr {$x + 1.0 + $k * $pitch}]
-        incr k
-    }
-    if {$k > 0} {set x [expr {$x + 1.0 + $k * $pitch + 0.6}]}
-    set name unit$col
-    lassign [device $name sg13_hv_pmos $x $array_y $unit] ux1 uy1 ux2 uy2
-    set top [expr {max($top, $uy2)}]
-    lassign [pin $name B] bx ring_y
-    set centre [expr {($ux1 + $ux2) / 2.0}]
-    set vbp_x [expr {$centre - 2.0}]
-    set avdd_x [expr {$centre + 2.0}]
-    set low [dict create]
-    set row 0
-    foreach net $nets {
-        lassign [pin $name D$row] dx dy
-        lassign [pin $name S$row] sx sy
-        lassign [pin $name G$row] gx gy
-        hwire metal1 $sy $sx [expr {$ux2 - 0.3}] 0.2
-        if {$net eq {}} {
-            hwire metal1 $dy [expr {$ux1 + 0.3}] $dx 0.2
-            hwire metal2 $dy [expr {$dx - 0.6}] $dx
-            via 1 $avdd_x $gy
-        } else {
-            set tx [dict get $track_x $net]
-            hwire metal2 $dy $tx $dx
-            via 2 $tx $dy
-            if {![dict exists $low $net]} {dict set low $net $dy}
-            dict set high $net $dy
-            via 1 $vbp_x $gy
-            set has_vbp 1
-        }
-        if {$row == 0} {set first_gate $gy}
-        set last_gate $gy
-        incr row
-    }
-    via 1 $avdd_x $ring_y
-    vwire metal2 $avdd_x $ring_y [expr {$top + 4.0}]
-    lappend straps $avdd_x
-    if {$k > 0} {
-        vwire metal2 $vbp_x $first_gate [expr {$top + 1.6}]
-        via 2 $vbp_x [expr {$top + 1.6}]
-        lappend vbp_straps $vbp_x
-        foreach net $used {
-            set tx [dict get $track_x $net]
-            set bottom [dict get $bus_y $net]
-            vwire metal3 $tx $bottom [dict get $high $net]
-            stack 3 5 $tx $bottom
-            widen $net $tx
-        }
-    }
-    set x [expr {$ux2 + 3.0}]
-    incr col
-}
-
 # trim buses on Metal5 between the array and the switches
 foreach net $bus_nets {
     lassign [dict get $span $net] lo hi
@@ -613,7 +617,7 @@ set vbp_y [expr {$top + 1.6}]
 hwire metal3 $vbp_y [lindex $vbp_straps 0] [lindex $vbp_straps end]
 port_label VBP metal3 [expr {[lindex $vbp_straps 0] + 0.4}] $vbp_y
 set rail_top [expr {$top + 3.0}]
-set right [expr {$x - 3.0}]
+set right $array_right
 foreach layer {metal1 metal2} {
     rect $layer $rail_x 0.5 [expr {$rail_x + 3.0}] [expr {$rail_top + 3.0}]
     rect $layer $rail_x $rail_top $right [expr {$rail_top + 3.0}]
