@@ -275,12 +275,32 @@ def measure(paths):
     return lines
 
 
-def main(argv):
-    if not argv:
-        print("usage: python3 layout/rules.py GDS [GDS ...]", file=sys.stderr)
-        return 2
+def drawn_cells(netlist, pattern):
+    """GDS paths of the subcircuits that a netlist defines, by a {cell} pattern."""
     try:
-        lines = measure(argv)
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise LayoutError(f"{netlist}: {error.strerror}")
+    names = [line.split()[1] for line in text.splitlines() if line.lower().startswith(".subckt ") and len(line.split()) > 1]
+    if not names:
+        raise LayoutError(f"{netlist}: no subcircuit")
+    return [pattern.format(cell=name) for name in names]
+
+
+def main(argv):
+    usage = "usage: python3 layout/rules.py GDS [GDS ...] | --netlist NETLIST --layout 'build/layout/{cell}.gds'"
+    try:
+        if argv[:1] == ["--netlist"]:
+            if len(argv) != 4 or argv[2] != "--layout" or "{cell}" not in argv[3]:
+                print(usage, file=sys.stderr)
+                return 2
+            paths = drawn_cells(argv[1], argv[3])
+        elif argv and not argv[0].startswith("-"):
+            paths = argv
+        else:
+            print(usage, file=sys.stderr)
+            return 2
+        lines = measure(paths)
     except LayoutError as error:
         print(f"rules.py: {error}", file=sys.stderr)
         return 1

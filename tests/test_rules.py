@@ -305,3 +305,27 @@ def test_plot_missing_file_fails(tmp_path):
     assert result.returncode != 0
     assert "no such file" in result.stderr
     assert not (tmp_path / "core.png").exists()
+
+
+@pytest.mark.parametrize("order", [(19.0, 21.0), (21.0, 19.0)])
+def test_netlist_names_the_cells(tmp_path, order):
+    for name, far_end in zip(["buffer", "trimdac"], order):
+        nplus_bar(far_end).write(tmp_path / f"{name}.gds", name=name)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* the cells\n.subckt buffer A B\n.ends\n.SUBCKT trimdac C\n.ends\n")
+    figures, _ = measured("--netlist", netlist, "--layout", tmp_path / "{cell}.gds")
+    assert figures["tie_distance_um"] == pytest.approx(21.0, abs=0.13)
+
+
+def test_netlist_cell_without_layout_fails(tmp_path):
+    nplus_bar(19.0).write(tmp_path / "buffer.gds", name="buffer")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt buffer A B\n.ends\n.subckt trimdac C\n.ends\n")
+    assert "no such file" in refused("--netlist", netlist, "--layout", tmp_path / "{cell}.gds")
+
+
+def test_netlist_without_subcircuit_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* nothing here\nr1 a b 1k\n")
+    assert "no subcircuit" in refused("--netlist", netlist, "--layout", tmp_path / "{cell}.gds")
+    assert "No such file" in refused("--netlist", tmp_path / "missing.spice", "--layout", tmp_path / "{cell}.gds")
