@@ -52,6 +52,13 @@ proc stack {from to x y} {
     }
 }
 
+proc ring {layer x1 y1 x2 y2 width} {
+    rect $layer $x1 $y1 $x2 [expr {$y1 + $width}]
+    rect $layer $x1 [expr {$y2 - $width}] $x2 $y2
+    rect $layer $x1 $y1 [expr {$x1 + $width}] $y2
+    rect $layer [expr {$x2 - $width}] $y1 $x2 $y2
+}
+
 proc port_label {net layer x y} {
     box [snap $x]um [snap $y]um [snap $x]um [snap $y]um
     label $net c $layer
@@ -625,6 +632,22 @@ foreach layer {metal1 metal2} {
 rect via1 [expr {$rail_x + 0.2}] 0.7 [expr {$rail_x + 2.8}] [expr {$rail_top + 2.8}]
 rect via1 [expr {$rail_x + 0.2}] [expr {$rail_top + 0.2}] [expr {$right - 0.2}] [expr {$rail_top + 2.8}]
 port_label AVDD metal2 [expr {$rail_x + 1.5}] 0.6
+
+# substrate ties round the whole array, on VSS; the diffusion is wider
+# than its contacts because pSD must overlap each cut by 0.09 um (Cnt.g2)
+select top cell
+lassign [box values] cx1 cy1 cx2 cy2
+select clear
+set rx1 [expr {$cx1 - 2.0}]
+set ry1 [expr {$cy1 - 2.0}]
+set rx2 [expr {$cx2 + 2.0}]
+set ry2 [expr {$cy2 + 2.0}]
+ring hvpsubdiff $rx1 $ry1 $rx2 $ry2 1.0
+ring hvpsubdiffcont [expr {$rx1 + 0.25}] [expr {$ry1 + 0.25}] [expr {$rx2 - 0.25}] [expr {$ry2 - 0.25}] 0.5
+set tie_x [expr {$rx1 + 0.5}]
+lassign [dict get $span VSS] lo hi
+stack 1 3 $tie_x [dict get $sd_y VSS]
+hwire metal3 [dict get $sd_y VSS] $tie_x $lo
 
 write_gds trimdac
 quit -noprompt
