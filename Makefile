@@ -6,7 +6,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
 .PHONY: all netlist rtl layout venv test sim check clean
-all: netlist rtl
+all: netlist rtl layout
 
 netlist: $(NETLISTS)
 
@@ -18,12 +18,16 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
+LAYOUTS := build/layout/buffer.gds build/layout/trimdac.gds
+
+layout: $(LAYOUTS)
+
 # magic exits 0 whatever the script did, so the GDS files are the verdict
-layout:
+$(LAYOUTS) &: layout/core.tcl
 	@mkdir -p build/layout
-	rm -f build/layout/buffer.gds build/layout/trimdac.gds
+	rm -f $(LAYOUTS)
 	$(MAGIC) layout/core.tcl </dev/null >build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
-	@for cell in buffer trimdac; do test -s build/layout/$$cell.gds || { tail -20 build/layout.log; echo "build/layout/$$cell.gds is missing or empty"; exit 1; }; done
+	@for gds in $(LAYOUTS); do test -s $$gds || { tail -20 build/layout.log; echo "$$gds is missing or empty"; exit 1; }; done
 
 rtl: build/rtl/nestap_cal.vvp
 

@@ -35,9 +35,9 @@ xbuf vp vn avdd 0 vbp vbpc vbnc vref out suma sumb buffer
 xfb out vn avdd 0 avdd 0 tgate
 xfbo vp vn 0 avdd avdd 0 tgate
 xpre out vp prep pren 0 avdd ipre avdd 0 preamp
-cw_vp vp 0 40f
-cw_vn vn 0 20f
-cw_out out 0 30f
+cw_vp vp 0 20f
+cw_vn vn 0 10f
+cw_out out 0 20f
 
 * panel column
 cpanel out 0 30p

@@ -35,8 +35,11 @@ xlatch PREP PREN STROBE LATCHQ LATCHQB AVDD VSS strongarm
 xdown LATCHQB CMP DVDD VSS level_down
 
 * wire loads, estimated from a floorplan with the string and tap array (180 x 120 um) on the
-* left, decoders and level shifters in a 60 um column beside them, the buffer with trim dac and
-* bias (150 x 120 um) on the right and the comparator under the buffer; 0.2 fF/um of metal2
+* left, decoders and level shifters in a 60 um column beside them, the drawn core (buffer and
+* trim dac) on the right with the bias beside it and the comparator under it; 0.2 fF/um of
+* metal2. The core is simulated from its extraction, which carries its own wiring, so nets
+* into it keep only their run outside it, and suma and sumb, which join its two cells where
+* they abut, have none here.
 cw_code0 CODE0 VSS 20f
 cw_code1 CODE1 VSS 20f
 cw_code2 CODE2 VSS 20f
@@ -51,32 +54,30 @@ cw_trim4 TRIM4 VSS 20f
 cw_cal CAL VSS 20f
 cw_fb FB_OPEN VSS 20f
 cw_strobe CMP_CLK VSS 20f
-cw_ta0 TA0 VSS 40f
-cw_ta1 TA1 VSS 40f
-cw_ta2 TA2 VSS 40f
-cw_ta3 TA3 VSS 40f
-cw_ta4 TA4 VSS 40f
-cw_tab0 TAB0 VSS 40f
-cw_tab1 TAB1 VSS 40f
-cw_tab2 TAB2 VSS 40f
-cw_tab3 TAB3 VSS 40f
-cw_tab4 TAB4 VSS 40f
-cw_cala CALA VSS 50f
-cw_calab CALAB VSS 50f
+cw_ta0 TA0 VSS 35f
+cw_ta1 TA1 VSS 35f
+cw_ta2 TA2 VSS 35f
+cw_ta3 TA3 VSS 35f
+cw_ta4 TA4 VSS 35f
+cw_tab0 TAB0 VSS 35f
+cw_tab1 TAB1 VSS 35f
+cw_tab2 TAB2 VSS 35f
+cw_tab3 TAB3 VSS 35f
+cw_tab4 TAB4 VSS 35f
+cw_cala CALA VSS 45f
+cw_calab CALAB VSS 45f
 cw_fba FBA VSS 30f
 cw_fbab FBAB VSS 30f
 cw_strobea STROBE VSS 30f
-cw_vp VP VSS 40f
-cw_vn VN VSS 20f
-cw_out OUT VSS 30f
+cw_vp VP VSS 20f
+cw_vn VN VSS 10f
+cw_out OUT VSS 20f
 cw_prep PREP VSS 5f
 cw_pren PREN VSS 5f
 cw_cmp CMP VSS 20f
-cw_vbp VBP VSS 40f
-cw_vbpc VBPC VSS 20f
-cw_vbnc VBNC VSS 20f
-cw_vref VREF VSS 20f
+cw_vbp VBP VSS 4f
+cw_vbpc VBPC VSS 4f
+cw_vbnc VBNC VSS 4f
+cw_vref VREF VSS 4f
 cw_ipre IPRE VSS 20f
-cw_suma SUMA VSS 10f
-cw_sumb SUMB VSS 10f
 .ends channel
