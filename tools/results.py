@@ -21,12 +21,58 @@ def load_config(path):
         config = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise ResultsError(f"{path}: {error}") from error
-    rows = []
+    merged = {"rows": [], "benches": [], "drawn": set()}
     includes = config.get("include", [])
     for include in [includes] if isinstance(includes, str) else includes:
-        rows += load_config(include)["rows"]
-    rows += config.get("spec", [])
-    return {"name": config.get("name", path.stem), "rows": rows}
+        inner = load_config(include)
+        for key in merged:
+            merged[key] = merged[key] | inner[key] if key == "drawn" else merged[key] + inner[key]
+    merged["rows"] += config.get("spec", [])
+    merged["benches"] += config.get("bench", [])
+    library = config.get("library", {})
+    if library.get("layout"):
+        merged["drawn"] |= set(library.get("cells", []))
+    for cell in config.get("cell", []):
+        if cell.get("layout"):
+            merged["drawn"].add(cell["name"])
+        elif "layout" in cell:
+            merged["drawn"].discard(cell["name"])
+    merged["name"] = config.get("name", path.stem)
+    return merged
+
+
+def deck_cells(path, seen=None):
+    """Leaf cells that a deck reaches through its includes."""
+    seen = set() if seen is None else seen
+    path = path.resolve()
+    if path in seen:
+        return set()
+    seen.add(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ResultsError(f"{path}: {error.strerror}") from error
+    cells = set()
+    for match in re.finditer(r"^\s*\.include\s+(\S+)", text, re.M | re.I):
+        target = path.parent / match.group(1)
+        netlist = re.search(r"build/netlist/(\w+)\.spice$", match.group(1))
+        if netlist:
+            cells.add(netlist.group(1))
+        elif target.suffix in (".sp", ".spice"):
+            cells |= deck_cells(target, seen)
+    return cells
+
+
+def source(config, bench, netlist, root):
+    if bench is None:
+        return SOURCES.get(netlist, netlist)
+    if "command" in bench and "deck" not in bench and netlist == "layout" and "layout/" in bench["command"]:
+        return "drawn GDS"
+    cells = set(bench.get("cell", [])) if "command" in bench else deck_cells(root / bench["deck"])
+    drawn = sorted(cells & config["drawn"])
+    if drawn and netlist == "schematic":
+        return f"extracted {' and '.join(drawn)}, other cells schematic"
+    return SOURCES.get(netlist, netlist)
 
 
 def limit_text(row):
@@ -100,20 +146,22 @@ def table(configs, root, pending):
             record = worst(row, records)
             value = float(record["value"])
             unit = f" {row['unit']}" if row.get("unit") else ""
-            source = SOURCES.get(record.get("netlist", ""), record.get("netlist", ""))
+            bench = next((b for b in config["benches"] if b["name"] == row["figure"].split(".")[0]), None)
+            source_text = source(config, bench, record.get("netlist", ""), root)
             met = ("max" not in row or value <= row["max"]) and ("min" not in row or value >= row["min"])
+            item = items.get(name)
+            failed = not met or (item is not None and item.get("status") not in (None, "pass"))
             if row.get("stretch"):
                 status = "met (stretch)" if met else "missed (stretch, gates nothing)"
-            elif met:
+            elif not failed:
                 status = "met"
             elif key in pending:
-                status = f"open: {pending[key]}"
+                status = f"open: {pending[key].split(';')[0]}"
+            elif met:
+                status = f"{item['status']}: {item.get('text', '')}"
             else:
                 status = "missed"
-            item = items.get(name)
-            if item is not None and item.get("status") not in (None, "pass") and met and not row.get("stretch"):
-                status = f"{item['status']}: {item.get('text', '')}"
-            lines.append(f"| {name} | {limit_text(row)} | {value:.4g}{unit} | {record['where'].replace('_sample_', ', sample ')} | {source} | {status} |")
+            lines.append(f"| {name} | {limit_text(row)} | {value:.4g}{unit} | {record['where'].replace('_sample_', ', sample ')} | {source_text} | {status} |")
     return "\n".join(lines)
 
 
