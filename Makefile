@@ -5,7 +5,7 @@ XSCHEM := PDK=ihp-sg13g2 xschem --rcfile xschemrc --tcl 'set top_is_subckt 1; se
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all netlist rtl layout venv test sim check clean
+.PHONY: all netlist rtl layout plot venv test sim check clean
 all: netlist rtl layout
 
 netlist: $(NETLISTS)
@@ -28,6 +28,10 @@ $(LAYOUTS) &: layout/core.tcl
 	rm -f $(LAYOUTS)
 	$(MAGIC) layout/core.tcl </dev/null >build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
 	@for gds in $(LAYOUTS); do test -s $$gds || { tail -20 build/layout.log; echo "$$gds is missing or empty"; exit 1; }; done
+
+# the committed plot of the core, rewritten only on request
+plot: $(LAYOUTS)
+	python3 layout/plot.py $(LAYOUTS) doc/core_layout.png
 
 rtl: build/rtl/nestap_cal.vvp
 

@@ -34,7 +34,7 @@ def project(tmp_path, settling, margins, pending="demo:spec:model_agreement  the
     (tmp_path / "signoff" / "pending").write_text(pending)
     folder = tmp_path / "build" / "signoff" / "demo"
     (folder / "spec").mkdir(parents=True)
-    report = {"checks": {"spec": {"items": [{"name": "settling", "status": "pass"}, {"name": "phase_margin", "status": "pass"}]}}}
+    report = {"verdict": "OPEN", "checks": {"spec": {"items": [{"name": "settling", "status": "pass"}, {"name": "phase_margin", "status": "pass"}]}}}
     (folder / "report.json").write_text(json.dumps(report))
     rows = ["row,where,value,unit,netlist"]
     rows += [f"settling,{where},{value},us,extracted" for where, value in settling]
@@ -45,7 +45,7 @@ def project(tmp_path, settling, margins, pending="demo:spec:model_agreement  the
 
 def lines(tmp_path):
     body = results.table(["signoff/demo.toml"], tmp_path, results.read_pending(tmp_path / "signoff" / "pending"))
-    return {line.split(" | ")[0].lstrip("| "): line for line in body.splitlines()[2:]}
+    return {line.split(" | ")[0].lstrip("| "): line for line in body.splitlines() if line.startswith("| ") and not line.startswith("| row ")}
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -88,3 +88,15 @@ def test_write_replaces_block(tmp_path, monkeypatch):
     assert results.main(["--run", "a test run", "--write", "README.md", "signoff/demo.toml"]) == 0
     text = readme.read_text()
     assert "old" not in text and "a test run" in text and text.endswith("rest\n")
+
+
+def test_drawn_cells_mark_a_bench_extracted(tmp_path):
+    project(tmp_path, [("tt", 2.0)], [("tt", 60.0)])
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "stability.sp").write_text("* loop\n.include ../build/netlist/buffer.spice\n.include ../build/netlist/bias.spice\n")
+    config = tmp_path / "signoff" / "demo.toml"
+    config.write_text(CONFIG + '[[cell]]\nname = "buffer"\nlayout = "build/layout/buffer.gds"\n'
+                      '[[bench]]\nname = "stability"\ndeck = "benches/stability.sp"\n')
+    table = lines(tmp_path)
+    assert "| extracted buffer, other cells schematic | met |" in table["phase_margin"]
+    assert "SIGNOFF OPEN" in results.table(["signoff/demo.toml"], tmp_path, {"demo:spec:model_agreement": "x"})

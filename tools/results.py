@@ -121,9 +121,11 @@ def worst(row, records):
 
 
 def table(configs, root, pending):
-    lines = ["| row | limit | result | where | from | status |", "|---|---|---|---|---|---|"]
+    lines = []
     for path in configs:
         config = load_config(root / path)
+        if lines:
+            lines.append("")
         folder = root / "build" / "signoff" / config["name"]
         try:
             report = json.loads((folder / "report.json").read_text())
@@ -132,6 +134,8 @@ def table(configs, root, pending):
         if "spec" not in report.get("checks", {}):
             raise ResultsError(f"{folder / 'report.json'}: no spec check")
         items = {item["name"]: item for item in report["checks"]["spec"].get("items", [])}
+        lines += [f"`signoff run {path}` ended SIGNOFF {report.get('verdict', 'without a verdict')}.", ""]
+        lines += ["| row | limit | result | where | from | status |", "|---|---|---|---|---|---|"]
         values = read_values(folder)
         for row in config["rows"]:
             name = row["name"]
