@@ -49,3 +49,53 @@ Comparator offset over mismatch
 The first comparator bench ran without mismatch. With the eight fixed-seed samples at tt its trip point with the real source networks spread from -9.63 mV to +5.68 mV (sigma about 4.8 mV), and one sample lay beyond the 9.2 mV of the comparator_trip row, against the 2.5 mV sigma of the offset budget. A DC run of the preamp alone over 30 samples gave 2.65 mV sigma, so the 20 um2 input pair took the budget by itself, and the StrongARM's 1.8 um2 pair and 0.45 um2 latch devices, divided by a gain of 5, added the rest. The preamp pair is now 40u/2u a side (1.34 mV sigma in the same DC run), its loads are twice as long for a gain of about 10, and the latch pair and cross-coupled devices have four times their area. With these sizes the eight samples at each corner lie within -2.53 and +3.01 mV (sigma 1.78 mV at tt), in development runs with ``signoff sim`` of the comparator bench (schematic). One sample of the first sizes had stopped with "timestep too small" at the strobe. None of the 32 samples of the new sizes did.
 
 The bisection transients of that bench had no step limit of their own, so ngspice took its 1 ns print step as the largest step. A 10 ns limit moves the trip point by at most 5 uV, one bisection step, and cuts the bench from about 60 s to about 17 s of CPU time a sample.
+
+Co-simulation deck idling on a missing image
+--------------------------------------------
+
+When the Icarus image had not been built, d_cosim printed "Unable to open input file" and ngspice then waited for the simulator thread until signoff's time-out. Every co-simulating deck now tests for ``$ROOT/build/rtl/nestap_cal.vvp`` with ``shell`` and ``$shellstatus`` before its transient and quits with an error when it is missing, and the codes bench does the same before it writes its deck. After ``make netlist`` alone the cosim bench now fails within a second.
+
+Drawing the core
+----------------
+
+The first drafts of ``layout/core.tcl`` failed the kit's DRC or LVS in these ways, each mended in the script:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - check
+     - cause
+     - fix
+   * - pSD.i, pSD.j
+     - With the gate contact on one side only, the generator's guard ring came too close to the gates.
+     - ``diff_gate_space 0.6`` on every device.
+   * - LVS, nulling resistor
+     - Magic writes rppd without EXTBlock (111/0), so the kit's LVS found no resistor. Covering only the heads was not enough.
+     - After Magic writes each GDS, KLayout adds EXTBlock over the resistor's poly and body. A GDS that cannot be mended is deleted, so the build fails.
+   * - off-grid cuts and M1.a
+     - Via centres and label positions off the 5 nm grid gave 0.195 um cuts and a ring tab below minimum width.
+     - Every coordinate is snapped to 5 nm.
+   * - M3.d, M4.d, M2.d
+     - Via pads of a stack, and the generator's pads on the 0.5 um trim units, were below the minimum metal area.
+     - Pads of 0.38 um, ``viasrc 0`` on the units and short Metal2 extensions on their dummy drains.
+   * - M2.b at the trim switches
+     - The gate's Metal2 drop at l = 0.5 um sat too close to the drain's.
+     - ``gate_to_polycont 0.4`` moves the gate contact out.
+   * - LVS, trim DAC ports
+     - A label fell off a one-terminal track, and a variable clash cut the top AVDD rail short.
+     - The VSS track is lengthened and the rail drawn across the whole array.
+   * - Cnt.g2 at the trim DAC's substrate ring
+     - The first ring painted contacts across the whole width of its diffusion, so pSD overlapped each cut by 0.07 um only.
+     - The diffusion is 1 um wide and its contacts run in a 0.5 um strip along the middle.
+
+Magic accepts the 50 x 50 um Miller capacitor as one device once its generator is given ``wmax 50 lmax 50`` (the kit allows 5625 um2 a MIM, rule MIM.g). The capacitor's top plate (TopMetal1) is on the nulling resistor and its bottom plate (Metal5) on OUT, as in the schematic (``XCC NZ OUT``, top plate first), so the bottom plate's parasitic lies on the node that drives 30 pF.
+
+The trim DAC holds PMOS only, and the first layout had no substrate contact, so its extraction put its well and wiring capacitance on a floating substrate node. A substrate tie ring on VSS now surrounds the array.
+
+Sign-off of the core on its own
+-------------------------------
+
+In signoff/core.toml, of kind analog, the phase-margin row failed with "bias, preamp, tgate has no layout yet; met on the schematic", although the buffer and trim DAC were simulated from their extraction and the margin was 63.8 deg at worst (ff_cold). Kind analog treats every cell of a bench without a layout as one still to be drawn, and the bias, preamp and transmission gate stay schematics by design. The row is open in ``signoff/pending`` with a reason that starts with ``tool:``. The same bench on the same extraction is held at every corner by the phase_margin row of signoff/nestap.toml.
+
+The rule measurement first read the GDS files by name, and signoff refused its figures because the command never read ``$SIGNOFF_NETLIST``. ``layout/rules.py`` now takes its cells from the subcircuits of that netlist and measures ``build/layout/CELL.gds`` for each, so the files it measures are the cells that signoff extracted.
