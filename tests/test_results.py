@@ -100,3 +100,19 @@ def test_drawn_cells_mark_a_bench_extracted(tmp_path):
     table = lines(tmp_path)
     assert "| extracted buffer, other cells schematic | met |" in table["phase_margin"]
     assert "SIGNOFF OPEN" in results.table(["signoff/demo.toml"], tmp_path, {"demo:spec:model_agreement": "x"})
+
+
+def test_run_times_from_file_times(tmp_path):
+    import os
+    project(tmp_path, [("tt", 2.0)], [("tt", 60.0)])
+    config = tmp_path / "signoff" / "demo.toml"
+    config.write_text(CONFIG + '[[bench]]\nname = "settling"\ndeck = "benches/settling.sp"\n')
+    run = tmp_path / "build" / "signoff" / "demo" / "spec" / "settling" / "tt"
+    run.mkdir(parents=True)
+    for name, stamp in [("run.log.cmd", 1000.0), ("run.log", 1040.0), ("post.log", 1042.0)]:
+        (run / name).write_text("")
+        os.utime(run / name, (stamp, stamp))
+    assert "| signoff/demo.toml | settling | 42 |" in results.run_times(["signoff/demo.toml"], tmp_path)
+    (run / "run.log.cmd").unlink()
+    with pytest.raises(results.ResultsError):
+        results.run_times(["signoff/demo.toml"], tmp_path)
