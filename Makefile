@@ -5,7 +5,7 @@ XSCHEM := PDK=ihp-sg13g2 xschem --rcfile xschemrc --tcl 'set top_is_subckt 1; se
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all netlist rtl venv test sim check clean
+.PHONY: all netlist rtl venv test sim check clean crossings supply-order slow-bias
 all: netlist rtl
 
 netlist: $(NETLISTS)
@@ -40,3 +40,65 @@ check: all test
 
 clean:
 	rm -rf build
+
+# crossings of the specification's ranges, outside make check
+CROSSINGS := signoff/crossings/crossings.toml
+CROSSING_CORNERS := ss_cold_high ff_hot_low ss_bcs ff_wcs
+CROSSING_BENCHES := startup stability settling comparator cosim
+CROSSING_JOBS ?= 3
+CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(CROSSING_BENCHES:%=build/crossings/$(corner)/%.log))
+CROSSING_RUNS += build/crossings/ss_cold_high/function.log
+
+# figures each run must print
+FIGURES_startup := settled_us
+FIGURES_stability := phase_margin_deg
+FIGURES_settling := settle_us
+FIGURES_comparator := trip_mv
+FIGURES_cosim := trim_code level_up_rise_ns level_up_fall_ns
+FIGURES_function := worst_error_lsb
+
+# a missed row still counts as a run, so only missing figures fail here
+build/crossings/%.log: $(CROSSINGS) signoff/nestap.toml
+	@mkdir -p $(@D)
+	signoff sim $(CROSSINGS) $(*F) --corner $(*D) -j 1 --out build/crossings/$* > $@.part 2>&1 || true
+	@grep -q '^$(*F) $(*D): [a-z0-9_]*=' $@.part || { cat $@.part; echo "$*: no figures"; exit 1; }
+	@for figure in $(FIGURES_$(*F)); do \
+		grep -q "^$$figure = " build/crossings/$*/spec/$(*F)/$(*D)/post.log || { echo "$*: no $$figure"; exit 1; }; \
+	done
+	@mv $@.part $@
+
+# at most three ngspice runs at once unless CROSSING_JOBS is lower
+crossings: all
+	rm -f $(CROSSING_RUNS)
+	$(MAKE) --no-print-directory -k -j $(CROSSING_JOBS) $(CROSSING_RUNS)
+	@head -n 1 build/crossings/ss_cold_high/startup/spec/values.csv > build/crossings/values.csv
+	@for run in $(CROSSING_RUNS:.log=); do tail -n +2 $$run/spec/values.csv; done >> build/crossings/values.csv
+	@grep -h '^row ' $(CROSSING_RUNS)
+
+supply-order: all
+	@mkdir -p build/supply_order
+	signoff sim signoff/records/supply_order.toml supply_order --corner tt -j 1 --out build/supply_order/tt > build/supply_order/tt.log 2>&1; \
+		status=$$?; cat build/supply_order/tt.log; exit $$status
+
+# the start-up node of a copy of the bias gets a capacitor to ground, sized at each corner
+# for a settled_us just under the 5 us limit
+SLOW_BIAS_CORNERS := tt ss_cold
+SLOW_BIAS_CAP_tt := 2.7p
+SLOW_BIAS_CAP_ss_cold := 1.6p
+
+slow-bias: all
+	@for corner in $(SLOW_BIAS_CORNERS); do \
+		mkdir -p build/slow_bias/$$corner; \
+		case $$corner in tt) cap=$(SLOW_BIAS_CAP_tt) ;; ss_cold) cap=$(SLOW_BIAS_CAP_ss_cold) ;; esac; \
+		sed "/^\.ends/i cslow ST VSS $$cap" build/netlist/bias.spice > build/slow_bias/$$corner/bias.spice; \
+		grep -q '^cslow ST VSS' build/slow_bias/$$corner/bias.spice || exit 1; \
+		echo "slowed bias at $$corner: cslow ST VSS $$cap"; \
+		signoff sim signoff/records/slow_bias.toml startup --corner $$corner -D slowed=$$corner -j 1 \
+			--out build/slow_bias/$$corner/startup > build/slow_bias/$$corner/startup.log 2>&1; \
+		status=$$?; cat build/slow_bias/$$corner/startup.log; test $$status = 0 || exit 1; \
+		awk '/^settled_us = / { found = 1; if ($$3 < 4) exit 1 } END { if (!found) exit 1 }' \
+			build/slow_bias/$$corner/startup/spec/startup/$$corner/post.log || { echo "bias not slowed"; exit 1; }; \
+		signoff sim signoff/records/slow_bias.toml calibration --corner $$corner -D slowed=$$corner -j 3 \
+			--out build/slow_bias/$$corner/calibration > build/slow_bias/$$corner/calibration.log 2>&1; \
+		status=$$?; cat build/slow_bias/$$corner/calibration.log; test $$status = 0 || exit 1; \
+	done
