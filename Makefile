@@ -77,7 +77,7 @@ crossings: all
 
 supply-order: all
 	@mkdir -p build/supply_order
-	signoff sim signoff/records/supply_order.toml supply_order --corner tt -j 1 --out build/supply_order/tt > build/supply_order/tt.log 2>&1; \
+	signoff sim signoff/records/supply_order.toml supply_order --corner tt -j 3 --out build/supply_order/tt > build/supply_order/tt.log 2>&1; \
 		status=$$?; cat build/supply_order/tt.log; exit $$status
 
 # the start-up node of a copy of the bias gets a capacitor to ground, sized at each corner

@@ -1,0 +1,152 @@
+Crossings
+=========
+
+The lock's four corners tie the MOS corner, the passives, both supplies and the temperature together in fixed sets. The specification's ranges (AVDD 3.0 to 3.6 V, DVDD 1.08 to 1.32 V, -30 to 80 C) also allow other combinations, and some of them load a block harder than any lock corner does. The level shifters, for example, are weakest with slow MOS at -30 C, where the hv NMOS pull-downs get 1.08 V of gate drive against PMOS loads from 3.6 V. These crossings are run once outside CI, with each block's shortest bench, before the corners count as closed.
+
+Configuration
+-------------
+
+``signoff/crossings/crossings.toml`` includes ``signoff/nestap.toml``, so every bench and row is the channel's own, and adds the four corners below. It sits in a subfolder, which ``make check`` does not read. The hbt setting follows the passives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - MOS
+     - res, cap, hbt
+     - AVDD
+     - DVDD
+     - temperature
+     - stress
+   * - ss_cold_high
+     - ss
+     - wcs
+     - 3.6 V
+     - 1.08 V
+     - -30 C
+     - level shifters at their weakest
+   * - ff_hot_low
+     - ff
+     - bcs
+     - 3.0 V
+     - 1.08 V
+     - 80 C
+     - fast and hot devices at low supply
+   * - ss_bcs
+     - ss
+     - bcs
+     - 3.0 V
+     - 1.08 V
+     - -30 C
+     - slow transistors with low-value passives
+   * - ff_wcs
+     - ff
+     - wcs
+     - 3.6 V
+     - 1.32 V
+     - 80 C
+     - fast transistors with high-value passives
+
+``make crossings`` runs ``signoff sim signoff/crossings/crossings.toml BENCH --corner NAME`` for the startup, stability, settling, comparator and cosim benches at every crossing, and the function bench at ss_cold_high as well. It runs at most three simulations at once (``CROSSING_JOBS``, 3 unless set lower). Each run writes ``build/crossings/CORNER/BENCH.log`` and its own folder beside it, and the rows of all runs are gathered in ``build/crossings/values.csv``. The target fails when a run does not print its figures. A missed row does not stop it, and is printed with the other rows.
+
+Results
+-------
+
+The figures below come from one run of ``make crossings CROSSING_JOBS=2`` on 2026-12-24, with schematic netlists and estimated wire loads, the nominal device models (no mismatch samples) and one ngspice thread a run. The 21 runs took 16 minutes of wall time on two cores. Every run printed its figures and every row was met. No block stopped working at a crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - figure
+     - ss_cold_high
+     - ff_hot_low
+     - ss_bcs
+     - ff_wcs
+     - limit
+   * - startup
+     - settled_us
+     - 0
+     - 0
+     - 0
+     - 0
+     - at most 5 us
+   * - startup
+     - final current (fast ramp)
+     - 6.96 uA
+     - 10.96 uA
+     - 8.90 uA
+     - 8.61 uA
+     - reported
+   * - stability
+     - phase_margin_deg, worst common mode
+     - 72.2 (1.5 V)
+     - 65.4 (1.1 V)
+     - 65.4 (1.5 V)
+     - 72.3 (1.1 V)
+     - at least 50 deg
+   * - stability
+     - unity-gain frequency over the common-mode points
+     - 1.02 to 1.39 MHz
+     - 1.37 to 1.81 MHz
+     - 1.43 to 1.92 MHz
+     - 0.98 to 1.30 MHz
+     - reported
+   * - settling
+     - settle_us
+     - 2.47
+     - 1.62
+     - 1.95
+     - 2.06
+     - at most 10 us (5 us stretch)
+   * - settling
+     - slew rise, fall
+     - 1.27, 1.45 V/us
+     - 2.10, 2.61 V/us
+     - 1.72, 2.33 V/us
+     - 1.63, 1.65 V/us
+     - reported
+   * - comparator
+     - trip_mv
+     - 0.360
+     - 0.604
+     - 0.475
+     - 0.485
+     - within 9.2 mV
+   * - cosim
+     - trim_code
+     - 9
+     - 9
+     - 9
+     - 9
+     - exactly 9
+   * - cosim
+     - level_up_rise_ns
+     - 0.718
+     - 0.545
+     - 0.687
+     - 0.413
+     - at most 50 ns
+   * - cosim
+     - level_up_fall_ns
+     - 3.49
+     - 2.63
+     - 3.56
+     - 1.96
+     - at most 50 ns
+   * - cosim
+     - clocks, reset to done
+     - 56
+     - 56
+     - 56
+     - 56
+     - reported (64 in calibration_clocks)
+   * - function
+     - worst_error_lsb
+     - 0.079
+     - not run
+     - not run
+     - not run
+     - at most 0.5 LSB
+
+Note that the unity-gain frequency reached 1.92 MHz at ss_bcs and 1.81 MHz at ff_hot_low, above the 0.7 to 1.7 MHz window planned for the buffer. The phase margin still held at 65.4 deg at both. The slowest level-shifter edge (3.56 ns falling at ss_bcs) lies near the lock corners' worst (3.71 ns at ss_hot), so ss_cold_high is not the shifters' worst case in this design.
