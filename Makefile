@@ -89,7 +89,7 @@ SLOW_BIAS_CAP_ss_cold := 1.6p
 slow-bias: all
 	@for corner in $(SLOW_BIAS_CORNERS); do \
 		mkdir -p build/slow_bias/$$corner; \
-		case $$corner in tt) cap=$(SLOW_BIAS_CAP_tt) ;; ss_cold) cap=$(SLOW_BIAS_CAP_ss_cold) ;; esac; \
+		case $$corner in tt) cap=$(SLOW_BIAS_CAP_tt) ;; ss_cold) cap=$(SLOW_BIAS_CAP_ss_cold) ;; *) exit 1 ;; esac; \
 		sed "/^\.ends/i cslow ST VSS $$cap" build/netlist/bias.spice > build/slow_bias/$$corner/bias.spice; \
 		grep -q '^cslow ST VSS' build/slow_bias/$$corner/bias.spice || exit 1; \
 		echo "slowed bias at $$corner: cslow ST VSS $$cap"; \
