@@ -149,4 +149,4 @@ The figures below come from one run of ``make crossings CROSSING_JOBS=2`` on 202
      - not run
      - at most 0.5 LSB
 
-Note that the unity-gain frequency reached 1.92 MHz at ss_bcs and 1.81 MHz at ff_hot_low, above the 0.7 to 1.7 MHz window planned for the buffer. The phase margin still held at 65.4 deg at both. The slowest level-shifter edge (3.56 ns falling at ss_bcs) lies near the lock corners' worst (3.71 ns at ss_hot), so ss_cold_high is not the shifters' worst case in this design.
+Note that the unity-gain frequency reached 1.92 MHz at ss_bcs and 1.81 MHz at ff_hot_low, above the 0.7 to 1.7 MHz window planned for the buffer. The phase margin still held at 65.4 deg at both. The slowest level-shifter edge (3.56 ns falling at ss_bcs) lies near the worst of the lock corners in the README results (3.71 ns at ss_hot), so ss_cold_high is not the shifters' worst case in this design.
