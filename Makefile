@@ -77,7 +77,7 @@ FIGURES_function := worst_error_lsb
 # a missed row still counts as a run, so only missing figures fail here
 build/crossings/%.log: $(CROSSINGS) signoff/nestap.toml
 	@mkdir -p $(@D)
-	signoff sim $(CROSSINGS) $(*F) --corner $(*D) -j 1 --out build/crossings/$* > $@.part 2>&1 || true
+	signoff sim $(CROSSINGS) $(*F) --corner $(*D) --samples 0 -j 1 --out build/crossings/$* > $@.part 2>&1 || true
 	@grep -q '^$(*F) $(*D): [a-z0-9_]*=' $@.part || { cat $@.part; echo "$*: no figures"; exit 1; }
 	@for figure in $(FIGURES_$(*F)); do \
 		grep -q "^$$figure = " build/crossings/$*/spec/$(*F)/$(*D)/post.log || { echo "$*: no $$figure"; exit 1; }; \

@@ -47,12 +47,12 @@ Configuration
      - 80 C
      - fast transistors with high-value passives
 
-``make crossings`` runs ``signoff sim signoff/crossings/crossings.toml BENCH --corner NAME`` for the startup, stability, settling, comparator and cosim benches at every crossing, and the function bench at ss_cold_high as well. It runs at most three simulations at once (``CROSSING_JOBS``, 3 unless set lower). Each run writes ``build/crossings/CORNER/BENCH.log`` and its own folder beside it, and the rows of all runs are gathered in ``build/crossings/values.csv``. The target fails when a run does not print its figures. A missed row does not stop it, and is printed with the other rows.
+``make crossings`` runs ``signoff sim signoff/crossings/crossings.toml BENCH --corner NAME --samples 0`` for the startup, stability, settling, comparator and cosim benches at every crossing, and the function bench at ss_cold_high as well. It runs at most three simulations at once (``CROSSING_JOBS``, 3 unless set lower). Each run writes ``build/crossings/CORNER/BENCH.log`` and its own folder beside it, and the rows of all runs are gathered in ``build/crossings/values.csv``. The target fails when a run does not print its figures. A missed row does not stop it, and is printed with the other rows.
 
 Results
 -------
 
-The figures below come from one run of ``make crossings CROSSING_JOBS=2`` on 2026-12-24, with schematic netlists and estimated wire loads, the nominal device models (no mismatch samples) and one ngspice thread a run. The 21 runs took 16 minutes of wall time on two cores. Every run printed its figures and every row was met. No block stopped working at a crossing.
+The figures below come from the runs of ``make crossings`` on 2026-12-24 with the buffer and trim DAC simulated from their extraction and every other cell as a schematic with estimated wire loads, the nominal device models (``--samples 0``) and one ngspice thread a run. The first attempt stopped at the four comparator runs, because that bench now carries mismatch samples and the target read the nominal run's figures. With ``--samples 0`` added, those four runs were made again by naming their logs to make. Every run printed its figures, every row was met, and no block stopped working at a crossing. An earlier run of the same target on the same day, with the buffer and trim DAC as schematics and the comparator at its first sizes, also met every row.
 
 .. list-table::
    :header-rows: 1
@@ -80,38 +80,38 @@ The figures below come from one run of ``make crossings CROSSING_JOBS=2`` on 202
      - reported
    * - stability
      - phase_margin_deg, worst common mode
-     - 72.2 (1.5 V)
-     - 65.4 (1.1 V)
-     - 65.4 (1.5 V)
-     - 72.3 (1.1 V)
+     - 70.9 (1.5 V)
+     - 63.7 (1.1 V)
+     - 63.9 (1.5 V)
+     - 70.8 (1.1 V)
      - at least 50 deg
    * - stability
      - unity-gain frequency over the common-mode points
-     - 1.02 to 1.39 MHz
-     - 1.37 to 1.81 MHz
-     - 1.43 to 1.92 MHz
-     - 0.98 to 1.30 MHz
+     - 1.00 to 1.38 MHz
+     - 1.37 to 1.79 MHz
+     - 1.41 to 1.91 MHz
+     - 0.98 to 1.29 MHz
      - reported
    * - settling
      - settle_us
-     - 2.47
-     - 1.62
-     - 1.95
-     - 2.06
+     - 2.56
+     - 1.63
+     - 1.96
+     - 2.14
      - at most 10 us (5 us stretch)
    * - settling
      - slew rise, fall
-     - 1.27, 1.45 V/us
-     - 2.10, 2.61 V/us
-     - 1.72, 2.33 V/us
-     - 1.63, 1.65 V/us
+     - 1.22, 1.44 V/us
+     - 2.08, 2.56 V/us
+     - 1.72, 2.31 V/us
+     - 1.56, 1.63 V/us
      - reported
    * - comparator
      - trip_mv
-     - 0.360
-     - 0.604
-     - 0.475
-     - 0.485
+     - 0.953
+     - 1.368
+     - 1.168
+     - 1.161
      - within 9.2 mV
    * - cosim
      - trim_code
@@ -122,10 +122,10 @@ The figures below come from one run of ``make crossings CROSSING_JOBS=2`` on 202
      - exactly 9
    * - cosim
      - level_up_rise_ns
-     - 0.718
-     - 0.545
+     - 0.716
+     - 0.544
      - 0.687
-     - 0.413
+     - 0.411
      - at most 50 ns
    * - cosim
      - level_up_fall_ns
@@ -149,4 +149,4 @@ The figures below come from one run of ``make crossings CROSSING_JOBS=2`` on 202
      - not run
      - at most 0.5 LSB
 
-Note that the unity-gain frequency reached 1.92 MHz at ss_bcs and 1.81 MHz at ff_hot_low, above the 0.7 to 1.7 MHz window planned for the buffer. The phase margin still held at 65.4 deg at both. The slowest level-shifter edge (3.56 ns falling at ss_bcs) lies near the worst of the lock corners in the README results (3.71 ns at ss_hot), so ss_cold_high is not the shifters' worst case in this design.
+Note that the unity-gain frequency reached 1.91 MHz at ss_bcs and 1.79 MHz at ff_hot_low, above the 0.7 to 1.7 MHz window planned for the buffer. The phase margin still held at 63.9 and 63.7 deg there. The slowest level-shifter edge (3.56 ns falling at ss_bcs) lies near the worst of the lock corners in the README results (3.71 ns at ss_hot), so ss_cold_high is not the shifters' worst case in this design.
