@@ -64,6 +64,12 @@ cpanel out 0 30p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* ngspice idles for ever when d_cosim cannot open its image, so stop here instead
+shell test -f $ROOT/build/rtl/nestap_cal.vvp
+if $shellstatus <> 0
+  echo "error: Icarus image $ROOT/build/rtl/nestap_cal.vvp is missing; run make rtl"
+  quit 1
+end
 shell ln -sf $ROOT/build/rtl/nestap_cal.vvp nestap_cal.vvp
 option method=gear reltol=1e-4 numdgt=7
 save v(out) v(xch.vp) v(clk) v(rst_n) v(cal_done) v(avdd) v(dvdd) v(xch.fba)

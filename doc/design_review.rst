@@ -16,12 +16,12 @@ The channel plan was reviewed before circuit work by reading and hand calculatio
      - Reset released at the end of a 10 us supply ramp started the first decision while the bias was still starting and OUT was still slewing to 2.42 V. The kept MSB cannot be undone by a sign-only search, so offsets of +3 to +7 mV ended near 3.5 to 7.7 mV.
      - serious
      - Ten wait clocks after reset, and a 5 us start-up limit on the bias, so the first decision sees a settled output (done on clock 56 of 64).
-     - function and calibration benches release RST_N at the ramp's end (exists); bias_startup row (exists); a run with the bias slowed to 5 us (later).
+     - function and calibration benches release RST_N at the ramp's end (exists); bias_startup row (exists); ``make slow-bias``, calibration with the bias slowed to its 5 us limit, recorded in the design notes (exists).
    * - R2
      - DVDD up first, RST_N following it and AVDD still ramping over 1 ms: the comparator never moves, the trim ends at 00000 or 11111 and CAL_DONE still rises.
      - serious
      - RST_N may be released only once AVDD and DVDD are both in range. The datasheet states it.
-     - a run with DVDD first and a 1 ms AVDD ramp, RST_N at AVDD valid (later).
+     - ``make supply-order``, DVDD first and a 1 ms AVDD ramp with RST_N at AVDD valid, recorded in the design notes (exists).
    * - R3
      - StrongARM kickback of 25 to 70 fC dips VP by 80 to 300 mV behind about 7 kOhm of string and switches, always reading OUT above VP, which shifts the mean final offset to -1.5 mV or worse.
      - serious

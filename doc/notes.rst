@@ -99,3 +99,15 @@ Sign-off of the core on its own
 In signoff/core.toml, of kind analog, the phase-margin row failed with "bias, preamp, tgate has no layout yet; met on the schematic", although the buffer and trim DAC were simulated from their extraction and the margin was 63.8 deg at worst (ff_cold). Kind analog treats every cell of a bench without a layout as one still to be drawn, and the bias, preamp and transmission gate stay schematics by design. The row is open in ``signoff/pending`` with a reason that starts with ``tool:``. The same bench on the same extraction is held at every corner by the phase_margin row of signoff/nestap.toml.
 
 The rule measurement first read the GDS files by name, and signoff refused its figures because the command never read ``$SIGNOFF_NETLIST``. ``layout/rules.py`` now takes its cells from the subcircuits of that netlist and measures ``build/layout/CELL.gds`` for each, so the files it measures are the cells that signoff extracted.
+
+Calibration after a slow supply ramp (design review R2)
+-------------------------------------------------------
+
+``make supply-order`` runs ``benches/supply_order.sp`` through ``signoff/records/supply_order.toml`` at tt, nominal and with eight fixed-seed mismatch samples. DVDD ramps over 10 us, AVDD ramps from 20 us over 1 ms, the references follow AVDD to 2.7 V and 0.3 V, and RST_N is released where AVDD crosses 3.0 V, at 929.1 us. In the run of 2026-12-24 (extracted buffer and trim DAC, other cells schematic) every run took 56 clocks, the offset at code 48 after calibration was 0.058 to 0.557 mV (0.504 mV nominal) from untrimmed offsets of up to 5.29 mV, and the trim ended between codes 11 and 21, never at a rail. Calibration started at AVDD valid therefore works as it does after a 10 us ramp. The case that the review showed, calibration on a half-ramped AVDD, is excluded by the port table and was not run.
+
+Calibration with a slow bias (design review R1)
+-----------------------------------------------
+
+``make slow-bias`` slows the bias in a copy of its netlist under ``build/slow_bias/``, never in the product's files: an ideal capacitor from the start-up node ST to VSS (2.7 pF at tt, 1.6 pF at ss_cold) holds the start-up pull-down off, so the core idles near 0.3 uA until it snaps on. A capacitor on VBP was tried first and was too sensitive to size (110 pF gave 0 us, 118 pF gave 9.2 us), and it left the core at 92 percent of its current at the ramp's end, a much milder case. In the run of 2026-12-24 the startup bench on the slowed copy gave 4.87 us at tt and 4.76 us at ss_cold against the 5 us limit (0 us unslowed).
+
+The calibration bench on the slowed copy (extracted buffer and trim DAC, other cells schematic) took 56 clocks in every run. The offset after calibration was 0.058 to 0.557 mV over the tt run and its eight samples, and 0.093 to 0.491 mV over the ss_cold run and seven of its samples, so the ten wait clocks still cover a bias that starts at its limit. Sample 7 at ss_cold gave no figure: ngspice stopped with "timestep too small" at 5.84 us, while the slowed bias was snapping on. The unslowed calibration bench at ss_cold runs the same sample to its end, so the stop belongs to the ideal capacitor of this recorded run and was not pursued further.
