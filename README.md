@@ -21,47 +21,30 @@ The target is the panel's gamma table, V_k = 0.3 + 2.4 (k/63)^(1/2.2) V. The str
 
 ## Results
 
-The figures below come from the whole run `signoff run signoff/nestap.toml` that `bash .ci/run` made on a clean clone on 2026-12-23 (schematic netlists with estimated wire loads, eight fixed-seed mismatch samples where a row asks for them). Every figure is from the schematic: nothing is drawn yet, so no figure comes from an extracted layout, and the model does not exist yet. The worst value over the corners is given, with the corner where it occurred.
+The table below is written by `tools/results.py` from the reports of the whole sign-off run (`build/signoff/NAME/report.json` and the per-corner values beside it), so it is regenerated after each whole run rather than edited. For each row it gives the worst value over the corners and mismatch samples, the corner where it occurred, and the netlists it came from. The buffer and trim DAC are drawn, so every bench that holds them simulates their extraction (capacitance only) and the remaining cells as schematics with estimated wire loads. The model does not exist yet.
 
-| row | limit | result | where | status |
-|---|---|---|---|---|
-| code_error | at most 0.5 LSB | 0.106 LSB | ff_cold | met |
-| offset_calibrated (8 samples a corner) | at most 2.0 mV | 0.68 mV | ss_hot, sample 4 | met |
-| offset_untrimmed (reported) | at most 15.5 mV | 5.53 mV | ss_hot, sample 6 | met (stretch) |
-| calibration_clocks | at most 64 | 56 | every corner | met |
-| settling | at most 10 us | 2.65 us | ss_cold | met on the schematic; the row asks for the extracted layout |
-| settling_stretch | at most 5 us | 2.65 us | ss_cold | met (stretch) |
-| phase_margin | at least 50 deg | 65.3 deg | ff_cold, 1.3 V common mode | met on the schematic; the row asks for the extracted layout |
-| supply_current | at most 200 uA | 130.3 uA | tt | met |
-| model_agreement | at most 2.0 mV | none | | open: the model is not built |
-| function_typical | at most 0.5 LSB | 0.086 LSB | tt | met |
-| function_corners | at most 0.5 LSB | 0.105 LSB | ff_cold | met |
-| bias_startup | at most 5 us | 0 us | every corner | met |
-| logic_bench, logic_reset | 0 | none | | open: the logic bench and reset test are not built |
-| flow_setup_slack, flow_hold_slack, flow_violations | at least 0 ns, 0 | none | | open: the flow is not built |
+<!-- results: begin -->
+<!-- results: end -->
 
-The project adds rows of its own for the parts and cases it guards.
-
-| row | limit | result | where |
-|---|---|---|---|
-| offset_late_reference (references rise after the supplies, RST_N follows them) | at most 2.0 mV | 0.54 mV | ss_hot |
-| comparator_trip (real source networks on both inputs) | within 9.2 mV | 0.61 mV | ff_cold |
-| decision_error_mv (goal: trip point over the integration gain of 23) | within 0.4 mV | 0.027 mV | ff_cold |
-| cosim_trim (fixed decision pattern through the shifters) | exactly 9 | 9 | every corner |
-| level_up_rise, level_up_fall | at most 50 ns | 0.73 ns, 3.71 ns | ss_hot |
-
-Other figures of the same run: the buffer's unity-gain frequency lies between 0.94 MHz (ss_hot, p-pair alone) and 2.01 MHz (ff_cold, at the 1.3 V hand-over), the full-scale slew rate is at least 1.17 V/us rising and 1.42 V/us falling (ss_cold), and the trim step read from the calibration transients lies between 0.87 and 1.16 mV over the corners and samples (1.01 mV at tt). The supply current at tt is 90.4 uA from AVDD, 39.9 uA from VREFH and under 1 nA from DVDD (the logic itself runs as RTL and draws nothing in simulation).
+The project's own rows guard the parts and cases that the specification's rows do not reach: offset_late_reference (references rising after the supplies), comparator_trip (the comparator between the real source networks, with the decision_error_mv goal at a gain of 23), cosim_trim and the level-shifter delays (the logic through the transistor shifters), and, on the drawn core, latchup_tie_distance and wide_line_margin, which `layout/rules.py` measures on the GDS.
 
 ## Use
 
 | command | what it does |
 |---|---|
-| `make sim` | builds the netlists and the logic, then runs the whole channel (function bench) at tt and prints its figures |
+| `make sim` | builds the netlists, the logic and the layout, then runs the whole channel (function bench) at tt and prints its figures |
 | `make check` | builds everything from source, runs the unit tests, then `signoff run` on each configuration in `signoff/` |
+| `make layout` | draws the buffer and trim DAC with Magic (`layout/core.tcl`) into `build/layout/` |
+| `make plot` | rewrites `doc/core_layout.png` from the layout with `layout/plot.py` |
+| `make crossings` | runs each block's shortest bench at the crossings of the supply, temperature and process ranges (`signoff/crossings/crossings.toml`, results in `doc/crossings.rst`) |
+| `make supply-order` | the calibration with DVDD first and AVDD ramping over 1 ms (`signoff/records/supply_order.toml`) |
+| `make slow-bias` | the calibration with the bias slowed to its 5 us start-up limit (`signoff/records/slow_bias.toml`) |
+
+The last three are recorded runs outside CI. Their results are in `doc/crossings.rst` and `doc/notes.rst`.
 
 One bench at one corner runs with `signoff sim signoff/nestap.toml BENCH --corner tt`. The decks that co-simulate the logic link the Icarus image through `$ROOT`, which signoff fills in, so they are not meant to be run by hand.
 
-`signoff` is the project's sign-off tool and must be on PATH, with ngspice 45, xschem, Icarus Verilog and the IHP SG13G2 PDK under `$PDK_ROOT`. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is on the open list, `signoff/pending`, which CI prints.
+`signoff` is the project's sign-off tool and must be on PATH, with ngspice 45, xschem, Icarus Verilog, Magic, KLayout and the IHP SG13G2 PDK under `$PDK_ROOT`. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item is on the open list, `signoff/pending`, which CI prints.
 
 ## Ports
 
@@ -91,31 +74,45 @@ While `cal` is high the logic forces the code to 48, so VP holds the code-48 tap
 | decide, each bit | 1 | open | VP | 48 |
 | hand-over | 1 | closed | OUT | 48, then D |
 
+## Core layout
+
+The buffer and the trim DAC are drawn by `layout/core.tcl`, one Magic script that places the kit's device generators and routes with explicit wires. The buffer occupies 150.7 x 136.7 um and the trim DAC, with its substrate tie ring, 176.7 x 62.9 um, 31,700 um2 in all. Both pass the kit's DRC and match their schematics in LVS (`signoff run signoff/core.toml`).
+
+| group | devices | arrangement |
+|---|---|---|
+| n-pair | XMNA, XMNB, 9u/6u | four 2.25u/6u units a side in two rows, ABBA over BAAB, a dummy at each row end |
+| p-pair and tail switch | XMPA, XMPB, XMSW, 40u/6u each | two rows of D S A B B A S D over D S B A A B S D, 10u/6u units |
+| fold sources | XMTA, XMTB, 11 units each | one row, interdigitated ABAB on one gate line, dummies at the ends |
+| bottom mirror | XMBA, XMBB, 16u/8u | two 8u/8u units a side, D A B B A D |
+| second stage | XMO, XML, XMTP | four 10u/1u fingers; 60 load units and 8 tail-source units in two rows |
+| Miller capacitor | XCC, 50 x 50 um cmim | beside the second stage, bottom plate on OUT |
+| nulling resistor | XRZ, rppd 1u/38u | upright beside the capacitor |
+| trim DAC units | 31 binary units and the half-step unit, 0.5u/33u | two inner columns of 16, each weight point-symmetric about the array centre, dummy columns and rows all round |
+
+Every NMOS group sits in its own substrate-tie ring and every PMOS group in an n-well tie ring. AVDD and VSS run as wide Metal1 and Metal2 rails. The kit's KLayout deck does not check LU.b point by point and skips the wide-line spacing rules in its precheck mode, so `layout/rules.py` measures both on the GDS as two rows of signoff/core.toml.
+
+![Core layout: buffer on the left, trim DAC on the right](doc/core_layout.png)
+
+The plot is written by `layout/plot.py` (`make plot`) from the GDS of `make layout`.
+
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `xschem/` | leaf cells with their symbols (`rstring.sch` is written by `tools/gen_rstring.py`) |
 | `spice/` | hand-written levels above the leaf cells: decoders, tap array, DAC, channel, logic wrapper |
+| `layout/` | the Magic script of the drawn core, the rule measurement and the layout plot |
 | `rtl/` | calibration logic and its co-simulation wrapper |
 | `benches/` | ngspice testbenches; `codes.py` drives the calibration transient and the DC code sweep |
 | `measure/` | figures read from simulation data, tested in `tests/` |
-| `signoff/` | sign-off configuration, the locked limits and the open list |
-| `doc/` | design review and design notes |
+| `signoff/` | sign-off configurations (the channel, the drawn core), the locked limits, the open list, and the configurations of the crossings and recorded runs in subfolders |
+| `tools/` | the string generator and the results-table generator |
+| `tests/` | unit tests of the measurements and tools, their cases, and the planted faults (`tests/faults/`) |
+| `doc/` | design review, design notes, crossings and the core's plot |
 
 ## Run times
 
-Wall time of each bench at tt on one ngspice thread, from the whole run above on an 8-core machine. The whole `bash .ci/run`, with the builds, the unit tests and `signoff run signoff/nestap.toml`, took 22.5 minutes (165 CPU-minutes).
+Wall time of each bench at tt on one ngspice thread, from the whole run named in the results, read from the file times of its run folders by `tools/results.py`.
 
-| bench | what runs | seconds at tt |
-|---|---|---|
-| function | whole channel with its logic, 126 us transient | 173 |
-| calibration | whole channel, 76 us transient, once a sample | 98 |
-| calibration_late_reference | whole channel, 91 us transient | 138 |
-| power | whole channel, 86 us transient | 107 |
-| codes | calibration transient, then a DC sweep of 64 codes | 219 |
-| cosim | logic, 14 shifters and the latch, 62 us transient | 160 |
-| comparator | preamp and latch, 16 short transients | 62 |
-| settling | dac and buffer, 42 us transient | 23 |
-| startup | bias and its loads, 1.06 ms transient | 8 |
-| stability | buffer loop gain at 17 common-mode points | 2 |
+<!-- times: begin -->
+<!-- times: end -->
