@@ -111,3 +111,8 @@ Calibration with a slow bias (design review R1)
 ``make slow-bias`` slows the bias in a copy of its netlist under ``build/slow_bias/``, never in the product's files: an ideal capacitor from the start-up node ST to VSS (2.7 pF at tt, 1.6 pF at ss_cold) holds the start-up pull-down off, so the core idles near 0.3 uA until it snaps on. A capacitor on VBP was tried first and was too sensitive to size (110 pF gave 0 us, 118 pF gave 9.2 us), and it left the core at 92 percent of its current at the ramp's end, a much milder case. In the run of 2026-12-24 the startup bench on the slowed copy gave 4.87 us at tt and 4.76 us at ss_cold against the 5 us limit (0 us unslowed).
 
 The calibration bench on the slowed copy (extracted buffer and trim DAC, other cells schematic) took 56 clocks in every run. The offset after calibration was 0.058 to 0.557 mV over the tt run and its eight samples, and 0.093 to 0.491 mV over the ss_cold run and seven of its samples, so the ten wait clocks still cover a bias that starts at its limit. Sample 7 at ss_cold gave no figure: ngspice stopped with "timestep too small" at 5.84 us, while the slowed bias was snapping on. The unslowed calibration bench at ss_cold runs the same sample to its end, so the stop belongs to the ideal capacitor of this recorded run and was not pursued further.
+
+Supply ramp stopping one mismatch sample
+----------------------------------------
+
+In the first clean-clone CI run with the extracted core (2026-12-24), sample 4 of the calibration bench at ff_cold stopped at 3.33 us, during the supply ramp, with "timestep too small" at node vrefh, so offset_calibrated had no value there and the run failed. The same deck run by hand stopped at the same point, and more Newton iterations (itl4) or a larger gmin did not help. With ``rshunt=1e12``, 1 TOhm from every node to ground, it ran through, and the development run of the calibration bench at ff_cold that followed gave all eight samples (0.003 to 0.501 mV). The whole-channel transients (calibration, calibration_late_reference, function, power, supply_order and the codes bench's calibration) now carry that option, as the codes bench's DC runs already did. Its 3.6 pA at most a node is far below any current of the channel.
