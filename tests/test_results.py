@@ -116,3 +116,16 @@ def test_run_times_from_file_times(tmp_path):
     (run / "run.log.cmd").unlink()
     with pytest.raises(results.ResultsError):
         results.run_times(["signoff/demo.toml"], tmp_path)
+
+
+def test_run_times_of_a_sampled_bench(tmp_path):
+    import os
+    project(tmp_path, [("tt", 2.0)], [("tt", 60.0)])
+    config = tmp_path / "signoff" / "demo.toml"
+    config.write_text(CONFIG + '[[bench]]\nname = "comparator"\ndeck = "benches/comparator.sp"\n')
+    run = tmp_path / "build" / "signoff" / "demo" / "spec" / "comparator" / "tt_sample_1"
+    run.mkdir(parents=True)
+    for name, stamp in [("run.log.cmd", 100.0), ("run.log", 117.0)]:
+        (run / name).write_text("")
+        os.utime(run / name, (stamp, stamp))
+    assert "| comparator (one mismatch sample) | 17 |" in results.run_times(["signoff/demo.toml"], tmp_path)

@@ -179,12 +179,16 @@ def run_times(configs, root, corner="tt"):
         folder = root / "build" / "signoff" / config["name"] / "spec"
         for bench in config["benches"]:
             run = folder / bench["name"] / corner
+            label = ""
+            if not run.is_dir() and (folder / bench["name"] / f"{corner}_sample_1").is_dir():
+                run = folder / bench["name"] / f"{corner}_sample_1"
+                label = " (one mismatch sample)"
             start = next((run / name for name in ("run.log.cmd", "command.log.cmd") if (run / name).is_file()), None)
             ends = [run / name for name in ("post.log", "run.log", "command.log") if (run / name).is_file()]
             if start is None or not ends:
                 raise ResultsError(f"{run}: no run of bench {bench['name']} at {corner}")
             seconds = max(end.stat().st_mtime for end in ends) - start.stat().st_mtime
-            lines.append(f"| {path} | {bench['name']} | {seconds:.0f} |")
+            lines.append(f"| {path} | {bench['name']}{label} | {seconds:.0f} |")
     return "\n".join(lines)
 
 
