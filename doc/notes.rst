@@ -96,7 +96,7 @@ The trim DAC holds PMOS only, and the first layout had no substrate contact, so 
 Sign-off of the core on its own
 -------------------------------
 
-In signoff/core.toml, of kind analog, the phase-margin row failed with "bias, preamp, tgate has no layout yet; met on the schematic", although the buffer and trim DAC were simulated from their extraction and the margin was 63.8 deg at worst (ff_cold). Kind analog treats every cell of a bench without a layout as one still to be drawn, and the bias, preamp and transmission gate stay schematics by design. The row is open in ``signoff/pending`` with a reason that starts with ``tool:``. The same bench on the same extraction is held at every corner by the phase_margin row of signoff/nestap.toml.
+In signoff/core.toml, of kind analog, the phase-margin row failed with "bias, preamp, tgate has no layout yet; met on the schematic", although the buffer and trim DAC were simulated from their extraction and the margin was 63.8 deg at worst (ff_cold), in development runs and in the clean-clone CI run of 2026-12-24. Kind analog treats every cell of a bench without a layout as one still to be drawn, and the bias, preamp and transmission gate stay schematics by design. The row is open in ``signoff/pending`` with a reason that starts with ``tool:``. The same bench on the same extraction is held at every corner by the phase_margin row of signoff/nestap.toml.
 
 The rule measurement first read the GDS files by name, and signoff refused its figures because the command never read ``$SIGNOFF_NETLIST``. ``layout/rules.py`` now takes its cells from the subcircuits of that netlist and measures ``build/layout/CELL.gds`` for each, so the files it measures are the cells that signoff extracted.
 
@@ -110,7 +110,7 @@ Calibration with a slow bias (design review R1)
 
 ``make slow-bias`` slows the bias in a copy of its netlist under ``build/slow_bias/``, never in the product's files: an ideal capacitor from the start-up node ST to VSS (2.7 pF at tt, 1.6 pF at ss_cold) holds the start-up pull-down off, so the core idles near 0.3 uA until it snaps on. A capacitor on VBP was tried first and was too sensitive to size (110 pF gave 0 us, 118 pF gave 9.2 us), and it left the core at 92 percent of its current at the ramp's end, a much milder case. In the run of 2026-12-24 the startup bench on the slowed copy gave 4.87 us at tt and 4.76 us at ss_cold against the 5 us limit (0 us unslowed).
 
-The calibration bench on the slowed copy (extracted buffer and trim DAC, other cells schematic) took 56 clocks in every run. The offset after calibration was 0.058 to 0.557 mV over the tt run and its eight samples, and 0.093 to 0.491 mV over the ss_cold run and seven of its samples, so the ten wait clocks still cover a bias that starts at its limit. Sample 7 at ss_cold gave no figure: ngspice stopped with "timestep too small" at 5.84 us, while the slowed bias was snapping on. The unslowed calibration bench at ss_cold runs the same sample to its end, so the stop belongs to the ideal capacitor of this recorded run and was not pursued further.
+The calibration bench on the slowed copy (extracted buffer and trim DAC, other cells schematic) took 56 clocks in every run. The offset after calibration was 0.058 to 0.557 mV over the tt run and its eight samples, and 0.093 to 0.491 mV over the ss_cold run and its eight samples, so the ten wait clocks still cover a bias that starts at its limit. In the first ss_cold run, sample 7 gave no figure: ngspice stopped with "timestep too small" at 5.84 us, while the slowed bias was snapping on. The ss_cold run was made again once the whole-channel decks carried ``rshunt=1e12`` (next section), and that sample then ended at 0.469 mV, with the other figures as before. The tt figures and the supply-order figures above come from runs made before that option.
 
 Supply ramp stopping one mismatch sample
 ----------------------------------------
