@@ -102,16 +102,22 @@ def test_drawn_cells_mark_a_bench_extracted(tmp_path):
     assert "SIGNOFF OPEN" in results.table(["signoff/demo.toml"], tmp_path, {"demo:spec:model_agreement": "x"})
 
 
-def test_run_times_from_file_times(tmp_path):
+
+def timed_run(tmp_path, bench, folder, stamps):
     import os
     project(tmp_path, [("tt", 2.0)], [("tt", 60.0)])
     config = tmp_path / "signoff" / "demo.toml"
-    config.write_text(CONFIG + '[[bench]]\nname = "settling"\ndeck = "benches/settling.sp"\n')
-    run = tmp_path / "build" / "signoff" / "demo" / "spec" / "settling" / "tt"
+    config.write_text(CONFIG + f'[[bench]]\nname = "{bench}"\ndeck = "benches/{bench}.sp"\n')
+    run = tmp_path / "build" / "signoff" / "demo" / "spec" / bench / folder
     run.mkdir(parents=True)
-    for name, stamp in [("run.log.cmd", 1000.0), ("run.log", 1040.0), ("post.log", 1042.0)]:
+    for name, stamp in stamps:
         (run / name).write_text("")
         os.utime(run / name, (stamp, stamp))
+    return run
+
+
+def test_run_times_from_file_times(tmp_path):
+    run = timed_run(tmp_path, "settling", "tt", [("run.log.cmd", 1000.0), ("run.log", 1040.0), ("post.log", 1042.0)])
     assert "| signoff/demo.toml | settling | 42 |" in results.run_times(["signoff/demo.toml"], tmp_path)
     (run / "run.log.cmd").unlink()
     with pytest.raises(results.ResultsError):
@@ -119,13 +125,5 @@ def test_run_times_from_file_times(tmp_path):
 
 
 def test_run_times_of_a_sampled_bench(tmp_path):
-    import os
-    project(tmp_path, [("tt", 2.0)], [("tt", 60.0)])
-    config = tmp_path / "signoff" / "demo.toml"
-    config.write_text(CONFIG + '[[bench]]\nname = "comparator"\ndeck = "benches/comparator.sp"\n')
-    run = tmp_path / "build" / "signoff" / "demo" / "spec" / "comparator" / "tt_sample_1"
-    run.mkdir(parents=True)
-    for name, stamp in [("run.log.cmd", 100.0), ("run.log", 117.0)]:
-        (run / name).write_text("")
-        os.utime(run / name, (stamp, stamp))
+    timed_run(tmp_path, "comparator", "tt_sample_1", [("run.log.cmd", 100.0), ("run.log", 117.0)])
     assert "| comparator (one mismatch sample) | 17 |" in results.run_times(["signoff/demo.toml"], tmp_path)
