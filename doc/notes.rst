@@ -48,6 +48,8 @@ Comparator offset over mismatch
 
 The first comparator bench ran without mismatch. With the eight fixed-seed samples at tt its trip point with the real source networks spread from -9.63 mV to +5.68 mV (sigma about 4.8 mV), and one sample lay beyond the 9.2 mV of the comparator_trip row, against the 2.5 mV sigma of the offset budget. A DC run of the preamp alone over 30 samples gave 2.65 mV sigma, so the 20 um2 input pair took the budget by itself, and the StrongARM's 1.8 um2 pair and 0.45 um2 latch devices, divided by a gain of 5, added the rest. The preamp pair is now 40u/2u a side (1.34 mV sigma in the same DC run), its loads are twice as long for a gain of about 10, and the latch pair and cross-coupled devices have four times their area. With these sizes the eight samples at each corner lie within -2.53 and +3.01 mV (sigma 1.78 mV at tt), in development runs with ``signoff sim`` of the comparator bench (schematic). One sample of the first sizes had stopped with "timestep too small" at the strobe. None of the 32 samples of the new sizes did.
 
+In the first clean-clone CI run with the samples, the comparator bench ran at tt alone. A row with ``samples`` and no ``corners`` list is sampled at the typical corner only, and its other corners are then not run at all, which the nominal row before it had covered. The row now lists the four corners, as offset_calibrated does.
+
 The bisection transients of that bench had no step limit of their own, so ngspice took its 1 ns print step as the largest step. A 10 ns limit moves the trip point by at most 5 uV, one bisection step, and cuts the bench from about 60 s to about 17 s of CPU time a sample.
 
 Co-simulation deck idling on a missing image
