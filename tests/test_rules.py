@@ -57,8 +57,6 @@ def test_layers_match_kit():
     assert set(names) == set(rules.LAYERS)
     for name, kit_name in names.items():
         assert rules.LAYERS[name] == kit[kit_name], name
-    for name, numbers in layouts.LAYERS.items():
-        assert numbers == rules.LAYERS[name], name
 
 
 # lu.b

@@ -1,18 +1,7 @@
 """Tiny IHP SG13G2 layouts with known rule figures, written as GDS with klayout.db."""
 import klayout.db as db
 
-LAYERS = {
-    "activ": (1, 0),
-    "nwell": (31, 0),
-    "psd": (14, 0),
-    "cont": (6, 0),
-    "metal1": (8, 0),
-    "metal2": (10, 0),
-    "metal3": (30, 0),
-    "metal4": (50, 0),
-    "metal5": (67, 0),
-    "topmetal2": (134, 0),
-}
+from rules import LAYERS  # checked against the kit's layer table in test_rules.py
 
 
 class Drawing:
