@@ -127,3 +127,51 @@ def test_run_times_from_file_times(tmp_path):
 def test_run_times_of_a_sampled_bench(tmp_path):
     timed_run(tmp_path, "comparator", "tt_sample_1", [("run.log.cmd", 100.0), ("run.log", 117.0)])
     assert "| comparator (one mismatch sample) | 17 |" in results.run_times(["signoff/demo.toml"], tmp_path)
+
+
+def model_run(tmp_path, logs):
+    project(tmp_path, [("tt", 2.0)], [("tt", 60.0)])
+    folder = tmp_path / "build" / "signoff" / "demo" / "spec" / "model"
+    for corner, text in logs.items():
+        (folder / corner).mkdir(parents=True)
+        (folder / corner / "command.log").write_text(text)
+    return folder
+
+
+def test_printed_figures_per_corner(tmp_path):
+    model_run(tmp_path, {"tt": "agreement_mv = 0.4\ntrim_step_mv = 1.02\n", "ss_cold": "trim_step_mv = 0.71\nagreement_mv = 1.3\n"})
+    found = results.printed_figures(tmp_path, "signoff/demo.toml", "model", ["agreement_mv", "trim_step_mv"])
+    assert found["tt"] == {"agreement_mv": 0.4, "trim_step_mv": 1.02}
+    assert found["ss_cold"]["trim_step_mv"] == 0.71
+
+
+def test_printed_figures_missing_or_garbled_fail(tmp_path):
+    model_run(tmp_path, {"tt": "agreement_mv = 0.4\n"})
+    with pytest.raises(results.ResultsError):
+        results.printed_figures(tmp_path, "signoff/demo.toml", "model", ["agreement_mv", "trim_step_mv"])
+    (tmp_path / "build" / "signoff" / "demo" / "spec" / "model" / "tt" / "command.log").write_text("agreement_mv = nan mV\n")
+    with pytest.raises(results.ResultsError):
+        results.printed_figures(tmp_path, "signoff/demo.toml", "model", ["agreement_mv"])
+    with pytest.raises(results.ResultsError):
+        results.printed_figures(tmp_path, "signoff/demo.toml", "stability", ["phase_margin_deg"])
+
+
+def test_sample_sigma_known_answer(tmp_path):
+    project(tmp_path, [("tt", 2.0)], [("tt", 60.0)])
+    values = tmp_path / "build" / "signoff" / "demo" / "spec" / "values.csv"
+    values.write_text(values.read_text() + "offset_untrimmed,tt_sample_1,1.0,mV,schematic\n"
+                      "offset_untrimmed,tt_sample_2,3.0,mV,schematic\noffset_untrimmed,ss_cold_sample_1,-2.0,mV,schematic\n")
+    with pytest.raises(results.ResultsError):
+        results.sample_sigma(tmp_path, "signoff/demo.toml", "offset_untrimmed")
+    values.write_text(values.read_text() + "offset_untrimmed,ss_cold_sample_2,2.0,mV,schematic\n")
+    sigmas = results.sample_sigma(tmp_path, "signoff/demo.toml", "offset_untrimmed")
+    assert sigmas["tt"] == pytest.approx(2 ** 0.5)
+    assert sigmas["ss_cold"] == pytest.approx(8 ** 0.5)
+
+
+def test_datasheet_table_quotes_commas(tmp_path):
+    project(tmp_path, [("tt", 2.0), ("ss_cold", 4.5)], [("tt", 60.0)])
+    text = results.datasheet_table(["signoff/demo.toml"], tmp_path, results.read_pending(tmp_path / "signoff" / "pending"))
+    assert text.splitlines()[2] == ".. csv-table::"
+    assert "   settling,at most 10 us,4.5 us,ss_cold,extracted layout,met" in text.splitlines()
+    assert '"open: the model is not built"' not in text and "open: the model is not built" in text

@@ -1,5 +1,6 @@
 import argparse
 import csv
+import io
 import json
 import re
 import sys
@@ -10,6 +11,11 @@ BEGIN = "<!-- results: begin -->"
 END = "<!-- results: end -->"
 TIMES_BEGIN = "<!-- times: begin -->"
 TIMES_END = "<!-- times: end -->"
+SHEET_BEGIN = ".. results: begin"
+SHEET_END = ".. results: end"
+MODEL_BEGIN = ".. model: begin"
+MODEL_END = ".. model: end"
+BENCH_SOURCES = {"logic": "RTL in Icarus", "flow": "routed netlist, OpenROAD flow"}
 SOURCES = {"schematic": "schematic", "extracted": "extracted layout", "layout": "extracted layout", "model": "model", "": "command"}
 
 
@@ -65,16 +71,21 @@ def deck_cells(path, seen=None):
     return cells
 
 
-def source(config, bench, netlist, root):
+def source(config, bench, netlist, root, figure=""):
     if bench is None:
         return SOURCES.get(netlist, netlist)
+    if bench["name"] in BENCH_SOURCES:
+        return BENCH_SOURCES[bench["name"]]
     if "command" in bench and "deck" not in bench and netlist == "layout" and "layout/" in bench["command"]:
         return "drawn GDS"
     cells = set(bench.get("cell", [])) if "command" in bench else deck_cells(root / bench["deck"])
     drawn = sorted(cells & config["drawn"])
+    circuit = SOURCES.get(netlist, netlist)
     if drawn and netlist == "schematic":
-        return f"extracted {' and '.join(drawn)}, other cells schematic"
-    return SOURCES.get(netlist, netlist)
+        circuit = f"extracted {' and '.join(drawn)}, other cells schematic"
+    if bench["name"] == "model":
+        return f"model against transistors ({circuit})" if "agreement" in figure else f"model, from block runs ({circuit})"
+    return circuit
 
 
 def limit_text(row):
@@ -122,12 +133,11 @@ def worst(row, records):
     return max(records, key=badness)
 
 
-def table(configs, root, pending):
-    lines = []
+def results(configs, root, pending):
+    """One entry a configuration: its verdict and, for each row, the worst value and its status."""
+    entries = []
     for path in configs:
         config = load_config(root / path)
-        if lines:
-            lines.append("")
         folder = root / "build" / "signoff" / config["name"]
         try:
             report = json.loads((folder / "report.json").read_text())
@@ -136,24 +146,23 @@ def table(configs, root, pending):
         if "spec" not in report.get("checks", {}):
             raise ResultsError(f"{folder / 'report.json'}: no spec check")
         items = {item["name"]: item for item in report["checks"]["spec"].get("items", [])}
-        lines += [f"`signoff run {path}` ended SIGNOFF {report.get('verdict', 'without a verdict')}.", ""]
-        lines += ["| row | limit | result | where | from | status |", "|---|---|---|---|---|---|"]
         values = read_values(folder)
+        rows = []
         for row in config["rows"]:
             name = row["name"]
             key = f"{config['name']}:spec:{name}"
+            entry = {"name": name, "limit": limit_text(row), "result": "none", "where": "", "from": "", "about": row.get("about", "")}
             records = values.get(name)
             if not records:
                 reason = pending.get(key)
                 if reason is None:
                     raise ResultsError(f"row {name} has no value and is not pending")
-                lines.append(f"| {name} | {limit_text(row)} | none | | | open: {reason} |")
+                rows.append(entry | {"status": f"open: {reason}"})
                 continue
             record = worst(row, records)
             value = float(record["value"])
             unit = f" {row['unit']}" if row.get("unit") else ""
             bench = next((b for b in config["benches"] if b["name"] == row["figure"].split(".")[0]), None)
-            source_text = source(config, bench, record.get("netlist", ""), root)
             met = ("max" not in row or value <= row["max"]) and ("min" not in row or value >= row["min"])
             item = items.get(name)
             failed = not met or (item is not None and item.get("status") not in (None, "pass"))
@@ -167,8 +176,80 @@ def table(configs, root, pending):
                 status = f"{item['status']}: {item.get('text', '')}"
             else:
                 status = "missed"
-            lines.append(f"| {name} | {limit_text(row)} | {value:.4g}{unit} | {record['where'].replace('_sample_', ', sample ')} | {source_text} | {status} |")
+            rows.append(entry | {
+                "result": f"{value:.4g}{unit}",
+                "where": record["where"].replace("_sample_", ", sample "),
+                "from": source(config, bench, record.get("netlist", ""), root, row["figure"]),
+                "status": status,
+            })
+        entries.append({"path": path, "verdict": report.get("verdict", "without a verdict"), "rows": rows})
+    return entries
+
+
+COLUMNS = ["name", "limit", "result", "where", "from", "status"]
+
+
+def table(configs, root, pending):
+    lines = []
+    for entry in results(configs, root, pending):
+        if lines:
+            lines.append("")
+        lines += [f"`signoff run {entry['path']}` ended SIGNOFF {entry['verdict']}.", ""]
+        lines += ["| row | limit | result | where | from | status |", "|---|---|---|---|---|---|"]
+        lines += ["| " + " | ".join(row[column] for column in COLUMNS) + " |" for row in entry["rows"]]
     return "\n".join(lines)
+
+
+def csv_table(header, rows, widths=None):
+    """An reStructuredText csv-table."""
+    buffer = io.StringIO()
+    writer = csv.writer(buffer, lineterminator="\n")
+    for row in rows:
+        writer.writerow(row)
+    lines = [".. csv-table::", "   :header: " + ", ".join(f'"{name}"' for name in header)]
+    if widths:
+        lines.append("   :widths: " + ", ".join(str(width) for width in widths))
+    lines.append("")
+    lines += ["   " + line for line in buffer.getvalue().splitlines()]
+    return lines
+
+
+def datasheet_table(configs, root, pending):
+    lines = []
+    for entry in results(configs, root, pending):
+        if lines:
+            lines.append("")
+        lines += [f"``signoff run {entry['path']}`` ended SIGNOFF {entry['verdict']}.", ""]
+        rows = [[row["about"] or row["name"], row["limit"], row["result"], row["where"], row["from"], row["status"]]
+                for row in entry["rows"]]
+        lines += csv_table(["parameter", "limit", "result", "corner", "from", "status"], rows, [40, 12, 10, 12, 16, 10])
+    return "\n".join(lines)
+
+
+def printed_figures(root, config_path, bench, names):
+    """Figures a bench printed at each corner of a run, from its command or post log."""
+    config = load_config(root / config_path)
+    folder = root / "build" / "signoff" / config["name"] / "spec" / bench
+    corners = {}
+    for run in sorted(path for path in folder.glob("*") if path.is_dir()):
+        log = next((run / name for name in ("command.log", "post.log") if (run / name).is_file()), None)
+        if log is None:
+            raise ResultsError(f"{run}: no log of bench {bench}")
+        found = {}
+        for line in log.read_text().splitlines():
+            match = re.match(r"^(\w+) = (\S+)$", line.strip())
+            if match and match.group(1) in names:
+                try:
+                    found[match.group(1)] = float(match.group(2))
+                except ValueError as error:
+                    raise ResultsError(f"{log}: {line!r} is no figure") from error
+        missing = [name for name in names if name not in found]
+        if missing:
+            raise ResultsError(f"{log}: no {', '.join(missing)}")
+        corners[run.name] = found
+    if not corners:
+        raise ResultsError(f"{folder}: no runs of bench {bench}")
+    return corners
 
 
 def run_times(configs, root, corner="tt"):
@@ -192,6 +273,52 @@ def run_times(configs, root, corner="tt"):
     return "\n".join(lines)
 
 
+MODEL_FIGURES = [
+    ("trim_step_mv", "trim step (mV)"),
+    ("loop_gain_db", "loop gain (dB)"),
+    ("integration_gain", "integration gain"),
+    ("offset_sigma_mv", "offset sigma, model (mV)"),
+    ("yield_percent", "yield (%)"),
+    ("yield_worst_offset_mv", "worst offset (mV)"),
+    ("yield_worst_error_lsb", "worst code error (LSB)"),
+    ("agreement_mv", "agreement (mV)"),
+    ("drift_mv", "drift, 10 mV offset (mV)"),
+    ("drift_3sigma_mv", "drift, 3 sigma offset (mV)"),
+]
+
+
+def sample_sigma(root, config_path, row):
+    """Standard deviation of a sampled row's values at each corner."""
+    config = load_config(root / config_path)
+    records = read_values(root / "build" / "signoff" / config["name"]).get(row, [])
+    corners = {}
+    for record in records:
+        corner, _, sample = record["where"].partition("_sample_")
+        if sample:
+            corners.setdefault(corner, []).append(float(record["value"]))
+    sigmas = {}
+    for corner, values in corners.items():
+        if len(values) < 2:
+            raise ResultsError(f"row {row} has fewer than two samples at {corner}")
+        mean = sum(values) / len(values)
+        sigmas[corner] = (sum((value - mean) ** 2 for value in values) / (len(values) - 1)) ** 0.5
+    return sigmas
+
+
+def model_table(root, config_path):
+    figures = printed_figures(root, config_path, "model", [name for name, _ in MODEL_FIGURES])
+    transistor = sample_sigma(root, config_path, "offset_untrimmed")
+    header = ["corner"] + [label for _, label in MODEL_FIGURES[:4]] + ["offset sigma, transistor samples (mV)"]
+    header += [label for _, label in MODEL_FIGURES[4:]]
+    rows = []
+    for corner, found in figures.items():
+        if corner not in transistor:
+            raise ResultsError(f"no calibration samples at {corner}")
+        cells = [f"{found[name]:.4g}" for name, _ in MODEL_FIGURES]
+        rows.append([corner] + cells[:4] + [f"{transistor[corner]:.3g}"] + cells[4:])
+    return "\n".join(csv_table(header, rows))
+
+
 def replace_block(target, begin, end, block):
     text = target.read_text()
     pattern = re.compile(re.escape(begin) + ".*?" + re.escape(end), re.S)
@@ -204,21 +331,30 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 tools/results.py")
     parser.add_argument("--run", required=True, help="the run that made the figures")
     parser.add_argument("--write", help="file whose results block is replaced")
+    parser.add_argument("--datasheet", help="reStructuredText file whose results and model blocks are replaced")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("configs", nargs="+")
     args = parser.parse_args(argv)
     root = Path.cwd()
     try:
-        body = table(args.configs, root, read_pending(root / args.pending))
+        pending = read_pending(root / args.pending)
+        body = table(args.configs, root, pending)
         block = f"{BEGIN}\nGenerated by `tools/results.py` from {args.run}.\n\n{body}\n{END}"
         times = f"{TIMES_BEGIN}\nGenerated by `tools/results.py` from {args.run}.\n\n{run_times(args.configs, root)}\n{TIMES_END}"
-        if not args.write:
+        if not args.write and not args.datasheet:
             print(block)
             print(times)
             return 0
-        replace_block(Path(args.write), BEGIN, END, block)
-        if TIMES_BEGIN in Path(args.write).read_text():
-            replace_block(Path(args.write), TIMES_BEGIN, TIMES_END, times)
+        if args.write:
+            replace_block(Path(args.write), BEGIN, END, block)
+            if TIMES_BEGIN in Path(args.write).read_text():
+                replace_block(Path(args.write), TIMES_BEGIN, TIMES_END, times)
+        if args.datasheet:
+            note = f"Generated by ``tools/results.py`` from {args.run}."
+            sheet = datasheet_table(args.configs, root, pending)
+            replace_block(Path(args.datasheet), SHEET_BEGIN, SHEET_END, f"{SHEET_BEGIN}\n\n{note}\n\n{sheet}\n\n{SHEET_END}")
+            model = model_table(root, args.configs[0])
+            replace_block(Path(args.datasheet), MODEL_BEGIN, MODEL_END, f"{MODEL_BEGIN}\n\n{note}\n\n{model}\n\n{MODEL_END}")
     except (ResultsError, OSError) as error:
         print(f"results: {error}", file=sys.stderr)
         return 1
