@@ -5,7 +5,7 @@ XSCHEM := PDK=ihp-sg13g2 xschem --rcfile xschemrc --tcl 'set top_is_subckt 1; se
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all netlist rtl layout plot venv test sim check clean crossings supply-order slow-bias
+.PHONY: all netlist rtl layout plot curves venv test sim check clean crossings supply-order slow-bias
 all: netlist rtl layout
 
 netlist: $(NETLISTS)
@@ -33,6 +33,11 @@ $(LAYOUTS) &: layout/core.tcl
 plot: $(LAYOUTS)
 	python3 layout/plot.py $(LAYOUTS) doc/core_layout.png
 
+# the datasheet's curves from the last whole run, rewritten only on request
+curves: venv
+	@test -n "$(RUN)" || { echo 'curves: name the run, as in make curves RUN="..."'; exit 1; }
+	$(PYTHON) doc/plots.py build/signoff/nestap doc --run "$(RUN)"
+
 rtl: build/rtl/nestap_cal.vvp
 
 build/rtl/nestap_cal.vvp: rtl/nestap_cal_cosim.sv rtl/nestap_cal.sv
@@ -41,7 +46,7 @@ build/rtl/nestap_cal.vvp: rtl/nestap_cal_cosim.sv rtl/nestap_cal.sv
 
 $(VENV)/.done: Makefile
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet pytest numpy klayout
+	$(VENV)/bin/pip install --quiet pytest numpy klayout matplotlib
 	touch $@
 
 venv: $(VENV)/.done
