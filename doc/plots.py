@@ -212,8 +212,6 @@ def plot_settling(plt, corner, settle_us, columns, result):
         t, v = time[span], out[span]
         final = v[-1]
         rising = final > v[0]
-        whole.fill_between([start * 1e6, end * 1e6], final - SETTLE_BAND, final + SETTLE_BAND,
-                           color="tab:orange", alpha=0.4, linewidth=0)
         detail.plot((t - start) * 1e6, (v - final) * 1e3, linewidth=1,
                     color="tab:red" if rising else "tab:green", label="rise" if rising else "fall")
     detail.axhspan(-SETTLE_BAND * 1e3, SETTLE_BAND * 1e3, color="tab:orange", alpha=0.4, linewidth=0,
@@ -296,7 +294,8 @@ def plot_yield(plt, samples):
     after.set_xlabel("offset (mV)")
     before.set_ylabel("samples")
     before.legend(fontsize=7)
-    fig.suptitle(f"Model yield, {YIELD_SAMPLES} samples a corner: " + ", ".join(shares), fontsize=10)
+    fig.suptitle(f"Model yield of {YIELD_SAMPLES} samples a corner, within {OFFSET_LIMIT_MV:g} mV and "
+                 f"{ERROR_LIMIT_LSB:g} LSB: " + ", ".join(shares), fontsize=9)
     return fig
 
 
