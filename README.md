@@ -4,6 +4,8 @@ Nestap is a 6-bit gamma-correcting source-driver DAC channel for small-panel TFT
 
 The target is the panel's gamma table, V_k = 0.3 + 2.4 (k/63)^(1/2.2) V. The string holds 63 individually sized rppd steps (60 kOhm, 4.5 um wide) folded into eight rows of eight taps, alternate rows reversed, so a 1-of-8 row decoder and a 1-of-8 column decoder on d[2:0] XOR d[3] select one tap.
 
+The [datasheet](doc/datasheet.rst) gives the ports, the calibration sequence, the electrical characteristics over corners, the model's yield and trim drift, and the main curves.
+
 ```
              DVDD domain                         AVDD domain
  D[5:0] ──►┌────────────┐ dac_code  ┌────────┐   ┌──────────────┐ rows  ┌─────────────────┐
@@ -72,6 +74,7 @@ The project's own rows guard the parts and cases that the specification's rows d
 | `make check` | builds everything from source, runs the unit tests, then `signoff run` on each configuration in `signoff/` |
 | `make layout` | draws the buffer and trim DAC with Magic (`layout/core.tcl`) into `build/layout/` |
 | `make plot` | rewrites `doc/core_layout.png` from the layout with `layout/plot.py` |
+| `make curves RUN="..."` | rewrites the datasheet's curves in `doc/` with `doc/plots.py` from the last whole sign-off run in `build/signoff/nestap`, naming that run |
 | `make crossings` | runs each block's shortest bench at the crossings of the supply, temperature and process ranges (`signoff/crossings/crossings.toml`, results in `doc/crossings.rst`) |
 | `make supply-order` | the calibration with DVDD first and AVDD ramping over 1 ms (`signoff/records/supply_order.toml`) |
 | `make slow-bias` | the calibration with the bias slowed to its 5 us start-up limit (`signoff/records/slow_bias.toml`) |
@@ -144,7 +147,8 @@ The plot is written by `layout/plot.py` (`make plot`) from the GDS of `make layo
 | `signoff/` | sign-off configurations (the channel, the drawn core), the locked limits, the open list, and the configurations of the crossings and recorded runs in subfolders |
 | `tools/` | the string generator and the results-table generator |
 | `tests/` | unit tests of the measurements and tools, their cases, and the planted faults (`tests/faults/`) |
-| `doc/` | design review, design notes, crossings and the core's plot |
+| `model/` | the behavioural model of the channel, its calibration search and yield sampling |
+| `doc/` | the datasheet and its curves (written by `doc/plots.py`), design review, design notes, crossings and the core's plot |
 
 ## Run times
 
