@@ -5,7 +5,7 @@ XSCHEM := PDK=ihp-sg13g2 xschem --rcfile xschemrc --tcl 'set top_is_subckt 1; se
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all netlist rtl layout plot venv test sim check clean crossings supply-order slow-bias
+.PHONY: all netlist rtl layout plot venv test sim logic flow check clean crossings supply-order slow-bias
 all: netlist rtl layout
 
 netlist: $(NETLISTS)
@@ -51,6 +51,13 @@ test: venv
 
 sim: all
 	signoff sim signoff/nestap.toml function --corner tt
+
+# the logic's bench and reset test in build/logic, the flow in build/flow
+logic:
+	python3 benches/logic.py
+
+flow:
+	python3 benches/flow.py
 
 check: all test
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
