@@ -24,7 +24,7 @@ export CTS_BUF_DISTANCE = 100
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
-# no decap cells, which are not clean beside the routing
+# fill without decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_reports.tcl
