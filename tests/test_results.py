@@ -175,3 +175,21 @@ def test_datasheet_table_quotes_commas(tmp_path):
     assert text.splitlines()[2] == ".. csv-table::"
     assert "   settling,at most 10 us,4.5 us,ss_cold,extracted layout,met" in text.splitlines()
     assert '"open: the model is not built"' not in text and "open: the model is not built" in text
+
+
+def test_logic_table_needs_one_run_of_each_bench(tmp_path):
+    folder = tmp_path / "build" / "signoff" / "demo" / "spec"
+    project(tmp_path, [("tt", 2.0)], [("tt", 60.0)])
+    logic = "vectors = 770\nchecks = 291060\nfailures = 0\nresets = 44\nreset_unknowns = 0\n"
+    flow = ("cells = 196\ndie_width_um = 109.02\ndie_height_um = 109.0\nsetup_slack_ns = 598.776\n"
+            "hold_slack_ns = 0.0875\nrouting_violations = 0\nantenna_violations = 0\n")
+    for bench, text in (("logic", logic), ("flow", flow)):
+        (folder / bench / "tt").mkdir(parents=True)
+        (folder / bench / "tt" / "command.log").write_text(text)
+    table = results.logic_table(tmp_path, "signoff/demo.toml")
+    assert "   \"standard cells, without fill\",196" in table.splitlines()
+    assert '   "worst hold slack, slow and fast corners (ns)",0.0875' in table.splitlines()
+    (folder / "flow" / "ss_cold").mkdir()
+    (folder / "flow" / "ss_cold" / "command.log").write_text(flow)
+    with pytest.raises(results.ResultsError):
+        results.logic_table(tmp_path, "signoff/demo.toml")

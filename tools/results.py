@@ -15,6 +15,8 @@ SHEET_BEGIN = ".. results: begin"
 SHEET_END = ".. results: end"
 MODEL_BEGIN = ".. model: begin"
 MODEL_END = ".. model: end"
+LOGIC_BEGIN = ".. logic: begin"
+LOGIC_END = ".. logic: end"
 BENCH_SOURCES = {"logic": "RTL in Icarus", "flow": "routed netlist, OpenROAD flow"}
 SOURCES = {"schematic": "schematic", "extracted": "extracted layout", "layout": "extracted layout", "model": "model", "": "command"}
 
@@ -319,6 +321,34 @@ def model_table(root, config_path):
     return "\n".join(csv_table(header, rows))
 
 
+LOGIC_FIGURES = [
+    ("logic", "vectors", "offsets and steps checked by the testbench", "{:.0f}"),
+    ("logic", "checks", "checks made", "{:.0f}"),
+    ("logic", "failures", "failed checks", "{:.0f}"),
+    ("logic", "resets", "resets asserted in the reset test", "{:.0f}"),
+    ("logic", "reset_unknowns", "unknown output bits after reset", "{:.0f}"),
+    ("flow", "cells", "standard cells, without fill", "{:.0f}"),
+    ("flow", "die_width_um", "die width (um)", "{:.1f}"),
+    ("flow", "die_height_um", "die height (um)", "{:.1f}"),
+    ("flow", "setup_slack_ns", "worst setup slack, slow and fast corners (ns)", "{:.3f}"),
+    ("flow", "hold_slack_ns", "worst hold slack, slow and fast corners (ns)", "{:.4f}"),
+    ("flow", "routing_violations", "detailed-route violations", "{:.0f}"),
+    ("flow", "antenna_violations", "antenna violations", "{:.0f}"),
+]
+
+
+def logic_table(root, config_path):
+    rows = []
+    for bench in ("logic", "flow"):
+        names = [name for owner, name, _, _ in LOGIC_FIGURES if owner == bench]
+        runs = printed_figures(root, config_path, bench, names)
+        if len(runs) != 1:
+            raise ResultsError(f"bench {bench} has {len(runs)} runs, not one")
+        found = next(iter(runs.values()))
+        rows += [[label, style.format(found[name])] for owner, name, label, style in LOGIC_FIGURES if owner == bench]
+    return "\n".join(csv_table(["figure", "value"], rows, [70, 30]))
+
+
 def replace_block(target, begin, end, block):
     text = target.read_text()
     pattern = re.compile(re.escape(begin) + ".*?" + re.escape(end), re.S)
@@ -355,6 +385,8 @@ def main(argv=None):
             replace_block(Path(args.datasheet), SHEET_BEGIN, SHEET_END, f"{SHEET_BEGIN}\n\n{note}\n\n{sheet}\n\n{SHEET_END}")
             model = model_table(root, args.configs[0])
             replace_block(Path(args.datasheet), MODEL_BEGIN, MODEL_END, f"{MODEL_BEGIN}\n\n{note}\n\n{model}\n\n{MODEL_END}")
+            logic = logic_table(root, args.configs[0])
+            replace_block(Path(args.datasheet), LOGIC_BEGIN, LOGIC_END, f"{LOGIC_BEGIN}\n\n{note}\n\n{logic}\n\n{LOGIC_END}")
     except (ResultsError, OSError) as error:
         print(f"results: {error}", file=sys.stderr)
         return 1
