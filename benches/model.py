@@ -1,0 +1,453 @@
+"""Behavioural model against the transistors at one corner, its yield run and its trim drift."""
+import csv
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from channel_dc import dc_channel, echoed, environment, preamble, run, sweep, trim_sources  # noqa: E402
+from measure import figures, gamma  # noqa: E402
+from measure.wave import DataError, column, print_figure, read  # noqa: E402
+from model import nestap  # noqa: E402
+
+CELLS = ["rstring", "bias", "buffer", "trimdac", "preamp", "strongarm", "tgate"]
+SAMPLES = 2000
+SEED = 20261224
+DRIFT_TEMPS = (-30, 80)
+DRIFT_OFFSET = 10e-3
+
+NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
+
+# offset-setting groups of the buffer: type, gate, the other two terminals
+BUFFER_GROUPS = {
+    "n_pair_a": (NMOS, "VN", {"SUMA", "TN"}),
+    "n_pair_b": (NMOS, "VP", {"SUMB", "TN"}),
+    "p_pair_a": (PMOS, "VN", {"GA", "TP"}),
+    "p_pair_b": (PMOS, "VP", {"GB", "TP"}),
+    "fold_a": (PMOS, "VBP", {"SUMA", "AVDD"}),
+    "fold_b": (PMOS, "VBP", {"SUMB", "AVDD"}),
+    "mirror_a": (NMOS, "XA", {"GA", "VSS"}),
+    "mirror_b": (NMOS, "XA", {"GB", "VSS"}),
+}
+INPUT_GROUPS = ("n_pair_a", "n_pair_b", "p_pair_a", "p_pair_b")
+
+PREAMP_GROUPS = {
+    "pair_a": (NMOS, "INP", {"OUTN", "TAIL"}),
+    "pair_b": (NMOS, "INN", {"OUTP", "TAIL"}),
+}
+LATCH_GROUPS = {
+    "pair_a": (NMOS, "INP", {"DP", "TAIL"}),
+    "pair_b": (NMOS, "INN", {"DN", "TAIL"}),
+    "cross_na": (NMOS, "XP", {"XN", "DP"}),
+    "cross_nb": (NMOS, "XN", {"XP", "DN"}),
+    "cross_pa": (PMOS, "XP", {"XN", "AVDD"}),
+    "cross_pb": (PMOS, "XN", {"XP", "AVDD"}),
+}
+
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not match:
+        raise DataError(f"{text!r} is no SPICE number")
+    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+
+
+def subcircuits(text):
+    """Element lines of each .subckt, continuations joined, by lower-case name."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    cells, current = {}, None
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = words[1].lower()
+            cells[current] = []
+        elif keyword == ".ends":
+            current = None
+        elif current is not None:
+            cells[current].append(words)
+    return cells
+
+
+def instances(words_list):
+    """Subcircuit instances as (name, model, nodes, parameters)."""
+    found = []
+    for words in words_list:
+        if not words[0].lower().startswith("x"):
+            continue
+        plain = [word for word in words[1:] if "=" not in word]
+        params = {}
+        for word in words[1:]:
+            if "=" in word:
+                key, value = word.split("=", 1)
+                params[key.lower()] = value
+        if len(plain) < 2:
+            raise DataError(f"instance {words[0]} has no model")
+        found.append((words[0], plain[-1].lower(), [node.upper() for node in plain[:-1]], params))
+    return found
+
+
+def classify(cell, table):
+    """Devices of each group, with the group's total area in um2."""
+    groups = {}
+    for name, model, nodes, params in instances(cell):
+        if model not in (NMOS, PMOS) or len(nodes) != 4:
+            continue
+        for group, (kind, gate, others) in table.items():
+            if model == kind and nodes[1] == gate and {nodes[0], nodes[2]} == others:
+                groups.setdefault(group, []).append((name, model, params))
+    missing = [group for group in table if group not in groups]
+    if missing:
+        raise DataError(f"no devices found for {', '.join(missing)}")
+    area = {}
+    for group, devices in groups.items():
+        area[group] = sum(spice_number(p["w"]) * spice_number(p["l"]) * spice_number(p.get("m", "1")) * 1e12
+                          for _, _, p in devices)
+    return groups, area
+
+
+def probe(instance, device, model, value):
+    return f"@n.{instance}.{device.lower()}.n{model}[{value}]"
+
+
+def kit_coefficients(models):
+    """MOS threshold and current-factor coefficients and the rppd body coefficients."""
+    mos = (models / "sg13g2_moshv_mismatch.lib").read_text()
+    values = {}
+    for kind in ("nmos", "pmos"):
+        for item in ("delvto", "factuo"):
+            name = f"sg13g2_hv_{kind}_{item}_mm"
+            match = re.search(rf"^\.param\s+{name}\s*=\s*(\S+)", mos, re.M)
+            if not match:
+                raise DataError(f"{name} not found in sg13g2_moshv_mismatch.lib")
+            values[name] = spice_number(match.group(1))
+    resistors = (models / "resistors_mod_mismatch.lib").read_text()
+    block = re.search(r"^\.subckt rppd .*?^\.ends rppd", resistors, re.M | re.S)
+    if not block:
+        raise DataError("no rppd subcircuit in resistors_mod_mismatch.lib")
+    for item in ("smm_rsh", "smm_w", "smm_l"):
+        match = re.search(rf"^\+\s*{item}\s*=\s*([-+.\deE]+)", block.group(0), re.M)
+        if not match:
+            raise DataError(f"{item} not found in the rppd model")
+        values[f"rppd_{item}"] = float(match.group(1))
+    return values
+
+
+def mos_pair(coefficients, model, area):
+    kind = "nmos" if model == NMOS else "pmos"
+    return (nestap.mos_sigma(coefficients[f"sg13g2_hv_{kind}_delvto_mm"], area),
+            nestap.mos_sigma(coefficients[f"sg13g2_hv_{kind}_factuo_mm"], area))
+
+
+def rppd_relative(coefficients, params):
+    return nestap.rppd_sigma(spice_number(params["w"]) * 1e6, spice_number(params["l"]) * 1e6,
+                             coefficients["rppd_smm_rsh"], coefficients["rppd_smm_w"], coefficients["rppd_smm_l"])
+
+
+def block(suffix, trim, vp, vn=None, half=False):
+    """Bias, trim DAC and buffer in unity gain unless vn is given; nets carry the suffix."""
+    vn = vn or f"out{suffix}"
+    trims = " ".join(f"{suffix}trim{bit}" for bit in range(5))
+    trimbs = " ".join(f"{suffix}trimb{bit}" for bit in range(5))
+    return trim_sources(trim, half, prefix=suffix) + [
+        f"xbias{suffix} avdd 0 ipre{suffix} vbp{suffix} vbn{suffix} vbpc{suffix} vbnc{suffix} vref{suffix} bias",
+        f"xtrim{suffix} {trims} {trimbs} {suffix}half {suffix}halfb vbp{suffix} avdd 0 suma{suffix} sumb{suffix}"
+        " trimdac",
+        f"xbuf{suffix} {vp} {vn} avdd 0 vbp{suffix} vbpc{suffix} vbnc{suffix} vref{suffix} out{suffix}"
+        f" suma{suffix} sumb{suffix} buffer",
+    ]
+
+
+def supplies(temperature=None):
+    lines = ["vavdd avdd 0 {vdd}"]
+    if temperature is not None:
+        # the corner's header sets its own temperature and the later line wins; tcheck shows which
+        lines += [f".temp {temperature}", "itcheck 0 ntcheck 1m", "rtcheck ntcheck 0 1k tc1=0.01"]
+    return lines
+
+
+def control(*lines):
+    return [".control", "set num_threads=1", "set numdgt=10", "set wr_singlescale", "set wr_vecnames",
+            "option numdgt=9 rshunt=1e12", *lines, ".endc"]
+
+
+def prints(names):
+    return [f"print {name}" for name in names]
+
+
+def string_run(folder):
+    names = [f"tap_{code}" for code in range(gamma.CODES)]
+    deck = preamble("nestap model: string taps", levels=[]) + supplies() + [
+        "vrefh refh_src 0 2.7",
+        "rrefh refh_src t63 50",
+        "vrefl refl_src 0 0.3",
+        "rrefl refl_src t0 50",
+        "xstring " + " ".join(f"t{code}" for code in range(gamma.CODES)) + " 0 rstring",
+    ]
+    deck += control("op", *[f"let tap_{code} = v(t{code})" for code in range(gamma.CODES)],
+                    "let string_current = -i(vrefh)", *prints(names + ["string_current"]))
+    run(deck, "string", folder)
+    values = echoed((folder / "string.log").read_text(), names + ["string_current"])
+    return np.array([values[name] for name in names]), values["string_current"]
+
+
+def tap_source(taps):
+    pairs = ", ".join(f"{code}, {volts:.9g}" for code, volts in enumerate(taps))
+    return ["vindex index 0 0", f"bvp vp 0 v = pwl(v(index), {pairs})"]
+
+
+def block_dc(folder, taps, devices):
+    """Outputs at trim 0 and 31, and g_m and I_D of the offset-setting devices at trim 16, at every tap."""
+    lets, names = [], []
+    for group, members in devices.items():
+        for device, model, _ in members:
+            for value in ("gm", "ids"):
+                name = f"{value}_{device.lower()}"
+                lets.append(f"let {name} = abs({probe('xbufmid', device, model, value)})")
+                names.append(name)
+    deck = preamble("nestap model: buffer and trim dac over the taps", levels=[]) + supplies() + tap_source(taps)
+    deck += block("lo", 0, "vp") + block("hi", nestap.TRIM_MAX, "vp") + block("mid", nestap.TRIM_MID, "vp")
+    saves = " ".join(["v(vp)", "v(outlo)", "v(outhi)"] + sorted({line.split("= abs(")[1][:-1] for line in lets}))
+    deck += control(f"save {saves}", f"dc vindex 0 {gamma.CODES - 1} 1", "let vp = v(vp)",
+                    "let out_lo = v(outlo)", "let out_hi = v(outhi)", *lets,
+                    "wrdata block.dat vp out_lo out_hi " + " ".join(names))
+    run(deck, "block", folder)
+    columns = read(folder / "block.dat")
+    if len(column(columns, "v-sweep")) != gamma.CODES:
+        raise DataError(f"block.dat holds {len(column(columns, 'v-sweep'))} codes, not {gamma.CODES}")
+    return columns
+
+
+def weights(columns, devices, area, coefficients):
+    """Each group's sigmas with its g_m and I_D over the input g_m, code by code."""
+    def total(group, value):
+        return sum(column(columns, f"{value}_{device.lower()}") for device, _, _ in devices[group])
+
+    gm_in = sum(total(group, "gm") for group in INPUT_GROUPS) / 2
+    if np.any(gm_in <= 0):
+        raise DataError("the input pairs carry no g_m at some code")
+    groups = []
+    for group, members in devices.items():
+        vt, beta = mos_pair(coefficients, members[0][1], area[group])
+        groups.append(nestap.Group(group, vt, beta, total(group, "gm") / gm_in, total(group, "ids") / gm_in))
+    return groups
+
+
+def ac_run(folder, vp):
+    deck = preamble("nestap model: buffer loop gain with 30 pF", levels=[]) + supplies()
+    deck += [f"vvp vp 0 {vp:.9g}"] + block("", nestap.TRIM_MID, "vp", vn="vn") + [
+        "cload out 0 30p",
+        "* loop broken at VN, closed at DC through lbrk and driven at AC through cbrk",
+        "xsw out fb avdd 0 avdd 0 tgate",
+        "lbrk fb vn 1e6",
+        "cbrk vn inj 1",
+        "vinj inj 0 dc 0 ac 1",
+    ]
+    deck += control("ac dec 20 1 100meg", "let loop = -v(out)/v(vn)", "wrdata loop.dat loop")
+    run(deck, "loop", folder)
+    columns = read(folder / "loop.dat", complex_columns=True)
+    return figures.loop_figures(np.real(column(columns, "frequency")), column(columns, "loop"))
+
+
+def comparator_op(folder, vp, cells, coefficients):
+    """Preamp gain and the input-referred sigma of preamp and latch from their operating points."""
+    pre_devices, pre_area = classify(cells["preamp"], PREAMP_GROUPS)
+    latch_devices, latch_area = classify(cells["strongarm"], LATCH_GROUPS)
+    loads = [params for _, model, nodes, params in instances(cells["preamp"])
+             if model == "rppd" and set(nodes[:2]) in ({"AVDD", "OUTN"}, {"AVDD", "OUTP"})]
+    if len(loads) != 2:
+        raise DataError(f"{len(loads)} preamp load resistors found, two expected")
+
+    deck = preamble("nestap model: comparator operating point", levels=[]) + supplies()
+    for suffix, split in (("0", 0.0), ("p", 0.5e-3), ("n", -0.5e-3)):
+        deck += [
+            f"vinp{suffix} inp{suffix} 0 {vp + split / 2:.9g}",
+            f"vinn{suffix} inn{suffix} 0 {vp - split / 2:.9g}",
+            f"xbias{suffix} avdd 0 ipre{suffix} vbp{suffix} vbn{suffix} vbpc{suffix} vbnc{suffix} vref{suffix} bias",
+            f"xpre{suffix} inp{suffix} inn{suffix} outp{suffix} outn{suffix} avdd 0 ipre{suffix} avdd 0 preamp",
+        ]
+    # strobe held high: the latch balanced on its metastable point
+    deck += ["xlatch outp0 outn0 avdd q qb avdd 0 strongarm"]
+    lets, names = [], []
+    for instance, devices in (("xpre0", pre_devices), ("xlatch", latch_devices)):
+        for group, members in devices.items():
+            for device, model, _ in members:
+                for value in ("gm", "ids"):
+                    name = f"{value}_{instance}_{device.lower()}"
+                    lets.append(f"let {name} = abs({probe(instance, device, model, value)})")
+                    names.append(name)
+    lets.append("let preamp_gain = (v(outpp) - v(outnp) - v(outpn) + v(outnn)) / 1e-3")
+    names.append("preamp_gain")
+    deck += control("op", *lets, *prints(names))
+    run(deck, "comparator", folder)
+    values = echoed((folder / "comparator.log").read_text(), names)
+
+    def total(instance, devices, group, value):
+        return sum(values[f"{value}_{instance}_{device.lower()}"] for device, _, _ in devices[group])
+
+    gain = values["preamp_gain"]
+    variance = 0.0
+    gm_pre = (total("xpre0", pre_devices, "pair_a", "gm") + total("xpre0", pre_devices, "pair_b", "gm")) / 2
+    overdrive = (total("xpre0", pre_devices, "pair_a", "ids") + total("xpre0", pre_devices, "pair_b", "ids")) / 2 / gm_pre
+    for group in PREAMP_GROUPS:
+        vt, beta = mos_pair(coefficients, pre_devices[group][0][1], pre_area[group])
+        variance += vt ** 2 + (beta * overdrive) ** 2
+    for params in loads:
+        variance += (rppd_relative(coefficients, params) * overdrive) ** 2
+    preamp = math.sqrt(variance)
+
+    variance = 0.0
+    gm_latch = (total("xlatch", latch_devices, "pair_a", "gm") + total("xlatch", latch_devices, "pair_b", "gm")) / 2
+    for group in LATCH_GROUPS:
+        vt, beta = mos_pair(coefficients, latch_devices[group][0][1], latch_area[group])
+        variance += (vt * total("xlatch", latch_devices, group, "gm") / gm_latch) ** 2
+        variance += (beta * total("xlatch", latch_devices, group, "ids") / gm_latch) ** 2
+    return gain, preamp, math.sqrt(variance)
+
+
+def transistor_search(folder, levels):
+    """The calibration's decisions on DC operating points at code 48, half-step cell on."""
+    trials = {}
+
+    def trial(code):
+        name = f"search_{code}"
+        deck = preamble(f"nestap model: trim trial {code:05b}", levels)
+        deck += dc_channel(code, f"vindex index 0 {nestap.CAL_CODE}", half=True)
+        deck += ["op", "let trial = v(out) - v(vp)", "print trial", ".endc"]
+        run(deck, name, folder)
+        trials[code] = echoed((folder / f"{name}.log").read_text(), ["trial"])["trial"]
+        return trials[code]
+
+    return nestap.search(trial), trials
+
+
+def drift_run(folder, vp, temperature, loop_gain):
+    name = f"drift_{'m' if temperature < 0 else 'p'}{abs(temperature)}"
+    deck = preamble(f"nestap model: trim step at {temperature} C", levels=[]) + supplies(temperature)
+    deck += [f"vvp vp 0 {vp:.9g}"] + block("lo", 0, "vp") + block("hi", nestap.TRIM_MAX, "vp")
+    deck += control("op", "let out_lo = v(outlo)", "let out_hi = v(outhi)",
+                    "let ran_at = (v(ntcheck) - 1) / 0.01 + 27", *prints(["out_lo", "out_hi", "ran_at"]))
+    run(deck, name, folder)
+    text = (folder / f"{name}.log").read_text()
+    values = echoed(text, ["out_lo", "out_hi", "ran_at"])
+    stated = re.findall(r"Doing analysis at TEMP = (\S+)", text)
+    if abs(values["ran_at"] - temperature) > 0.01 or not stated or any(
+            abs(float(value) - temperature) > 0.01 for value in stated):
+        raise DataError(f"{name} did not run at {temperature} C")
+    offset, step = nestap.offset_and_step(values["out_lo"], values["out_hi"], vp, loop_gain)
+    return float(offset), float(step)
+
+
+def write_csv(path, header, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(header)
+        writer.writerows(rows)
+
+
+def main():
+    try:
+        folder = Path(environment("SIGNOFF_DIR"))
+        cells = subcircuits(Path(environment("SIGNOFF_NETLIST")).read_text())
+        missing = [cell for cell in CELLS if cell not in cells]
+        if missing:
+            raise DataError(f"cells {missing} are not in the bench's netlist")
+        coefficients = kit_coefficients(Path(environment("PDK_ROOT")) / "ihp-sg13g2/libs.tech/ngspice/models")
+        levels = ["decoder3to8", "tap_array", "dac"]
+
+        taps, current = string_run(folder)
+        devices, area = classify(cells["buffer"], BUFFER_GROUPS)
+        columns = block_dc(folder, taps, devices)
+        loop = ac_run(folder, taps[nestap.CAL_CODE])
+        loop_gain = 10 ** (loop["dc_gain_db"] / 20)
+        unity_hz = loop["ugf_mhz"] * 1e6
+        if np.max(np.abs(column(columns, "vp") - taps)) > 1e-6:
+            raise DataError("the block run's VP does not follow the string's taps")
+        offset, step = nestap.offset_and_step(column(columns, "out_lo"), column(columns, "out_hi"), taps, loop_gain)
+        channel = nestap.Channel(taps, offset, step, loop_gain, unity_hz)
+
+        trim, trials = transistor_search(folder, levels)
+        measured = sweep(folder, trim, "transistor", levels)
+        transistor = np.array([measured[code] for code in range(gamma.CODES)])
+        model_trim = channel.trim()
+        model = channel.volts(trim)
+        difference = np.abs(model - transistor)
+        write_csv(folder / "model_codes.csv", ["code", "tap_v", "model_v", "transistor_v"],
+                  [[code, f"{taps[code]:.9g}", f"{model[code]:.9g}", f"{transistor[code]:.9g}"]
+                   for code in range(gamma.CODES)])
+
+        groups = weights(columns, devices, area, coefficients)
+        string_steps = [params for _, model_name, _, params in instances(cells["rstring"]) if model_name == "rppd"]
+        if len(string_steps) != gamma.CODES - 1:
+            raise DataError(f"the string holds {len(string_steps)} rppd steps, not {gamma.CODES - 1}")
+        order = [min(int(node[1:]) for node in nodes[:2])
+                 for _, model_name, nodes, _ in instances(cells["rstring"]) if model_name == "rppd"]
+        if sorted(order) != list(range(gamma.CODES - 1)):
+            raise DataError("the string's steps do not join T0 to T63 one after another")
+        step_sigma = np.empty(gamma.CODES - 1)
+        for lower, params in zip(order, string_steps):
+            step_sigma[lower] = rppd_relative(coefficients, params)
+        gain = nestap.integration_gain(unity_hz)
+        preamp_gain, preamp_sigma, latch_sigma = comparator_op(folder, taps[nestap.CAL_CODE], cells, coefficients)
+        error_sigma = nestap.decision_sigma(preamp_sigma, latch_sigma, preamp_gain, gain)
+        rows = nestap.yield_run(channel, groups, step_sigma, error_sigma, current, SAMPLES, SEED)
+        write_csv(folder / "yield.csv", ["sample", "offset_before_mv", "trim_code", "offset_mv", "worst_error_lsb"],
+                  [[index, f"{row['offset_before'] * 1e3:.6g}", row["trim_code"], f"{row['offset'] * 1e3:.6g}",
+                    f"{row['worst_error_lsb']:.6g}"] for index, row in enumerate(rows)])
+        offset_sigma = nestap.group_sigma(groups)
+
+        cold = drift_run(folder, taps[nestap.CAL_CODE], DRIFT_TEMPS[0], loop_gain)
+        hot = drift_run(folder, taps[nestap.CAL_CODE], DRIFT_TEMPS[1], loop_gain)
+        _, drift = nestap.drift(DRIFT_OFFSET, cold, hot)
+        _, drift_3sigma = nestap.drift(3 * offset_sigma, cold, hot)
+
+        worst = int(np.argmax(difference))
+        print_figure("agreement_mv", difference[worst] * 1e3)
+        print_figure("agreement_code", worst)
+        print_figure("transistor_trim_code", trim)
+        print_figure("model_trim_code", model_trim)
+        for code in sorted(trials, reverse=True):
+            print_figure(f"trial_{code}_mv", trials[code] * 1e3)
+        print_figure("offset_mv", offset[nestap.CAL_CODE] * 1e3)
+        print_figure("trim_step_mv", step[nestap.CAL_CODE] * 1e3)
+        print_figure("trim_step_code_8_mv", step[8] * 1e3)
+        print_figure("loop_gain_db", loop["dc_gain_db"])
+        print_figure("unity_mhz", loop["ugf_mhz"])
+        print_figure("integration_gain", gain)
+        print_figure("offset_sigma_mv", offset_sigma * 1e3)
+        print_figure("offset_sigma_code_8_mv", nestap.group_sigma(groups, 8) * 1e3)
+        print_figure("preamp_gain", preamp_gain)
+        print_figure("preamp_sigma_mv", preamp_sigma * 1e3)
+        print_figure("latch_sigma_mv", latch_sigma * 1e3)
+        print_figure("comparator_sigma_mv", math.hypot(preamp_sigma, latch_sigma / preamp_gain) * 1e3)
+        print_figure("decision_sigma_mv", error_sigma * 1e3)
+        print_figure("yield_percent", nestap.yield_percent(rows))
+        print_figure("yield_worst_offset_mv", max(abs(row["offset"]) for row in rows) * 1e3)
+        print_figure("yield_worst_error_lsb", max(row["worst_error_lsb"] for row in rows))
+        print_figure("yield_worst_offset_before_mv", max(abs(row["offset_before"]) for row in rows) * 1e3)
+        print_figure("trim_step_cold_mv", cold[1] * 1e3)
+        print_figure("trim_step_hot_mv", hot[1] * 1e3)
+        print_figure("drift_mv", drift * 1e3)
+        print_figure("drift_3sigma_mv", drift_3sigma * 1e3)
+    except (DataError, OSError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
