@@ -264,7 +264,7 @@ def ac_run(folder, vp):
 
 
 def comparator_op(folder, vp, cells, coefficients):
-    """Preamp gain and the input-referred sigma of preamp and latch from their operating points."""
+    """Preamp gain and the input-referred sigma of preamp and latch."""
     pre_devices, pre_area = classify(cells["preamp"], PREAMP_GROUPS)
     latch_devices, latch_area = classify(cells["strongarm"], LATCH_GROUPS)
     loads = [params for _, model, nodes, params in instances(cells["preamp"])
@@ -272,7 +272,7 @@ def comparator_op(folder, vp, cells, coefficients):
     if len(loads) != 2:
         raise DataError(f"{len(loads)} preamp load resistors found, two expected")
 
-    deck = preamble("nestap model: comparator operating point", levels=[]) + supplies()
+    deck = preamble("nestap model: preamp operating point", levels=[]) + supplies()
     for suffix, split in (("0", 0.0), ("p", 0.5e-3), ("n", -0.5e-3)):
         deck += [
             f"vinp{suffix} inp{suffix} 0 {vp + split / 2:.9g}",
@@ -280,29 +280,25 @@ def comparator_op(folder, vp, cells, coefficients):
             f"xbias{suffix} avdd 0 ipre{suffix} vbp{suffix} vbn{suffix} vbpc{suffix} vbnc{suffix} vref{suffix} bias",
             f"xpre{suffix} inp{suffix} inn{suffix} outp{suffix} outn{suffix} avdd 0 ipre{suffix} avdd 0 preamp",
         ]
-    # strobe held high: the latch balanced on its metastable point
-    deck += ["xlatch outp0 outn0 avdd q qb avdd 0 strongarm"]
     lets, names = [], []
-    for instance, devices in (("xpre0", pre_devices), ("xlatch", latch_devices)):
-        for group, members in devices.items():
-            for device, model, _ in members:
-                for value in ("gm", "ids"):
-                    name = f"{value}_{instance}_{device.lower()}"
-                    lets.append(f"let {name} = abs({probe(instance, device, model, value)})")
-                    names.append(name)
+    for group, members in pre_devices.items():
+        for device, model, _ in members:
+            for value in ("gm", "ids"):
+                name = f"{value}_{device.lower()}"
+                lets.append(f"let {name} = abs({probe('xpre0', device, model, value)})")
+                names.append(name)
     lets.append("let preamp_gain = (v(outpp) - v(outnp) - v(outpn) + v(outnn)) / 1e-3")
     names.append("preamp_gain")
     deck += control("op", *lets, *prints(names))
-    run(deck, "comparator", folder)
-    values = echoed((folder / "comparator.log").read_text(), names)
+    run(deck, "preamp", folder)
+    values = echoed((folder / "preamp.log").read_text(), names)
 
-    def total(instance, devices, group, value):
-        return sum(values[f"{value}_{instance}_{device.lower()}"] for device, _, _ in devices[group])
+    def total(group, value):
+        return sum(values[f"{value}_{device.lower()}"] for device, _, _ in pre_devices[group])
 
-    gain = values["preamp_gain"]
+    gm_pair = (total("pair_a", "gm") + total("pair_b", "gm")) / 2
+    overdrive = (total("pair_a", "ids") + total("pair_b", "ids")) / 2 / gm_pair
     variance = 0.0
-    gm_pre = (total("xpre0", pre_devices, "pair_a", "gm") + total("xpre0", pre_devices, "pair_b", "gm")) / 2
-    overdrive = (total("xpre0", pre_devices, "pair_a", "ids") + total("xpre0", pre_devices, "pair_b", "ids")) / 2 / gm_pre
     for group in PREAMP_GROUPS:
         vt, beta = mos_pair(coefficients, pre_devices[group][0][1], pre_area[group])
         variance += vt ** 2 + (beta * overdrive) ** 2
@@ -310,13 +306,11 @@ def comparator_op(folder, vp, cells, coefficients):
         variance += (rppd_relative(coefficients, params) * overdrive) ** 2
     preamp = math.sqrt(variance)
 
-    variance = 0.0
-    gm_latch = (total("xlatch", latch_devices, "pair_a", "gm") + total("xlatch", latch_devices, "pair_b", "gm")) / 2
-    for group in LATCH_GROUPS:
-        vt, beta = mos_pair(coefficients, latch_devices[group][0][1], latch_area[group])
-        variance += (vt * total("xlatch", latch_devices, group, "gm") / gm_latch) ** 2
-        variance += (beta * total("xlatch", latch_devices, group, "ids") / gm_latch) ** 2
-    return gain, preamp, math.sqrt(variance)
+    # the regenerative pairs count at full weight at the latch input, an upper bound: their real
+    # share depends on how far the input pair has moved before regeneration, which DC cannot give
+    latch = math.sqrt(sum(mos_pair(coefficients, latch_devices[group][0][1], latch_area[group])[0] ** 2
+                          for group in LATCH_GROUPS))
+    return values["preamp_gain"], preamp, latch
 
 
 def transistor_search(folder, levels):
@@ -385,7 +379,6 @@ def main():
         transistor = np.array([measured[code] for code in range(gamma.CODES)])
         model_trim = channel.trim()
         model = channel.volts(trim)
-        difference = np.abs(model - transistor)
         write_csv(folder / "model_codes.csv", ["code", "tap_v", "model_v", "transistor_v"],
                   [[code, f"{taps[code]:.9g}", f"{model[code]:.9g}", f"{transistor[code]:.9g}"]
                    for code in range(gamma.CODES)])
@@ -415,8 +408,8 @@ def main():
         _, drift = nestap.drift(DRIFT_OFFSET, cold, hot)
         _, drift_3sigma = nestap.drift(3 * offset_sigma, cold, hot)
 
-        worst = int(np.argmax(difference))
-        print_figure("agreement_mv", difference[worst] * 1e3)
+        worst, agreement = nestap.largest(model - transistor)
+        print_figure("agreement_mv", agreement * 1e3)
         print_figure("agreement_code", worst)
         print_figure("transistor_trim_code", trim)
         print_figure("model_trim_code", model_trim)
@@ -436,9 +429,10 @@ def main():
         print_figure("comparator_sigma_mv", math.hypot(preamp_sigma, latch_sigma / preamp_gain) * 1e3)
         print_figure("decision_sigma_mv", error_sigma * 1e3)
         print_figure("yield_percent", nestap.yield_percent(rows))
-        print_figure("yield_worst_offset_mv", max(abs(row["offset"]) for row in rows) * 1e3)
-        print_figure("yield_worst_error_lsb", max(row["worst_error_lsb"] for row in rows))
-        print_figure("yield_worst_offset_before_mv", max(abs(row["offset_before"]) for row in rows) * 1e3)
+        for figure, key, scale in (("yield_worst_offset_mv", "offset", 1e3),
+                                   ("yield_worst_error_lsb", "worst_error_lsb", 1),
+                                   ("yield_worst_offset_before_mv", "offset_before", 1e3)):
+            print_figure(figure, nestap.largest([row[key] for row in rows])[1] * scale)
         print_figure("trim_step_cold_mv", cold[1] * 1e3)
         print_figure("trim_step_hot_mv", hot[1] * 1e3)
         print_figure("drift_mv", drift * 1e3)

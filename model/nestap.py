@@ -39,6 +39,15 @@ def residual(offset, step, code):
     return offset + step * (code - (TRIM_MAX / 2))
 
 
+def largest(values):
+    """Index and magnitude of the value farthest from zero."""
+    values = np.abs(np.asarray(values, dtype=float))
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("no finite values to choose from")
+    index = int(np.argmax(values))
+    return index, float(values[index])
+
+
 def integration_gain(unity_hz, time=INTEGRATION_TIME):
     return 1 + 2 * math.pi * unity_hz * time
 
