@@ -15,7 +15,7 @@ from measure import figures, gamma  # noqa: E402
 from measure.wave import DataError, column, print_figure, read  # noqa: E402
 from model import nestap  # noqa: E402
 
-CELLS = ["rstring", "bias", "buffer", "trimdac", "preamp", "strongarm", "tgate"]
+CELLS = ["inv_hv", "tgate", "nand3_hv", "xor2_hv", "rstring", "bias", "buffer", "trimdac", "preamp", "strongarm"]
 SAMPLES = 2000
 SEED = 20261224
 DRIFT_TEMPS = (-30, 80)
@@ -212,17 +212,17 @@ def tap_source(taps):
 
 def block_dc(folder, taps, devices):
     """Outputs at trim 0 and 31, and g_m and I_D of the offset-setting devices at trim 16, at every tap."""
-    lets, names = [], []
-    for group, members in devices.items():
+    probes, names = [], []
+    for members in devices.values():
         for device, model, _ in members:
             for value in ("gm", "ids"):
-                name = f"{value}_{device.lower()}"
-                lets.append(f"let {name} = abs({probe('xbufmid', device, model, value)})")
-                names.append(name)
+                probes.append(probe("xbufmid", device, model, value))
+                names.append(f"{value}_{device.lower()}")
+    lets = [f"let {name} = abs({item})" for name, item in zip(names, probes)]
     deck = preamble("nestap model: buffer and trim dac over the taps", levels=[]) + supplies() + tap_source(taps)
     deck += block("lo", 0, "vp") + block("hi", nestap.TRIM_MAX, "vp") + block("mid", nestap.TRIM_MID, "vp")
-    saves = " ".join(["v(vp)", "v(outlo)", "v(outhi)"] + sorted({line.split("= abs(")[1][:-1] for line in lets}))
-    deck += control(f"save {saves}", f"dc vindex 0 {gamma.CODES - 1} 1", "let vp = v(vp)",
+    deck += control("save " + " ".join(["v(vp)", "v(outlo)", "v(outhi)"] + probes),
+                    f"dc vindex 0 {gamma.CODES - 1} 1", "let vp = v(vp)",
                     "let out_lo = v(outlo)", "let out_hi = v(outhi)", *lets,
                     "wrdata block.dat vp out_lo out_hi " + " ".join(names))
     run(deck, "block", folder)
@@ -281,7 +281,7 @@ def comparator_op(folder, vp, cells, coefficients):
             f"xpre{suffix} inp{suffix} inn{suffix} outp{suffix} outn{suffix} avdd 0 ipre{suffix} avdd 0 preamp",
         ]
     lets, names = [], []
-    for group, members in pre_devices.items():
+    for members in pre_devices.values():
         for device, model, _ in members:
             for value in ("gm", "ids"):
                 name = f"{value}_{device.lower()}"
@@ -391,6 +391,7 @@ def main():
                  for _, model_name, nodes, _ in instances(cells["rstring"]) if model_name == "rppd"]
         if sorted(order) != list(range(gamma.CODES - 1)):
             raise DataError("the string's steps do not join T0 to T63 one after another")
+        # the body's sigma is put on the whole step, heads included, which overstates it by the heads' share
         step_sigma = np.empty(gamma.CODES - 1)
         for lower, params in zip(order, string_steps):
             step_sigma[lower] = rppd_relative(coefficients, params)
