@@ -166,6 +166,15 @@ Model, yield and trim drift
 
 .. model: end
 
+Calibration logic
+-----------------
+
+The logic (``rtl/nestap_cal.sv``) holds a 6-bit clock counter, a phase counter, the 5-bit trim register and the code multiplexer. Its outputs are registered, so no decode glitch reaches the analog switches. A self-checking SystemVerilog testbench drives it with a behavioural buffer and comparator over offsets across and beyond the trim range, several trim steps and offsets exactly on a decision threshold, and takes each expected trim from the model's search. A reset test in Icarus asserts RST_N at points through the whole search and counts unknown outputs. The logic is placed and routed with the kit's stock OpenROAD flow at a 1 MHz clock, timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell corners with a 5% derate.
+
+.. logic: begin
+
+.. logic: end
+
 Curves
 ------
 
