@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel plan was reviewed before circuit work by reading and hand calculation, with cases worked at the worst corner. A second reading of the plan and the specification added case P1. The table keeps each fault that held, its severity, the change made, and the run that covers it. "Exists" means the covering run is in the repository now; "later" means it is still on the pending list (``signoff/pending``).
+The channel plan was reviewed before circuit work by reading and hand calculation, with cases worked at the worst corner. A second reading of the plan and the specification added case P1. The table keeps each fault that held, its severity, the change made, and the run that covers it. "Exists" means the covering run is in the repository.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The channel plan was reviewed before circuit work by reading and hand calculatio
      - The trim step follows I_D/g_m of the n-pair and spreads from 0.65 to 1.5 mV over corners. At ss_hot a one-sided residual takes the whole offset budget.
      - serious
      - A half-step cell on during the search centres the residual within half a step. Untrimmed offset sigma at most 2.5 mV. Step budgeted 0.65 to 1.5 mV.
-     - calibration bench prints trim_step_mv at every corner (exists); offset_calibrated over 8 samples at four corners (exists); model yield run (later).
+     - calibration bench prints trim_step_mv at every corner (exists); offset_calibrated over 8 samples at four corners (exists); the model yield run with the trim step found at each corner (exists).
    * - R5
      - Constant-gm currents fall to about 0.6 of typical at ss_cold, so a 40 uA sink slews below 1 V/us and the 5 us stretch fails.
      - moderate
@@ -46,7 +46,7 @@ The channel plan was reviewed before circuit work by reading and hand calculatio
      - Contact heads (-950 ppm/K against +170 ppm/K of the body) move mid-code taps by up to 4.5 mV over corners, so a model with designed ratios misses agreement by 2.5 mV.
      - moderate
      - Steps at least 4 um wide. The model takes its 64 taps from a DC run of the string at each corner.
-     - code_error at ff_cold and ss_hot (exists); model_agreement (later).
+     - code_error at ff_cold and ss_hot (exists); model_agreement at every corner, with the model's taps from the string's DC run at that corner (exists).
    * - R8
      - A whole-channel transient of 56 us takes about 3 minutes, and the plan repeated it in several benches, for about 200 CPU-minutes.
      - moderate
@@ -56,7 +56,7 @@ The channel plan was reviewed before circuit work by reading and hand calculatio
      - The trim current follows 1/(beta R) while the offset barely moves, so a trim set at -30 C is about 8.5 mV wrong at 80 C.
      - moderate
      - None in this version. The drift is reported. A ratiometric trim is the change if it must be bounded.
-     - model run at -30 C then 80 C (later).
+     - the model bench finds the trim with the trim step of a DC run at -30 C and applies it with the step at 80 C, at the process and supply of each corner, and prints drift_mv (exists). The step rises about 1.22 times over that range, so a 10 mV trim is about 2 mV wrong hot, not 8.5 mV; the datasheet gives the figures.
    * - P1
      - VREFH and VREFL still at 0 V when RST_N is released: VP sits near 0 V, the n-pair is off, and every decision reads the same way. The trim ends at 00000 or 11111 and code 48 stays about 15 mV wrong until the next reset.
      - serious
@@ -81,12 +81,12 @@ Once the whole channel worked on the schematic, the plan for the drawn core, the
      - The model wrote the residual as V_os - s (c - 16), the opposite sign to the logic, which clears a trial bit when OUT is above VP. Such a model runs to a rail (V_os = +3 mV with s = 1 mV ends at code 0 and +19 mV), and a logic bench written from it fails against the RTL.
      - serious
      - One convention for the model, the logic bench and the RTL: the offset at trim code c is V_os + s (c - 15.5), a trial sees V_os + s (c - 16) + e and clears its bit when that is positive, and the code saturates at 0 and 31.
-     - logic_bench with offsets beyond the range and on a threshold, model_agreement and the yield run (later).
+     - logic_bench with offsets beyond the range and exactly on each trial threshold, its expected trims from the model's search (exists); model_agreement and the yield run, which use the same search (exists).
    * - L2
      - Once the buffer and trim DAC are simulated from their extraction, a slip patched into their schematics (a quarter-size Miller capacitor) moves no figure, and only LVS fails.
      - moderate
      - Circuit faults sit in cells that stay schematics and that their bench reads: the first in the bias, the one that moves a model figure in the string. A slip in the drawn core is the layout fault, patched into the layout script.
-     - bias start-up fault, caught by bias_startup (exists); string fault on the model bench (later); layout fault in signoff/core.toml (exists).
+     - bias start-up fault, caught by bias_startup (exists); string fault (the contact-head allowance with its sign flipped), caught by model_yield on the model bench (exists); layout fault in signoff/core.toml (exists).
    * - L3
      - The level shifters are weakest at ss, -30 C, DVDD 1.08 V and AVDD 3.6 V, a combination no lock corner holds. A shifter that does not flip stops cal, fb_open, the trim and the strobe.
      - serious
