@@ -162,9 +162,26 @@ Each row gives the worst value over the four corners of the table below and, whe
 Model, yield and trim drift
 ---------------------------
 
+The behavioural model (``model/nestap.py``) gives the output of every code from parameters that the model bench (``benches/model.py``) takes from DC and AC runs of the blocks at the same corner. The string's DC run with its 50 Ohm sources gives the 64 tap voltages V_tap(k), with the contact heads and the reference drops included. An AC run of the buffer with 30 pF gives its DC loop gain A_0 and its unity-gain frequency f_u. DC runs of the buffer and trim DAC in unity gain at trim codes 0 and 31 give the systematic offset V_os(k) and the trim step s(k) at every code, so the codes below about 16, where the p-pair conducts, have their own. The output at trim code c is
+
+    V_out(k) = V_tap(k) (1 - 1/A_0) + V_os(k) + s(k) (c - 15.5)
+
+and c is the result of the sign-only search at code 48, in which a trial at code c sees V_os + s (c - 16) + e and clears its bit when that is positive. The decision error e is the comparator's input-referred offset over the integration gain G = 1 + 2 pi f_u t, with t = 5 us.
+
+The bench also finds the transistor trim by the same search in five DC operating points of the buffer with the half-step cell on, sweeps all 64 codes of the transistor channel in DC at that trim, and gives the largest difference from the model as the agreement. The yield run draws 2,000 channels with a fixed seed. Each buffer group that sets the offset (n-pair, p-pair, fold sources and bottom mirror) adds the kit's threshold and current-factor mismatch over the square root of its W L m, weighted by its g_m and I_D over the input pair's g_m at each code. Each string step is drawn from the rppd mismatch coefficients for its width and length, and the decision error from the preamp and latch mismatch over G. A channel passes when every code lies within 0.5 local LSB of the gamma table and its offset at code 48 is at most 2 mV. The trim drift is the offset left at 80 C by a trim found at -30 C, with the trim step of each temperature from the same DC runs, for a 10 mV offset and for the model's 3-sigma offset.
+
 .. model: begin
 
 .. model: end
+
+Core layout
+-----------
+
+The buffer and the trim DAC are drawn in Magic from the kit's device generators and abut as in the floorplan. The buffer occupies 150.7 x 136.7 um and the trim DAC 176.7 x 62.9 um. The n-pair and p-pair are common-centroid quads (ABBA over BAAB) with dummies, the fold sources are interdigitated on one gate line, and each trim weight is placed point-symmetric about the centre of the DAC array. Every group sits in its own tie ring. Both cells pass the kit's DRC and match their schematics in LVS, and every bench that holds them simulates their extraction (capacitance only).
+
+.. figure:: core_layout.png
+
+   The drawn core: buffer on the left, trim DAC on the right.
 
 Calibration logic
 -----------------
@@ -197,7 +214,3 @@ Curves
 .. figure:: yield.png
 
    Offset at code 48 before and after calibration over the model's 2,000 samples.
-
-.. figure:: core_layout.png
-
-   The drawn core: buffer on the left, trim DAC on the right.

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Failures met while building the channel and its drawn core, each with its cause and the fix that stands in the design or the benches now.
+Failures met while building the channel, its drawn core, the model and the logic's flow, each with its cause and the fix that stands in the design or the benches now.
 
 String contact heads over 4 percent
 -----------------------------------
@@ -118,3 +118,23 @@ Supply ramp stopping one mismatch sample
 ----------------------------------------
 
 In the first clean-clone CI run with the extracted core (2026-12-24), sample 4 of the calibration bench at ff_cold stopped at 3.33 us, during the supply ramp, with "timestep too small" at node vrefh, so offset_calibrated had no value there and the run failed. The same deck run by hand stopped at the same point, and more Newton iterations (itl4) or a larger gmin did not help. With ``rshunt=1e12``, 1 TOhm from every node to ground, it ran through, and the development run of the calibration bench at ff_cold that followed gave all eight samples (0.003 to 0.501 mV). The whole-channel transients (calibration, calibration_late_reference, function, power, supply_order and the codes bench's calibration) now carry that option, as the codes bench's DC runs already did. Its 3.6 pA at most a node is far below any current of the channel.
+
+Comparator offset estimate in the model
+---------------------------------------
+
+The model's decision error needs the comparator's input-referred offset from the kit's mismatch coefficients. The first estimate weighted the StrongARM's pair and cross-coupled devices by g_m ratios taken from an operating point of the latch at its metastable point, and gave 85 mV, far beyond the 1.8 mV sigma that the eight mismatch samples of the comparator bench showed at tt. A latch at its metastable point has no meaningful small-signal weights, because its regeneration makes every device's g_m count fully. The model now weights the preamp pair by the preamp's own operating point and counts the latch devices at full weight, divided by the preamp gain, which is an upper bound. At tt this gives 1.44 mV at the comparator's inputs (1.11 mV from the preamp, 9.5 mV from the latch over a gain of 10.4), and 0.038 mV of decision error after the integration gain of 38.
+
+Model bench run time
+--------------------
+
+The model bench was planned at about a minute a corner. In its development runs it took about 2 minutes 15 seconds a corner at one thread, of which the 64-code transistor DC sweep takes about 110 s, because 55 of the 64 points fall back to gmin stepping. More Newton iterations (itl2=500) and a smooth ramp of the code bits made the sweep slower, and a looser reltol (1e-4 or 1e-5) did not remove the fallbacks. A stronger shunt to ground (rshunt=1e9) halved the time but moved the output by 2.7 mV, more than the 2 mV agreement limit, so the sweep keeps 1 TOhm. The CPU time of the whole run allows the longer bench, and the planted string fault is aimed at it because it is still the shortest bench that moves a model figure.
+
+Trim drift smaller than the review estimate
+-------------------------------------------
+
+Design review R9 estimated that a 10 mV trim set at -30 C would be about 8.5 mV wrong at 80 C, from a trim current that follows 1/(beta R). The model bench's DC runs of the buffer and trim DAC at -30 C and 80 C give a trim step that rises only about 1.22 times over that range (0.942 to 1.152 mV at tt), so the drift for a 10 mV offset is about -2.1 mV at tt and -1.9 to -2.3 mV at the other corners. No fix was made, because no row holds the channel across a temperature change. The datasheet gives the figures, and a ratiometric trim remains the change if the drift must be bounded.
+
+Flow resuming from stale results
+--------------------------------
+
+The stock flow's make resumes from whatever results it finds in its work folder, so a run after a change to the SDC or the configuration could report the routing and slack of the previous one. The flow script now empties its work folder before every run.
