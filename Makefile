@@ -5,7 +5,7 @@ XSCHEM := PDK=ihp-sg13g2 xschem --rcfile xschemrc --tcl 'set top_is_subckt 1; se
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all netlist rtl layout plot curves venv test sim logic flow check clean crossings supply-order slow-bias
+.PHONY: all netlist rtl layout plot curves venv test sim logic flow check clean crossings supply-order slow-bias offset-spread
 all: netlist rtl layout
 
 netlist: $(NETLISTS)
@@ -130,4 +130,16 @@ slow-bias: all
 		signoff sim signoff/records/slow_bias.toml calibration --corner $$corner -D slowed=$$corner -j 3 \
 			--out build/slow_bias/$$corner/calibration > build/slow_bias/$$corner/calibration.log 2>&1; \
 		status=$$?; cat build/slow_bias/$$corner/calibration.log; test $$status = 0 || exit 1; \
+	done
+
+# the untrimmed offset over 200 dc mismatch samples a corner, against the model's sigma
+OFFSET_SPREAD_CORNERS := tt ss_hot ss_cold ff_cold
+
+offset-spread: all
+	@mkdir -p build/offset_spread
+	@for corner in $(OFFSET_SPREAD_CORNERS); do \
+		signoff sim signoff/records/offset_spread.toml offset_spread --corner $$corner --samples 200 -j 4 \
+			--out build/offset_spread/$$corner > build/offset_spread/$$corner.log 2>&1; \
+		status=$$?; grep '^row ' build/offset_spread/$$corner.log || { cat build/offset_spread/$$corner.log; exit 1; }; \
+		test $$status = 0 || exit 1; \
 	done

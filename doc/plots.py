@@ -295,7 +295,7 @@ def plot_yield(plt, samples):
     before.set_ylabel("samples")
     before.legend(fontsize=7)
     fig.suptitle(f"Model yield of {YIELD_SAMPLES} samples a corner, within {OFFSET_LIMIT_MV:g} mV and "
-                 f"{ERROR_LIMIT_LSB:g} LSB: " + ", ".join(shares), fontsize=9)
+                 f"{ERROR_LIMIT_LSB:g} LSB:\n" + ", ".join(shares), fontsize=9)
     return fig
 
 

@@ -158,22 +158,24 @@ def test_printed_figures_missing_or_garbled_fail(tmp_path):
 
 def test_sample_sigma_known_answer(tmp_path):
     project(tmp_path, [("tt", 2.0)], [("tt", 60.0)])
-    values = tmp_path / "build" / "signoff" / "demo" / "spec" / "values.csv"
-    values.write_text(values.read_text() + "offset_untrimmed,tt_sample_1,1.0,mV,schematic\n"
-                      "offset_untrimmed,tt_sample_2,3.0,mV,schematic\noffset_untrimmed,ss_cold_sample_1,-2.0,mV,schematic\n")
+    folder = tmp_path / "build" / "signoff" / "demo" / "spec" / "calibration"
+    runs = {"tt": 9.0, "tt_sample_1": 1.0, "tt_sample_2": 3.0, "ss_cold_sample_1": -2.0}
+    for run, value in runs.items():
+        (folder / run).mkdir(parents=True)
+        (folder / run / "post.log").write_text(f"offset_mv = 0.3\noffset_before_signed_mv = {value}\n")
     with pytest.raises(results.ResultsError):
-        results.sample_sigma(tmp_path, "signoff/demo.toml", "offset_untrimmed")
-    values.write_text(values.read_text() + "offset_untrimmed,ss_cold_sample_2,2.0,mV,schematic\n")
-    sigmas = results.sample_sigma(tmp_path, "signoff/demo.toml", "offset_untrimmed")
-    assert sigmas["tt"] == pytest.approx(2 ** 0.5)
-    assert sigmas["ss_cold"] == pytest.approx(8 ** 0.5)
+        results.sample_sigma(tmp_path, "signoff/demo.toml", "calibration", "offset_before_signed_mv")
+    (folder / "ss_cold_sample_2").mkdir()
+    (folder / "ss_cold_sample_2" / "post.log").write_text("offset_before_signed_mv = 2.0\n")
+    sigmas = results.sample_sigma(tmp_path, "signoff/demo.toml", "calibration", "offset_before_signed_mv")
+    assert sigmas == {"tt": pytest.approx(2 ** 0.5), "ss_cold": pytest.approx(8 ** 0.5)}
 
 
 def test_datasheet_table_quotes_commas(tmp_path):
     project(tmp_path, [("tt", 2.0), ("ss_cold", 4.5)], [("tt", 60.0)])
     text = results.datasheet_table(["signoff/demo.toml"], tmp_path, results.read_pending(tmp_path / "signoff" / "pending"))
     assert text.splitlines()[2] == ".. csv-table::"
-    assert "   settling,at most 10 us,4.5 us,ss_cold,extracted layout,met" in text.splitlines()
+    assert "   settling,,at most 10 us,4.5 us,ss_cold,extracted layout,met" in text.splitlines()
     assert '"open: the model is not built"' not in text and "open: the model is not built" in text
 
 
@@ -193,3 +195,26 @@ def test_logic_table_needs_one_run_of_each_bench(tmp_path):
     (folder / "flow" / "ss_cold" / "command.log").write_text(flow)
     with pytest.raises(results.ResultsError):
         results.logic_table(tmp_path, "signoff/demo.toml")
+
+
+def test_model_table_one_column_a_corner_in_config_order(tmp_path):
+    names = [name for name, _ in results.MODEL_FIGURES]
+    logs = {corner: "".join(f"{name} = {index + scale}\n" for index, name in enumerate(names))
+            for corner, scale in (("tt", 0.5), ("ss_cold", 0.25))}
+    folder = model_run(tmp_path, logs).parent / "calibration"
+    for run, value in (("tt_sample_1", 1.0), ("tt_sample_2", 3.0), ("ss_cold_sample_1", 0.0), ("ss_cold_sample_2", 4.0)):
+        (folder / run).mkdir(parents=True)
+        (folder / run / "post.log").write_text(f"offset_before_signed_mv = {value}\n")
+    config = tmp_path / "signoff" / "demo.toml"
+    config.write_text(config.read_text() + '[[corner]]\nname = "tt"\n[[corner]]\nname = "ss_cold"\n')
+    lines = results.model_table(tmp_path, "signoff/demo.toml").splitlines()
+    assert lines[1] == '   :header: "figure", "tt", "ss_cold"'
+    assert "   trim step (mV),0.5,0.25" in lines
+    assert '   "offset sigma, 8 transistor samples of the calibration bench (mV)",1.41,2.83' in lines
+
+
+def test_bench_without_corners_names_none(tmp_path):
+    project(tmp_path, [("tt", 2.0)], [("tt", 60.0)])
+    config = tmp_path / "signoff" / "demo.toml"
+    config.write_text(CONFIG + '[[bench]]\nname = "settling"\ncommand = "true"\nno_corners = "no corner"\n')
+    assert "| settling | at most 10 us | 2 us | none |" in lines(tmp_path)["settling"]

@@ -17,7 +17,7 @@ MODEL_BEGIN = ".. model: begin"
 MODEL_END = ".. model: end"
 LOGIC_BEGIN = ".. logic: begin"
 LOGIC_END = ".. logic: end"
-BENCH_SOURCES = {"logic": "RTL in Icarus", "flow": "routed netlist, OpenROAD flow"}
+BENCH_SOURCES = {"logic": "RTL in Icarus", "flow": "routed netlist, OpenROAD flow at its slow and fast corners"}
 SOURCES = {"schematic": "schematic", "extracted": "extracted layout", "layout": "extracted layout", "model": "model", "": "command"}
 
 
@@ -31,13 +31,14 @@ def load_config(path):
         config = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise ResultsError(f"{path}: {error}") from error
-    merged = {"rows": [], "benches": [], "drawn": set()}
+    merged = {"rows": [], "benches": [], "drawn": set(), "corners": []}
     includes = config.get("include", [])
     for include in [includes] if isinstance(includes, str) else includes:
         inner = load_config(include)
         for key in merged:
             merged[key] = merged[key] | inner[key] if key == "drawn" else merged[key] + inner[key]
     merged["rows"] += config.get("spec", [])
+    merged["corners"] += [corner["name"] for corner in config.get("corner", [])]
     merged["benches"] += config.get("bench", [])
     library = config.get("library", {})
     if library.get("layout"):
@@ -180,7 +181,7 @@ def results(configs, root, pending):
                 status = "missed"
             rows.append(entry | {
                 "result": f"{value:.4g}{unit}",
-                "where": record["where"].replace("_sample_", ", sample "),
+                "where": "none" if bench and "no_corners" in bench else record["where"].replace("_sample_", ", sample "),
                 "from": source(config, bench, record.get("netlist", ""), root, row["figure"]),
                 "status": status,
             })
@@ -222,18 +223,20 @@ def datasheet_table(configs, root, pending):
         if lines:
             lines.append("")
         lines += [f"``signoff run {entry['path']}`` ended SIGNOFF {entry['verdict']}.", ""]
-        rows = [[row["about"] or row["name"], row["limit"], row["result"], row["where"], row["from"], row["status"]]
+        rows = [[row["name"], row["about"], row["limit"], row["result"], row["where"], row["from"], row["status"]]
                 for row in entry["rows"]]
-        lines += csv_table(["parameter", "limit", "result", "corner", "from", "status"], rows, [40, 12, 10, 12, 16, 10])
+        lines += csv_table(["row", "condition", "limit", "result", "corner", "from", "status"], rows, [14, 34, 10, 10, 10, 14, 8])
     return "\n".join(lines)
 
 
-def printed_figures(root, config_path, bench, names):
+def printed_figures(root, config_path, bench, names, sampled=False):
     """Figures a bench printed at each corner of a run, from its command or post log."""
     config = load_config(root / config_path)
     folder = root / "build" / "signoff" / config["name"] / "spec" / bench
     corners = {}
     for run in sorted(path for path in folder.glob("*") if path.is_dir()):
+        if sampled and "_sample_" not in run.name:
+            continue
         log = next((run / name for name in ("command.log", "post.log") if (run / name).is_file()), None)
         if log is None:
             raise ResultsError(f"{run}: no log of bench {bench}")
@@ -289,36 +292,38 @@ MODEL_FIGURES = [
 ]
 
 
-def sample_sigma(root, config_path, row):
-    """Standard deviation of a sampled row's values at each corner."""
-    config = load_config(root / config_path)
-    records = read_values(root / "build" / "signoff" / config["name"]).get(row, [])
+def sample_sigma(root, config_path, bench, figure):
+    """Standard deviation over the mismatch samples of a figure that a bench printed, at each corner."""
     corners = {}
-    for record in records:
-        corner, _, sample = record["where"].partition("_sample_")
+    for run, found in printed_figures(root, config_path, bench, [figure], sampled=True).items():
+        corner, _, sample = run.partition("_sample_")
         if sample:
-            corners.setdefault(corner, []).append(float(record["value"]))
+            corners.setdefault(corner, []).append(found[figure])
     sigmas = {}
     for corner, values in corners.items():
         if len(values) < 2:
-            raise ResultsError(f"row {row} has fewer than two samples at {corner}")
+            raise ResultsError(f"bench {bench} has fewer than two samples at {corner}")
         mean = sum(values) / len(values)
         sigmas[corner] = (sum((value - mean) ** 2 for value in values) / (len(values) - 1)) ** 0.5
     return sigmas
 
 
 def model_table(root, config_path):
+    """Model figures and the transistor samples' offset spread, one column a corner."""
     figures = printed_figures(root, config_path, "model", [name for name, _ in MODEL_FIGURES])
-    transistor = sample_sigma(root, config_path, "offset_untrimmed")
-    header = ["corner"] + [label for _, label in MODEL_FIGURES[:4]] + ["offset sigma, transistor samples (mV)"]
-    header += [label for _, label in MODEL_FIGURES[4:]]
+    transistor = sample_sigma(root, config_path, "calibration", "offset_before_signed_mv")
+    order = load_config(root / config_path)["corners"]
+    corners = [corner for corner in order if corner in figures] + sorted(set(figures) - set(order))
+    missing = [corner for corner in corners if corner not in transistor]
+    if missing:
+        raise ResultsError(f"no calibration samples at {', '.join(missing)}")
     rows = []
-    for corner, found in figures.items():
-        if corner not in transistor:
-            raise ResultsError(f"no calibration samples at {corner}")
-        cells = [f"{found[name]:.4g}" for name, _ in MODEL_FIGURES]
-        rows.append([corner] + cells[:4] + [f"{transistor[corner]:.3g}"] + cells[4:])
-    return "\n".join(csv_table(header, rows))
+    for name, label in MODEL_FIGURES:
+        rows.append([label] + [f"{figures[corner][name]:.4g}" for corner in corners])
+        if name == "offset_sigma_mv":
+            rows.append(["offset sigma, 8 transistor samples of the calibration bench (mV)"]
+                        + [f"{transistor[corner]:.3g}" for corner in corners])
+    return "\n".join(csv_table(["figure"] + corners, rows, [44] + [14] * len(corners)))
 
 
 LOGIC_FIGURES = [
@@ -380,7 +385,7 @@ def main(argv=None):
             if TIMES_BEGIN in Path(args.write).read_text():
                 replace_block(Path(args.write), TIMES_BEGIN, TIMES_END, times)
         if args.datasheet:
-            note = f"Generated by ``tools/results.py`` from {args.run}."
+            note = f"Generated by ``tools/results.py`` from {args.run.replace('`', '``')}."
             sheet = datasheet_table(args.configs, root, pending)
             replace_block(Path(args.datasheet), SHEET_BEGIN, SHEET_END, f"{SHEET_BEGIN}\n\n{note}\n\n{sheet}\n\n{SHEET_END}")
             model = model_table(root, args.configs[0])
