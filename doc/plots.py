@@ -39,13 +39,17 @@ def corner_folders(spec, bench):
     return corners
 
 
-def read_values(path):
-    """Rows of values.csv as (row, where, value)."""
+def read_csv(path):
     try:
         with open(path, newline="") as handle:
-            rows = list(csv.reader(handle))
+            return list(csv.reader(handle))
     except OSError as error:
         raise DataError(f"{path}: {error.strerror}") from error
+
+
+def read_values(path):
+    """Rows of values.csv as (row, where, value)."""
+    rows = read_csv(path)
     if not rows or rows[0][:3] != ["row", "where", "value"]:
         raise DataError(f"{path}: no row,where,value header")
     values = []
@@ -124,16 +128,11 @@ def worst_stability(spec):
 
 
 def trim_code(columns):
-    threshold = column(columns, "vdd")[-1] / 2
-    return sum((column(columns, f"trim{bit}") > threshold).astype(int) << bit for bit in range(5))
+    return figures.bits(columns, "trim", 5, column(columns, "vdd")[-1] / 2)
 
 
 def read_yield(path):
-    try:
-        with open(path, newline="") as handle:
-            rows = list(csv.reader(handle))
-    except OSError as error:
-        raise DataError(f"{path}: {error.strerror}") from error
+    rows = read_csv(path)
     if not rows or [name.strip() for name in rows[0]] != YIELD_HEADER:
         raise DataError(f"{path}: header is not {','.join(YIELD_HEADER)}")
     try:

@@ -12,7 +12,7 @@ MIN_WINDOW = 1e-6
 GUARD = 20e-9
 
 
-def _bits(columns, prefix, count, threshold):
+def bits(columns, prefix, count, threshold):
     bits = [column(columns, f"{prefix}{index}") > threshold for index in range(count)]
     return sum(bit.astype(int) << index for index, bit in enumerate(bits))
 
@@ -50,7 +50,7 @@ def function(columns):
     vdd = column(columns, "vdd")[-1]
     vddd = column(columns, "vddd")[-1]
     done = _rise(columns, "cal_done", vddd / 2)
-    code = _bits(columns, "code", 6, vdd / 2)
+    code = bits(columns, "code", 6, vdd / 2)
 
     figures = {}
     worst = None
@@ -89,7 +89,7 @@ def calibration(columns):
     opens = opens[(opens > release) & (opens < done)]
     if len(opens) < 2:
         raise DataError("fewer than two integrate phases during calibration")
-    trim = _bits(columns, "trim", 5, vdd / 2)
+    trim = bits(columns, "trim", 5, vdd / 2)
     residual = []
     codes = []
     for when in opens:
@@ -302,7 +302,7 @@ def cosim(columns):
     decision = column(columns, "cmp")
     return {
         "clocks": clocks,
-        "trim_code": int(_bits(columns, "trim", 5, vdd / 2)[-1]),
+        "trim_code": int(bits(columns, "trim", 5, vdd / 2)[-1]),
         "level_up_rise_ns": delay(time, strobe, vddd / 2, shifted, vdd / 2, True, True) * 1e9,
         "level_up_fall_ns": delay(time, strobe, vddd / 2, shifted, vdd / 2, False, False) * 1e9,
         "level_up_outb_rise_ns": delay(time, strobe, vddd / 2, shifted_bar, vdd / 2, False, True) * 1e9,
