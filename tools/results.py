@@ -192,15 +192,22 @@ def results(configs, root, pending):
 COLUMNS = ["name", "limit", "result", "where", "from", "status"]
 
 
-def table(configs, root, pending):
+def blocks(configs, root, pending, quote, render):
+    """One block a configuration: its verdict line, then its rows as render gives them."""
     lines = []
     for entry in results(configs, root, pending):
         if lines:
             lines.append("")
-        lines += [f"`signoff run {entry['path']}` ended SIGNOFF {entry['verdict']}.", ""]
-        lines += ["| row | limit | result | where | from | status |", "|---|---|---|---|---|---|"]
-        lines += ["| " + " | ".join(row[column] for column in COLUMNS) + " |" for row in entry["rows"]]
+        lines += [f"{quote}signoff run {entry['path']}{quote} ended SIGNOFF {entry['verdict']}.", ""]
+        lines += render(entry["rows"])
     return "\n".join(lines)
+
+
+def table(configs, root, pending):
+    def render(rows):
+        return ["| row | limit | result | where | from | status |", "|---|---|---|---|---|---|"] + [
+            "| " + " | ".join(row[column] for column in COLUMNS) + " |" for row in rows]
+    return blocks(configs, root, pending, "`", render)
 
 
 def csv_table(header, rows, widths=None):
@@ -218,15 +225,12 @@ def csv_table(header, rows, widths=None):
 
 
 def datasheet_table(configs, root, pending):
-    lines = []
-    for entry in results(configs, root, pending):
-        if lines:
-            lines.append("")
-        lines += [f"``signoff run {entry['path']}`` ended SIGNOFF {entry['verdict']}.", ""]
-        rows = [[row["name"], row["about"], row["limit"], row["result"], row["where"], row["from"], row["status"]]
-                for row in entry["rows"]]
-        lines += csv_table(["row", "condition", "limit", "result", "corner", "from", "status"], rows, [14, 34, 10, 10, 10, 14, 8])
-    return "\n".join(lines)
+    def render(rows):
+        cells = [[row["name"], row["about"], row["limit"], row["result"], row["where"], row["from"], row["status"]]
+                 for row in rows]
+        return csv_table(["row", "condition", "limit", "result", "corner", "from", "status"], cells,
+                         [14, 34, 10, 10, 10, 14, 8])
+    return blocks(configs, root, pending, "``", render)
 
 
 def printed_figures(root, config_path, bench, names, sampled=False):
