@@ -91,6 +91,16 @@ module nestap_cal_reset_tb;
         end
     endtask
 
+    // a fresh calibration, stopped at a delay after clock edges_run
+    task automatic run_to(input integer edges_run, input time assert_delay);
+        assert_reset("before the interrupted run");
+        @(posedge clk);
+        #300ns;
+        rst_n = 1'b1;
+        repeat (edges_run) @(posedge clk);
+        #(assert_delay);
+    endtask
+
     // from a fresh release, assert rst_n at a delay after clock edges_run, hold it over
     // held_edges edges, then release it and run again
     task automatic reset_at(input string name, input integer edges_run, input time assert_delay,
@@ -100,12 +110,7 @@ module nestap_cal_reset_tb;
         release_and_run(300ns);
 
         // the run above ended after its last edge, so start a new calibration to interrupt
-        assert_reset("before the interrupted run");
-        @(posedge clk);
-        #300ns;
-        rst_n = 1'b1;
-        repeat (edges_run) @(posedge clk);
-        #(assert_delay);
+        run_to(edges_run, assert_delay);
         assert_reset("1 ns after assertion");
         repeat (held_edges) begin
             @(posedge clk);
@@ -118,12 +123,7 @@ module nestap_cal_reset_tb;
     // a pulse between two edges, released before the next one
     task automatic pulse_at(input string name, input integer edges_run, input time assert_delay, input time width);
         where = name;
-        assert_reset("before the interrupted run");
-        @(posedge clk);
-        #300ns;
-        rst_n = 1'b1;
-        repeat (edges_run) @(posedge clk);
-        #(assert_delay);
+        run_to(edges_run, assert_delay);
         assert_reset("1 ns into the pulse");
         #(width - 1ns);
         rst_n = 1'b1;
