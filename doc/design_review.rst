@@ -56,7 +56,7 @@ The channel plan was reviewed before circuit work by reading and hand calculatio
      - The trim current follows 1/(beta R) while the offset barely moves, so a trim set at -30 C is about 8.5 mV wrong at 80 C.
      - moderate
      - None in this version. The drift is reported. A ratiometric trim is the change if it must be bounded.
-     - the model bench finds the trim with the trim step of a DC run at -30 C and applies it with the step at 80 C, at the process and supply of each corner, and prints drift_mv (exists). The step rises about 1.22 times over that range, so a 10 mV trim is about 2 mV wrong hot, not 8.5 mV; the datasheet gives the figures.
+     - the model bench finds the trim with the trim step of a DC run at -30 C and applies it with the step at 80 C, at the process and supply of each corner, and prints drift_mv (exists). The step rises about 1.22 times over that range, so a 10 mV trim is about 2 mV wrong hot, not 8.5 mV (model on the extracted buffer and trim DAC, clean-clone CI run of 2026-12-24); the datasheet gives the figures.
    * - P1
      - VREFH and VREFL still at 0 V when RST_N is released: VP sits near 0 V, the n-pair is off, and every decision reads the same way. The trim ends at 00000 or 11111 and code 48 stays about 15 mV wrong until the next reset.
      - serious

@@ -122,7 +122,7 @@ In the first clean-clone CI run with the extracted core (2026-12-24), sample 4 o
 Comparator offset estimate in the model
 ---------------------------------------
 
-The model's decision error needs the comparator's input-referred offset from the kit's mismatch coefficients. The first estimate weighted the StrongARM's pair and cross-coupled devices by g_m ratios taken from an operating point of the latch at its metastable point, and gave 85 mV, far beyond the 1.8 mV sigma that the eight mismatch samples of the comparator bench showed at tt. A latch at its metastable point has no meaningful small-signal weights, because its regeneration makes every device's g_m count fully. The model now weights the preamp pair by the preamp's own operating point and counts the latch devices at full weight, divided by the preamp gain, which is an upper bound. At tt this gives 1.44 mV at the comparator's inputs (1.11 mV from the preamp, 9.5 mV from the latch over a gain of 10.4), and 0.038 mV of decision error after the integration gain of 38.
+The model's decision error needs the comparator's input-referred offset from the kit's mismatch coefficients. The first estimate weighted the StrongARM's pair and cross-coupled devices by g_m ratios taken from an operating point of the latch at its metastable point, and gave 85 mV, far beyond the 1.8 mV sigma that the eight mismatch samples of the comparator bench (schematic) showed at tt in development runs. A latch at its metastable point has no meaningful small-signal weights, because its regeneration makes every device's g_m count fully. The model now weights the preamp pair by the preamp's own operating point and counts the latch devices at full weight, divided by the preamp gain, which is an upper bound. In the clean-clone CI run of 2026-12-24 this gives, at tt, 1.44 mV at the comparator's inputs (1.11 mV from the preamp, 9.5 mV from the latch over a gain of 10.4), and 0.038 mV of decision error after the integration gain of 38.
 
 Model bench run time
 --------------------
@@ -132,7 +132,7 @@ The model bench was planned at about a minute a corner. In its development runs 
 Trim drift smaller than the review estimate
 -------------------------------------------
 
-Design review R9 estimated that a 10 mV trim set at -30 C would be about 8.5 mV wrong at 80 C, from a trim current that follows 1/(beta R). The model bench's DC runs of the buffer and trim DAC at -30 C and 80 C give a trim step that rises only about 1.22 times over that range (0.942 to 1.152 mV at tt), so the drift for a 10 mV offset is about -2.1 mV at tt and -1.9 to -2.3 mV at the other corners. No fix was made, because no row holds the channel across a temperature change. The datasheet gives the figures, and a ratiometric trim remains the change if the drift must be bounded.
+Design review R9 estimated that a 10 mV trim set at -30 C would be about 8.5 mV wrong at 80 C, from a trim current that follows 1/(beta R). In the clean-clone CI run of 2026-12-24 the model bench's DC runs of the extracted buffer and trim DAC at -30 C and 80 C give a trim step that rises only about 1.22 times over that range (0.942 to 1.152 mV at tt), so the drift for a 10 mV offset is about -2.1 mV at tt and -1.9 to -2.3 mV at the other corners. No fix was made, because no row holds the channel across a temperature change. The datasheet gives the figures, and a ratiometric trim remains the change if the drift must be bounded.
 
 Flow resuming from stale results
 --------------------------------
