@@ -18,16 +18,26 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-LAYOUTS := build/layout/buffer.gds build/layout/trimdac.gds
+# one magic script a group of cells, each writing one GDS a cell
+LAYOUT_GROUPS := core bias comparator switches
+LAYOUT_CELLS_core := buffer trimdac
+LAYOUT_CELLS_bias := bias
+LAYOUT_CELLS_comparator := preamp strongarm
+LAYOUT_CELLS_switches := tgate
+LAYOUTS := $(foreach group,$(LAYOUT_GROUPS),$(LAYOUT_CELLS_$(group):%=build/layout/%.gds))
 
 layout: $(LAYOUTS)
 
 # magic exits 0 whatever the script did, so the GDS files are the verdict
-$(LAYOUTS) &: layout/core.tcl
+define layout_group
+$$(LAYOUT_CELLS_$(1):%=build/layout/%.gds) &: layout/$(1).tcl layout/draw.tcl
 	@mkdir -p build/layout
-	rm -f $(LAYOUTS)
-	$(MAGIC) layout/core.tcl </dev/null >build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
-	@for gds in $(LAYOUTS); do test -s $$gds || { tail -20 build/layout.log; echo "$$gds is missing or empty"; exit 1; }; done
+	rm -f $$(LAYOUT_CELLS_$(1):%=build/layout/%.gds)
+	$$(MAGIC) layout/$(1).tcl </dev/null >build/layout/$(1).log 2>&1 || (tail -20 build/layout/$(1).log; exit 1)
+	@for gds in $$(LAYOUT_CELLS_$(1):%=build/layout/%.gds); do \
+		test -s $$$$gds || { tail -20 build/layout/$(1).log; echo "$$$$gds is missing or empty"; exit 1; }; done
+endef
+$(foreach group,$(LAYOUT_GROUPS),$(eval $(call layout_group,$(group))))
 
 # the committed plot of the core, rewritten only on request
 plot: $(LAYOUTS)
