@@ -26,6 +26,11 @@ vrf avdd_f 0 pwl(0 0 10u {vdd})
 vfast avdd_f bias_f 0
 xfast avdd_f bias_f channel_load
 
+* full supply from the start, for the operating point only
+vop_supply avdd_o 0 {vdd}
+vop avdd_o bias_o 0
+xop avdd_o bias_o channel_load
+
 * slow ramp
 vrs avdd_s 0 pwl(0 0 1m {vdd})
 vslow avdd_s bias_s 0
@@ -36,6 +41,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4 numdgt=7
+
+* the reference current, then that copy switched off for the ramps
+op
+let iop = i(vop)
+echo "ibias $&iop" > startup_op.dat
+alter vop_supply dc = 0
+
 tran 20n 1.06m 0 0.2u
 let vdd = v(avdd_f)
 let ibias = i(vfast)

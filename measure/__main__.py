@@ -10,16 +10,21 @@ def main(argv=None):
     parser.add_argument("bench", choices=["function", "calibration", "settling", "stability", "power", "startup", "comparator", "cosim"])
     parser.add_argument("data", nargs="+")
     parser.add_argument("--window-us", type=float, default=5.0, help="power: averaging window")
+    parser.add_argument("--operating-point", help="startup: the bias current at full supply")
     args = parser.parse_args(argv)
 
     try:
         if args.bench == "stability":
             results = figures.stability(args.data)
         elif args.bench == "startup":
-            results = {}
+            if args.operating_point is None:
+                parser.error("startup needs --operating-point")
+            operating = figures.operating_current(args.operating_point)
+            results = {"operating_ua": operating * 1e6}
             for index, path in enumerate(args.data):
-                for name, value in figures.startup(read(path)).items():
-                    results[f"{name}_{index}"] = value
+                for name, value in figures.startup(read(path), operating).items():
+                    if name != "operating_ua":
+                        results[f"{name}_{index}"] = value
             results["settled_us"] = max(results[f"settled_us_{index}"] for index in range(len(args.data)))
         else:
             if len(args.data) != 1:

@@ -228,12 +228,33 @@ def power(columns, window):
     return figures
 
 
-def startup(columns, share=0.95, least_current=1e-6):
-    """Time after the supply ramp ends until the bias current stays above share of its final value.
+def operating_current(path):
+    """Bias supply current of the operating point at full supply, from a line 'ibias VALUE'."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise DataError(f"{path}: {error.strerror}") from error
+    if len(lines) != 1 or len(lines[0]) != 2 or lines[0][0] != "ibias":
+        raise DataError(f"{path}: expected one line 'ibias VALUE'")
+    try:
+        value = abs(float(lines[0][1]))
+    except ValueError as error:
+        raise DataError(f"{path}: unparsed current ({error})") from error
+    if not np.isfinite(value):
+        raise DataError(f"{path}: non-finite current")
+    return value
 
-    A core that never starts leaves only leakage, which is steady too, so a final current below
-    least_current counts as never settled: the whole record after the ramp.
+
+def startup(columns, operating, share=0.95, tolerance=0.10, least_current=1e-6):
+    """Signed time from the end of the supply ramp until the bias current stays above share of its final value.
+
+    The time is negative when the current settles during the ramp. A final current more than
+    tolerance away from the operating point at full supply (a bias stuck in a low state, or a
+    core that never starts) counts as never settled: the whole record after the ramp.
     """
+    if operating < least_current:
+        raise DataError(f"the operating point carries {operating * 1e6:.3g} uA, no bias current")
     time = column(columns, "time")
     supply = column(columns, "vdd")
     current = np.abs(column(columns, "ibias"))
@@ -241,13 +262,17 @@ def startup(columns, share=0.95, least_current=1e-6):
     final = current[-1]
     if time[-1] - ramp_end < MIN_WINDOW:
         raise DataError("the record ends too soon after the supply ramp")
-    if final < least_current:
-        return {"settled_us": (time[-1] - ramp_end) * 1e6, "final_ua": final * 1e6}
-    low = np.nonzero((time >= ramp_end) & (current < share * final))[0]
-    if len(low) and low[-1] + 1 >= len(time):
+    figures = {"final_ua": final * 1e6, "operating_ua": operating * 1e6}
+    if abs(final - operating) > tolerance * operating:
+        figures["settled_us"] = (time[-1] - ramp_end) * 1e6
+        return figures
+    low = np.nonzero(current < share * final)[0]
+    if not len(low):
+        raise DataError("the bias current is settled at the first sample, so the record has no start")
+    if low[-1] + 1 >= len(time):
         raise DataError("bias current never settled")
-    settled = time[low[-1] + 1] - ramp_end if len(low) else 0.0
-    return {"settled_us": settled * 1e6, "final_ua": final * 1e6}
+    figures["settled_us"] = (time[low[-1] + 1] - ramp_end) * 1e6
+    return figures
 
 
 def trip_point(difference, decision):

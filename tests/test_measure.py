@@ -78,15 +78,22 @@ def test_settling_known_time(tmp_path):
     assert result["slew_fall_v_per_us"] == pytest.approx(1.2, rel=0.01)
 
 
-def test_settling_picks_slower_edge(tmp_path):
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_settling_picks_slower_edge(tmp_path, slow_first):
     slow = signals.step_record(0.6e6, 0.1e-6)
     fast = signals.step_record(1.2e6, 0.1e-6)
     mixed = dict(fast)
     late = fast["time"] >= 25e-6
-    mixed["out"] = np.where(late, slow["out"], fast["out"])
+    first, second = (slow, fast) if slow_first else (fast, slow)
+    mixed["out"] = np.where(late, second["out"], first["out"])
     result = figures.settling(roundtrip(tmp_path, mixed))
     assert result["settle_us"] == pytest.approx(signals.step_settle(0.6e6, 0.1e-6) * 1e6, abs=0.01)
-    assert result["slew_fall_v_per_us"] == pytest.approx(0.6, rel=0.01)
+    if slow_first:
+        assert result["slew_rise_v_per_us"] == pytest.approx(0.6, rel=0.01)
+        assert result["slew_fall_v_per_us"] == pytest.approx(1.2, rel=0.01)
+    else:
+        assert result["slew_rise_v_per_us"] == pytest.approx(1.2, rel=0.01)
+        assert result["slew_fall_v_per_us"] == pytest.approx(0.6, rel=0.01)
 
 
 def test_settling_unsettled_window_fails(tmp_path):
@@ -138,18 +145,71 @@ def test_power_sum_and_sign(tmp_path):
     assert result["vrefh_ua"] == pytest.approx(40.0, rel=1e-6)
 
 
+def test_power_ignores_current_before_the_window(tmp_path):
+    time = np.linspace(0, 20e-6, 401)
+    avdd = np.where(time < 14e-6, -900e-6, -100e-6)
+    columns = {"time": time, "i_avdd": avdd, "i_dvdd": np.full(time.shape, -2e-6),
+               "i_vrefh": np.full(time.shape, -40e-6)}
+    result = figures.power(roundtrip(tmp_path, columns), 5e-6)
+    assert result["avdd_ua"] == pytest.approx(100.0, rel=1e-6)
+    assert result["supply_ua"] == pytest.approx(142.0, rel=1e-6)
+
+
 def test_startup_known_time(tmp_path):
-    result = figures.startup(roundtrip(tmp_path, signals.startup_record(10e-6, 1e-6)))
+    result = figures.startup(roundtrip(tmp_path, signals.startup_record(10e-6, 1e-6)), 10e-6)
+    assert result["settled_us"] == pytest.approx(math.log(20), abs=0.02)
+    assert result["final_ua"] == pytest.approx(10.0, rel=1e-3)
+
+
+def test_startup_during_the_ramp_is_negative(tmp_path):
+    columns = signals.startup_record(10e-6, 1e-6, start=2e-6)
+    result = figures.startup(roundtrip(tmp_path, columns), 10e-6)
+    assert result["settled_us"] == pytest.approx(2 + math.log(20) - 10, abs=0.02)
+
+
+def test_startup_stuck_low_never_settles(tmp_path):
+    columns = signals.startup_record(10e-6, 1e-6, final=1.2e-6)
+    result = figures.startup(roundtrip(tmp_path, columns), 10e-6)
+    assert result["settled_us"] == pytest.approx(40.0, abs=0.01)
+    assert result["final_ua"] == pytest.approx(1.2, rel=1e-3)
+
+
+def test_startup_within_tolerance_of_the_operating_point(tmp_path):
+    columns = signals.startup_record(10e-6, 1e-6, final=9.2e-6)
+    result = figures.startup(roundtrip(tmp_path, columns), 10e-6)
     assert result["settled_us"] == pytest.approx(math.log(20), abs=0.02)
 
 
+def test_startup_dead_core_never_settles(tmp_path):
+    columns = signals.startup_record(10e-6, 1e-6, final=20e-9)
+    result = figures.startup(roundtrip(tmp_path, columns), 10e-6)
+    assert result["settled_us"] == pytest.approx(40.0, abs=0.01)
+
+
+def test_startup_without_operating_current_fails(tmp_path):
+    with pytest.raises(DataError):
+        figures.startup(roundtrip(tmp_path, signals.startup_record(10e-6, 1e-6)), 1e-9)
+
+
 def test_startup_later_of_two(tmp_path, capsys):
-    fast = signals.write(tmp_path / "fast.dat", signals.startup_record(10e-6, 0.5e-6))
+    fast = signals.write(tmp_path / "fast.dat", signals.startup_record(10e-6, 0.5e-6, start=3e-6))
     slow = signals.write(tmp_path / "slow.dat", signals.startup_record(10e-6, 1.5e-6))
+    operating = signals.write_operating_point(tmp_path / "op.dat", -10e-6)
     for order in ((fast, slow), (slow, fast)):
-        assert main(["startup", str(order[0]), str(order[1])]) == 0
+        assert main(["startup", "--operating-point", str(operating), str(order[0]), str(order[1])]) == 0
         printed = capsys.readouterr().out
         assert f"settled_us = {1.5 * math.log(20):.6g}"[:16] in printed
+        assert "operating_ua = 10\n" in printed
+
+
+@pytest.mark.parametrize("text", [None, "", "ibias\n", "ibias ten\n", "ibias 1e-5\nibias 1e-5\n", "iout 1e-5\n"])
+def test_startup_operating_point_missing_or_garbled_fails(tmp_path, capsys, text):
+    record = signals.write(tmp_path / "fast.dat", signals.startup_record(10e-6, 1e-6))
+    operating = tmp_path / "op.dat"
+    if text is not None:
+        operating.write_text(text)
+    assert main(["startup", "--operating-point", str(operating), str(record)]) == 1
+    assert "op.dat" in capsys.readouterr().err
 
 
 def test_garbled_record_fails():
@@ -172,12 +232,6 @@ def test_missing_column_fails(tmp_path):
     del columns["code3"]
     with pytest.raises(DataError):
         figures.function(roundtrip(tmp_path, columns))
-
-
-def test_startup_dead_core_never_settles(tmp_path):
-    columns = signals.startup_record(10e-6, 1e-6, final=20e-9)
-    result = figures.startup(roundtrip(tmp_path, columns))
-    assert result["settled_us"] == pytest.approx(40.0, abs=0.01)
 
 
 def test_stability_reads_ngspice_number_names(tmp_path):

@@ -1,4 +1,6 @@
 """Synthetic records with known answers, written in the wrdata layout that the benches use."""
+from pathlib import Path
+
 import numpy as np
 
 from measure import gamma
@@ -104,11 +106,18 @@ def write_loop(path, frequency, loop):
     return path
 
 
-def startup_record(ramp, tau, final=10e-6):
+def startup_record(ramp, tau, final=10e-6, start=None):
+    """A bias whose current rises from start (the ramp's end unless given) with time constant tau."""
+    start = ramp if start is None else start
     time = np.arange(0, ramp + 40e-6, 5e-9)
     vdd = np.minimum(time / ramp, 1.0) * 3.3
-    current = np.where(time < ramp, 0.0, final * (1 - np.exp(-(time - ramp) / tau)))
+    current = np.where(time < start, 0.0, final * (1 - np.exp(-(time - start) / tau)))
     return {"time": time, "vdd": vdd, "ibias": current}
+
+
+def write_operating_point(path, current):
+    Path(path).write_text(f"ibias {current:.6e}\n")
+    return path
 
 
 def bisection(threshold, steps=14, span=0.02):
