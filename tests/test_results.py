@@ -40,7 +40,19 @@ def project(tmp_path, settling, margins, pending="demo:spec:model_agreement  the
     rows += [f"settling,{where},{value},us,extracted" for where, value in settling]
     rows += [f"phase_margin,{where},{value},deg,schematic" for where, value in margins]
     (folder / "spec" / "values.csv").write_text("\n".join(rows) + "\n")
+    for bench, records, extracted in (("settling", settling, True), ("stability", margins, False)):
+        for where, _ in records:
+            cells = ["buffer", "tgate"]
+            cells_spice(folder / "spec" / bench / where, bench, cells if extracted else [], [] if extracted else cells)
     return tmp_path
+
+
+def cells_spice(run, bench, extracted, schematic):
+    run.mkdir(parents=True, exist_ok=True)
+    lines = [f"* The cells of bench {bench}"]
+    lines += [f"* {cell}, extracted by Magic\n.subckt {cell} a b\n.ends" for cell in extracted]
+    lines += [f"* {cell}\n.subckt {cell} a b\n.ends" for cell in schematic]
+    (run / "cells.spice").write_text("\n".join(lines) + "\n")
 
 
 def lines(tmp_path):
@@ -90,17 +102,29 @@ def test_write_replaces_block(tmp_path, monkeypatch):
     assert "old" not in text and "a test run" in text and text.endswith("rest\n")
 
 
-def test_drawn_cells_mark_a_bench_extracted(tmp_path):
+def test_source_read_from_the_run_netlist(tmp_path):
     project(tmp_path, [("tt", 2.0)], [("tt", 60.0)])
-    (tmp_path / "benches").mkdir()
-    (tmp_path / "benches" / "stability.sp").write_text("* loop\n.include ../build/netlist/buffer.spice\n.include ../build/netlist/bias.spice\n")
-    config = tmp_path / "signoff" / "demo.toml"
-    config.write_text(CONFIG + '[[cell]]\nname = "buffer"\nlayout = "build/layout/buffer.gds"\n'
-                      '[[bench]]\nname = "stability"\ndeck = "benches/stability.sp"\n')
     table = lines(tmp_path)
-    assert "| extracted buffer, other cells schematic | met |" in table["phase_margin"]
+    assert "| extracted layout | met |" in table["settling"]
+    assert "| schematic | met |" in table["phase_margin"]
+    run = tmp_path / "build" / "signoff" / "demo" / "spec" / "stability" / "tt"
+    cells_spice(run, "stability", ["trimdac", "buffer"], ["tgate"])
+    assert "| extracted buffer and trimdac, other cells schematic | met |" in lines(tmp_path)["phase_margin"]
     assert "SIGNOFF OPEN" in results.table(["signoff/demo.toml"], tmp_path, {"demo:spec:model_agreement": "x"})
 
+
+@pytest.mark.parametrize("damage", ["missing", "header", "no cells"])
+def test_run_netlist_missing_or_garbled_fails(tmp_path, damage):
+    project(tmp_path, [("tt", 2.0)], [("tt", 60.0)])
+    netlist = tmp_path / "build" / "signoff" / "demo" / "spec" / "settling" / "tt" / "cells.spice"
+    if damage == "missing":
+        netlist.unlink()
+    elif damage == "header":
+        netlist.write_text("* buffer, extracted by Magic\n")
+    else:
+        netlist.write_text("* The cells of bench settling\n.subckt buffer a b\n.ends\n")
+    with pytest.raises(results.ResultsError):
+        lines(tmp_path)
 
 
 def timed_run(tmp_path, bench, folder, stamps):
@@ -109,7 +133,7 @@ def timed_run(tmp_path, bench, folder, stamps):
     config = tmp_path / "signoff" / "demo.toml"
     config.write_text(CONFIG + f'[[bench]]\nname = "{bench}"\ndeck = "benches/{bench}.sp"\n')
     run = tmp_path / "build" / "signoff" / "demo" / "spec" / bench / folder
-    run.mkdir(parents=True)
+    run.mkdir(parents=True, exist_ok=True)
     for name, stamp in stamps:
         (run / name).write_text("")
         os.utime(run / name, (stamp, stamp))

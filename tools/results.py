@@ -18,7 +18,6 @@ MODEL_END = ".. model: end"
 LOGIC_BEGIN = ".. logic: begin"
 LOGIC_END = ".. logic: end"
 BENCH_SOURCES = {"logic": "RTL in Icarus", "flow": "routed netlist, OpenROAD flow at its slow and fast corners"}
-SOURCES = {"schematic": "schematic", "extracted": "extracted layout", "layout": "extracted layout", "model": "model", "": "command"}
 
 
 class ResultsError(Exception):
@@ -31,61 +30,52 @@ def load_config(path):
         config = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise ResultsError(f"{path}: {error}") from error
-    merged = {"rows": [], "benches": [], "drawn": set(), "corners": []}
+    merged = {"rows": [], "benches": [], "corners": []}
     includes = config.get("include", [])
     for include in [includes] if isinstance(includes, str) else includes:
         inner = load_config(include)
         for key in merged:
-            merged[key] = merged[key] | inner[key] if key == "drawn" else merged[key] + inner[key]
+            merged[key] = merged[key] + inner[key]
     merged["rows"] += config.get("spec", [])
     merged["corners"] += [corner["name"] for corner in config.get("corner", [])]
     merged["benches"] += config.get("bench", [])
-    library = config.get("library", {})
-    if library.get("layout"):
-        merged["drawn"] |= set(library.get("cells", []))
-    for cell in config.get("cell", []):
-        if cell.get("layout"):
-            merged["drawn"].add(cell["name"])
-        elif "layout" in cell:
-            merged["drawn"].discard(cell["name"])
     merged["name"] = config.get("name", path.stem)
     return merged
 
 
-def deck_cells(path, seen=None):
-    """Leaf cells that a deck reaches through its includes."""
-    seen = set() if seen is None else seen
-    path = path.resolve()
-    if path in seen:
-        return set()
-    seen.add(path)
+def run_cells(run):
+    """Cells of one run folder's netlist, as its cells.spice headers name them: (extracted, schematic)."""
+    path = run / "cells.spice"
     try:
-        text = path.read_text()
+        lines = path.read_text().splitlines()
     except OSError as error:
         raise ResultsError(f"{path}: {error.strerror}") from error
-    cells = set()
-    for match in re.finditer(r"^\s*\.include\s+(\S+)", text, re.M | re.I):
-        target = path.parent / match.group(1)
-        netlist = re.search(r"build/netlist/(\w+)\.spice$", match.group(1))
-        if netlist:
-            cells.add(netlist.group(1))
-        elif target.suffix in (".sp", ".spice"):
-            cells |= deck_cells(target, seen)
-    return cells
+    if not lines or not lines[0].startswith("* The cells of bench "):
+        raise ResultsError(f"{path}: no header naming the bench's cells")
+    extracted, schematic = [], []
+    for line in lines[1:]:
+        match = re.match(r"^\* (\w+)(, extracted by Magic)?$", line)
+        if match:
+            (extracted if match.group(2) else schematic).append(match.group(1))
+    if not extracted and not schematic:
+        raise ResultsError(f"{path}: no cell headers")
+    return sorted(extracted), sorted(schematic)
 
 
-def source(config, bench, netlist, root, figure=""):
-    if bench is None:
-        return SOURCES.get(netlist, netlist)
+def source(bench, run, figure=""):
+    """Where a figure came from, read from the netlist of the run that printed it."""
+    bench = bench or {"name": figure.split(".")[0]}
     if bench["name"] in BENCH_SOURCES:
         return BENCH_SOURCES[bench["name"]]
-    if "command" in bench and "deck" not in bench and netlist == "layout" and "layout/" in bench["command"]:
+    if "command" in bench and "deck" not in bench and "layout/" in bench["command"]:
         return "drawn GDS"
-    cells = set(bench.get("cell", [])) if "command" in bench else deck_cells(root / bench["deck"])
-    drawn = sorted(cells & config["drawn"])
-    circuit = SOURCES.get(netlist, netlist)
-    if drawn and netlist == "schematic":
-        circuit = f"extracted {' and '.join(drawn)}, other cells schematic"
+    extracted, schematic = run_cells(run)
+    if not extracted:
+        circuit = "schematic"
+    elif not schematic:
+        circuit = "extracted layout"
+    else:
+        circuit = f"extracted {' and '.join(extracted)}, other cells schematic"
     if bench["name"] == "model":
         return f"model against transistors ({circuit})" if "agreement" in figure else f"model, from block runs ({circuit})"
     return circuit
@@ -182,7 +172,7 @@ def results(configs, root, pending):
             rows.append(entry | {
                 "result": f"{value:.4g}{unit}",
                 "where": "none" if bench and "no_corners" in bench else record["where"].replace("_sample_", ", sample "),
-                "from": source(config, bench, record.get("netlist", ""), root, row["figure"]),
+                "from": source(bench, folder / "spec" / row["figure"].split(".")[0] / record["where"], row["figure"]),
                 "status": status,
             })
         entries.append({"path": path, "verdict": report.get("verdict", "without a verdict"), "rows": rows})
