@@ -39,9 +39,10 @@ $$(LAYOUT_CELLS_$(1):%=build/layout/%.gds) &: layout/$(1).tcl layout/draw.tcl
 endef
 $(foreach group,$(LAYOUT_GROUPS),$(eval $(call layout_group,$(group))))
 
-# the committed plot of the core, rewritten only on request
+# the committed plots of the drawn cells, rewritten only on request
 plot: $(LAYOUTS)
-	python3 layout/plot.py $(LAYOUTS) doc/core_layout.png
+	python3 layout/plot.py $(LAYOUT_CELLS_core:%=build/layout/%.gds) doc/core_layout.png
+	python3 layout/plot.py $(foreach group,bias comparator switches,$(LAYOUT_CELLS_$(group):%=build/layout/%.gds)) doc/cells_layout.png
 
 # the datasheet's curves from the last whole run, rewritten only on request
 curves: venv

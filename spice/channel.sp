@@ -37,9 +37,9 @@ xdown LATCHQB CMP DVDD VSS level_down
 * wire loads, estimated from a floorplan with the string and tap array (180 x 120 um) on the
 * left, decoders and level shifters in a 60 um column beside them, the drawn core (buffer and
 * trim dac) on the right with the bias beside it and the comparator under it; 0.2 fF/um of
-* metal2. The core is simulated from its extraction, which carries its own wiring, so nets
-* into it keep only their run outside it, and suma and sumb, which join its two cells where
-* they abut, have none here.
+* metal2. The drawn cells (core, bias, comparator, switches) are simulated from their
+* extraction, which carries their own wiring, so every load here is a run between cells, and
+* suma and sumb, which join the core's two cells where they abut, have none.
 cw_code0 CODE0 VSS 20f
 cw_code1 CODE1 VSS 20f
 cw_code2 CODE2 VSS 20f
