@@ -21,6 +21,12 @@ SEED = 20261224
 DRIFT_TEMPS = (-30, 80)
 DRIFT_OFFSET = 10e-3
 
+# buffer input levels: two where the p-pair conducts alone, one at the hand-over, three on the n-pair
+LEVELS = (0.3, 0.9, 1.3, 1.7, 2.2, 2.7)
+
+# noise sweeps: points a decade, first and last frequency
+NOISE_SWEEP = (20, 10.0, 1e9)
+
 NMOS, PMOS = "sg13_hv_nmos", "sg13_hv_pmos"
 
 # offset-setting groups of the buffer: type, gate, the other two terminals
@@ -40,6 +46,10 @@ PREAMP_GROUPS = {
     "pair_a": (NMOS, "INP", {"OUTN", "TAIL"}),
     "pair_b": (NMOS, "INN", {"OUTP", "TAIL"}),
 }
+TRIM_GROUPS = {f"unit_{bit}": (PMOS, "VBP", {f"D{bit}", "AVDD"}) for bit in range(nestap.TRIM_BITS)}
+TRIM_GROUPS["half"] = (PMOS, "VBP", {"DH", "AVDD"})
+TRIM_UNITS = {**{f"unit_{bit}": 1 << bit for bit in range(nestap.TRIM_BITS)}, "half": 1}
+
 LATCH_GROUPS = {
     "pair_a": (NMOS, "INP", {"DP", "TAIL"}),
     "pair_b": (NMOS, "INN", {"DN", "TAIL"}),
@@ -205,49 +215,85 @@ def string_run(folder):
     return np.array([values[name] for name in names]), values["string_current"]
 
 
-def tap_source(taps):
-    pairs = ", ".join(f"{code}, {volts:.9g}" for code, volts in enumerate(taps))
+def level_source(volts):
+    pairs = ", ".join(f"{index}, {value:.9g}" for index, value in enumerate(volts))
     return ["vindex index 0 0", f"bvp vp 0 v = pwl(v(index), {pairs})"]
 
 
-def block_dc(folder, taps, devices):
-    """Outputs at trim 0 and 31, and g_m and I_D of the offset-setting devices at trim 16, at every tap."""
+def block_dc(folder, levels, devices, units):
+    """Outputs at trim 0 and 31 at each input level, and g_m and I_D of the offset-setting devices
+    and of the trim units at trim 16."""
     probes, names = [], []
-    for members in devices.values():
-        for device, model, _ in members:
-            for value in ("gm", "ids"):
-                probes.append(probe("xbufmid", device, model, value))
-                names.append(f"{value}_{device.lower()}")
+    for instance, prefix, groups in (("xbufmid", "buf", devices), ("xtrimmid", "trim", units)):
+        for members in groups.values():
+            for device, model, _ in members:
+                for value in ("gm", "ids"):
+                    probes.append(probe(instance, device, model, value))
+                    names.append(f"{value}_{prefix}_{device.lower()}")
     lets = [f"let {name} = abs({item})" for name, item in zip(names, probes)]
-    deck = preamble("nestap model: buffer and trim dac over the taps", levels=[]) + supplies() + tap_source(taps)
+    deck = preamble("nestap model: buffer and trim dac at a few input levels", levels=[]) + supplies()
+    deck += level_source(levels)
     deck += block("lo", 0, "vp") + block("hi", nestap.TRIM_MAX, "vp") + block("mid", nestap.TRIM_MID, "vp")
     deck += control("save " + " ".join(["v(vp)", "v(outlo)", "v(outhi)"] + probes),
-                    f"dc vindex 0 {gamma.CODES - 1} 1", "let vp = v(vp)",
+                    f"dc vindex 0 {len(levels) - 1} 1", "let vp = v(vp)",
                     "let out_lo = v(outlo)", "let out_hi = v(outhi)", *lets,
                     "wrdata block.dat vp out_lo out_hi " + " ".join(names))
     run(deck, "block", folder)
     columns = read(folder / "block.dat")
-    if len(column(columns, "v-sweep")) != gamma.CODES:
-        raise DataError(f"block.dat holds {len(column(columns, 'v-sweep'))} codes, not {gamma.CODES}")
+    vp = column(columns, "vp")
+    if len(vp) != len(levels) or np.max(np.abs(vp - np.asarray(levels))) > 1e-6:
+        raise DataError(f"block.dat does not hold the buffer at the {len(levels)} input levels")
     return columns
 
 
-def weights(columns, devices, area, coefficients):
-    """Each group's sigmas with its g_m and I_D over the input g_m, code by code."""
-    def total(group, value):
-        return sum(column(columns, f"{value}_{device.lower()}") for device, _, _ in devices[group])
+def total(columns, prefix, members, value):
+    return sum(column(columns, f"{value}_{prefix}_{device.lower()}") for device, _, _ in members)
 
-    gm_in = sum(total(group, "gm") for group in INPUT_GROUPS) / 2
+
+def weights(columns, devices, area, coefficients, levels, taps):
+    """Each group's sigmas with its g_m and I_D over the input g_m, from the levels to every tap."""
+    gm_in = sum(total(columns, "buf", devices[group], "gm") for group in INPUT_GROUPS) / 2
     if np.any(gm_in <= 0):
-        raise DataError("the input pairs carry no g_m at some code")
+        raise DataError("the input pairs carry no g_m at some level")
     groups = []
     for group, members in devices.items():
         vt, beta = mos_pair(coefficients, members[0][1], area[group])
-        groups.append(nestap.Group(group, vt, beta, total(group, "gm") / gm_in, total(group, "ids") / gm_in))
+        gm = np.interp(taps, levels, total(columns, "buf", members, "gm") / gm_in)
+        ids = np.interp(taps, levels, total(columns, "buf", members, "ids") / gm_in)
+        groups.append(nestap.Group(group, vt, beta, gm, ids))
     return groups
 
 
-def ac_run(folder, vp):
+def unit_sigma(columns, units, area, coefficients, levels, volts):
+    """Relative sigma of one trim unit's current at an input level, and the units' g_m over I_D.
+
+    Every weight must hold its count of units of one size. The coefficients are the kit's
+    sg13g2_hv_pmos_delvto_mm and _factuo_mm in libs.tech/ngspice/models/sg13g2_moshv_mismatch.lib.
+    """
+    sizes = []
+    for group, members in units.items():
+        count = sum(spice_number(params.get("m", "1")) for _, _, params in members)
+        if count != TRIM_UNITS[group]:
+            raise DataError(f"trim dac {group} holds {count:g} units, {TRIM_UNITS[group]} expected")
+        sizes.append(area[group] / count)
+    if max(sizes) - min(sizes) > 1e-6 * max(sizes):
+        raise DataError("the trim dac's units differ in size")
+    gm = sum(total(columns, "trim", members, "gm") for members in units.values())
+    ids = sum(total(columns, "trim", members, "ids") for members in units.values())
+    if np.any(ids <= 0):
+        raise DataError("the trim units carry no current at some level")
+    gm_over_id = float(np.interp(volts, levels, gm / ids))
+    vt, beta = mos_pair(coefficients, PMOS, sizes[0])
+    return nestap.current_sigma(vt, beta, gm_over_id), gm_over_id
+
+
+def noise_line(node, source):
+    points, start, stop = NOISE_SWEEP
+    return f"noise {node} {source} dec {points} {start:g} {stop:g}"
+
+
+def loop_run(folder, vp):
+    """Loop gain with 30 pF, and the buffer's input-referred noise with the loop open at AC."""
     deck = preamble("nestap model: buffer loop gain with 30 pF", levels=[]) + supplies()
     deck += [f"vvp vp 0 {vp:.9g}"] + block("", nestap.TRIM_MID, "vp", vn="vn") + [
         "cload out 0 30p",
@@ -257,20 +303,103 @@ def ac_run(folder, vp):
         "cbrk vn inj 1",
         "vinj inj 0 dc 0 ac 1",
     ]
-    deck += control("ac dec 20 1 100meg", "let loop = -v(out)/v(vn)", "wrdata loop.dat loop")
+    deck += control("ac dec 20 1 100meg", "let loop = -v(out)/v(vn)", "wrdata loop.dat loop",
+                    noise_line("v(out)", "vinj"), "setplot noise1", "wrdata buffer_noise.dat inoise_spectrum")
     run(deck, "loop", folder)
     columns = read(folder / "loop.dat", complex_columns=True)
-    return figures.loop_figures(np.real(column(columns, "frequency")), column(columns, "loop"))
+    loop = figures.loop_figures(np.real(column(columns, "frequency")), column(columns, "loop"))
+    return loop, read(folder / "buffer_noise.dat")
+
+
+def output_noise_run(folder, vp):
+    deck = preamble("nestap model: output noise in unity gain with 30 pF", levels=[]) + supplies()
+    deck += [f"vvp vp 0 dc {vp:.9g} ac 1"] + block("", nestap.TRIM_MID, "vp") + ["cload out 0 30p"]
+    deck += control(noise_line("v(out)", "vvp"), "setplot noise1", "wrdata output_noise.dat onoise_spectrum")
+    run(deck, "output_noise", folder)
+    return read(folder / "output_noise.dat")
+
+
+def preamp_noise_run(folder, vp):
+    deck = preamble("nestap model: preamp noise into the latch", levels=[]) + supplies() + [
+        f"vinp inp 0 dc {vp:.9g} ac 1",
+        f"vinn inn 0 {vp:.9g}",
+        "xbias avdd 0 ipre vbp vbn vbpc vbnc vref bias",
+        "xpre inp inn outp outn avdd 0 ipre avdd 0 preamp",
+        "* latch held in reset, its input pair loads the preamp",
+        "xlatch outp outn 0 q qb avdd 0 strongarm",
+    ]
+    deck += control(noise_line("v(outp,outn)", "vinp"), "setplot noise1",
+                    "wrdata preamp_noise.dat inoise_spectrum onoise_spectrum")
+    run(deck, "preamp_noise", folder)
+    return read(folder / "preamp_noise.dat")
+
+
+def preamp_loads(cells):
+    loads = [params for _, model, nodes, params in instances(cells["preamp"])
+             if model == "rppd" and set(nodes[:2]) in ({"AVDD", "OUTN"}, {"AVDD", "OUTP"})]
+    if len(loads) != 2:
+        raise DataError(f"{len(loads)} preamp load resistors found, two expected")
+    return loads
+
+
+def rppd_noise_run(folder, params):
+    """One preamp load alone, fed by a current source, so that R is onoise over inoise."""
+    deck = preamble("nestap model: rppd thermal noise", levels=[]) + [
+        f"xload load 0 0 rppd w={params['w']} l={params['l']} b=0",
+        "iload 0 load dc 0 ac 1",
+    ]
+    deck += control(noise_line("v(load)", "iload"), "setplot noise1",
+                    "wrdata rppd_noise.dat inoise_spectrum onoise_spectrum")
+    run(deck, "rppd_noise", folder)
+    return read(folder / "rppd_noise.dat"), analysis_temperature((folder / "rppd_noise.log").read_text())
+
+
+def analysis_temperature(text):
+    stated = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)}
+    if len(stated) != 1:
+        raise DataError(f"the log states {len(stated)} analysis temperatures, one expected")
+    return stated.pop()
+
+
+def rppd_noise_ratio(columns, celsius):
+    """The load's density over sqrt(4kTR) at the sweep's first point, where it carries no current."""
+    onoise, inoise = column(columns, "onoise_spectrum")[0], column(columns, "inoise_spectrum")[0]
+    if not inoise > 0:
+        raise DataError("the rppd noise run gave no input-referred density")
+    return onoise / nestap.thermal_density(onoise / inoise, celsius)
+
+
+def noise_figures(buffer, output, preamp, gain):
+    """Noise of one decision and of the output, all in volts.
+
+    ngspice has no periodic noise analysis and its devices are silent in transient, so these are
+    estimates from .noise at the operating point: the buffer's input-referred density averaged over
+    the integration window, the preamp's output noise over the whole sweep (the latch strobes a
+    settled preamp) referred to its input, and the unity-gain output over the whole sweep. The
+    comparator's slow noise is not trimmed away with the buffer offset, so it counts from 10 Hz.
+    """
+    frequency, density = column(buffer, "frequency"), column(buffer, "inoise_spectrum")
+    onoise, inoise = column(preamp, "onoise_spectrum"), column(preamp, "inoise_spectrum")
+    if not inoise[0] > 0:
+        raise DataError("the preamp noise run gave no input-referred density")
+    preamp_gain = onoise[0] / inoise[0]
+    buffer_rms = nestap.window_rms(frequency, density)
+    comparator_rms = nestap.band_rms(column(preamp, "frequency"), onoise) / preamp_gain
+    return {
+        "buffer_density": float(np.interp(1 / (2 * nestap.INTEGRATION_TIME), frequency, density)),
+        "buffer": buffer_rms,
+        "comparator": comparator_rms,
+        "trial": math.hypot(buffer_rms, comparator_rms / gain),
+        "output": nestap.band_rms(column(output, "frequency"), column(output, "onoise_spectrum")),
+        "preamp_gain": preamp_gain,
+    }
 
 
 def comparator_op(folder, vp, cells, coefficients):
     """Preamp gain and the input-referred sigma of preamp and latch."""
     pre_devices, pre_area = classify(cells["preamp"], PREAMP_GROUPS)
     latch_devices, latch_area = classify(cells["strongarm"], LATCH_GROUPS)
-    loads = [params for _, model, nodes, params in instances(cells["preamp"])
-             if model == "rppd" and set(nodes[:2]) in ({"AVDD", "OUTN"}, {"AVDD", "OUTP"})]
-    if len(loads) != 2:
-        raise DataError(f"{len(loads)} preamp load resistors found, two expected")
+    loads = preamp_loads(cells)
 
     deck = preamble("nestap model: preamp operating point", levels=[]) + supplies()
     for suffix, split in (("0", 0.0), ("p", 0.5e-3), ("n", -0.5e-3)):
@@ -361,29 +490,33 @@ def main():
         if missing:
             raise DataError(f"cells {missing} are not in the bench's netlist")
         coefficients = kit_coefficients(Path(environment("PDK_ROOT")) / "ihp-sg13g2/libs.tech/ngspice/models")
-        levels = ["decoder3to8", "tap_array", "dac"]
+        dac_levels = ["decoder3to8", "tap_array", "dac"]
 
+        # model parameters from the blocks
         taps, current = string_run(folder)
+        tap = taps[nestap.CAL_CODE]
         devices, area = classify(cells["buffer"], BUFFER_GROUPS)
-        columns = block_dc(folder, taps, devices)
-        loop = ac_run(folder, taps[nestap.CAL_CODE])
+        units, unit_area = classify(cells["trimdac"], TRIM_GROUPS)
+        levels = np.array(LEVELS)
+        columns = block_dc(folder, levels, devices, units)
+        loop, buffer_noise = loop_run(folder, tap)
         loop_gain = 10 ** (loop["dc_gain_db"] / 20)
         unity_hz = loop["ugf_mhz"] * 1e6
-        if np.max(np.abs(column(columns, "vp") - taps)) > 1e-6:
-            raise DataError("the block run's VP does not follow the string's taps")
-        offset, step = nestap.offset_and_step(column(columns, "out_lo"), column(columns, "out_hi"), taps, loop_gain)
-        channel = nestap.Channel(taps, offset, step, loop_gain, unity_hz)
+        offset, step = nestap.offset_and_step(column(columns, "out_lo"), column(columns, "out_hi"), levels, loop_gain)
+        channel = nestap.Channel(taps, nestap.Buffer(levels, offset, step, loop_gain), unity_hz)
 
-        trim, trials = transistor_search(folder, levels)
-        measured = sweep(folder, trim, "transistor", levels)
+        # transistors through the whole dac at their own trim
+        trim, trials = transistor_search(folder, dac_levels)
+        measured = sweep(folder, trim, "transistor", dac_levels)
         transistor = np.array([measured[code] for code in range(gamma.CODES)])
-        model_trim = channel.trim()
-        model = channel.volts(trim)
+        compared = nestap.agreement(channel, transistor)
+        model = channel.volts(compared["model_trim"])
         write_csv(folder / "model_codes.csv", ["code", "tap_v", "model_v", "transistor_v"],
                   [[code, f"{taps[code]:.9g}", f"{model[code]:.9g}", f"{transistor[code]:.9g}"]
                    for code in range(gamma.CODES)])
 
-        groups = weights(columns, devices, area, coefficients)
+        # spread between channels and between trials
+        groups = weights(columns, devices, area, coefficients, levels, taps)
         string_steps = [params for _, model_name, _, params in instances(cells["rstring"]) if model_name == "rppd"]
         if len(string_steps) != gamma.CODES - 1:
             raise DataError(f"the string holds {len(string_steps)} rppd steps, not {gamma.CODES - 1}")
@@ -396,29 +529,39 @@ def main():
         for lower, params in zip(order, string_steps):
             step_sigma[lower] = rppd_relative(coefficients, params)
         gain = nestap.integration_gain(unity_hz)
-        preamp_gain, preamp_sigma, latch_sigma = comparator_op(folder, taps[nestap.CAL_CODE], cells, coefficients)
-        error_sigma = nestap.decision_sigma(preamp_sigma, latch_sigma, preamp_gain, gain)
-        rows = nestap.yield_run(channel, groups, step_sigma, error_sigma, current, SAMPLES, SEED)
+        preamp_gain, preamp_sigma, latch_sigma = comparator_op(folder, tap, cells, coefficients)
+        comparator_sigma = nestap.decision_sigma(preamp_sigma, latch_sigma, preamp_gain, gain)
+        noise = noise_figures(buffer_noise, output_noise_run(folder, tap), preamp_noise_run(folder, tap), gain)
+        rppd_ratio = rppd_noise_ratio(*rppd_noise_run(folder, preamp_loads(cells)[0]))
+        if abs(rppd_ratio - 1) > 0.1:
+            raise DataError(f"an rppd load shows {rppd_ratio:.3g} times its thermal noise, so .noise cannot be trusted")
+        unit, gm_over_id = unit_sigma(columns, units, unit_area, coefficients, levels, tap)
+        spread = nestap.Spread(groups, step_sigma, current, comparator_sigma, noise["trial"], unit)
+        rows = nestap.yield_run(channel, spread, SAMPLES, SEED)
         write_csv(folder / "yield.csv", ["sample", "offset_before_mv", "trim_code", "offset_mv", "worst_error_lsb"],
                   [[index, f"{row['offset_before'] * 1e3:.6g}", row["trim_code"], f"{row['offset'] * 1e3:.6g}",
                     f"{row['worst_error_lsb']:.6g}"] for index, row in enumerate(rows)])
         offset_sigma = nestap.group_sigma(groups)
 
-        cold = drift_run(folder, taps[nestap.CAL_CODE], DRIFT_TEMPS[0], loop_gain)
-        hot = drift_run(folder, taps[nestap.CAL_CODE], DRIFT_TEMPS[1], loop_gain)
+        # trim drift; the offset is held over temperature and only the trim step moves
+        cold = drift_run(folder, tap, DRIFT_TEMPS[0], loop_gain)
+        hot = drift_run(folder, tap, DRIFT_TEMPS[1], loop_gain)
         _, drift = nestap.drift(DRIFT_OFFSET, cold, hot)
         _, drift_3sigma = nestap.drift(3 * offset_sigma, cold, hot)
+        recalibration = nestap.recalibration_change(cold[1], hot[1], DRIFT_TEMPS[1] - DRIFT_TEMPS[0])
 
-        worst, agreement = nestap.largest(model - transistor)
-        print_figure("agreement_mv", agreement * 1e3)
-        print_figure("agreement_code", worst)
+        print_figure("agreement_mv", compared["worst"] * 1e3)
+        print_figure("agreement_code", compared["code"])
         print_figure("transistor_trim_code", trim)
-        print_figure("model_trim_code", model_trim)
+        print_figure("model_trim_code", compared["model_trim"])
         for code in sorted(trials, reverse=True):
             print_figure(f"trial_{code}_mv", trials[code] * 1e3)
-        print_figure("offset_mv", offset[nestap.CAL_CODE] * 1e3)
-        print_figure("trim_step_mv", step[nestap.CAL_CODE] * 1e3)
-        print_figure("trim_step_code_8_mv", step[8] * 1e3)
+        for level, level_offset, level_step in zip(LEVELS, offset, step):
+            print_figure(f"level_{level * 1e3:.0f}_offset_mv", level_offset * 1e3)
+            print_figure(f"level_{level * 1e3:.0f}_step_mv", level_step * 1e3)
+        print_figure("offset_mv", channel.seen() * 1e3)
+        print_figure("trim_step_mv", channel.step[nestap.CAL_CODE] * 1e3)
+        print_figure("trim_step_code_8_mv", channel.step[8] * 1e3)
         print_figure("loop_gain_db", loop["dc_gain_db"])
         print_figure("unity_mhz", loop["ugf_mhz"])
         print_figure("integration_gain", gain)
@@ -428,7 +571,15 @@ def main():
         print_figure("preamp_sigma_mv", preamp_sigma * 1e3)
         print_figure("latch_sigma_mv", latch_sigma * 1e3)
         print_figure("comparator_sigma_mv", math.hypot(preamp_sigma, latch_sigma / preamp_gain) * 1e3)
-        print_figure("decision_sigma_mv", error_sigma * 1e3)
+        print_figure("decision_sigma_mv", comparator_sigma * 1e3)
+        print_figure("buffer_density_nv", noise["buffer_density"] * 1e9)
+        print_figure("buffer_noise_uv", noise["buffer"] * 1e6)
+        print_figure("comparator_noise_uv", noise["comparator"] * 1e6)
+        print_figure("decision_noise_uv", noise["trial"] * 1e6)
+        print_figure("output_noise_uv", noise["output"] * 1e6)
+        print_figure("rppd_noise_ratio", rppd_ratio)
+        print_figure("trim_unit_gm_over_id", gm_over_id)
+        print_figure("trim_unit_sigma_percent", unit * 100)
         print_figure("yield_percent", nestap.yield_percent(rows))
         for figure, key, scale in (("yield_worst_offset_mv", "offset", 1e3),
                                    ("yield_worst_error_lsb", "worst_error_lsb", 1),
@@ -438,6 +589,7 @@ def main():
         print_figure("trim_step_hot_mv", hot[1] * 1e3)
         print_figure("drift_mv", drift * 1e3)
         print_figure("drift_3sigma_mv", drift_3sigma * 1e3)
+        print_figure("recal_delta_c", recalibration)
     except (DataError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

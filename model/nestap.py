@@ -1,6 +1,6 @@
 """Behavioural model of the Nestap channel."""
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -9,15 +9,27 @@ from measure import gamma
 TRIM_BITS = 5
 TRIM_MID = 1 << (TRIM_BITS - 1)
 TRIM_MAX = (1 << TRIM_BITS) - 1
+WEIGHTS = 2.0 ** np.arange(TRIM_BITS)
 CAL_CODE = 48
 INTEGRATION_TIME = 5e-6
+CALIBRATION_TIME = 56e-6
 OFFSET_LIMIT = 2e-3
 ERROR_LIMIT_LSB = 0.5
+BOLTZMANN = 1.380649e-23
 
 
-def trial_volts(offset, step, code, error=0.0):
+def trim_units(code, weights=None):
+    """Units steered to one summing node less half of all units, c - 15.5 at nominal weights."""
+    if weights is None:
+        return code - TRIM_MAX / 2
+    weights = np.asarray(weights, dtype=float)
+    bits = np.array([(code >> bit) & 1 for bit in range(TRIM_BITS)], dtype=float)
+    return float(bits @ weights - weights.sum() / 2)
+
+
+def trial_volts(offset, step, code, error=0.0, weights=None, half=1.0):
     """What the comparator sees at a trial code, with the half-step cell on."""
-    return offset + step * (code - TRIM_MID) + error
+    return offset + step * (trim_units(code, weights) - half / 2) + error
 
 
 def search(trial):
@@ -30,13 +42,15 @@ def search(trial):
     return code
 
 
-def trim_search(offset, step, error=0.0):
-    return search(lambda code: trial_volts(offset, step, code, error))
+def trim_search(offset, step, error=0.0, weights=None, half=1.0):
+    """The search on one offset; error is one value for every trial or one a trial, in order."""
+    errors = iter(np.broadcast_to(np.asarray(error, dtype=float), (TRIM_BITS,)))
+    return search(lambda code: trial_volts(offset, step, code, next(errors), weights, half))
 
 
-def residual(offset, step, code):
+def residual(offset, step, code, weights=None):
     """Offset left at a trim code once the half-step cell is off."""
-    return offset + step * (code - (TRIM_MAX / 2))
+    return offset + step * trim_units(code, weights)
 
 
 def largest(values):
@@ -86,31 +100,82 @@ def steps_from_taps(taps, current):
     return np.diff(taps) / current
 
 
+def finite(name, value, shape=None):
+    value = np.asarray(value, dtype=float)
+    if (shape is not None and value.shape != shape) or value.size == 0 or not np.all(np.isfinite(value)):
+        raise ValueError(f"{name} needs finite values" + (f" of shape {shape}" if shape else ""))
+    return value
+
+
 @dataclass
-class Channel:
-    """One corner's parameters, every array over the 64 codes."""
-    taps: np.ndarray
+class Buffer:
+    """Offset and trim step measured at a few input levels, and the DC loop gain."""
+    levels: np.ndarray
     offset: np.ndarray
     step: np.ndarray
     loop_gain: float
-    unity_hz: float
 
     def __post_init__(self):
-        for name in ("taps", "offset", "step"):
-            value = np.asarray(getattr(self, name), dtype=float)
-            if value.shape != (gamma.CODES,) or not np.all(np.isfinite(value)):
-                raise ValueError(f"{name} needs {gamma.CODES} finite values")
-            setattr(self, name, value)
+        self.levels = finite("levels", self.levels)
+        if self.levels.ndim != 1 or self.levels.size < 2 or np.any(np.diff(self.levels) <= 0):
+            raise ValueError("the levels must rise, at least two of them")
+        self.offset = finite("offset", self.offset, self.levels.shape)
+        self.step = finite("step", self.step, self.levels.shape)
         if np.any(self.step <= 0):
-            raise ValueError("the trim step must be positive at every code")
-        if not self.loop_gain > 1 or not self.unity_hz > 0:
-            raise ValueError("loop gain and unity-gain frequency must be positive")
+            raise ValueError("the trim step must be positive at every level")
+        if not self.loop_gain > 1:
+            raise ValueError("the loop gain must exceed one")
 
-    def trim(self, error=0.0):
-        return trim_search(self.offset[CAL_CODE], self.step[CAL_CODE], error)
+    # straight lines between the measured levels, held flat beyond the outer ones
+    def offset_at(self, volts):
+        return np.interp(volts, self.levels, self.offset)
 
-    def volts(self, trim):
-        return output(self.taps, self.loop_gain, residual(self.offset, self.step, trim))
+    def step_at(self, volts):
+        return np.interp(volts, self.levels, self.step)
+
+
+@dataclass
+class Channel:
+    """One corner: the string's 64 taps, the buffer, and its unity-gain frequency."""
+    taps: np.ndarray
+    buffer: Buffer
+    unity_hz: float
+    offset: np.ndarray = field(init=False, repr=False)
+    step: np.ndarray = field(init=False, repr=False)
+
+    def __post_init__(self):
+        self.taps = finite("taps", self.taps, (gamma.CODES,))
+        if not self.unity_hz > 0:
+            raise ValueError("the unity-gain frequency must be positive")
+        self.offset = self.buffer.offset_at(self.taps)
+        self.step = self.buffer.step_at(self.taps)
+
+    @property
+    def loop_gain(self):
+        return self.buffer.loop_gain
+
+    def seen(self, offset=None, taps=None):
+        """Output less tap at code 48 and mid-scale without the half-step cell, what the search trims."""
+        offset = self.offset if offset is None else offset
+        taps = self.taps if taps is None else taps
+        return offset[CAL_CODE] - taps[CAL_CODE] / self.loop_gain
+
+    def trim(self, error=0.0, weights=None, half=1.0):
+        return trim_search(self.seen(), self.step[CAL_CODE], error, weights, half)
+
+    def volts(self, trim, weights=None, offset=None, taps=None):
+        offset = self.offset if offset is None else offset
+        taps = self.taps if taps is None else taps
+        return output(taps, self.loop_gain, offset + self.step * trim_units(trim, weights))
+
+
+def agreement(channel, transistor):
+    """The model at its own trim against the transistor outputs of all 64 codes at theirs."""
+    transistor = finite("transistor outputs", transistor, (gamma.CODES,))
+    trim = channel.trim()
+    difference = channel.volts(trim) - transistor
+    code, worst = largest(difference)
+    return {"model_trim": trim, "code": code, "worst": worst, "difference": difference}
 
 
 @dataclass
@@ -136,6 +201,13 @@ def mos_sigma(coefficient, area_um2):
     return coefficient / math.sqrt(area_um2)
 
 
+def current_sigma(vt_sigma, beta_sigma, gm_over_id):
+    """Relative sigma of a drain current from its threshold and current-factor sigmas."""
+    if not gm_over_id > 0:
+        raise ValueError("g_m over I_D must be positive")
+    return math.hypot(gm_over_id * vt_sigma, beta_sigma)
+
+
 def rppd_sigma(width_um, length_um, rsh_percent_um, width_um15, length_um15):
     """Relative sigma of an rppd body, as the kit's r3_cmc draws sheet, width and length."""
     return math.sqrt((0.01 * rsh_percent_um / math.sqrt(width_um * length_um)) ** 2
@@ -143,33 +215,95 @@ def rppd_sigma(width_um, length_um, rsh_percent_um, width_um15, length_um15):
                      + (length_um15 / math.sqrt(width_um) / length_um) ** 2)
 
 
-def yield_run(channel, groups, step_sigma, error_sigma, current, samples=2000, seed=20261224):
+def density_squared(frequency, density):
+    frequency = finite("frequency", frequency)
+    density = finite("density", density, frequency.shape)
+    if frequency.size < 2 or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0 or np.any(density < 0):
+        raise ValueError("a noise spectrum needs rising positive frequencies and densities of at least zero")
+    return frequency, density ** 2
+
+
+def band_rms(frequency, density, start=None):
+    """Root of the density squared integrated from start (or the sweep's first point) to its last."""
+    frequency, power = density_squared(frequency, density)
+    start = frequency[0] if start is None else start
+    if not frequency[0] <= start < frequency[-1]:
+        raise ValueError(f"{start:g} Hz lies outside the noise sweep")
+    grid = np.concatenate(([start], frequency[frequency > start]))
+    values = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(power, 1e-300))))
+    return math.sqrt(np.trapezoid(values, grid))
+
+
+def window_rms(frequency, density, time=INTEGRATION_TIME, start=1 / CALIBRATION_TIME):
+    """Input noise averaged over an integration of length time.
+
+    The integrator weights the input by the window's sinc squared, whose noise bandwidth is
+    1 / (2 time), 100 kHz at 5 us. Noise slower than a calibration (start) is the same in every
+    trial and after it, so the search trims it with the offset.
+    """
+    frequency, power = density_squared(frequency, density)
+    top = 100 / time
+    if not frequency[0] <= start < top <= frequency[-1]:
+        raise ValueError(f"the noise sweep must hold {start:g} to {top:g} Hz")
+    # a linear grid fine enough to follow the window's lobes, 1/(50 time) apart
+    grid = np.arange(start, top, 1 / (50 * time))
+    values = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(power, 1e-300))))
+    return math.sqrt(np.trapezoid(values * np.sinc(grid * time) ** 2, grid))
+
+
+def thermal_density(ohm, celsius):
+    return math.sqrt(4 * BOLTZMANN * (celsius + 273.15) * ohm)
+
+
+@dataclass
+class Spread:
+    """What varies between channels and between trials: offset groups (weights over codes), each
+    string step's relative sigma and the string current, the comparator's offset and the noise of
+    one decision at the buffer input, and the relative sigma of one trim unit's current."""
+    groups: list
+    string_sigma: np.ndarray
+    string_current: float
+    comparator_sigma: float
+    trial_sigma: float
+    unit_sigma: float
+
+
+def drawn_weights(rng, unit_sigma, samples):
+    """Binary weights and the half-step unit in units; a weight of n units spreads as one unit over sqrt(n)."""
+    nominal = np.append(WEIGHTS, 1.0)
+    return nominal * (1 + unit_sigma / np.sqrt(nominal) * rng.standard_normal((samples, nominal.size)))
+
+
+def yield_run(channel, spread, samples=2000, seed=20261224):
     """Mismatch samples of the channel, each trimmed at code 48; one row of figures a sample."""
     rng = np.random.default_rng(seed)
-    steps = steps_from_taps(channel.taps, current)
+    steps = steps_from_taps(channel.taps, spread.string_current)
     nominal = string_taps(steps)
-    step_sigma = np.broadcast_to(np.asarray(step_sigma, dtype=float), steps.shape)
+    step_sigma = np.broadcast_to(np.asarray(spread.string_sigma, dtype=float), steps.shape)
 
     offset = np.tile(channel.offset, (samples, 1))
-    for group in groups:
+    for group in spread.groups:
         offset += np.outer(rng.standard_normal(samples), group.vt_sigma * group.gm_weight)
         offset += np.outer(rng.standard_normal(samples), group.beta_sigma * group.id_weight)
     drawn = steps * (1 + step_sigma * rng.standard_normal((samples, steps.size)))
     taps = channel.taps + string_taps(drawn) - nominal
-    errors = error_sigma * rng.standard_normal(samples)
+    comparator = spread.comparator_sigma * rng.standard_normal(samples)
+    trials = spread.trial_sigma * rng.standard_normal((samples, TRIM_BITS))
+    units = drawn_weights(rng, spread.unit_sigma, samples)
 
     codes = np.arange(gamma.CODES)
     target = gamma.target(codes)
     lsb = gamma.local_lsb(codes)
     rows = []
     for index in range(samples):
-        trim = trim_search(offset[index, CAL_CODE], channel.step[CAL_CODE], errors[index])
-        left = residual(offset[index], channel.step, trim)
-        volts = output(taps[index], channel.loop_gain, left)
+        weights, half = units[index, :TRIM_BITS], units[index, TRIM_BITS]
+        before = channel.seen(offset[index], taps[index])
+        trim = trim_search(before, channel.step[CAL_CODE], comparator[index] + trials[index], weights, half)
+        volts = channel.volts(trim, weights, offset[index], taps[index])
         rows.append({
-            "offset_before": offset[index, CAL_CODE],
+            "offset_before": before,
             "trim_code": trim,
-            "offset": left[CAL_CODE],
+            "offset": volts[CAL_CODE] - taps[index, CAL_CODE],
             "worst_error_lsb": float(np.max(np.abs((volts - target) / lsb))),
         })
     return rows
@@ -189,3 +323,19 @@ def drift(offset, cold, hot):
     """Residual at the hot end of a trim found at the cold end; cold and hot are (offset, step)."""
     trim = trim_search(cold[0] + offset, cold[1])
     return trim, residual(hot[0] + offset, hot[1], trim)
+
+
+def recalibration_change(step_cold, step_hot, span, limit=OFFSET_LIMIT):
+    """Temperature change after which a trim leaves more than limit, the step taken as linear in it.
+
+    The worst offset inside the range is 16 steps (or 15), which the search leaves at a rail code
+    with half a step over, and its trim current then moves by 15.5 times the step's change. The
+    larger of the two steps gives the larger half step, so it is the worst place to trim.
+    """
+    if not (step_cold > 0 and step_hot > 0 and span > 0):
+        raise ValueError("steps and temperature span must be positive")
+    slope = abs(step_hot - step_cold) / span
+    left = limit - max(step_cold, step_hot) / 2
+    if slope == 0 or left <= 0:
+        raise ValueError("the trim step does not drift, or half a step already exceeds the limit")
+    return left / (TRIM_MAX / 2 * slope)

@@ -58,28 +58,105 @@ def test_offset_and_step_recovered_with_their_signs():
 
 def channel(offset=0.0, step=1e-3, gain=1e9, taps=None):
     taps = gamma.target(np.arange(gamma.CODES)) if taps is None else taps
-    return nestap.Channel(taps, np.full(gamma.CODES, offset), np.full(gamma.CODES, step), gain, 1e6)
+    return nestap.Channel(taps, nestap.Buffer([0.3, 2.7], [offset, offset], [step, step], gain), 1e6)
 
 
 def test_channel_volts_at_its_trim():
     ch = channel(offset=3e-3, gain=1000.0)
-    assert ch.trim() == 13
-    volts = ch.volts(13)
-    assert volts[48] == pytest.approx(gamma.target(48) * 0.999 + 0.5e-3)
+    tap = gamma.target(48)
+    # the search sees the offset less the gain error at code 48, 0.58 mV, and trims it to 15
+    assert ch.seen() == pytest.approx(3e-3 - tap / 1000)
+    assert ch.trim() == 15
+    assert ch.volts(15)[48] == pytest.approx(tap * 0.999 + 3e-3 - 0.5e-3)
+    assert ch.volts(15)[48] - tap == pytest.approx(0.08e-3, abs=0.005e-3)
 
 
 @pytest.mark.parametrize("change", [
     {"taps": np.zeros(63)},
-    {"offset": np.full(64, np.nan)},
-    {"step": np.full(64, -1e-3)},
-    {"loop_gain": 0.5},
+    {"taps": np.full(64, np.nan)},
+    {"unity_hz": 0.0},
 ])
 def test_channel_refuses_bad_parameters(change):
-    values = {"taps": gamma.target(np.arange(64)), "offset": np.zeros(64), "step": np.full(64, 1e-3),
-              "loop_gain": 1e4, "unity_hz": 1e6}
+    values = {"taps": gamma.target(np.arange(64)), "buffer": nestap.Buffer([0.3, 2.7], [0.0, 0.0], [1e-3, 1e-3], 1e4),
+              "unity_hz": 1e6}
     values.update(change)
     with pytest.raises(ValueError):
         nestap.Channel(**values)
+
+
+@pytest.mark.parametrize("change", [
+    {"levels": [2.7, 0.3]},
+    {"levels": [1.0]},
+    {"offset": [0.0, np.nan]},
+    {"offset": [0.0, 0.0, 0.0]},
+    {"step": [1e-3, -1e-3]},
+    {"loop_gain": 0.5},
+])
+def test_buffer_refuses_bad_parameters(change):
+    values = {"levels": [0.3, 2.7], "offset": [0.0, 0.0], "step": [1e-3, 1e-3], "loop_gain": 1e4}
+    values.update(change)
+    with pytest.raises(ValueError):
+        nestap.Buffer(**values)
+
+
+def test_buffer_reads_straight_lines_between_levels():
+    buffer = nestap.Buffer([0.5, 1.0, 2.0], [-1e-3, 1e-3, 3e-3], [1e-3, 0.5e-3, 1.5e-3], 1e4)
+    assert buffer.offset_at(0.75) == pytest.approx(0.0)
+    assert buffer.offset_at(1.5) == pytest.approx(2e-3)
+    assert buffer.step_at(1.25) == pytest.approx(0.75e-3)
+    # held flat beyond the outer levels
+    assert buffer.offset_at(0.3) == pytest.approx(-1e-3)
+    assert buffer.step_at(2.7) == pytest.approx(1.5e-3)
+
+
+# the model_agreement row's limit
+AGREEMENT_LIMIT = 2e-3
+
+
+def transistors(loop_gain=1e3, taps=None):
+    """Stand-in transistor outputs: a known channel at its own trim."""
+    true = channel(offset=1.2e-3, gain=loop_gain, taps=taps)
+    return true.volts(true.trim())
+
+
+def test_agreement_of_the_right_model():
+    found = nestap.agreement(channel(offset=1.2e-3, gain=1e3), transistors())
+    assert found["worst"] < 1e-12
+    assert found["model_trim"] == channel(offset=1.2e-3, gain=1e3).trim()
+
+
+def test_agreement_fails_a_loop_gain_ten_times_low():
+    # 1/A_0 of 1e2 against 1e3 moves code 63 by 24 mV and code 0 by 2.7 mV; the model's own trim
+    # takes out only the code-48 share
+    found = nestap.agreement(channel(offset=1.2e-3, gain=1e2), transistors(1e3))
+    assert found["worst"] > 3 * AGREEMENT_LIMIT
+    assert found["code"] in (0, 63)
+
+
+@pytest.mark.parametrize("shift", [5e-3, -5e-3])
+def test_agreement_fails_one_tap_moved(shift):
+    taps = gamma.target(np.arange(64)).copy()
+    moved = taps.copy()
+    moved[20] += shift
+    found = nestap.agreement(channel(offset=1.2e-3, gain=1e3, taps=moved), transistors(taps=taps))
+    assert found["worst"] > AGREEMENT_LIMIT
+    assert found["code"] == 20
+    assert found["difference"][20] == pytest.approx(shift * (1 - 1e-3), abs=1e-9)
+
+
+def test_agreement_shows_a_different_trim_as_one_step():
+    # a model offset 0.2 mV off, across the threshold at 1 mV, trims one code away
+    true = channel(offset=0.9e-3, gain=1e9)
+    model = channel(offset=1.1e-3, gain=1e9)
+    assert model.trim() == true.trim() - 1
+    found = nestap.agreement(model, true.volts(true.trim()))
+    assert found["worst"] == pytest.approx(0.8e-3, abs=1e-6)
+
+
+@pytest.mark.parametrize("transistor", [np.zeros(63), np.full(64, np.nan), None])
+def test_agreement_refuses_short_or_missing_outputs(transistor):
+    with pytest.raises((ValueError, TypeError)):
+        nestap.agreement(channel(), transistor)
 
 
 def test_decision_sigma():
@@ -122,19 +199,17 @@ def test_largest_in_either_order():
         nestap.largest([1.0, np.nan])
 
 
-def quiet_groups():
-    return [nestap.Group("none", 0.0, 0.0, np.zeros(64), np.zeros(64))]
+def spread(groups=(), comparator=0.0, trial=0.0, unit=0.0):
+    return nestap.Spread(list(groups), 0.0, 40e-6, comparator, trial, unit)
 
 
 def test_yield_of_a_perfect_channel_and_one_beyond_the_range():
-    steps = nestap.steps_from_taps(gamma.target(np.arange(64)), 40e-6)
-    rows = nestap.yield_run(channel(), quiet_groups(), 0.0, 0.0, 40e-6, samples=5)
+    rows = nestap.yield_run(channel(), spread(), samples=5)
     assert nestap.yield_percent(rows) == 100.0
-    assert rows[0]["trim_code"] == 16 and rows[0]["offset"] == pytest.approx(0.5e-3)
-    rows = nestap.yield_run(channel(offset=-30e-3), quiet_groups(), 0.0, 0.0, 40e-6, samples=5)
+    assert rows[0]["trim_code"] == 16 and rows[0]["offset"] == pytest.approx(0.5e-3, abs=1e-8)
+    rows = nestap.yield_run(channel(offset=-30e-3), spread(), samples=5)
     assert nestap.yield_percent(rows) == 0.0
     assert rows[0]["trim_code"] == 31 and rows[0]["offset"] == pytest.approx(-14.5e-3)
-    assert steps.size == 63
 
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -144,7 +219,7 @@ def test_yield_worst_code_error_either_sign(sign):
     taps[10] += sign * 0.3 * lsb[10]
     taps[40] -= sign * 0.4 * lsb[40]
     # a zero offset trims to 16, leaving half a step, so the step is kept tiny
-    rows = nestap.yield_run(channel(step=1e-9, taps=taps), quiet_groups(), 0.0, 0.0, 40e-6, samples=2)
+    rows = nestap.yield_run(channel(step=1e-9, taps=taps), spread(), samples=2)
     assert rows[0]["worst_error_lsb"] == pytest.approx(0.4, abs=1e-6)
 
 
@@ -156,13 +231,138 @@ def test_yield_limits_on_both_sides():
         nestap.yield_percent([])
 
 
+def pair(sigma=2e-3):
+    return nestap.Group("pair", sigma, 0.0, np.ones(64), np.zeros(64))
+
+
 def test_yield_is_repeatable_and_spreads_with_sigma():
-    groups = [nestap.Group("pair", 2e-3, 0.0, np.ones(64), np.zeros(64))]
-    first = nestap.yield_run(channel(), groups, 0.0, 0.0, 40e-6, samples=400)
-    again = nestap.yield_run(channel(), groups, 0.0, 0.0, 40e-6, samples=400)
+    first = nestap.yield_run(channel(), spread([pair()]), samples=400)
+    again = nestap.yield_run(channel(), spread([pair()]), samples=400)
     assert first == again
-    spread = np.std([row["offset_before"] for row in first])
-    assert spread == pytest.approx(2e-3, rel=0.15)
+    offsets = np.array([row["offset"] for row in first])
+    assert np.std([row["offset_before"] for row in first]) == pytest.approx(2e-3, rel=0.15)
+    assert np.max(np.abs(offsets)) <= 0.5e-3 + 1e-9
+
+
+def test_yield_draws_noise_afresh_for_every_trial(monkeypatch):
+    seen = []
+
+    def spy(offset, step, error=0.0, weights=None, half=1.0):
+        seen.append(np.array(np.broadcast_to(error, (5,))))
+        return nestap.search(lambda code: nestap.trial_volts(offset, step, code, 0.0, weights, half))
+
+    monkeypatch.setattr(nestap, "trim_search", spy)
+    nestap.yield_run(channel(), spread(comparator=1e-3, trial=0.1e-3), samples=200)
+    errors = np.array(seen)
+    assert errors.shape == (200, 5)
+    # the comparator offset is common to a sample's trials, the noise is not
+    assert np.std(errors.mean(axis=1)) == pytest.approx(1e-3, rel=0.15)
+    assert np.std(errors - errors.mean(axis=1, keepdims=True)) == pytest.approx(0.1e-3 * math.sqrt(0.8), rel=0.15)
+
+
+def test_trial_noise_spreads_the_trimmed_offset():
+    quiet = nestap.yield_run(channel(), spread([pair()]), samples=400)
+    noisy = nestap.yield_run(channel(), spread([pair()], trial=1e-3), samples=400)
+    assert max(abs(row["offset"]) for row in quiet) <= 0.5e-3 + 1e-9
+    assert max(abs(row["offset"]) for row in noisy) > 0.8e-3
+
+
+def test_unit_mismatch_spreads_the_trimmed_offset():
+    # a 20 % unit sigma leaves the binary weights with gaps that half a step cannot cover
+    matched = nestap.yield_run(channel(), spread([pair(4e-3)]), samples=400)
+    drawn = nestap.yield_run(channel(), spread([pair(4e-3)], unit=0.2), samples=400)
+    assert max(abs(row["offset"]) for row in matched) <= 0.5e-3 + 1e-9
+    assert max(abs(row["offset"]) for row in drawn) > 0.7e-3
+
+
+def test_drawn_weights_spread_as_one_unit_over_root_n():
+    units = nestap.drawn_weights(np.random.default_rng(1), 0.01, 20000)
+    assert units.shape == (20000, 6)
+    assert np.allclose(units.mean(axis=0), [1, 2, 4, 8, 16, 1], rtol=1e-3)
+    relative = units.std(axis=0) / np.array([1, 2, 4, 8, 16, 1])
+    assert relative == pytest.approx(0.01 / np.sqrt([1, 2, 4, 8, 16, 1]), rel=0.05)
+
+
+def test_trim_units_with_nominal_and_drawn_weights():
+    assert nestap.trim_units(16) == 0.5
+    assert nestap.trim_units(0) == -15.5
+    assert nestap.trim_units(31, nestap.WEIGHTS) == pytest.approx(15.5)
+    assert nestap.trim_units(16, [1, 2, 4, 8, 17]) == pytest.approx(17 - 16)
+    assert nestap.trim_units(15, [1, 2, 4, 8, 17]) == pytest.approx(15 - 16)
+    # a half-step unit of 1.2 units moves the trial by 0.6 steps
+    assert nestap.trial_volts(0.0, 1e-3, 16, half=1.2) == pytest.approx(-0.1e-3)
+
+
+@pytest.mark.parametrize("errors, code", [([0, 0, 0, 0, -2e-3], 17), ([-2e-3, 0, 0, 0, 0], 16),
+                                          ([1e-3, 0, 0, 0, 0], 15), (0.0, 16)])
+def test_search_takes_one_error_a_trial_in_order(errors, code):
+    assert nestap.trim_search(0.0, 1e-3, errors) == code
+
+
+def test_current_sigma():
+    assert nestap.current_sigma(1e-3, 0.002, 7.0) == pytest.approx(math.hypot(7e-3, 2e-3))
+    assert nestap.current_sigma(1e-3, 0.0, 14.0) == pytest.approx(2 * nestap.current_sigma(1e-3, 0.0, 7.0))
+    with pytest.raises(ValueError):
+        nestap.current_sigma(1e-3, 0.002, 0.0)
+
+
+def white(density, start=1.0, stop=1e9, points=20):
+    frequency = np.logspace(np.log10(start), np.log10(stop), int(points * np.log10(stop / start)) + 1)
+    return frequency, np.full(frequency.size, density)
+
+
+def test_band_rms_of_white_and_flicker_noise():
+    frequency, density = white(10e-9, 10.0, 1e8)
+    assert nestap.band_rms(frequency, density) == pytest.approx(10e-9 * math.sqrt(1e8 - 10), rel=1e-3)
+    assert nestap.band_rms(frequency, density, start=1e7) == pytest.approx(10e-9 * math.sqrt(9e7), rel=1e-3)
+    # K / f integrates to K ln(f2 / f1)
+    flicker = np.sqrt(1e-12 / frequency)
+    assert nestap.band_rms(frequency, flicker) == pytest.approx(math.sqrt(1e-12 * math.log(1e7)), rel=1e-2)
+
+
+@pytest.mark.parametrize("frequency, density, start", [
+    ([10.0, 1.0, 100.0], [1e-9, 1e-9, 1e-9], None),
+    ([10.0, 100.0], [1e-9, -1e-9], None),
+    ([10.0, 100.0], [1e-9, np.nan], None),
+    ([10.0, 100.0], [1e-9], None),
+    ([10.0, 100.0], [1e-9, 1e-9], 1e3),
+])
+def test_band_rms_refuses_garbled_spectra(frequency, density, start):
+    with pytest.raises(ValueError):
+        nestap.band_rms(frequency, density, start)
+
+
+def test_window_rms_has_the_noise_bandwidth_of_its_window():
+    frequency, density = white(50e-9)
+    # 1 / (2 t) is 100 kHz for 5 us
+    assert nestap.window_rms(frequency, density, 5e-6, start=1.0) == pytest.approx(50e-9 * math.sqrt(1e5), rel=0.01)
+    assert nestap.window_rms(frequency, density, 20e-6, start=1.0) == pytest.approx(50e-9 * math.sqrt(2.5e4), rel=0.01)
+    # noise slower than a calibration is left to the trim: the lobe below 17.9 kHz is nearly flat
+    slow = nestap.window_rms(frequency, density)
+    assert slow == pytest.approx(50e-9 * math.sqrt(1e5 - 1 / 56e-6), rel=0.02)
+    with pytest.raises(ValueError):
+        nestap.window_rms(*white(50e-9, 1.0, 1e6))
+
+
+def test_recalibration_change_either_way_round():
+    # half of the larger step, 0.6 mV, leaves 1.4 mV for 15.5 steps of drift at 0.2 mV over 110 K
+    expected = 1.4e-3 / (15.5 * 0.2e-3 / 110)
+    assert nestap.recalibration_change(1.0e-3, 1.2e-3, 110) == pytest.approx(expected)
+    assert nestap.recalibration_change(1.2e-3, 1.0e-3, 110) == pytest.approx(expected)
+    assert nestap.recalibration_change(1.0e-3, 1.4e-3, 110) < expected / 2
+    for steps in ((1e-3, 1e-3, 110), (1e-3, 1.2e-3, 0), (4.2e-3, 4e-3, 110), (-1e-3, 1e-3, 110)):
+        with pytest.raises(ValueError):
+            nestap.recalibration_change(*steps)
+
+
+def test_recalibration_change_against_the_search():
+    step_hot, slope = 1.2e-3, 0.2e-3 / 110
+    change = nestap.recalibration_change(1.0e-3, step_hot, 110)
+    for offset in (16 * step_hot - 1e-9, -16 * step_hot):
+        trim = nestap.trim_search(offset, step_hot)
+        assert trim in (0, 31)
+        assert abs(nestap.residual(offset, step_hot - slope * change, trim)) == pytest.approx(2e-3, abs=1e-6)
+        assert abs(nestap.residual(offset, step_hot - slope * 0.9 * change, trim)) < 2e-3
 
 
 def test_drift_of_a_cold_trim_used_hot():
@@ -260,3 +460,156 @@ def test_kit_coefficients(tmp_path):
     (tmp_path / "sg13g2_moshv_mismatch.lib").write_text(mos.replace("pmos_factuo", "pmos_other"))
     with pytest.raises(module.DataError):
         module.kit_coefficients(tmp_path)
+
+
+def test_levels_cover_both_pairs_and_the_hand_over():
+    levels = np.array(bench().LEVELS)
+    assert np.sum(levels < 1.2) >= 2 and np.sum(levels > 1.5) >= 2
+    assert np.any((levels > 1.2) & (levels < 1.5))
+    assert levels[0] <= gamma.target(0) and levels[-1] >= gamma.target(63) - 0.01
+
+
+TRIMDAC = """* extracted style: one device a unit, dummies tied off, drain and source in either order
+.subckt trimdac TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 HALF HALFB VBP AVDD VSS SUMA SUMB
+X0 AVDD VBP d0 AVDD sg13_hv_pmos w=0.5u l=33u
+X1 d1 VBP AVDD AVDD sg13_hv_pmos w=0.5u l=33u m=2
+X2 AVDD VBP d2 AVDD sg13_hv_pmos w=0.5u l=33u m=4
+X3 AVDD VBP d3 AVDD sg13_hv_pmos w=0.5u l=33u m=8
+X4 AVDD VBP d4 AVDD sg13_hv_pmos w=0.5u l=33u m=8
+X5 d4 VBP AVDD AVDD sg13_hv_pmos w=0.5u l=33u m=8
+X6 AVDD VBP dh AVDD sg13_hv_pmos w=0.5u l=33u
+X7 AVDD AVDD AVDD AVDD sg13_hv_pmos w=0.5u l=33u
+.ends
+"""
+
+COEFFICIENTS = {"sg13g2_hv_pmos_delvto_mm": 0.0045, "sg13g2_hv_pmos_factuo_mm": 0.004}
+
+
+def unit_columns(units, gm_over_id):
+    columns = {}
+    for members in units.values():
+        for device, _, _ in members:
+            columns[f"gm_trim_{device.lower()}"] = np.full(2, 1e-6 * gm_over_id)
+            columns[f"ids_trim_{device.lower()}"] = np.full(2, 1e-6)
+    return columns
+
+
+def test_trim_unit_sigma_from_the_netlist():
+    module = bench()
+    units, area = module.classify(module.subcircuits(TRIMDAC)["trimdac"], module.TRIM_GROUPS)
+    assert [name for name, _, _ in units["unit_4"]] == ["X4", "X5"]
+    sigma, gm_over_id = module.unit_sigma(unit_columns(units, 7.0), units, area, COEFFICIENTS, [1.0, 2.0], 1.5)
+    assert gm_over_id == pytest.approx(7.0)
+    assert sigma == pytest.approx(math.hypot(7.0 * 0.0045, 0.004) / math.sqrt(16.5))
+
+
+@pytest.mark.parametrize("old, new", [("X5 d4 VBP AVDD AVDD sg13_hv_pmos w=0.5u l=33u m=8", ""),
+                                      ("dh AVDD sg13_hv_pmos w=0.5u l=33u", "dh AVDD sg13_hv_pmos w=1u l=33u")])
+def test_trim_units_of_the_wrong_count_or_size_fail(old, new):
+    module = bench()
+    units, area = module.classify(module.subcircuits(TRIMDAC.replace(old, new))["trimdac"], module.TRIM_GROUPS)
+    with pytest.raises(module.DataError):
+        module.unit_sigma(unit_columns(units, 7.0), units, area, COEFFICIENTS, [1.0, 2.0], 1.5)
+
+
+def test_trim_unit_sigma_needs_every_probe():
+    module = bench()
+    units, area = module.classify(module.subcircuits(TRIMDAC)["trimdac"], module.TRIM_GROUPS)
+    columns = unit_columns(units, 7.0)
+    del columns["ids_trim_x6"]
+    with pytest.raises(module.DataError):
+        module.unit_sigma(columns, units, area, COEFFICIENTS, [1.0, 2.0], 1.5)
+
+
+def spectrum(names, values, start=10.0, stop=1e9):
+    frequency = np.logspace(np.log10(start), np.log10(stop), 20 * int(np.log10(stop / start)) + 1)
+    columns = {"frequency": frequency}
+    for name, value in zip(names, values):
+        columns[name] = np.broadcast_to(value, frequency.shape).astype(float)
+    return columns
+
+
+def test_noise_figures_of_white_spectra():
+    module = bench()
+    buffer = spectrum(["inoise_spectrum"], [60e-9])
+    output = spectrum(["onoise_spectrum"], [10e-9], 10.0, 1e8)
+    # a preamp of gain 10 with 1 uV/rtHz at its output over 10 MHz
+    preamp = spectrum(["onoise_spectrum", "inoise_spectrum"], [1e-6, 1e-7], 10.0, 1e7)
+    found = module.noise_figures(buffer, output, preamp, 40.0)
+    assert found["preamp_gain"] == pytest.approx(10.0)
+    assert found["buffer_density"] == pytest.approx(60e-9)
+    assert found["buffer"] == pytest.approx(nestap.window_rms(buffer["frequency"], buffer["inoise_spectrum"]))
+    assert found["buffer"] == pytest.approx(60e-9 * math.sqrt(1e5 - 1 / 56e-6), rel=0.02)
+    assert found["comparator"] == pytest.approx(1e-7 * math.sqrt(1e7), rel=1e-3)
+    assert found["output"] == pytest.approx(10e-9 * math.sqrt(1e8), rel=1e-3)
+    assert found["trial"] == pytest.approx(math.hypot(found["buffer"], found["comparator"] / 40.0))
+
+
+@pytest.mark.parametrize("broken", ["buffer", "preamp", "zero"])
+def test_noise_figures_refuse_missing_columns(broken):
+    module = bench()
+    buffer = spectrum(["inoise_spectrum"], [60e-9])
+    output = spectrum(["onoise_spectrum"], [10e-9])
+    preamp = spectrum(["onoise_spectrum", "inoise_spectrum"], [1e-6, 1e-7])
+    if broken == "buffer":
+        buffer = spectrum(["onoise_spectrum"], [60e-9])
+    elif broken == "preamp":
+        del preamp["inoise_spectrum"]
+    else:
+        preamp["inoise_spectrum"] = np.zeros_like(preamp["frequency"])
+    with pytest.raises(module.DataError):
+        module.noise_figures(buffer, output, preamp, 40.0)
+
+
+def test_rppd_noise_ratio():
+    module = bench()
+    ohm, celsius = 193e3, -30.0
+    density = nestap.thermal_density(ohm, celsius)
+    assert density == pytest.approx(math.sqrt(4 * 1.380649e-23 * 243.15 * ohm))
+    columns = {"onoise_spectrum": np.array([density, density]), "inoise_spectrum": np.array([density / ohm] * 2)}
+    assert module.rppd_noise_ratio(columns, celsius) == pytest.approx(1.0)
+    # the same resistance with half its thermal noise density
+    quiet = {"onoise_spectrum": np.array([density / 2] * 2), "inoise_spectrum": np.array([density / 2 / ohm] * 2)}
+    assert module.rppd_noise_ratio(quiet, celsius) == pytest.approx(0.5)
+    with pytest.raises(module.DataError):
+        module.rppd_noise_ratio({"onoise_spectrum": np.zeros(2), "inoise_spectrum": np.zeros(2)}, celsius)
+    with pytest.raises(module.DataError):
+        module.rppd_noise_ratio({"onoise_spectrum": np.ones(2)}, celsius)
+
+
+@pytest.mark.parametrize("text, value", [("Doing analysis at TEMP = -30.000000 and TNOM = 27.000000\n", -30.0),
+                                         ("Doing analysis at TEMP = 80.0 and\nDoing analysis at TEMP = 80.0 and\n", 80.0)])
+def test_analysis_temperature(text, value):
+    assert bench().analysis_temperature(text) == value
+
+
+@pytest.mark.parametrize("text", ["", "Doing analysis at TEMP = 27.0 x\nDoing analysis at TEMP = 80.0 x\n",
+                                  "Doing analysis at TEMP = warm x\n"])
+def test_analysis_temperature_refuses_none_two_or_garbled(text):
+    module = bench()
+    with pytest.raises((module.DataError, ValueError)):
+        module.analysis_temperature(text)
+
+
+def test_block_weights_follow_the_levels_to_the_taps():
+    module = bench()
+    devices = {group: [(f"X{index}", module.BUFFER_GROUPS[group][0], {})]
+               for index, group in enumerate(module.BUFFER_GROUPS)}
+    area = {group: 54.0 for group in devices}
+    columns = {}
+    for index, group in enumerate(devices):
+        # the n-pair's g_m rises from 0 to 2 uS over the levels, the p-pair's falls from 2 to 0
+        gm = {"n": [0.0, 2e-6], "p": [2e-6, 0.0]}.get(group[0], [1e-6, 1e-6])
+        columns[f"gm_buf_x{index}"] = np.array(gm)
+        columns[f"ids_buf_x{index}"] = np.array([1e-7, 1e-7])
+    coefficients = {"sg13g2_hv_nmos_delvto_mm": 0.007, "sg13g2_hv_nmos_factuo_mm": 0.005, **COEFFICIENTS}
+    groups = module.weights(columns, devices, area, coefficients, [1.0, 2.0], np.linspace(0.5, 2.5, 64))
+    by_name = {group.name: group for group in groups}
+    assert by_name["n_pair_a"].gm_weight[0] == pytest.approx(0.0)
+    assert by_name["n_pair_a"].gm_weight[-1] == pytest.approx(1.0)
+    assert by_name["p_pair_b"].gm_weight[0] == pytest.approx(1.0)
+    assert by_name["mirror_a"].id_weight[10] == pytest.approx(0.1 / 2)
+    assert by_name["n_pair_a"].vt_sigma == pytest.approx(0.007 / math.sqrt(54))
+    del columns["gm_buf_x0"]
+    with pytest.raises(module.DataError):
+        module.weights(columns, devices, area, coefficients, [1.0, 2.0], np.linspace(0.5, 2.5, 64))
