@@ -554,6 +554,7 @@ def main():
         print_figure("agreement_code", compared["code"])
         print_figure("transistor_trim_code", trim)
         print_figure("model_trim_code", compared["model_trim"])
+        print_figure("trim_difference", compared["model_trim"] - trim)
         for code in sorted(trials, reverse=True):
             print_figure(f"trial_{code}_mv", trials[code] * 1e3)
         for level, level_offset, level_step in zip(LEVELS, offset, step):
