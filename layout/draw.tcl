@@ -99,6 +99,7 @@ proc write_gds {cell} {
     set gds $out_dir/$cell.gds
     select top cell
     gds write $gds
+    select clear
     set mend {
 import sys
 import klayout.db as db

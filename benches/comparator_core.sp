@@ -1,0 +1,111 @@
+* comparator trip point with the drawn bias, switches, preamp and strongarm
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.param vdd=3.3 vddd=1.2
+
+.include ../build/netlist/bias.spice
+.include ../build/netlist/tgate.spice
+.include ../build/netlist/preamp.spice
+.include ../build/netlist/strongarm.spice
+
+* string thevenin resistance at code 48
+.param rstring=6.2k
+.param vtap=2.42
+
+* The bias takes about 1.5 us to start when the operating point leaves it
+* off (tt and ss_cold), so the strobe comes at 4 us.
+.param t_en=1u t_clk=4u t_edge=3n
+
+vavdd avdd 0 {vdd}
+vtap tap 0 {vtap}
+
+* enables and clock at avdd level with real edges
+ven en_src 0 pwl(0 0 {t_en} 0 {t_en + t_edge} {vdd})
+venb enb_src 0 pwl(0 {vdd} {t_en} {vdd} {t_en + t_edge} 0)
+vclk clk_src 0 pwl(0 0 {t_clk} 0 {t_clk + t_edge} {vdd})
+
+* input difference for each copy, set by the control block
+vdiff_real diff_real 0 0
+vdiff_stiff diff_stiff 0 0
+
+* The shifters that drive these lines are not drawn, so their output
+* resistance is a plain resistor of the bench, one a copy.
+ren_real en_src en_real 3k
+renb_real enb_src enb_real 3k
+rclk_real clk_src clk_real 3k
+ren_stiff en_src en_stiff 3k
+renb_stiff enb_src enb_stiff 3k
+rclk_stiff clk_src clk_stiff 3k
+
+* level_down's input pair on both latch outputs, on a dvdd of its own
+vdvdd_load dvdd_load 0 {vddd}
+
+* real networks: string resistance, two tgates and the vp load; out on 30 pF
+xrstring tap vp_a 0 rppd w=1e-6 l={(rstring - 70) * 1.006e-6 / 260} m=1 b=0
+xtg1 vp_a vp_b avdd 0 avdd 0 tgate
+xtg2 vp_b vp avdd 0 avdd 0 tgate
+xcvp vp 0 cap_cmim w=11.5e-6 l=11.5e-6 m=1
+bout out_src 0 v=v(tap) + v(diff_real)
+rout out_src out 10k
+cout out 0 30p
+xbias_real avdd 0 ib_real vbp_real vbn_real vbpc_real vbnc_real vref_real bias
+xpa_real out vp pa_p pa_n en_real enb_real ib_real avdd 0 preamp
+xsa_real pa_p pa_n clk_real q_real qb_real avdd 0 strongarm
+xmp_q_real load_q_real q_real dvdd_load dvdd_load sg13_hv_pmos w=1u l=0.45u ng=1 m=1
+xmn_q_real load_q_real q_real 0 0 sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+xmp_qb_real load_qb_real qb_real dvdd_load dvdd_load sg13_hv_pmos w=1u l=0.45u ng=1 m=1
+xmn_qb_real load_qb_real qb_real 0 0 sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+.ic v(q_real)=0 v(out)={vtap}
+
+* stiff copy with its own bias
+bout_stiff out_stiff 0 v=v(tap) + v(diff_stiff)
+xbias_stiff avdd 0 ib_stiff vbp_stiff vbn_stiff vbpc_stiff vbnc_stiff vref_stiff bias
+xpa_stiff out_stiff tap sp_p sp_n en_stiff enb_stiff ib_stiff avdd 0 preamp
+xsa_stiff sp_p sp_n clk_stiff q_stiff qb_stiff avdd 0 strongarm
+xmp_q_stiff load_q_stiff q_stiff dvdd_load dvdd_load sg13_hv_pmos w=1u l=0.45u ng=1 m=1
+xmn_q_stiff load_q_stiff q_stiff 0 0 sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+xmp_qb_stiff load_qb_stiff qb_stiff dvdd_load dvdd_load sg13_hv_pmos w=1u l=0.45u ng=1 m=1
+xmn_qb_stiff load_qb_stiff qb_stiff 0 0 sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+.ic v(q_stiff)=0
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+
+* bisection on both copies, 14 steps from +-20 mV; each step is one row of comparator.dat
+echo "diff_real decision_real diff_stiff decision_stiff dip" > comparator.dat
+set low_real = -0.02
+set high_real = 0.02
+set low_stiff = -0.02
+set high_stiff = 0.02
+repeat 14
+  let mid = ($low_real + $high_real) / 2
+  set mid_real = "$&mid"
+  let mid = ($low_stiff + $high_stiff) / 2
+  set mid_stiff = "$&mid"
+  alter vdiff_real dc = $mid_real
+  alter vdiff_stiff dc = $mid_stiff
+  tran 1n 4.5u 0 10n
+  meas tran vp_before find v(vp) at=3.99u
+  meas tran vp_low min v(vp) from=4u to=4.5u
+  meas tran q_real_end find v(q_real) at=4.5u
+  meas tran q_stiff_end find v(q_stiff) at=4.5u
+  meas tran supply find v(avdd) at=4.5u
+  let dip = vp_before - vp_low
+  let decision_real = q_real_end gt supply / 2
+  let decision_stiff = q_stiff_end gt supply / 2
+  echo "$mid_real $&decision_real $mid_stiff $&decision_stiff $&dip" >> comparator.dat
+  if decision_real
+    set high_real = $mid_real
+  else
+    set low_real = $mid_real
+  end
+  if decision_stiff
+    set high_stiff = $mid_stiff
+  else
+    set low_stiff = $mid_stiff
+  end
+end
+.endc
+.end
