@@ -335,11 +335,43 @@ def preamp_noise_run(folder, vp):
 
 
 def preamp_loads(cells):
-    loads = [params for _, model, nodes, params in instances(cells["preamp"])
-             if model == "rppd" and set(nodes[:2]) in ({"AVDD", "OUTN"}, {"AVDD", "OUTP"})]
-    if len(loads) != 2:
-        raise DataError(f"{len(loads)} preamp load resistors found, two expected")
+    """Each load resistor as the chain of rppd segments from AVDD to its output, in order.
+
+    A drawn load is a series of segments joined through nets that touch no other device, and a
+    schematic one is a chain of one.
+    """
+    resistors = [(nodes[:2], params) for _, model, nodes, params in instances(cells["preamp"])
+                 if model == "rppd" and nodes[0] != nodes[1]]
+    touches = {}
+    for _, model, nodes, _ in instances(cells["preamp"]):
+        for node in set(nodes[:2] if model == "rppd" else nodes):
+            touches[node] = touches.get(node, 0) + 1
+    chains = {}
+    for start in [index for index, (ends, _) in enumerate(resistors) if "AVDD" in ends]:
+        chain, index, node = [], start, "AVDD"
+        while True:
+            ends, params = resistors[index]
+            chain.append(params)
+            node = ends[1] if ends[0] == node else ends[0]
+            onward = [other for other, (others, _) in enumerate(resistors) if node in others and other != index]
+            if touches.get(node) != 2 or len(onward) != 1 or len(chain) > len(resistors):
+                break
+            index = onward[0]
+        chains.setdefault(node, []).append(chain)
+    loads = []
+    for output in ("OUTN", "OUTP"):
+        if len(chains.get(output, [])) != 1:
+            raise DataError(f"the preamp's load to {output} is no single chain of resistors from AVDD")
+        loads.append(chains[output][0])
     return loads
+
+
+def chain_relative(coefficients, chain):
+    """Relative sigma of segments in series, each weighted by its share of the resistance."""
+    squares = [spice_number(params["l"]) / spice_number(params["w"]) for params in chain]
+    total = sum(squares)
+    return math.sqrt(sum((rppd_relative(coefficients, params) * share / total) ** 2
+                         for params, share in zip(chain, squares)))
 
 
 def rppd_noise_run(folder, params):
@@ -431,8 +463,8 @@ def comparator_op(folder, vp, cells, coefficients):
     for group in PREAMP_GROUPS:
         vt, beta = mos_pair(coefficients, pre_devices[group][0][1], pre_area[group])
         variance += vt ** 2 + (beta * overdrive) ** 2
-    for params in loads:
-        variance += (rppd_relative(coefficients, params) * overdrive) ** 2
+    for chain in loads:
+        variance += (chain_relative(coefficients, chain) * overdrive) ** 2
     preamp = math.sqrt(variance)
 
     # the regenerative pairs count at full weight at the latch input, an upper bound: their real
@@ -532,7 +564,7 @@ def main():
         preamp_gain, preamp_sigma, latch_sigma = comparator_op(folder, tap, cells, coefficients)
         comparator_sigma = nestap.decision_sigma(preamp_sigma, latch_sigma, preamp_gain, gain)
         noise = noise_figures(buffer_noise, output_noise_run(folder, tap), preamp_noise_run(folder, tap), gain)
-        rppd_ratio = rppd_noise_ratio(*rppd_noise_run(folder, preamp_loads(cells)[0]))
+        rppd_ratio = rppd_noise_ratio(*rppd_noise_run(folder, preamp_loads(cells)[0][0]))
         if abs(rppd_ratio - 1) > 0.1:
             raise DataError(f"an rppd load shows {rppd_ratio:.3g} times its thermal noise, so .noise cannot be trusted")
         unit, gm_over_id = unit_sigma(columns, units, unit_area, coefficients, levels, tap)

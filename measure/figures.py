@@ -116,7 +116,7 @@ def calibration(columns):
 
 
 def settling(columns, tolerance=5e-3):
-    """Full-scale steps: time to stay within tolerance of the final value, and slew."""
+    """Full-scale steps: time to stay within tolerance of the final value, slew, and overshoot past it."""
     time = column(columns, "time")
     out = column(columns, "out")
     vdd = column(columns, "vdd")[-1]
@@ -147,6 +147,8 @@ def settling(columns, tolerance=5e-3):
             raise DataError("no 10 to 90 percent transition in a step window")
         slew = abs(0.8 * (final - initial)) / (t90[0] - t10[0]) * 1e-6
         direction = "rise" if rising else "fall"
+        overshoot = float(np.max((v - final) if rising else (final - v)))
+        figures[f"overshoot_{direction}_mv"] = max(figures.get(f"overshoot_{direction}_mv", -np.inf), overshoot * 1e3)
         figures[f"settle_{direction}_us"] = max(figures.get(f"settle_{direction}_us", 0.0), settle * 1e6)
         key = f"slew_{direction}_v_per_us"
         figures[key] = min(figures.get(key, np.inf), slew)

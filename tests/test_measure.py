@@ -96,6 +96,23 @@ def test_settling_picks_slower_edge(tmp_path, slow_first):
         assert result["slew_fall_v_per_us"] == pytest.approx(0.6, rel=0.01)
 
 
+@pytest.mark.parametrize("rise_bump,fall_bump", [(0.2, 0.05), (0.05, 0.2)])
+def test_settling_overshoot_of_each_edge(tmp_path, rise_bump, fall_bump):
+    columns = signals.step_record(1.2e6, 0.1e-6)
+    time = columns["time"]
+    for start, bump in ((5e-6, rise_bump), (25e-6, -fall_bump)):
+        columns["out"] = columns["out"] + bump * np.exp(-((time - start - 3e-6) / 0.2e-6) ** 2)
+    result = figures.settling(roundtrip(tmp_path, columns))
+    assert result["overshoot_rise_mv"] == pytest.approx(rise_bump * 1e3, rel=0.01)
+    assert result["overshoot_fall_mv"] == pytest.approx(fall_bump * 1e3, rel=0.01)
+
+
+def test_settling_without_overshoot_reads_zero(tmp_path):
+    result = figures.settling(roundtrip(tmp_path, signals.step_record(1.2e6, 0.1e-6)))
+    assert result["overshoot_rise_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert result["overshoot_fall_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
 def test_settling_unsettled_window_fails(tmp_path):
     with pytest.raises(DataError):
         figures.settling(roundtrip(tmp_path, signals.step_record(0.1e6, 0.3e-6)))

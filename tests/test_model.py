@@ -613,3 +613,44 @@ def test_block_weights_follow_the_levels_to_the_taps():
     del columns["gm_buf_x0"]
     with pytest.raises(module.DataError):
         module.weights(columns, devices, area, coefficients, [1.0, 2.0], np.linspace(0.5, 2.5, 64))
+
+
+DRAWN_PREAMP = """.subckt preamp INP INN OUTP OUTN EN ENB IB AVDD VSS
+X0 VSS VSS VSS rppd l=47.5u w=0.5u
+X1 n2 n1 VSS rppd l=40u w=0.5u
+X2 AVDD n1 VSS rppd l=20u w=0.5u
+X3 n2 OUTN VSS rppd l=40u w=0.5u
+X4 m1 AVDD VSS rppd l=100u w=0.5u
+X5 OUTP m1 VSS rppd l=100u w=0.5u
+X6 OUTN INP TAIL VSS sg13_hv_nmos w=5u l=2u
+X7 OUTP INN TAIL VSS sg13_hv_nmos w=5u l=2u
+.ends
+"""
+
+
+def test_preamp_loads_follow_each_chain_from_avdd():
+    module = bench()
+    loads = module.preamp_loads(module.subcircuits(DRAWN_PREAMP))
+    assert [[params["l"] for params in chain] for chain in loads] == [["20u", "40u", "40u"], ["100u", "100u"]]
+
+
+def test_preamp_load_with_a_branch_fails():
+    module = bench()
+    branched = DRAWN_PREAMP.replace("X6 OUTN INP TAIL", "X6 n2 INP TAIL")
+    with pytest.raises(module.DataError):
+        module.preamp_loads(module.subcircuits(branched))
+    with pytest.raises(module.DataError):
+        module.preamp_loads(module.subcircuits(DRAWN_PREAMP.replace("X5 OUTP m1", "X5 OUTQ m1")))
+
+
+def test_chain_sigma_of_equal_segments_and_of_one():
+    module = bench()
+    coefficients = {"rppd_smm_rsh": 1.5, "rppd_smm_w": 0.01, "rppd_smm_l": 0.02}
+    one = {"w": "0.5u", "l": "50u"}
+    single = module.rppd_relative(coefficients, one)
+    assert module.chain_relative(coefficients, [one]) == pytest.approx(single)
+    assert module.chain_relative(coefficients, [one] * 4) == pytest.approx(single / 2)
+    short = {"w": "0.5u", "l": "10u"}
+    mixed = module.chain_relative(coefficients, [one, short])
+    expected = math.hypot(single * 50 / 60, module.rppd_relative(coefficients, short) * 10 / 60)
+    assert mixed == pytest.approx(expected)

@@ -281,8 +281,16 @@ MODEL_FIGURES = [
     ("yield_worst_offset_mv", "worst offset (mV)"),
     ("yield_worst_error_lsb", "worst code error (LSB)"),
     ("agreement_mv", "agreement (mV)"),
+    ("transistor_trim_code", "trim code, transistors"),
+    ("model_trim_code", "trim code, model"),
+    ("buffer_noise_uv", "buffer noise in one decision, .noise estimate (uV rms)"),
+    ("comparator_noise_uv", "comparator noise, .noise estimate (uV rms)"),
+    ("decision_noise_uv", "noise of one decision at the buffer input, .noise estimate (uV rms)"),
+    ("output_noise_uv", "output noise, unity gain into 30 pF, .noise estimate (uV rms)"),
+    ("trim_unit_sigma_percent", "trim unit current sigma (%)"),
     ("drift_mv", "drift, 10 mV offset (mV)"),
     ("drift_3sigma_mv", "drift, 3 sigma offset (mV)"),
+    ("recal_delta_c", "temperature change that calls for a new calibration (C)"),
 ]
 
 
