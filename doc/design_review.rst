@@ -46,7 +46,7 @@ The channel plan was reviewed before circuit work by reading and hand calculatio
      - Contact heads (-950 ppm/K against +170 ppm/K of the body) move mid-code taps by up to 4.5 mV over corners, so a model with designed ratios misses agreement by 2.5 mV.
      - moderate
      - Steps at least 4 um wide. The model takes its 64 taps from a DC run of the string at each corner.
-     - code_error at ff_cold and ss_hot (exists); model_agreement at every corner, with the model's taps from the string's DC run at that corner (exists).
+     - code_error at ff_cold and ss_hot (exists). model_agreement does not cover the heads, because the model takes its taps from the string's own DC run at the corner, so the heads move model and transistors together.
    * - R8
      - A whole-channel transient of 56 us takes about 3 minutes, and the plan repeated it in several benches, for about 200 CPU-minutes.
      - moderate
@@ -102,3 +102,53 @@ Once the whole channel worked on the schematic, the plan for the drawn core, the
      - did not hold
      - None needed. The built buffer has an 8 uA tail and a 3.75 pF Miller capacitor, and the whole run of 2026-12-23 measured 1.17 V/us rising and 1.42 V/us falling at ss_cold (schematic). Both slew limits, I_tail/C_c and I_2/C_L, are in the budget.
      - settling bench, rise and fall slew rates at every corner on the extracted core (exists).
+
+Release review
+--------------
+
+The release with every locked row met was read again from its netlists, benches, the run folders of a clean-clone CI run and the documents. Cases V1 to V5 and I2 changed the design or its benches. Case V6 has no fix yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - The model bench fitted an offset and a trim step at every code from the same DC runs it then compared, so the model was an interpolation of the transistors' own outputs and the loop gain and string dropped out. Under the planted string fault the agreement stayed at 0.154 mV while the channel missed the table by 0.66 to 0.78 LSB.
+     - serious
+     - The model takes the string's 64 taps from its DC run, the buffer's offset and trim step at six input levels (0.3 and 0.9 V on the p-pair, 1.3 V at the hand-over, 1.7, 2.2 and 2.7 V on the n-pair) with straight lines between them, and the loop gain from the AC run. It finds its own trim with its own search and is compared with the transistor sweep of all 64 codes at the transistor's trim. Both trims are printed, and the project row model_trim fails when they differ.
+     - model_agreement and model_trim at every corner (exists); unit tests in which a model with a tenfold loop-gain error or one tap moved by 5 mV fails the 2 mV limit (exists); the column-fold fault, caught by model_agreement (exists). The level offsets are worked out with the AC run's loop gain, so a wrong loop gain in the bench would cancel in them, and only the unit test shows that case.
+   * - V2
+     - The start-up time was clamped at zero, so a bias that settled 4 to 312 us before the ramp ended printed 0, and so did one stuck at 1.2 uA instead of 10 uA, because the reference was the run's own last sample.
+     - serious
+     - The signed time, listed as printed in the bench because a negative time is the honest figure. An operating point at full supply in the same deck is the reference, and a final current more than 10% away from it counts as never settled.
+     - bias_startup in both configurations (exists); unit tests of a bias that settles during the ramp, one that settles after it, one stuck at 1.2 uA and a missing or garbled operating point (exists); the bias fault, caught by bias_startup (exists).
+   * - V3
+     - The core configuration kept the bias, preamp and transmission gate as schematics in its stability bench, and kind analog then fails the row as 'no layout yet', which is the documented behaviour and no fault of the tool.
+     - serious
+     - The bias, preamp, StrongARM and transmission gate are drawn, so the core's benches hold drawn cells alone. The core has its own comparator deck, because the channel's comparator bench holds the undrawn level shifters.
+     - phase_margin, bias_startup, preamp_trip and strongarm_trip in signoff/core.toml (exists); DRC and LVS of the six cells (exists).
+   * - V4
+     - The decision error held only the comparator's offset, one draw for all five trials, the output had no noise and every sample used the nominal trim step, although the trim units are 16.5 um2 devices with their own mismatch.
+     - moderate
+     - The buffer's input noise averaged over the 5 us integration and the comparator's noise over the integration gain, both estimated from .noise at the corner, are drawn afresh for every trial. The output noise in unity gain into 30 pF is printed. Each binary weight and the half-step unit is drawn from the kit's mismatch coefficients over its own area in every sample.
+     - the model bench's noise figures and model_yield at every corner (exists).
+   * - V5
+     - The trim step rises from 0.94 mV at -30 C to 1.15 mV at 80 C at tt, so a 10 mV offset trimmed cold is 1.9 to 2.3 mV off when hot, which no per-corner run shows.
+     - moderate
+     - The datasheet gives the drift and the temperature change after which RST_N must be pulsed to find the trim again. A trim step that tracks the pair's g_m is left to a later buffer.
+     - the model bench's drift_mv and recal_delta_c at every corner (exists).
+   * - V6
+     - The rising full-scale step overshoots by 139 to 261 mV. During the rising slew the first stage pulls the second stage's gate to the bottom and turns XMO off, and near the final value that node's recharge current flows through the Miller capacitor into OUT.
+     - moderate
+     - None yet, because the settling rows are met. A clamp on that node or a class-AB output stage would remove it, and polarity inversion makes rising and falling steps equally common, so it is a case for the next buffer.
+     - the settling bench prints overshoot_rise_mv and overshoot_fall_mv at every corner (exists).
+   * - I2
+     - Once the bias is drawn, the bias fault patched into its schematic changes nothing that the start-up bench simulates, so the fault is reported as not caught.
+     - moderate
+     - The bias fault moves into the bias's layout script. The second circuit fault sits in a SPICE level that every bench reads as SPICE (the column fold in ``spice/dac.sp``).
+     - bias fault, caught by bias_startup in both configurations and by LVS (exists); column-fold fault, caught by model_agreement (exists); string fault, caught by model_yield (exists).

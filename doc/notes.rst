@@ -138,3 +138,35 @@ Flow resuming from stale results
 --------------------------------
 
 The stock flow's make resumes from whatever results it finds in its work folder, so a run after a change to the SDC or the configuration could report the routing and slack of the previous one. The flow script now empties its work folder before every run.
+
+A model that could not fail
+---------------------------
+
+The first model bench took an offset and a trim step at each of the 64 codes from DC runs of the buffer at trim codes 0 and 31, and compared the model with a transistor sweep made from the same blocks. The model then reduced to an interpolation between two transistor outputs at each code, and its agreement stayed at 0.154 mV under the planted string fault. The model now takes the buffer's offset and trim step at six input levels only, two in each input pair's region and one at the hand-over, with straight lines between them, and finds its own trim with its own search. With the column address folded on the wrong bit in a copy of the project, a development run of the model bench at tt gave 310 mV of disagreement at code 8, where the nominal channel agrees to 0.05 mV.
+
+The closer agreement then tripped the sign-off's unit check: at ff_cold and ss_hot the figure (0.049 mV) lay more than 40 times under the 2 mV limit, and the row was reported as not measured, as if the figure had lost its unit prefix. The model bench now lists agreement_mv as printed, because the figure is in mV and is that small.
+
+Start-up time clamped at zero
+-----------------------------
+
+The start-up measurement counted the time after the supply ramp's end and gave 0 whenever the bias had settled before it, which it does at every corner, and it took the run's own last sample as the final current, so a bias stuck in a low state also gave 0. The figure is now signed (about -4.6 us for the 10 us ramp at tt on the drawn bias), and the deck takes an operating point at full supply from a third copy of the bias before the ramps, whose supply is then set to zero. A final current more than 10% from that operating point counts as never settled.
+
+StrongARM routed on shared tracks
+---------------------------------
+
+The first StrongARM layout was routed like the other cells, with every net on a shared track and a Metal4 trunk. It passed DRC and LVS, but with no mismatch at all its trip point was -5.8 mV (0.0 mV on the schematic). The tracks loaded the latch nodes XN and XP unequally, and the clock coupled 1.6 fF into XP against 0.28 fF into XN. The cell is now drawn as a left half and its mirror image about one axis, each side's nets on mirrored tracks, and only the two pairs of Metal5 crossovers (XN and XP, Q and QB) break the symmetry. XN and XP then carry 29.1 and 29.7 fF, and the trip point with no mismatch is -0.02 mV with the real source networks at tt.
+
+A GDS that held the wrong cell
+------------------------------
+
+Magic's ``load`` after ``cellname create`` stayed in the previous cell while that cell's top was still selected after ``gds write``, so the first ``strongarm.gds`` held the preamp. ``write_gds`` in ``layout/draw.tcl`` now clears the selection after writing.
+
+Resistor segments and their EXTBlock
+------------------------------------
+
+The rppd segments of the preamp loads and the bias resistor, placed at the generator's own pitch, failed EXTB.b once ``write_gds`` had grown the EXTBlock round each body, because the grown shapes left slivers between neighbours. The segments now stand 0.7 um apart. In the bias, Metal2 drops beside stacked units broke M2.b against the full-length gate vias, so those units' gate vias are half their length.
+
+Drawn preamp in the model bench
+-------------------------------
+
+Once the preamp was drawn, the model bench found no load resistor between AVDD and an output, because each load is now eight segments in series, and it stopped with "0 preamp load resistors found". It now follows each load as a chain of segments from AVDD to its output and takes the chain's mismatch as the segments' sigmas weighted by their share of the resistance.

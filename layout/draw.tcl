@@ -188,6 +188,8 @@ proc band {y x devices} {
             lassign $finger d g s
             foreach {label net side} [list D$xp $d down S$xp $s down G$xp $g up] {
                 set at [pin $name $label]
+                # a one-finger device's labels carry no finger index
+                if {$at eq {} && [llength $fingers] == 1} {set at [pin $name [string index $label 0]]}
                 if {$at eq {}} {error "no label $label on $name"}
                 lappend terminals [list $net $side {*}$at]
             }
