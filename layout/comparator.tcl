@@ -44,13 +44,8 @@ set y [expr {$top_b3 + 1.0}]
 # between the top and bottom heads: adjacent heads join on Metal1, links
 # that pass the other load's heads go on Metal2.
 set res_nets {VSS AVDD OUTN OUTP}
-set res_y [dict create]
-set k 0
-foreach net $res_nets {
-    dict set res_y $net [expr {$y + $k * $pitch}]
-    incr k
-}
-set array_y [expr {$y + ($k - 1) * $pitch + 1.2}]
+set res_y [track_places $res_nets $y]
+set array_y [expr {$y + ([llength $res_nets] - 1) * $pitch + 1.2}]
 set array_x [expr {$x0 + 1.6 + ($right_b3 - 3.5 - $x0 - 1.6) / 2.0 - 9.6}]
 # write_gds grows EXTBlock 0.18 um round each segment, so the columns are
 # spread to keep those pieces 0.31 um apart (EXTB.b)
@@ -179,13 +174,8 @@ proc mirror_band {y devices centre} {
             if {$key ni $gate_keys} {lappend gate_keys $key}
         }
     }
-    set level_y [dict create]
-    set k 0
-    foreach key $sd_keys {
-        dict set level_y down/$key [expr {$y + $k * $pitch}]
-        incr k
-    }
-    set row_y [expr {$y + ($k - 1) * $pitch + 0.8}]
+    set level_y [track_places $sd_keys $y down/]
+    set row_y [expr {$y + ([llength $sd_keys] - 1) * $pitch + 0.8}]
 
     # place, the right half flipped
     set terminals {}
@@ -243,11 +233,7 @@ proc mirror_band {y devices centre} {
         set inner [expr {$x1 - 3.5}]
     }
 
-    set k 0
-    foreach key $gate_keys {
-        dict set level_y up/$key [expr {$top + 0.8 + $k * $pitch}]
-        incr k
-    }
+    set level_y [dict merge $level_y [track_places $gate_keys [expr {$top + 0.8}] up/]]
 
     # stubs, and the span of each net on each level
     set span [dict create]
@@ -269,7 +255,7 @@ proc mirror_band {y devices centre} {
     dict for {id range} $span {
         lappend sym_tracks [concat $id $range]
     }
-    return [expr {$top + 0.8 + ($k - 1) * $pitch}]
+    return [expr {$top + 0.8 + ([llength $gate_keys] - 1) * $pitch}]
 }
 
 # Trunk slots are shared by a left net and its partner on the right, so

@@ -126,26 +126,11 @@ set rail_x 2.0
 set x_start [expr {$rail_x + 5.0}]
 
 # switch row, its tracks below for drains and above for gates, then the trim buses
-set sd_y [dict create]
-set k 0
-foreach net $sd_nets {
-    dict set sd_y $net [expr {2.0 + $k * $pitch}]
-    incr k
-}
-set switch_y [expr {2.0 + ($k - 1) * $pitch + 1.6}]
+set sd_y [track_places $sd_nets 2.0]
+set switch_y [expr {2.0 + ([llength $sd_nets] - 1) * $pitch + 1.6}]
 lassign [device switches sg13_hv_pmos $x_start $switch_y $switch] sx1 sy1 sx2 sy2
-set gate_y [dict create]
-set k 0
-foreach net $gate_nets {
-    dict set gate_y $net [expr {$sy2 + 1.6 + $k * $pitch}]
-    incr k
-}
-set bus_y [dict create]
-set k 0
-foreach net $bus_nets {
-    dict set bus_y $net [expr {$sy2 + 1.6 + ([llength $gate_nets] + 0.5) * $pitch + $k * $pitch}]
-    incr k
-}
+set gate_y [track_places $gate_nets [expr {$sy2 + 1.6}]]
+set bus_y [track_places $bus_nets [expr {$sy2 + 1.6 + ([llength $gate_nets] + 0.5) * $pitch}]]
 set array_y [expr {[dict get $bus_y DH] + 2.0}]
 
 set span [dict create]

@@ -46,6 +46,18 @@ proc via {level x y} {
     rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
+# track positions a pitch apart from start, one a net
+proc track_places {nets start {prefix ""}} {
+    global pitch
+    set places [dict create]
+    set k 0
+    foreach net $nets {
+        dict set places $prefix$net [expr {$start + $k * $pitch}]
+        incr k
+    }
+    return $places
+}
+
 proc stack {from to x y} {
     for {set level $from} {$level < $to} {incr level} {
         via $level $x $y
@@ -164,13 +176,8 @@ proc band {y x devices} {
         }
     }
 
-    set sd_y [dict create]
-    set k 0
-    foreach net $sd_nets {
-        dict set sd_y $net [expr {$y + $k * $pitch}]
-        incr k
-    }
-    set row_y [expr {$y + ($k - 1) * $pitch + 0.8}]
+    set sd_y [track_places $sd_nets $y]
+    set row_y [expr {$y + ([llength $sd_nets] - 1) * $pitch + 0.8}]
 
     # place
     set top $row_y
@@ -213,12 +220,7 @@ proc band {y x devices} {
         set cursor [expr {$x2 + 3.5}]
     }
 
-    set gate_y [dict create]
-    set k 0
-    foreach net $gate_nets {
-        dict set gate_y $net [expr {$top + 0.8 + $k * $pitch}]
-        incr k
-    }
+    set gate_y [track_places $gate_nets [expr {$top + 0.8}]]
 
     # stubs
     set span [dict create]
