@@ -98,7 +98,7 @@ The trim DAC holds PMOS only, and the first layout had no substrate contact, so 
 Sign-off of the core on its own
 -------------------------------
 
-In signoff/core.toml, of kind analog, the phase-margin row failed with "bias, preamp, tgate has no layout yet; met on the schematic", although the buffer and trim DAC were simulated from their extraction and the margin was 63.8 deg at worst (ff_cold), in development runs and in the clean-clone CI run of 2026-12-24. Kind analog treats every cell of a bench without a layout as one still to be drawn, and the bias, preamp and transmission gate stay schematics by design. The row is open in ``signoff/pending`` with a reason that starts with ``tool:``. The same bench on the same extraction is held at every corner by the phase_margin row of signoff/nestap.toml.
+In signoff/core.toml, of kind analog, the phase-margin row failed with "bias, preamp, tgate has no layout yet; met on the schematic", although the buffer and trim DAC were simulated from their extraction and the margin was 63.8 deg at worst (ff_cold), in development runs and in the clean-clone CI run of 2026-12-24. Kind analog treats every cell of a bench without a layout as one still to be drawn, and the bias, preamp and transmission gate stay schematics by design. That is the tool's documented behaviour, not a fault of it, so the ``tool:`` reason under which the row first stood open was wrong. The bias, preamp, StrongARM and transmission gate are now drawn, and in the clean-clone CI run on commit 9416d2c the row passes on the extraction alone (63.7 deg at ff_cold) and signoff/core.toml ends SIGNOFF PASS.
 
 The rule measurement first read the GDS files by name, and signoff refused its figures because the command never read ``$SIGNOFF_NETLIST``. ``layout/rules.py`` now takes its cells from the subcircuits of that netlist and measures ``build/layout/CELL.gds`` for each, so the files it measures are the cells that signoff extracted.
 

@@ -110,7 +110,15 @@ def test_source_read_from_the_run_netlist(tmp_path):
     run = tmp_path / "build" / "signoff" / "demo" / "spec" / "stability" / "tt"
     cells_spice(run, "stability", ["trimdac", "buffer"], ["tgate"])
     assert "| extracted buffer and trimdac, other cells schematic | met |" in lines(tmp_path)["phase_margin"]
+    cells_spice(run, "stability", ["trimdac", "bias", "buffer"], ["tgate"])
+    assert "| extracted bias, buffer and trimdac, other cells schematic | met |" in lines(tmp_path)["phase_margin"]
     assert "SIGNOFF OPEN" in results.table(["signoff/demo.toml"], tmp_path, {"demo:spec:model_agreement": "x"})
+
+
+def test_source_of_a_sampled_run(tmp_path):
+    project(tmp_path, [("tt", 2.0), ("ss_hot sample 6", 4.0)], [("tt", 60.0)])
+    cells_spice(tmp_path / "build" / "signoff" / "demo" / "spec" / "settling" / "ss_hot_sample_6", "settling", ["buffer"], ["tgate"])
+    assert "| 4 us | ss_hot sample 6 | extracted buffer, other cells schematic | met |" in lines(tmp_path)["settling"]
 
 
 @pytest.mark.parametrize("damage", ["missing", "header", "no cells"])

@@ -62,6 +62,11 @@ def run_cells(run):
     return sorted(extracted), sorted(schematic)
 
 
+def run_folder(folder, bench, where):
+    """The folder of the run that values.csv names as, for example, 'ss_hot sample 6'."""
+    return folder / "spec" / bench / where.replace(" sample ", "_sample_")
+
+
 def source(bench, run, figure=""):
     """Where a figure came from, read from the netlist of the run that printed it."""
     bench = bench or {"name": figure.split(".")[0]}
@@ -75,7 +80,8 @@ def source(bench, run, figure=""):
     elif not schematic:
         circuit = "extracted layout"
     else:
-        circuit = f"extracted {' and '.join(extracted)}, other cells schematic"
+        names = extracted[0] if len(extracted) == 1 else f"{', '.join(extracted[:-1])} and {extracted[-1]}"
+        circuit = f"extracted {names}, other cells schematic"
     if bench["name"] == "model":
         return f"model against transistors ({circuit})" if "agreement" in figure else f"model, from block runs ({circuit})"
     return circuit
@@ -172,7 +178,7 @@ def results(configs, root, pending):
             rows.append(entry | {
                 "result": f"{value:.4g}{unit}",
                 "where": "none" if bench and "no_corners" in bench else record["where"].replace("_sample_", ", sample "),
-                "from": source(bench, folder / "spec" / row["figure"].split(".")[0] / record["where"], row["figure"]),
+                "from": source(bench, run_folder(folder, row["figure"].split(".")[0], record["where"]), row["figure"]),
                 "status": status,
             })
         entries.append({"path": path, "verdict": report.get("verdict", "without a verdict"), "rows": rows})
@@ -284,7 +290,7 @@ MODEL_FIGURES = [
     ("transistor_trim_code", "trim code, transistors"),
     ("model_trim_code", "trim code, model"),
     ("buffer_noise_uv", "buffer noise in one decision, .noise estimate (uV rms)"),
-    ("comparator_noise_uv", "comparator noise, .noise estimate (uV rms)"),
+    ("comparator_noise_uv", "comparator noise at its input, .noise estimate (uV rms)"),
     ("decision_noise_uv", "noise of one decision at the buffer input, .noise estimate (uV rms)"),
     ("output_noise_uv", "output noise, unity gain into 30 pF, .noise estimate (uV rms)"),
     ("trim_unit_sigma_percent", "trim unit current sigma (%)"),
