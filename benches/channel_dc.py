@@ -13,6 +13,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from measure import gamma  # noqa: E402
+from model import nestap  # noqa: E402
 from measure.wave import DataError, column, read  # noqa: E402
 
 LEVELS = ["decoder3to8", "tap_array", "dac", "channel", "logic"]
@@ -70,18 +71,21 @@ def trim_sources(trim, half=False, prefix=""):
     return lines
 
 
-def dc_channel(trim, index_source, half=False):
+def dc_channel(trim, index_source, half=False, crossed=False):
     """The channel's analog path at a fixed trim, inputs at AVDD levels as the shifters deliver them.
 
-    The level shifters and the latch are left out of the DC runs: their cross-coupled stages have two
-    solutions, and a DC sweep that has to jump between them stopped at random codes.
+    The level shifters and the latches are left out of the DC runs: their cross-coupled stages have
+    two solutions, and a DC sweep that has to jump between them stopped at random codes.
     """
+    high, low = ("{vdd}", "0") if crossed else ("0", "{vdd}")
     deck = [
         "vavdd avdd 0 {vdd}",
         "vrefh refh_src 0 2.7",
         "rrefh refh_src vrefh 50",
         "vrefl refl_src 0 0.3",
         "rrefl refl_src vrefl 50",
+        f"vcross cross 0 {high}",
+        f"vcrossb crossb 0 {low}",
         index_source,
     ]
     for bit in range(6):
@@ -89,15 +93,17 @@ def dc_channel(trim, index_source, half=False):
                  f" - 2 * floor((v(index) + 0.5) / {2 ** (bit + 1)}))"]
     deck += trim_sources(trim, half)
     deck += [
-        "xdac code0 code1 code2 code3 code4 code5 vrefh vrefl vp avdd 0 dac",
+        "xswap vrefh vrefl str0 str63 cross crossb avdd 0 refswap",
+        "xdac code0 code1 code2 code3 code4 code5 str63 str0 vp avdd 0 dac",
         "xbias avdd 0 ipre vbp vbn vbpc vbnc vref bias",
         "xtrim trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 half halfb vbp avdd 0"
         " suma sumb trimdac",
         "xbuf vp vn avdd 0 vbp vbpc vbnc vref out suma sumb buffer",
-        "* feedback closed, preamp off, as after calibration",
+        "* feedback closed, preamps off, as after calibration",
         "xfb_close out vn avdd 0 avdd 0 tgate",
         "xfb_open vp vn 0 avdd avdd 0 tgate",
         "xpre out vp prep pren 0 avdd ipre avdd 0 preamp",
+        "xpre_p out vp ppp ppn 0 avdd ipre avdd 0 preamp_p",
         "cpanel out 0 30p",
         ".control",
         "set num_threads=1",
@@ -109,27 +115,31 @@ def dc_channel(trim, index_source, half=False):
     return deck
 
 
-def sweep(folder, trim, name="sweep", levels=LEVELS):
-    """One DC sweep over a code index; codes where it stops get an operating point of their own."""
-    deck = preamble("nestap codes: dc sweep at the found trim", levels)
-    deck += dc_channel(trim, "vindex index 0 0")
-    deck += [f"dc vindex 0 {gamma.CODES - 1} 1", "let out = v(out)", f"wrdata {name}.dat out", ".endc"]
+def sweep(folder, trim, name="sweep", levels=LEVELS, crossed=False, codes=range(gamma.CODES)):
+    """One DC sweep over a run of codes; codes where it stops get an operating point of their own."""
+    codes = list(codes)
+    if not codes or codes != list(range(codes[0], codes[-1] + 1)):
+        raise DataError("a sweep takes a run of consecutive codes")
+    deck = preamble("nestap codes: dc sweep at a fixed trim", levels)
+    deck += dc_channel(trim, "vindex index 0 0", crossed=crossed)
+    deck += [f"dc vindex {codes[0]} {codes[-1]} 1", "let out = v(out)", f"wrdata {name}.dat out", ".endc"]
     volts = {}
     if run(deck, name, folder, may_fail=True) or (folder / f"{name}.dat").exists():
         try:
             columns = read(folder / f"{name}.dat")
             for index, value in zip(column(columns, "v-sweep"), column(columns, "out")):
-                volts[int(round(index))] = float(value)
+                if int(round(index)) in codes:
+                    volts[int(round(index))] = float(value)
         except DataError:
             volts = {}
 
     # a second pass with more solver iterations takes what the first leaves
     for attempt, options in enumerate(["", "option itl1=1000 gminsteps=50 srcsteps=50"]):
-        missing = [code for code in range(gamma.CODES) if code not in volts]
+        missing = [code for code in codes if code not in volts]
         if not missing:
             break
         deck = preamble("nestap codes: operating points where the sweep stopped", levels)
-        deck += dc_channel(trim, "vindex index 0 0")
+        deck += dc_channel(trim, "vindex index 0 0", crossed=crossed)
         if options:
             deck += [options]
         for code in missing:
@@ -148,7 +158,19 @@ def sweep(folder, trim, name="sweep", levels=LEVELS):
                     continue
                 if np.isfinite(value):
                     volts[code] = value
-    missing = [code for code in range(gamma.CODES) if code not in volts]
+    missing = [code for code in codes if code not in volts]
     if missing:
         raise DataError(f"no output voltage for codes {missing}; see {name}.log and the points logs")
     return volts
+
+
+def table(folder, trim_n, trim_p, crossed, name, levels=LEVELS):
+    """All 64 codes of one polarity, each at the trim that the logic gives it after calibration."""
+    on_p = nestap.uses_p_trim(np.arange(gamma.CODES), crossed)
+    volts = {}
+    for pair, trim, chosen in (("n", trim_n, ~on_p), ("p", trim_p, on_p)):
+        codes = np.nonzero(chosen)[0]
+        if len(codes):
+            found = sweep(folder, trim, f"{name}_{pair}", levels, crossed, range(codes[0], codes[-1] + 1))
+            volts.update({int(code): found[int(code)] for code in codes})
+    return np.array([volts[code] for code in range(gamma.CODES)])

@@ -6,7 +6,8 @@ nestap channel: supply current settled after calibration
 .param ref_start=0 reset_time=10u
 .include common/channel_top.sp
 
-* display code 48 throughout
+* display code 48 and POL low throughout
+vpol pol 0 0
 vd0 d0 0 0
 vd1 d1 0 0
 vd2 d2 0 0
@@ -29,7 +30,7 @@ shell ln -sf $ROOT/build/rtl/nestap_cal.vvp nestap_cal.vvp
 option method=gear reltol=1e-4 numdgt=7 rshunt=1e12
 save i(vavdd) i(vdvdd) i(vrefh)
 tran 10n 86u 0 50n
-* average over the last 10 us, well after calibration ends at 66 us
+* average over the last 10 us, after calibration ends at 71.5 us
 let i_avdd = i(vavdd)
 let i_dvdd = i(vdvdd)
 let i_vrefh = i(vrefh)

@@ -1,4 +1,4 @@
-nestap dac and buffer: full-scale code steps into 30 pF
+nestap crossbar, dac and buffer: full-scale code steps and polarity flips into 30 pF
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -13,6 +13,7 @@ nestap dac and buffer: full-scale code steps into 30 pF
 .include ../build/netlist/buffer.spice
 .include ../build/netlist/trimdac.spice
 .include ../build/netlist/preamp.spice
+.include ../build/netlist/refswap.spice
 .include ../spice/decoder3to8.sp
 .include ../spice/tap_array.sp
 .include ../spice/dac.sp
@@ -23,10 +24,16 @@ rrefh refh_src vrefh 50
 vrefl refl_src 0 0.3
 rrefl refl_src vrefl 50
 
-* code 0 to 63 at 2 us and back at 22 us, AVDD-level edges of 1 ns through 1 kOhm
+* code 0 to 63 at 2 us and back at 22 us, then at code 0 the references crossed at 42 us and
+* straight again at 62 us; AVDD-level edges of 1 ns through 1 kOhm
 vcode code_src 0 pwl(0 0 2u 0 2.001u {vdd} 22u {vdd} 22.001u 0)
 rcode code_src code 1k
-xdac code code code code code code vrefh vrefl vp avdd 0 dac
+vcross cross_src 0 pwl(0 0 42u 0 42.001u {vdd} 62u {vdd} 62.001u 0)
+rcross cross_src cross 1k
+vcrossb crossb_src 0 pwl(0 {vdd} 42u {vdd} 42.001u 0 62u 0 62.001u {vdd})
+rcrossb crossb_src crossb 1k
+xswap vrefh vrefl str0 str63 cross crossb avdd 0 refswap
+xdac code code code code code code str63 str0 vp avdd 0 dac
 
 * trim at mid-scale, half-step off, feedback closed, preamp off as after calibration
 xbias avdd 0 ipre vbp vbn vbpc vbnc vref bias
@@ -47,11 +54,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4 numdgt=7
-save v(out) v(code) v(avdd)
-tran 5n 42u 0 10n
+save v(out) v(code) v(cross) v(avdd)
+tran 5n 82u 0 10n
 let vdd = v(avdd)
 let out = v(out)
 let step = v(code)
-wrdata settling.dat out step vdd
+let pol = v(cross)
+wrdata settling.dat out step pol vdd
 .endc
 .end

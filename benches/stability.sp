@@ -31,29 +31,31 @@ vinj inj 0 dc 0 ac 1
 
 .control
 set num_threads=1
-let cm = vector(17)
+* 0.58 and 2.42 are the two calibration points
+let cm = vector(18)
 let cm[0]=0.3
 let cm[1]=0.5
-let cm[2]=0.7
-let cm[3]=0.9
-let cm[4]=1.1
-let cm[5]=1.2
-let cm[6]=1.3
-let cm[7]=1.4
-let cm[8]=1.5
-let cm[9]=1.7
-let cm[10]=1.9
-let cm[11]=2.1
-let cm[12]=2.3
-let cm[13]=2.42
-let cm[14]=2.5
-let cm[15]=2.6
-let cm[16]=2.7
+let cm[2]=0.58
+let cm[3]=0.7
+let cm[4]=0.9
+let cm[5]=1.1
+let cm[6]=1.2
+let cm[7]=1.3
+let cm[8]=1.4
+let cm[9]=1.5
+let cm[10]=1.7
+let cm[11]=1.9
+let cm[12]=2.1
+let cm[13]=2.3
+let cm[14]=2.42
+let cm[15]=2.5
+let cm[16]=2.6
+let cm[17]=2.7
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 let k = 0
-while k < 17
+while k < 18
   let vset = cm[k]
   alter vcm dc = vset
   ac dec 20 1 100meg

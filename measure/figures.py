@@ -44,27 +44,31 @@ def _rise(columns, name, threshold, after=None):
 
 
 def function(columns):
-    """Settled code windows after calibration against the gamma table."""
+    """Settled code windows after calibration against the table of their polarity."""
     time = column(columns, "time")
     out = column(columns, "out")
     vdd = column(columns, "vdd")[-1]
     vddd = column(columns, "vddd")[-1]
     done = _rise(columns, "cal_done", vddd / 2)
     code = bits(columns, "code", 6, vdd / 2)
+    crossed = column(columns, "cross") > vdd / 2
 
     figures = {}
-    worst = None
-    for first, last, value in _windows(time, code, done):
+    worst = {False: None, True: None}
+    for first, last, value in _windows(time, code + gamma.CODES * crossed, done):
+        line_code, line_crossed = value % gamma.CODES, value >= gamma.CODES
         sample = last - GUARD if last < time[-1] else last
-        error = float(gamma.error_lsb(value, value_at(time, out, sample)))
-        name = f"code_{value}_error_lsb"
+        error = float(gamma.error_lsb(line_code, value_at(time, out, sample), line_crossed))
+        name = f"code_{line_code}{'_mirrored' if line_crossed else ''}_error_lsb"
         if name not in figures or abs(error) > abs(figures[name]):
             figures[name] = error
-        if worst is None or abs(error) > worst:
-            worst = abs(error)
-    if worst is None:
-        raise DataError("no settled code window after calibration")
-    figures["worst_error_lsb"] = worst
+        if worst[line_crossed] is None or abs(error) > worst[line_crossed]:
+            worst[line_crossed] = abs(error)
+    if worst[False] is None or worst[True] is None:
+        raise DataError("the record needs settled code windows of both polarities after calibration")
+    figures["worst_straight_error_lsb"] = worst[False]
+    figures["worst_mirrored_error_lsb"] = worst[True]
+    figures["worst_error_lsb"] = max(worst.values())
     return figures
 
 
@@ -77,58 +81,96 @@ def _sequence(columns):
     return release, done, int(np.count_nonzero((edges > release) & (edges <= done)))
 
 
-def calibration(columns):
-    """Clocks, offsets before and after trim, and the trim step from the track phases."""
-    time = column(columns, "time")
-    out = column(columns, "out")
-    vp = column(columns, "vp")
-    vdd = column(columns, "vdd")[-1]
-    release, done, clocks = _sequence(columns)
-
-    opens = crossings(time, column(columns, "fb_open"), vdd / 2)
-    opens = opens[(opens > release) & (opens < done)]
+def _search(time, out, vp, trim, opens):
+    """Residuals at the end of every track phase of one search, and the trim step fitted to them."""
     if len(opens) < 2:
-        raise DataError("fewer than two integrate phases during calibration")
-    trim = bits(columns, "trim", 5, vdd / 2)
-    residual = []
-    codes = []
+        raise DataError("fewer than two integrate phases in a search")
+    residual, codes = [], []
     for when in opens:
         sample = when - GUARD
         residual.append(value_at(time, out, sample) - value_at(time, vp, sample))
         codes.append(float(np.interp(sample, time, trim)))
     codes = np.round(codes)
     if np.ptp(codes) == 0:
-        raise DataError("the trim code never changed during calibration")
-    step = np.polyfit(codes, residual, 1)[0]
+        raise DataError("the trim code never changed during a search")
+    return residual[0], np.polyfit(codes, residual, 1)[0]
 
-    if time[-1] - done < MIN_WINDOW:
-        raise DataError("the record ends too soon after calibration")
-    final = out[-1] - vp[-1]
+
+def calibration(columns):
+    """Both searches, then code 48 with the references straight and crossed.
+
+    The n-pair search runs with the references straight and the p-pair search with them crossed.
+    After calibration the record holds code 48 at POL low until POL rises, then at POL high, and
+    each offset is read at the end of its window.
+    """
+    time = column(columns, "time")
+    out = column(columns, "out")
+    vp = column(columns, "vp")
+    vdd = column(columns, "vdd")[-1]
+    vddd = column(columns, "vddd")[-1]
+    release, done, clocks = _sequence(columns)
+    trim = bits(columns, "trim", 5, vdd / 2)
+    cross = column(columns, "cross")
+
+    opens = crossings(time, column(columns, "fb_open"), vdd / 2)
+    opens = opens[(opens > release) & (opens < done)]
+    crossed = np.array([value_at(time, cross, when - GUARD) > vdd / 2 for when in opens], dtype=bool)
+    before, step = _search(time, out, vp, trim, opens[~crossed])
+    before_p, step_p = _search(time, out, vp, trim, opens[crossed])
+    if opens[~crossed].max() > opens[crossed].min():
+        raise DataError("the p-pair search does not follow the n-pair search")
+
+    flips = crossings(time, column(columns, "pol"), vddd / 2)
+    flips = flips[flips > done]
+    if not len(flips):
+        raise DataError("POL never rises after calibration")
+    flip = flips[0]
+    if flip - done < MIN_WINDOW or time[-1] - flip < MIN_WINDOW:
+        raise DataError("a polarity window after calibration is too short")
+    straight = flip - GUARD
+    if value_at(time, cross, straight) > vdd / 2 or cross[-1] < vdd / 2:
+        raise DataError("the references do not follow POL after calibration")
+    final = value_at(time, out, straight) - value_at(time, vp, straight)
+    final_p = out[-1] - vp[-1]
+    # against the tables, so the residue holds both offsets and the string's own error at code 48
+    residue = gamma.residue(value_at(time, out, straight), out[-1])
     return {
         "clocks": clocks,
         "offset_mv": abs(final) * 1e3,
         "offset_signed_mv": final * 1e3,
-        "offset_before_mv": abs(residual[0]) * 1e3,
-        "offset_before_signed_mv": residual[0] * 1e3,
+        "offset_before_mv": abs(before) * 1e3,
+        "offset_before_signed_mv": before * 1e3,
         "trim_step_mv": step * 1e3,
-        "trim_code": int(round(float(trim[-1]))),
+        "trim_code": int(round(float(np.interp(straight, time, trim)))),
+        "offset_p_mv": abs(final_p) * 1e3,
+        "offset_p_signed_mv": final_p * 1e3,
+        "offset_p_before_mv": abs(before_p) * 1e3,
+        "offset_p_before_signed_mv": before_p * 1e3,
+        "trim_p_step_mv": step_p * 1e3,
+        "trim_p_code": int(round(float(trim[-1]))),
+        "dc_residue_mv": abs(float(residue)) * 1e3,
+        "dc_residue_signed_mv": float(residue) * 1e3,
     }
 
 
 def settling(columns, tolerance=5e-3):
-    """Full-scale steps: time to stay within tolerance of the final value, slew, and overshoot past it."""
+    """Full-scale code steps and polarity flips: time to stay within tolerance of the final value,
+    slew, and overshoot past it, for each kind of edge."""
     time = column(columns, "time")
     out = column(columns, "out")
     vdd = column(columns, "vdd")[-1]
-    step = column(columns, "step")
-    edges = np.sort(np.concatenate((crossings(time, step, vdd / 2, True),
-                                    crossings(time, step, vdd / 2, False))))
+    edges = []
+    for name, kind in (("step", ""), ("pol", "pol_")):
+        signal = column(columns, name)
+        edges += [(when, kind) for when in crossings(time, signal, vdd / 2, True)]
+        edges += [(when, kind) for when in crossings(time, signal, vdd / 2, False)]
+    edges.sort()
     if len(edges) < 2:
         raise DataError("fewer than two steps in the record")
-    bounds = np.concatenate((edges, [time[-1]]))
+    bounds = [when for when, _ in edges] + [time[-1]]
 
     figures = {}
-    for start, end in zip(bounds[:-1], bounds[1:]):
+    for (start, kind), end in zip(edges, bounds[1:]):
         span = (time >= start) & (time <= end)
         t, v = time[span], out[span]
         final = v[-1]
@@ -146,15 +188,19 @@ def settling(columns, tolerance=5e-3):
         if not len(t10) or not len(t90):
             raise DataError("no 10 to 90 percent transition in a step window")
         slew = abs(0.8 * (final - initial)) / (t90[0] - t10[0]) * 1e-6
-        direction = "rise" if rising else "fall"
+        direction = kind + ("rise" if rising else "fall")
         overshoot = float(np.max((v - final) if rising else (final - v)))
-        figures[f"overshoot_{direction}_mv"] = max(figures.get(f"overshoot_{direction}_mv", -np.inf), overshoot * 1e3)
-        figures[f"settle_{direction}_us"] = max(figures.get(f"settle_{direction}_us", 0.0), settle * 1e6)
+        key = f"overshoot_{direction}_mv"
+        figures[key] = max(figures.get(key, -np.inf), overshoot * 1e3)
+        key = f"settle_{direction}_us"
+        figures[key] = max(figures.get(key, 0.0), settle * 1e6)
         key = f"slew_{direction}_v_per_us"
         figures[key] = min(figures.get(key, np.inf), slew)
-    if "settle_rise_us" not in figures or "settle_fall_us" not in figures:
-        raise DataError("the record needs a rising and a falling step")
+    for kind in ("", "pol_"):
+        if f"settle_{kind}rise_us" not in figures or f"settle_{kind}fall_us" not in figures:
+            raise DataError(f"the record needs a rising and a falling {'polarity flip' if kind else 'code step'}")
     figures["settle_us"] = max(figures["settle_rise_us"], figures["settle_fall_us"])
+    figures["settle_pol_us"] = max(figures["settle_pol_rise_us"], figures["settle_pol_fall_us"])
     return figures
 
 

@@ -20,5 +20,17 @@ def local_lsb(code):
     return np.minimum(below, above)
 
 
-def error_lsb(code, volts):
-    return (np.asarray(volts) - target(code)) / local_lsb(code)
+def mirrored(code):
+    """The table with the string's ends swapped, VREFH + VREFL - V(k)."""
+    return 2 * VREFL + SPAN - target(code)
+
+
+def error_lsb(code, volts, crossed=False):
+    """Error against the table of the polarity; both tables share their local LSB."""
+    table = mirrored(code) if crossed else target(code)
+    return (np.asarray(volts) - table) / local_lsb(code)
+
+
+def residue(volts_straight, volts_crossed):
+    """Half the sum of the two polarities' errors, the DC that the panel's liquid crystal sees."""
+    return (np.asarray(volts_straight) + np.asarray(volts_crossed) - (2 * VREFL + SPAN)) / 2

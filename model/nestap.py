@@ -11,11 +11,20 @@ TRIM_MID = 1 << (TRIM_BITS - 1)
 TRIM_MAX = (1 << TRIM_BITS) - 1
 WEIGHTS = 2.0 ** np.arange(TRIM_BITS)
 CAL_CODE = 48
+# after calibration the p-pair's trim serves targets below the input pairs' hand-over
+P_TRIM_LAST_STRAIGHT = 9
+P_TRIM_FIRST_CROSSED = 20
 INTEGRATION_TIME = 5e-6
 CALIBRATION_TIME = 56e-6
 OFFSET_LIMIT = 2e-3
 ERROR_LIMIT_LSB = 0.5
 BOLTZMANN = 1.380649e-23
+
+
+def uses_p_trim(code, crossed):
+    """Whether the logic gives a code the p-pair's trim, by the pair that its target lies on."""
+    code = np.asarray(code)
+    return code >= P_TRIM_FIRST_CROSSED if crossed else code <= P_TRIM_LAST_STRAIGHT
 
 
 def trim_units(code, weights=None):

@@ -1,5 +1,5 @@
-.subckt channel CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CAL FB_OPEN CMP_CLK CMP
-+ VREFH VREFL OUT AVDD DVDD VSS
+.subckt channel CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CAL CAL_N CAL_P
++ FB_OPEN CMP_CLK CROSS CMP CMP_P VREFH VREFL OUT AVDD DVDD VSS
 
 * level shifters from the logic
 xup_code0 CODE0 DA0 DAB0 DVDD AVDD VSS level_up
@@ -14,11 +14,15 @@ xup_trim2 TRIM2 TA2 TAB2 DVDD AVDD VSS level_up
 xup_trim3 TRIM3 TA3 TAB3 DVDD AVDD VSS level_up
 xup_trim4 TRIM4 TA4 TAB4 DVDD AVDD VSS level_up
 xup_cal CAL CALA CALAB DVDD AVDD VSS level_up
+xup_cal_n CAL_N CALNA CALNAB DVDD AVDD VSS level_up
+xup_cal_p CAL_P CALPA CALPAB DVDD AVDD VSS level_up
+xup_cross CROSS CROSSA CROSSAB DVDD AVDD VSS level_up
 xup_fb FB_OPEN FBA FBAB DVDD AVDD VSS level_up
 xup_strobe CMP_CLK STROBE STROBEB DVDD AVDD VSS level_up
 
-* gamma dac
-xdac DA0 DA1 DA2 DA3 DA4 DA5 VREFH VREFL VP AVDD VSS dac
+* reference crossbar and gamma dac; crossed, the string's ends swap and the table mirrors
+xswap VREFH VREFL STR0 STR63 CROSSA CROSSAB AVDD VSS refswap
+xdac DA0 DA1 DA2 DA3 DA4 DA5 STR63 STR0 VP AVDD VSS dac
 
 * buffer with its bias and trim
 xbias AVDD VSS IPRE VBP VBN VBPC VBNC VREF bias
@@ -29,15 +33,19 @@ xbuf VP VN AVDD VSS VBP VBPC VBNC VREF OUT SUMA SUMB buffer
 xfb_close OUT VN FBAB FBA AVDD VSS tgate
 xfb_open VP VN FBA FBAB AVDD VSS tgate
 
-* comparator, Q high when OUT is above VP
-xpre OUT VP PREP PREN CALA CALAB IPRE AVDD VSS preamp
+* comparators, each reading high when OUT is above VP; they share the preamp current, which
+* only the enabled preamp takes, and the strobe, which the p latch takes inverted
+xpre OUT VP PREP PREN CALNA CALNAB IPRE AVDD VSS preamp
 xlatch PREP PREN STROBE LATCHQ LATCHQB AVDD VSS strongarm
 xdown LATCHQB CMP DVDD VSS level_down
+xpre_p OUT VP PPP PPN CALPA CALPAB IPRE AVDD VSS preamp_p
+xlatch_p PPP PPN STROBEB LPQ LPQB AVDD VSS strongarm_p
+xdown_p LPQB CMP_P DVDD VSS level_down
 
 * wire loads, estimated from a floorplan with the string and tap array (180 x 120 um) on the
-* left, decoders and level shifters in a 60 um column beside them, the drawn core (buffer and
-* trim dac) on the right with the bias beside it and the comparator under it; 0.2 fF/um of
-* metal2. The drawn cells (core, bias, comparator, switches) are simulated from their
+* left and the crossbar at its ends, decoders and level shifters in a 60 um column beside them,
+* the drawn core (buffer and trim dac) on the right with the bias beside it and both
+* comparators under it; 0.2 fF/um of metal2. The drawn cells (core, bias, comparator, switches) are simulated from their
 * extraction, which carries their own wiring, so every load here is a run between cells, and
 * suma and sumb, which join the core's two cells where they abut, have none.
 cw_code0 CODE0 VSS 20f
@@ -52,6 +60,9 @@ cw_trim2 TRIM2 VSS 20f
 cw_trim3 TRIM3 VSS 20f
 cw_trim4 TRIM4 VSS 20f
 cw_cal CAL VSS 20f
+cw_cal_n CAL_N VSS 20f
+cw_cal_p CAL_P VSS 20f
+cw_cross CROSS VSS 20f
 cw_fb FB_OPEN VSS 20f
 cw_strobe CMP_CLK VSS 20f
 cw_ta0 TA0 VSS 35f
@@ -66,15 +77,27 @@ cw_tab3 TAB3 VSS 35f
 cw_tab4 TAB4 VSS 35f
 cw_cala CALA VSS 45f
 cw_calab CALAB VSS 45f
+cw_calna CALNA VSS 30f
+cw_calnab CALNAB VSS 30f
+cw_calpa CALPA VSS 30f
+cw_calpab CALPAB VSS 30f
+cw_crossa CROSSA VSS 30f
+cw_crossab CROSSAB VSS 30f
+cw_str0 STR0 VSS 10f
+cw_str63 STR63 VSS 10f
 cw_fba FBA VSS 30f
 cw_fbab FBAB VSS 30f
 cw_strobea STROBE VSS 30f
+cw_strobeb STROBEB VSS 30f
 cw_vp VP VSS 20f
 cw_vn VN VSS 10f
 cw_out OUT VSS 20f
 cw_prep PREP VSS 5f
 cw_pren PREN VSS 5f
+cw_ppp PPP VSS 5f
+cw_ppn PPN VSS 5f
 cw_cmp CMP VSS 20f
+cw_cmp_p CMP_P VSS 20f
 cw_vbp VBP VSS 4f
 cw_vbpc VBPC VSS 4f
 cw_vbnc VBNC VSS 4f

@@ -31,7 +31,7 @@ def test_gamma_ends_and_steps():
         gamma.local_lsb(64)
 
 
-@pytest.mark.parametrize("errors", [[(0, -0.1), (63, 0.3), (20, 0.05)], [(63, 0.3), (0, -0.1), (20, 0.05)]])
+@pytest.mark.parametrize("errors", [[(0, -0.1), (63, 0.3), (20, 0.05, True)], [(63, 0.3), (0, -0.1), (20, 0.05, True)]])
 def test_function_worst_either_order(tmp_path, errors):
     result = figures.function(roundtrip(tmp_path, signals.function_record(errors)))
     assert result["worst_error_lsb"] == pytest.approx(0.3, rel=1e-3)
@@ -39,34 +39,88 @@ def test_function_worst_either_order(tmp_path, errors):
 
 
 def test_function_sign_of_error(tmp_path):
-    result = figures.function(roundtrip(tmp_path, signals.function_record([(62, -0.4), (1, 0.2)])))
+    result = figures.function(roundtrip(tmp_path, signals.function_record([(62, -0.4), (1, 0.2, True)])))
     assert result["code_62_error_lsb"] == pytest.approx(-0.4, rel=1e-3)
+    assert result["code_1_mirrored_error_lsb"] == pytest.approx(0.2, rel=1e-3)
     assert result["worst_error_lsb"] == pytest.approx(0.4, rel=1e-3)
 
 
+@pytest.mark.parametrize("straight,mirrored", [(0.1, 0.35), (0.35, 0.1)])
+def test_function_judges_each_polarity_by_its_table(tmp_path, straight, mirrored):
+    record = signals.function_record([(20, straight), (20, -mirrored, True), (63, 0.0, True)])
+    result = figures.function(roundtrip(tmp_path, record))
+    assert result["worst_straight_error_lsb"] == pytest.approx(straight, rel=1e-3)
+    assert result["worst_mirrored_error_lsb"] == pytest.approx(mirrored, rel=1e-3)
+    assert result["code_20_mirrored_error_lsb"] == pytest.approx(-mirrored, rel=1e-3)
+    assert result["worst_error_lsb"] == pytest.approx(max(straight, mirrored), rel=1e-3)
+
+
+def test_function_mirrored_line_against_the_straight_table_fails(tmp_path):
+    # a crossed line whose output follows the straight table is far off the mirrored one
+    record = signals.function_record([(0, 0.0), (63, 0.0, True)])
+    record["out"] = np.where(record["cross"] > 1, gamma.target(63), record["out"])
+    result = figures.function(roundtrip(tmp_path, record))
+    assert result["worst_mirrored_error_lsb"] > 100
+
+
+def test_function_needs_both_polarities(tmp_path):
+    with pytest.raises(DataError):
+        figures.function(roundtrip(tmp_path, signals.function_record([(0, 0.1), (63, 0.1)])))
+
+
 def test_function_needs_calibration_done(tmp_path):
-    columns = signals.function_record([(0, 0.1)])
+    columns = signals.function_record([(0, 0.1), (0, 0.1, True)])
     columns["cal_done"][:] = 0
     with pytest.raises(DataError):
         figures.function(roundtrip(tmp_path, columns))
 
 
-@pytest.mark.parametrize("offset", [6.3e-3, -4.2e-3])
-def test_calibration_known_search(tmp_path, offset):
-    columns, code = signals.calibration_record(offset, 1e-3)
+@pytest.mark.parametrize("offset,offset_p", [(6.3e-3, -2.1e-3), (-4.2e-3, 3.7e-3)])
+def test_calibration_known_search(tmp_path, offset, offset_p):
+    columns, code, code_p = signals.calibration_record(offset, 1e-3, offset_p, 0.8e-3)
     result = figures.calibration(roundtrip(tmp_path, columns))
-    assert result["clocks"] == 56
+    assert result["clocks"] == 62
     assert result["trim_step_mv"] == pytest.approx(1.0, rel=1e-3)
+    assert result["trim_p_step_mv"] == pytest.approx(0.8, rel=1e-3)
     assert result["offset_before_signed_mv"] == pytest.approx(offset * 1e3 - 0.5, abs=1e-3)
-    assert result["offset_signed_mv"] == pytest.approx((offset + (code - 16) * 1e-3) * 1e3, abs=1e-3)
+    assert result["offset_p_before_signed_mv"] == pytest.approx(offset_p * 1e3 - 0.4, abs=1e-3)
+    final = (offset + (code - 16) * 1e-3) * 1e3
+    final_p = (offset_p + (code_p - 16) * 0.8e-3) * 1e3
+    assert result["offset_signed_mv"] == pytest.approx(final, abs=1e-3)
+    assert result["offset_p_signed_mv"] == pytest.approx(final_p, abs=1e-3)
     assert result["offset_mv"] <= 0.5 + 1e-6
+    assert result["offset_p_mv"] <= 0.4 + 1e-6
     assert result["trim_code"] == code
+    assert result["trim_p_code"] == code_p
+    assert result["dc_residue_signed_mv"] == pytest.approx((final + final_p) / 2, abs=1e-3)
+
+
+def test_calibration_residue_of_equal_offsets_is_that_offset(tmp_path):
+    # offsets beyond the trim range stay at the rail code and do not cancel across polarities
+    columns, code, code_p = signals.calibration_record(30e-3, 1e-3, 30e-3, 1e-3)
+    result = figures.calibration(roundtrip(tmp_path, columns))
+    assert code == code_p == 0
+    assert result["dc_residue_mv"] == pytest.approx(30 - 16, abs=1e-3)
 
 
 def test_calibration_step_sign(tmp_path):
-    columns, _ = signals.calibration_record(3e-3, -0.7e-3)
+    columns, _, _ = signals.calibration_record(3e-3, -0.7e-3)
     result = figures.calibration(roundtrip(tmp_path, columns))
     assert result["trim_step_mv"] == pytest.approx(-0.7, rel=1e-3)
+
+
+def test_calibration_without_polarity_flip_fails(tmp_path):
+    columns, _, _ = signals.calibration_record(3e-3, 1e-3)
+    columns["pol"][:] = 0
+    with pytest.raises(DataError):
+        figures.calibration(roundtrip(tmp_path, columns))
+
+
+def test_calibration_references_that_ignore_pol_fail(tmp_path):
+    columns, _, _ = signals.calibration_record(3e-3, 1e-3)
+    columns["cross"][columns["time"] >= 80e-6] = 0
+    with pytest.raises(DataError):
+        figures.calibration(roundtrip(tmp_path, columns))
 
 
 def test_settling_known_time(tmp_path):
@@ -74,8 +128,10 @@ def test_settling_known_time(tmp_path):
     expected = signals.step_settle(1.2e6, 0.1e-6) * 1e6
     assert result["settle_rise_us"] == pytest.approx(expected, abs=0.01)
     assert result["settle_us"] == pytest.approx(expected, abs=0.01)
+    assert result["settle_pol_us"] == pytest.approx(expected, abs=0.01)
     assert result["slew_rise_v_per_us"] == pytest.approx(1.2, rel=0.01)
     assert result["slew_fall_v_per_us"] == pytest.approx(1.2, rel=0.01)
+    assert result["slew_pol_rise_v_per_us"] == pytest.approx(1.2, rel=0.01)
 
 
 @pytest.mark.parametrize("slow_first", [True, False])
@@ -96,15 +152,33 @@ def test_settling_picks_slower_edge(tmp_path, slow_first):
         assert result["slew_fall_v_per_us"] == pytest.approx(0.6, rel=0.01)
 
 
+@pytest.mark.parametrize("slow_flip_first", [True, False])
+def test_settling_keeps_flips_apart_from_code_steps(tmp_path, slow_flip_first):
+    slow = signals.step_record(0.6e6, 0.1e-6)
+    fast = signals.step_record(1.2e6, 0.1e-6)
+    mixed = dict(fast)
+    time = fast["time"]
+    slow_span = (time >= 45e-6) & (time < 65e-6) if slow_flip_first else time >= 65e-6
+    mixed["out"] = np.where(slow_span, slow["out"], fast["out"])
+    result = figures.settling(roundtrip(tmp_path, mixed))
+    assert result["settle_us"] == pytest.approx(signals.step_settle(1.2e6, 0.1e-6) * 1e6, abs=0.01)
+    assert result["settle_pol_us"] == pytest.approx(signals.step_settle(0.6e6, 0.1e-6) * 1e6, abs=0.01)
+    slow_key, fast_key = ("slew_pol_rise_v_per_us", "slew_pol_fall_v_per_us")[::1 if slow_flip_first else -1]
+    assert result[slow_key] == pytest.approx(0.6, rel=0.01)
+    assert result[fast_key] == pytest.approx(1.2, rel=0.01)
+
+
 @pytest.mark.parametrize("rise_bump,fall_bump", [(0.2, 0.05), (0.05, 0.2)])
 def test_settling_overshoot_of_each_edge(tmp_path, rise_bump, fall_bump):
     columns = signals.step_record(1.2e6, 0.1e-6)
     time = columns["time"]
-    for start, bump in ((5e-6, rise_bump), (25e-6, -fall_bump)):
+    for start, bump in ((5e-6, rise_bump), (25e-6, -fall_bump), (45e-6, fall_bump), (65e-6, -rise_bump)):
         columns["out"] = columns["out"] + bump * np.exp(-((time - start - 3e-6) / 0.2e-6) ** 2)
     result = figures.settling(roundtrip(tmp_path, columns))
     assert result["overshoot_rise_mv"] == pytest.approx(rise_bump * 1e3, rel=0.01)
     assert result["overshoot_fall_mv"] == pytest.approx(fall_bump * 1e3, rel=0.01)
+    assert result["overshoot_pol_rise_mv"] == pytest.approx(fall_bump * 1e3, rel=0.01)
+    assert result["overshoot_pol_fall_mv"] == pytest.approx(rise_bump * 1e3, rel=0.01)
 
 
 def test_settling_without_overshoot_reads_zero(tmp_path):
@@ -116,6 +190,14 @@ def test_settling_without_overshoot_reads_zero(tmp_path):
 def test_settling_unsettled_window_fails(tmp_path):
     with pytest.raises(DataError):
         figures.settling(roundtrip(tmp_path, signals.step_record(0.1e6, 0.3e-6)))
+
+
+def test_settling_without_polarity_flips_fails(tmp_path):
+    columns = signals.step_record(1.2e6, 0.1e-6)
+    columns["pol"][:] = 0
+    columns["out"][columns["time"] >= 45e-6] = 0.3
+    with pytest.raises(DataError):
+        figures.settling(roundtrip(tmp_path, columns))
 
 
 def test_loop_known_margin():

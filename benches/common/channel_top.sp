@@ -11,6 +11,9 @@
 .include ../../build/netlist/trimdac.spice
 .include ../../build/netlist/preamp.spice
 .include ../../build/netlist/strongarm.spice
+.include ../../build/netlist/refswap.spice
+.include ../../build/netlist/preamp_p.spice
+.include ../../build/netlist/strongarm_p.spice
 .include ../../spice/decoder3to8.sp
 .include ../../spice/tap_array.sp
 .include ../../spice/dac.sp
@@ -36,10 +39,10 @@ vclk clk_src 0 pulse(0 {vddd} 0.5u 5n 5n 0.495u 1u)
 rclk clk_src clk 100
 cclk clk 0 50f
 
-xlogic clk rst_n d0 d1 d2 d3 d4 d5 cmp code0 code1 code2 code3 code4 code5
-+ trim0 trim1 trim2 trim3 trim4 cal fb_open cmp_clk cal_done nestap_logic
-xch code0 code1 code2 code3 code4 code5 trim0 trim1 trim2 trim3 trim4 cal fb_open cmp_clk cmp
-+ vrefh vrefl out avdd dvdd 0 channel
+xlogic clk rst_n d0 d1 d2 d3 d4 d5 pol cmp cmp_p code0 code1 code2 code3 code4 code5
++ trim0 trim1 trim2 trim3 trim4 cal cal_n cal_p fb_open cmp_clk cross cal_done nestap_logic
+xch code0 code1 code2 code3 code4 code5 trim0 trim1 trim2 trim3 trim4 cal cal_n cal_p fb_open cmp_clk cross
++ cmp cmp_p vrefh vrefl out avdd dvdd 0 channel
 
 * panel column
 cpanel out 0 30p

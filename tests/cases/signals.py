@@ -22,68 +22,95 @@ def square(time, period, start, level):
 
 
 def function_record(errors, vdd=3.3, vddd=1.2):
-    """Code windows of 10 us after cal_done at 10 us; errors maps code to its error in local LSB."""
+    """Code windows of 10 us after cal_done at 10 us; errors holds (code, error in local LSB) with the
+    references straight, or (code, error, True) with them crossed."""
     time = np.arange(0, 10e-6 + 10e-6 * len(errors) + 1e-9, 10e-9)
     code = np.full(time.shape, 48)
+    crossed = np.zeros(time.shape, dtype=bool)
     out = np.full(time.shape, float(gamma.target(48)))
-    for index, (value, error) in enumerate(errors):
+    for index, (value, error, *cross) in enumerate(errors):
         span = time >= 10e-6 + index * 10e-6
         code[span] = value
-        out[span] = gamma.target(value) + error * gamma.local_lsb(value)
+        crossed[span] = bool(cross and cross[0])
+        table = gamma.mirrored(value) if cross and cross[0] else gamma.target(value)
+        out[span] = table + error * gamma.local_lsb(value)
     columns = {"time": time, "out": out, "vdd": np.full(time.shape, vdd), "vddd": np.full(time.shape, vddd),
-               "cal_done": np.where(time > 10e-6 - 5e-9, vddd, 0.0)}
+               "cal_done": np.where(time > 10e-6 - 5e-9, vddd, 0.0), "cross": np.where(crossed, vdd, 0.0)}
     for bit in range(6):
         columns[f"code{bit}"] = np.where(code >> bit & 1, vdd, 0.0)
     return columns
 
 
-def calibration_record(offset, step, vdd=3.3, vddd=1.2):
-    """An ideal sign search: residual = offset + (code - 16) step - step/2 while searching."""
+def calibration_record(offset, step, offset_p=-2.1e-3, step_p=0.8e-3, vdd=3.3, vddd=1.2):
+    """Ideal sign searches, the n-pair's and then the p-pair's: the residual while searching is
+    offset + (code - 16) step - step/2. After calibration POL is low until 80 us, then high."""
     period = 1e-6
     release = 10e-6
-    time = np.arange(0, release + 70e-6, 10e-9)
+    flip = 80e-6
+    time = np.arange(0, 88e-6, 10e-9)
     clk = np.where(((time + period / 2) % period) < period / 2, vddd, 0.0)
     rst_n = np.where(time > release, vddd, 0.0)
     trim = np.full(time.shape, 16)
     fb_open = np.zeros(time.shape)
+    cross = np.zeros(time.shape)
+    vp = np.full(time.shape, float(gamma.target(48)))
     residual = np.full(time.shape, offset - step / 2)
 
-    code = 0
-    for bit in range(4, -1, -1):
-        trial = code | 1 << bit
-        begin = release + (10 + 9 * (4 - bit)) * period
-        span = time >= begin
-        trim[span] = trial
-        residual[span] = offset + (trial - 16) * step - step / 2
-        fb_open[(time >= begin + 3 * period) & (time < begin + 9 * period)] = vdd
-        if offset + (trial - 16) * step - step / 2 <= 0:
-            code = trial
-    done = release + 55.5 * period
+    codes = []
+    for first, search_offset, search_step in ((8, offset, step), (36, offset_p, step_p)):
+        if first == 36:
+            swap = time >= release + 33 * period
+            cross[swap] = vdd
+            vp[swap] = gamma.mirrored(48)
+            trim[swap] = 16
+            residual[swap] = search_offset - search_step / 2
+        code = 0
+        for bit in range(4, -1, -1):
+            trial = code | 1 << bit
+            begin = release + (first + 5 * (4 - bit)) * period
+            span = time >= begin
+            trim[span] = trial
+            residual[span] = search_offset + (trial - 16) * search_step - search_step / 2
+            fb_open[(time >= begin + 2 * period) & (time < begin + 5 * period)] = vdd
+            if search_offset + (trial - 16) * search_step - search_step / 2 <= 0:
+                code = trial
+        codes.append(code)
+    done = release + 61.5 * period
     final = time >= done
-    trim[final] = code
-    residual[final] = offset + (code - 16) * step
-    vp = np.full(time.shape, float(gamma.target(48)))
+    straight = final & (time < flip)
+    crossed = time >= flip
+    trim[straight] = codes[0]
+    residual[straight] = offset + (codes[0] - 16) * step
+    cross[straight] = 0.0
+    vp[straight] = gamma.target(48)
+    trim[crossed] = codes[1]
+    residual[crossed] = offset_p + (codes[1] - 16) * step_p
+    cross[crossed] = vdd
+    vp[crossed] = gamma.mirrored(48)
     columns = {"time": time, "out": vp + residual, "vp": vp, "clk": clk, "rst_n": rst_n,
-               "fb_open": fb_open, "cal_done": np.where(final, vddd, 0.0),
+               "fb_open": fb_open, "cal_done": np.where(final, vddd, 0.0), "cross": cross,
+               "pol": np.where(crossed, vddd, 0.0),
                "vdd": np.full(time.shape, vdd), "vddd": np.full(time.shape, vddd)}
     for bit in range(5):
         columns[f"trim{bit}"] = np.where(trim >> bit & 1, vdd, 0.0)
-    return columns, code
+    return columns, codes[0], codes[1]
 
 
 def step_record(slew, tau, low=0.3, high=2.7, vdd=3.3):
-    """Steps up at 5 us and down at 25 us: slewing until slew * tau from the end, then exponential."""
-    time = np.arange(0, 45e-6, 2e-9)
+    """Code steps up at 5 us and down at 25 us, then polarity flips up at 45 us and down at 65 us:
+    slewing until slew * tau from the end, then exponential."""
+    time = np.arange(0, 85e-6, 2e-9)
     step = np.where((time >= 5e-6) & (time < 25e-6), vdd, 0.0)
+    pol = np.where((time >= 45e-6) & (time < 65e-6), vdd, 0.0)
     out = np.full(time.shape, low)
-    for start, begin, end in ((5e-6, low, high), (25e-6, high, low)):
+    for start, begin, end in ((5e-6, low, high), (25e-6, high, low), (45e-6, low, high), (65e-6, high, low)):
         span = time >= start
         t = time[span] - start
         sign = 1.0 if end > begin else -1.0
         knee = (abs(end - begin) - slew * tau) / slew
         remaining = np.where(t < knee, abs(end - begin) - slew * t, slew * tau * np.exp(-(t - knee) / tau))
         out[span] = end - sign * remaining
-    return {"time": time, "out": out, "step": step, "vdd": np.full(time.shape, vdd)}
+    return {"time": time, "out": out, "step": step, "pol": pol, "vdd": np.full(time.shape, vdd)}
 
 
 def step_settle(slew, tau, swing=2.4, tolerance=5e-3):
