@@ -250,17 +250,19 @@ def total(columns, prefix, members, value):
     return sum(column(columns, f"{value}_{prefix}_{device.lower()}") for device, _, _ in members)
 
 
-def weights(columns, devices, area, coefficients, levels, taps):
-    """Each group's sigmas with its g_m and I_D over the input g_m, from the levels to every tap."""
+def weights(columns, devices, area, coefficients, levels, taps, crossed_taps):
+    """Each group's sigmas with its g_m and I_D over the input g_m, from the levels to every tap of
+    both tables."""
     gm_in = sum(total(columns, "buf", devices[group], "gm") for group in INPUT_GROUPS) / 2
     if np.any(gm_in <= 0):
         raise DataError("the input pairs carry no g_m at some level")
     groups = []
     for group, members in devices.items():
         vt, beta = mos_pair(coefficients, members[0][1], area[group])
-        gm = np.interp(taps, levels, total(columns, "buf", members, "gm") / gm_in)
-        ids = np.interp(taps, levels, total(columns, "buf", members, "ids") / gm_in)
-        groups.append(nestap.Group(group, vt, beta, gm, ids))
+        gm = total(columns, "buf", members, "gm") / gm_in
+        ids = total(columns, "buf", members, "ids") / gm_in
+        groups.append(nestap.Group(group, vt, beta, np.interp(taps, levels, gm), np.interp(taps, levels, ids),
+                                   np.interp(crossed_taps, levels, gm), np.interp(crossed_taps, levels, ids)))
     return groups
 
 

@@ -14,8 +14,8 @@ CAL_CODE = 48
 # after calibration the p-pair's trim serves targets below the input pairs' hand-over
 P_TRIM_LAST_STRAIGHT = 9
 P_TRIM_FIRST_CROSSED = 20
-INTEGRATION_TIME = 5e-6
-CALIBRATION_TIME = 56e-6
+INTEGRATION_TIME = 2e-6
+CALIBRATION_TIME = 62e-6
 OFFSET_LIMIT = 2e-3
 ERROR_LIMIT_LSB = 0.5
 BOLTZMANN = 1.380649e-23
@@ -145,62 +145,104 @@ class Buffer:
 
 @dataclass
 class Channel:
-    """One corner: the string's 64 taps, the buffer, and its unity-gain frequency."""
+    """One corner: the string's 64 taps with the references straight and crossed, the buffer, and
+    its unity-gain frequency."""
     taps: np.ndarray
     buffer: Buffer
     unity_hz: float
+    crossed_taps: np.ndarray
     offset: np.ndarray = field(init=False, repr=False)
     step: np.ndarray = field(init=False, repr=False)
+    crossed_offset: np.ndarray = field(init=False, repr=False)
+    crossed_step: np.ndarray = field(init=False, repr=False)
 
     def __post_init__(self):
         self.taps = finite("taps", self.taps, (gamma.CODES,))
+        self.crossed_taps = finite("crossed taps", self.crossed_taps, (gamma.CODES,))
         if not self.unity_hz > 0:
             raise ValueError("the unity-gain frequency must be positive")
         self.offset = self.buffer.offset_at(self.taps)
         self.step = self.buffer.step_at(self.taps)
+        self.crossed_offset = self.buffer.offset_at(self.crossed_taps)
+        self.crossed_step = self.buffer.step_at(self.crossed_taps)
 
     @property
     def loop_gain(self):
         return self.buffer.loop_gain
 
-    def seen(self, offset=None, taps=None):
-        """Output less tap at code 48 and mid-scale without the half-step cell, what the search trims."""
-        offset = self.offset if offset is None else offset
-        taps = self.taps if taps is None else taps
+    def polarity(self, crossed):
+        """Taps, offsets and trim steps of one table."""
+        if crossed:
+            return self.crossed_taps, self.crossed_offset, self.crossed_step
+        return self.taps, self.offset, self.step
+
+    def seen(self, offset=None, taps=None, crossed=False):
+        """Output less tap at code 48 and mid-scale without the half-step cell, what a search trims."""
+        own_taps, own_offset, _ = self.polarity(crossed)
+        offset = own_offset if offset is None else offset
+        taps = own_taps if taps is None else taps
         return offset[CAL_CODE] - taps[CAL_CODE] / self.loop_gain
 
-    def trim(self, error=0.0, weights=None, half=1.0):
-        return trim_search(self.seen(), self.step[CAL_CODE], error, weights, half)
+    def trim(self, error=0.0, weights=None, half=1.0, crossed=False):
+        return trim_search(self.seen(crossed=crossed), self.polarity(crossed)[2][CAL_CODE], error, weights, half)
 
-    def volts(self, trim, weights=None, offset=None, taps=None):
-        offset = self.offset if offset is None else offset
-        taps = self.taps if taps is None else taps
-        return output(taps, self.loop_gain, offset + self.step * trim_units(trim, weights))
+    def trims(self):
+        """The n-pair's trim, found straight, and the p-pair's, found crossed."""
+        return self.trim(), self.trim(crossed=True)
+
+    def volts(self, trim, weights=None, offset=None, taps=None, crossed=False):
+        """Every code of one table at one trim."""
+        own_taps, own_offset, step = self.polarity(crossed)
+        offset = own_offset if offset is None else offset
+        taps = own_taps if taps is None else taps
+        return output(taps, self.loop_gain, offset + step * trim_units(trim, weights))
+
+    def line_volts(self, trims, crossed=False, weights=None, offset=None, taps=None):
+        """Every code of one table, each at the trim that the logic chooses for it."""
+        codes = np.arange(gamma.CODES)
+        return np.where(uses_p_trim(codes, crossed),
+                        self.volts(trims[1], weights, offset, taps, crossed),
+                        self.volts(trims[0], weights, offset, taps, crossed))
 
 
-def agreement(channel, transistor):
-    """The model at its own trim against the transistor outputs of all 64 codes at theirs."""
+def agreement(channel, transistor, crossed_transistor):
+    """The model at its own trims against the transistor outputs of both tables at theirs."""
     transistor = finite("transistor outputs", transistor, (gamma.CODES,))
-    trim = channel.trim()
-    difference = channel.volts(trim) - transistor
-    code, worst = largest(difference)
-    return {"model_trim": trim, "code": code, "worst": worst, "difference": difference}
+    crossed_transistor = finite("crossed transistor outputs", crossed_transistor, (gamma.CODES,))
+    trims = channel.trims()
+    difference = channel.line_volts(trims) - transistor
+    crossed_difference = channel.line_volts(trims, crossed=True) - crossed_transistor
+    index, worst = largest(np.concatenate((difference, crossed_difference)))
+    return {"model_trim": trims[0], "model_trim_p": trims[1], "code": index % gamma.CODES,
+            "crossed": index >= gamma.CODES, "worst": worst,
+            "difference": difference, "crossed_difference": crossed_difference}
+
+
+def trim_difference(model_trims, transistor_trims):
+    """The model's trim less the transistors' for the pair where they differ most, signed."""
+    differences = [model - transistor for model, transistor in zip(model_trims, transistor_trims, strict=True)]
+    return differences[largest(differences)[0]]
 
 
 @dataclass
 class Group:
     """Matched devices that set the offset: sigma of one device's threshold and current factor,
-    and its g_m and I_D over the input g_m at each code."""
+    and its g_m and I_D over the input g_m at each code, straight and crossed."""
     name: str
     vt_sigma: float
     beta_sigma: float
     gm_weight: np.ndarray
     id_weight: np.ndarray
+    crossed_gm_weight: np.ndarray
+    crossed_id_weight: np.ndarray
 
 
-def group_sigma(groups, code=CAL_CODE):
-    return math.sqrt(sum((g.vt_sigma * g.gm_weight[code]) ** 2 + (g.beta_sigma * g.id_weight[code]) ** 2
-                         for g in groups))
+def group_sigma(groups, code=CAL_CODE, crossed=False):
+    def weights(group):
+        if crossed:
+            return group.crossed_gm_weight[code], group.crossed_id_weight[code]
+        return group.gm_weight[code], group.id_weight[code]
+    return math.sqrt(sum((g.vt_sigma * weights(g)[0]) ** 2 + (g.beta_sigma * weights(g)[1]) ** 2 for g in groups))
 
 
 def mos_sigma(coefficient, area_um2):
@@ -247,7 +289,7 @@ def window_rms(frequency, density, time=INTEGRATION_TIME, start=1 / CALIBRATION_
     """Input noise averaged over an integration of length time.
 
     The integrator weights the input by the window's sinc squared, whose noise bandwidth is
-    1 / (2 time), 100 kHz at 5 us. Noise slower than a calibration (start) is the same in every
+    1 / (2 time), 250 kHz at 2 us. Noise slower than a calibration (start) is the same in every
     trial and after it, so the search trims it with the offset.
     """
     frequency, power = density_squared(frequency, density)
@@ -267,14 +309,17 @@ def thermal_density(ohm, celsius):
 @dataclass
 class Spread:
     """What varies between channels and between trials: offset groups (weights over codes), each
-    string step's relative sigma and the string current, the comparator's offset and the noise of
-    one decision at the buffer input, and the relative sigma of one trim unit's current."""
+    string step's relative sigma and the string current, each comparator's offset and the noise of
+    one decision at the buffer input (n-pair search, then p-pair search), and the relative sigma of
+    one trim unit's current."""
     groups: list
     string_sigma: np.ndarray
     string_current: float
     comparator_sigma: float
     trial_sigma: float
     unit_sigma: float
+    comparator_p_sigma: float
+    trial_p_sigma: float
 
 
 def drawn_weights(rng, unit_sigma, samples):
@@ -284,42 +329,64 @@ def drawn_weights(rng, unit_sigma, samples):
 
 
 def yield_run(channel, spread, samples=2000, seed=20261224):
-    """Mismatch samples of the channel, each trimmed at code 48; one row of figures a sample."""
+    """Mismatch samples of the channel, each trimmed at code 48 in both searches; one row of figures a sample.
+
+    A sample's device mismatch moves both tables, each by its own weights. Its string errors are
+    mirrored in the crossed table, whose taps count from the other end.
+    """
     rng = np.random.default_rng(seed)
     steps = steps_from_taps(channel.taps, spread.string_current)
     nominal = string_taps(steps)
     step_sigma = np.broadcast_to(np.asarray(spread.string_sigma, dtype=float), steps.shape)
 
     offset = np.tile(channel.offset, (samples, 1))
+    crossed_offset = np.tile(channel.crossed_offset, (samples, 1))
     for group in spread.groups:
-        offset += np.outer(rng.standard_normal(samples), group.vt_sigma * group.gm_weight)
-        offset += np.outer(rng.standard_normal(samples), group.beta_sigma * group.id_weight)
+        draw = rng.standard_normal(samples)
+        offset += np.outer(draw, group.vt_sigma * group.gm_weight)
+        crossed_offset += np.outer(draw, group.vt_sigma * group.crossed_gm_weight)
+        draw = rng.standard_normal(samples)
+        offset += np.outer(draw, group.beta_sigma * group.id_weight)
+        crossed_offset += np.outer(draw, group.beta_sigma * group.crossed_id_weight)
     drawn = steps * (1 + step_sigma * rng.standard_normal((samples, steps.size)))
-    taps = channel.taps + string_taps(drawn) - nominal
+    moved = string_taps(drawn) - nominal
+    taps = channel.taps + moved
+    crossed_taps = channel.crossed_taps - moved
     comparator = spread.comparator_sigma * rng.standard_normal(samples)
     trials = spread.trial_sigma * rng.standard_normal((samples, TRIM_BITS))
     units = drawn_weights(rng, spread.unit_sigma, samples)
+    comparator_p = spread.comparator_p_sigma * rng.standard_normal(samples)
+    trials_p = spread.trial_p_sigma * rng.standard_normal((samples, TRIM_BITS))
 
     codes = np.arange(gamma.CODES)
-    target = gamma.target(codes)
     lsb = gamma.local_lsb(codes)
     rows = []
     for index in range(samples):
         weights, half = units[index, :TRIM_BITS], units[index, TRIM_BITS]
         before = channel.seen(offset[index], taps[index])
-        trim = trim_search(before, channel.step[CAL_CODE], comparator[index] + trials[index], weights, half)
-        volts = channel.volts(trim, weights, offset[index], taps[index])
+        before_p = channel.seen(crossed_offset[index], crossed_taps[index], crossed=True)
+        trims = (trim_search(before, channel.step[CAL_CODE], comparator[index] + trials[index], weights, half),
+                 trim_search(before_p, channel.crossed_step[CAL_CODE], comparator_p[index] + trials_p[index],
+                             weights, half))
+        volts = channel.line_volts(trims, False, weights, offset[index], taps[index])
+        crossed_volts = channel.line_volts(trims, True, weights, crossed_offset[index], crossed_taps[index])
         rows.append({
             "offset_before": before,
-            "trim_code": trim,
+            "offset_p_before": before_p,
+            "trim_code": trims[0],
+            "trim_p_code": trims[1],
             "offset": volts[CAL_CODE] - taps[index, CAL_CODE],
-            "worst_error_lsb": float(np.max(np.abs((volts - target) / lsb))),
+            "offset_p": crossed_volts[CAL_CODE] - crossed_taps[index, CAL_CODE],
+            "worst_error_lsb": float(np.max(np.abs((volts - gamma.target(codes)) / lsb))),
+            "worst_mirrored_error_lsb": float(np.max(np.abs((crossed_volts - gamma.mirrored(codes)) / lsb))),
+            "dc_residue": largest(gamma.residue(volts, crossed_volts))[1],
         })
     return rows
 
 
 def passes(row):
-    return abs(row["offset"]) <= OFFSET_LIMIT and row["worst_error_lsb"] <= ERROR_LIMIT_LSB
+    return (abs(row["offset"]) <= OFFSET_LIMIT and abs(row["offset_p"]) <= OFFSET_LIMIT
+            and row["worst_error_lsb"] <= ERROR_LIMIT_LSB and row["worst_mirrored_error_lsb"] <= ERROR_LIMIT_LSB)
 
 
 def yield_percent(rows):

@@ -41,7 +41,7 @@ def test_search_order_of_trials():
 
 
 def test_integration_gain_and_output():
-    assert nestap.integration_gain(1e6) == pytest.approx(1 + 2 * math.pi * 5)
+    assert nestap.integration_gain(1e6) == pytest.approx(1 + 2 * math.pi * 2)
     assert nestap.output(2.0, 1000.0, 1e-3) == pytest.approx(1.999)
 
 
@@ -56,9 +56,14 @@ def test_offset_and_step_recovered_with_their_signs():
     assert nestap.offset_and_step(high, low, vp, gain)[1] == pytest.approx(-step, abs=1e-12)
 
 
-def channel(offset=0.0, step=1e-3, gain=1e9, taps=None):
+def channel(offset=0.0, step=1e-3, gain=1e9, taps=None, offset_p=None, crossed_taps=None):
+    """A channel whose buffer holds offset_p (offset unless given) up to code 9's 1.29 V and offset from
+    code 10's 1.36 V."""
     taps = gamma.target(np.arange(gamma.CODES)) if taps is None else taps
-    return nestap.Channel(taps, nestap.Buffer([0.3, 2.7], [offset, offset], [step, step], gain), 1e6)
+    crossed_taps = gamma.mirrored(np.arange(gamma.CODES)) if crossed_taps is None else crossed_taps
+    offset_p = offset if offset_p is None else offset_p
+    buffer = nestap.Buffer([0.3, 1.295, 1.305, 2.7], [offset_p, offset_p, offset, offset], [step] * 4, gain)
+    return nestap.Channel(taps, buffer, 1e6, crossed_taps)
 
 
 def test_channel_volts_at_its_trim():
@@ -75,10 +80,11 @@ def test_channel_volts_at_its_trim():
     {"taps": np.zeros(63)},
     {"taps": np.full(64, np.nan)},
     {"unity_hz": 0.0},
+    {"crossed_taps": np.zeros(63)},
 ])
 def test_channel_refuses_bad_parameters(change):
     values = {"taps": gamma.target(np.arange(64)), "buffer": nestap.Buffer([0.3, 2.7], [0.0, 0.0], [1e-3, 1e-3], 1e4),
-              "unity_hz": 1e6}
+              "unity_hz": 1e6, "crossed_taps": gamma.mirrored(np.arange(64))}
     values.update(change)
     with pytest.raises(ValueError):
         nestap.Channel(**values)
@@ -113,22 +119,51 @@ def test_buffer_reads_straight_lines_between_levels():
 AGREEMENT_LIMIT = 2e-3
 
 
-def transistors(loop_gain=1e3, taps=None):
-    """Stand-in transistor outputs: a known channel at its own trim."""
-    true = channel(offset=1.2e-3, gain=loop_gain, taps=taps)
-    return true.volts(true.trim())
+def transistors(loop_gain=1e3, taps=None, offset_p=-2.3e-3):
+    """Stand-in transistor outputs of both tables: a known channel at its own trims."""
+    true = channel(offset=1.2e-3, gain=loop_gain, taps=taps, offset_p=offset_p)
+    trims = true.trims()
+    return true.line_volts(trims), true.line_volts(trims, crossed=True)
 
 
 def test_agreement_of_the_right_model():
-    found = nestap.agreement(channel(offset=1.2e-3, gain=1e3), transistors())
+    model = channel(offset=1.2e-3, gain=1e3, offset_p=-2.3e-3)
+    found = nestap.agreement(model, *transistors())
     assert found["worst"] < 1e-12
-    assert found["model_trim"] == channel(offset=1.2e-3, gain=1e3).trim()
+    assert (found["model_trim"], found["model_trim_p"]) == model.trims()
+
+
+def test_channel_gives_each_code_the_trim_of_its_pair():
+    ch = channel(offset=1.2e-3, gain=1e9, offset_p=-2.3e-3)
+    straight, crossed = ch.line_volts((15, 18)), ch.line_volts((15, 18), crossed=True)
+    codes = np.arange(64)
+    # trim 15 leaves 1.2 - 0.5 mV, trim 18 leaves -2.3 + 2.5 mV
+    assert straight[codes > 9] - gamma.target(codes[codes > 9]) == pytest.approx(0.7e-3, abs=1e-8)
+    assert straight[codes <= 9] - gamma.target(codes[codes <= 9]) == pytest.approx(0.2e-3, abs=1e-8)
+    assert crossed[codes >= 20] - gamma.mirrored(codes[codes >= 20]) == pytest.approx(0.2e-3, abs=1e-8)
+    assert crossed[codes < 20] - gamma.mirrored(codes[codes < 20]) == pytest.approx(0.7e-3, abs=1e-8)
+
+
+@pytest.mark.parametrize("model_trims,transistor_trims,difference", [
+    ((15, 18), (15, 18), 0), ((15, 18), (16, 18), -1), ((15, 18), (15, 16), 2), ((17, 18), (15, 19), 2),
+    ((15, 19), (17, 18), -2)])
+def test_trim_difference_of_the_pair_farther_apart(model_trims, transistor_trims, difference):
+    assert nestap.trim_difference(model_trims, transistor_trims) == difference
+
+
+def test_agreement_fails_a_crossed_table_moved():
+    straight, crossed = transistors()
+    moved = crossed.copy()
+    moved[40] += 3e-3
+    found = nestap.agreement(channel(offset=1.2e-3, gain=1e3, offset_p=-2.3e-3), straight, moved)
+    assert found["worst"] == pytest.approx(3e-3, abs=1e-9)
+    assert found["code"] == 40 and found["crossed"]
 
 
 def test_agreement_fails_a_loop_gain_ten_times_low():
     # 1/A_0 of 1e2 against 1e3 moves code 63 by 24 mV and code 0 by 2.7 mV; the model's own trim
     # takes out only the code-48 share
-    found = nestap.agreement(channel(offset=1.2e-3, gain=1e2), transistors(1e3))
+    found = nestap.agreement(channel(offset=1.2e-3, gain=1e2, offset_p=-2.3e-3), *transistors(1e3))
     assert found["worst"] > 3 * AGREEMENT_LIMIT
     assert found["code"] in (0, 63)
 
@@ -138,7 +173,7 @@ def test_agreement_fails_one_tap_moved(shift):
     taps = gamma.target(np.arange(64)).copy()
     moved = taps.copy()
     moved[20] += shift
-    found = nestap.agreement(channel(offset=1.2e-3, gain=1e3, taps=moved), transistors(taps=taps))
+    found = nestap.agreement(channel(offset=1.2e-3, gain=1e3, taps=moved, offset_p=-2.3e-3), *transistors(taps=taps))
     assert found["worst"] > AGREEMENT_LIMIT
     assert found["code"] == 20
     assert found["difference"][20] == pytest.approx(shift * (1 - 1e-3), abs=1e-9)
@@ -149,14 +184,16 @@ def test_agreement_shows_a_different_trim_as_one_step():
     true = channel(offset=0.9e-3, gain=1e9)
     model = channel(offset=1.1e-3, gain=1e9)
     assert model.trim() == true.trim() - 1
-    found = nestap.agreement(model, true.volts(true.trim()))
+    found = nestap.agreement(model, true.line_volts(true.trims()), true.line_volts(true.trims(), crossed=True))
     assert found["worst"] == pytest.approx(0.8e-3, abs=1e-6)
 
 
 @pytest.mark.parametrize("transistor", [np.zeros(63), np.full(64, np.nan), None])
 def test_agreement_refuses_short_or_missing_outputs(transistor):
     with pytest.raises((ValueError, TypeError)):
-        nestap.agreement(channel(), transistor)
+        nestap.agreement(channel(), transistor, gamma.mirrored(np.arange(64)))
+    with pytest.raises((ValueError, TypeError)):
+        nestap.agreement(channel(), gamma.target(np.arange(64)), transistor)
 
 
 def test_decision_sigma():
@@ -186,8 +223,10 @@ def test_mismatch_sigmas():
 
 def test_group_sigma_adds_in_quadrature():
     ones = np.ones(64)
-    groups = [nestap.Group("a", 3e-3, 0.0, ones, ones), nestap.Group("b", 1e-3, 0.01, 2 * ones, 0.2 * ones)]
+    groups = [nestap.Group("a", 3e-3, 0.0, ones, ones, ones, ones),
+              nestap.Group("b", 1e-3, 0.01, 2 * ones, 0.2 * ones, 3 * ones, 0.0 * ones)]
     assert nestap.group_sigma(groups) == pytest.approx(math.sqrt(9e-6 + 4e-6 + 4e-6))
+    assert nestap.group_sigma(groups, crossed=True) == pytest.approx(math.sqrt(9e-6 + 9e-6))
 
 
 def test_largest_in_either_order():
@@ -199,8 +238,8 @@ def test_largest_in_either_order():
         nestap.largest([1.0, np.nan])
 
 
-def spread(groups=(), comparator=0.0, trial=0.0, unit=0.0):
-    return nestap.Spread(list(groups), 0.0, 40e-6, comparator, trial, unit)
+def spread(groups=(), comparator=0.0, trial=0.0, unit=0.0, comparator_p=0.0, trial_p=0.0):
+    return nestap.Spread(list(groups), 0.0, 40e-6, comparator, trial, unit, comparator_p, trial_p)
 
 
 def test_yield_of_a_perfect_channel_and_one_beyond_the_range():
@@ -212,6 +251,14 @@ def test_yield_of_a_perfect_channel_and_one_beyond_the_range():
     assert rows[0]["trim_code"] == 31 and rows[0]["offset"] == pytest.approx(-14.5e-3)
 
 
+@pytest.mark.parametrize("offset,offset_p", [(1e-3, -30e-3), (-30e-3, 1e-3)])
+def test_yield_needs_both_pairs_trimmed(offset, offset_p):
+    rows = nestap.yield_run(channel(offset=offset, offset_p=offset_p), spread(), samples=2)
+    assert nestap.yield_percent(rows) == 0.0
+    assert max(abs(rows[0]["offset"]), abs(rows[0]["offset_p"])) == pytest.approx(14.5e-3)
+    assert rows[0]["dc_residue"] > 7e-3
+
+
 @pytest.mark.parametrize("sign", [1, -1])
 def test_yield_worst_code_error_either_sign(sign):
     taps = gamma.target(np.arange(64)).copy()
@@ -221,18 +268,32 @@ def test_yield_worst_code_error_either_sign(sign):
     # a zero offset trims to 16, leaving half a step, so the step is kept tiny
     rows = nestap.yield_run(channel(step=1e-9, taps=taps), spread(), samples=2)
     assert rows[0]["worst_error_lsb"] == pytest.approx(0.4, abs=1e-6)
+    assert rows[0]["worst_mirrored_error_lsb"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_yield_worst_mirrored_error_either_sign(sign):
+    crossed = gamma.mirrored(np.arange(64)).copy()
+    lsb = gamma.local_lsb(np.arange(64))
+    crossed[5] += sign * 0.6 * lsb[5]
+    crossed[50] -= sign * 0.2 * lsb[50]
+    rows = nestap.yield_run(channel(step=1e-9, crossed_taps=crossed), spread(), samples=2)
+    assert rows[0]["worst_mirrored_error_lsb"] == pytest.approx(0.6, abs=1e-6)
+    assert nestap.yield_percent(rows) == 0.0
 
 
 def test_yield_limits_on_both_sides():
-    assert nestap.passes({"offset": 2e-3, "worst_error_lsb": 0.5})
-    assert not nestap.passes({"offset": -2.01e-3, "worst_error_lsb": 0.1})
-    assert not nestap.passes({"offset": 0.0, "worst_error_lsb": 0.51})
+    good = {"offset": 2e-3, "offset_p": -2e-3, "worst_error_lsb": 0.5, "worst_mirrored_error_lsb": 0.5}
+    assert nestap.passes(good)
+    for key, value in (("offset", -2.01e-3), ("offset_p", 2.01e-3), ("worst_error_lsb", 0.51),
+                       ("worst_mirrored_error_lsb", 0.51)):
+        assert not nestap.passes({**good, key: value})
     with pytest.raises(ValueError):
         nestap.yield_percent([])
 
 
 def pair(sigma=2e-3):
-    return nestap.Group("pair", sigma, 0.0, np.ones(64), np.zeros(64))
+    return nestap.Group("pair", sigma, 0.0, np.ones(64), np.zeros(64), np.ones(64), np.zeros(64))
 
 
 def test_yield_is_repeatable_and_spreads_with_sigma():
@@ -252,12 +313,15 @@ def test_yield_draws_noise_afresh_for_every_trial(monkeypatch):
         return nestap.search(lambda code: nestap.trial_volts(offset, step, code, 0.0, weights, half))
 
     monkeypatch.setattr(nestap, "trim_search", spy)
-    nestap.yield_run(channel(), spread(comparator=1e-3, trial=0.1e-3), samples=200)
+    nestap.yield_run(channel(), spread(comparator=1e-3, trial=0.1e-3, comparator_p=3e-3, trial_p=0.4e-3),
+                     samples=200)
     errors = np.array(seen)
-    assert errors.shape == (200, 5)
-    # the comparator offset is common to a sample's trials, the noise is not
-    assert np.std(errors.mean(axis=1)) == pytest.approx(1e-3, rel=0.15)
-    assert np.std(errors - errors.mean(axis=1, keepdims=True)) == pytest.approx(0.1e-3 * math.sqrt(0.8), rel=0.15)
+    assert errors.shape == (400, 5)
+    # a sample's n-pair search comes first; each comparator's offset is common to its search's trials,
+    # the noise is not
+    for search, comparator, trial in ((errors[0::2], 1e-3, 0.1e-3), (errors[1::2], 3e-3, 0.4e-3)):
+        assert np.std(search.mean(axis=1)) == pytest.approx(comparator, rel=0.15)
+        assert np.std(search - search.mean(axis=1, keepdims=True)) == pytest.approx(trial * math.sqrt(0.8), rel=0.15)
 
 
 def test_trial_noise_spreads_the_trimmed_offset():
@@ -337,9 +401,9 @@ def test_window_rms_has_the_noise_bandwidth_of_its_window():
     # 1 / (2 t) is 100 kHz for 5 us
     assert nestap.window_rms(frequency, density, 5e-6, start=1.0) == pytest.approx(50e-9 * math.sqrt(1e5), rel=0.01)
     assert nestap.window_rms(frequency, density, 20e-6, start=1.0) == pytest.approx(50e-9 * math.sqrt(2.5e4), rel=0.01)
-    # noise slower than a calibration is left to the trim: the lobe below 17.9 kHz is nearly flat
+    # noise slower than a calibration is left to the trim: the lobe below 16.1 kHz is nearly flat
     slow = nestap.window_rms(frequency, density)
-    assert slow == pytest.approx(50e-9 * math.sqrt(1e5 - 1 / 56e-6), rel=0.02)
+    assert slow == pytest.approx(50e-9 * math.sqrt(2.5e5 - 1 / 62e-6), rel=0.02)
     with pytest.raises(ValueError):
         nestap.window_rms(*white(50e-9, 1.0, 1e6))
 
@@ -539,7 +603,7 @@ def test_noise_figures_of_white_spectra():
     assert found["preamp_gain"] == pytest.approx(10.0)
     assert found["buffer_density"] == pytest.approx(60e-9)
     assert found["buffer"] == pytest.approx(nestap.window_rms(buffer["frequency"], buffer["inoise_spectrum"]))
-    assert found["buffer"] == pytest.approx(60e-9 * math.sqrt(1e5 - 1 / 56e-6), rel=0.02)
+    assert found["buffer"] == pytest.approx(60e-9 * math.sqrt(2.5e5 - 1 / 62e-6), rel=0.02)
     assert found["comparator"] == pytest.approx(1e-7 * math.sqrt(1e7), rel=1e-3)
     assert found["output"] == pytest.approx(10e-9 * math.sqrt(1e8), rel=1e-3)
     assert found["trial"] == pytest.approx(math.hypot(found["buffer"], found["comparator"] / 40.0))
@@ -603,8 +667,11 @@ def test_block_weights_follow_the_levels_to_the_taps():
         columns[f"gm_buf_x{index}"] = np.array(gm)
         columns[f"ids_buf_x{index}"] = np.array([1e-7, 1e-7])
     coefficients = {"sg13g2_hv_nmos_delvto_mm": 0.007, "sg13g2_hv_nmos_factuo_mm": 0.005, **COEFFICIENTS}
-    groups = module.weights(columns, devices, area, coefficients, [1.0, 2.0], np.linspace(0.5, 2.5, 64))
+    taps = np.linspace(0.5, 2.5, 64)
+    groups = module.weights(columns, devices, area, coefficients, [1.0, 2.0], taps, 3.0 - taps)
     by_name = {group.name: group for group in groups}
+    assert by_name["n_pair_a"].crossed_gm_weight[0] == pytest.approx(1.0)
+    assert by_name["p_pair_b"].crossed_gm_weight[-1] == pytest.approx(1.0)
     assert by_name["n_pair_a"].gm_weight[0] == pytest.approx(0.0)
     assert by_name["n_pair_a"].gm_weight[-1] == pytest.approx(1.0)
     assert by_name["p_pair_b"].gm_weight[0] == pytest.approx(1.0)
@@ -612,7 +679,7 @@ def test_block_weights_follow_the_levels_to_the_taps():
     assert by_name["n_pair_a"].vt_sigma == pytest.approx(0.007 / math.sqrt(54))
     del columns["gm_buf_x0"]
     with pytest.raises(module.DataError):
-        module.weights(columns, devices, area, coefficients, [1.0, 2.0], np.linspace(0.5, 2.5, 64))
+        module.weights(columns, devices, area, coefficients, [1.0, 2.0], taps, 3.0 - taps)
 
 
 DRAWN_PREAMP = """.subckt preamp INP INN OUTP OUTN EN ENB IB AVDD VSS
