@@ -10,19 +10,20 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from channel_dc import dc_channel, echoed, environment, preamble, run, sweep, trim_sources  # noqa: E402
+from channel_dc import dc_channel, echoed, environment, preamble, run, table, trim_sources  # noqa: E402
 from measure import figures, gamma  # noqa: E402
 from measure.wave import DataError, column, print_figure, read  # noqa: E402
 from model import nestap  # noqa: E402
 
-CELLS = ["inv_hv", "tgate", "nand3_hv", "xor2_hv", "rstring", "bias", "buffer", "trimdac", "preamp", "strongarm"]
+CELLS = ["inv_hv", "tgate", "nand3_hv", "xor2_hv", "rstring", "refswap", "bias", "buffer", "trimdac", "preamp",
+         "strongarm", "preamp_p", "strongarm_p"]
 SAMPLES = 2000
 SEED = 20261224
 DRIFT_TEMPS = (-30, 80)
 DRIFT_OFFSET = 10e-3
 
-# buffer input levels: two where the p-pair conducts alone, one at the hand-over, three on the n-pair
-LEVELS = (0.3, 0.9, 1.3, 1.7, 2.2, 2.7)
+# buffer input levels: three where the p-pair conducts alone, one at the hand-over, three on the n-pair
+LEVELS = (0.3, 0.58, 0.9, 1.3, 1.7, 2.2, 2.7)
 
 # noise sweeps: points a decade, first and last frequency
 NOISE_SWEEP = (20, 10.0, 1e9)
@@ -46,6 +47,10 @@ PREAMP_GROUPS = {
     "pair_a": (NMOS, "INP", {"OUTN", "TAIL"}),
     "pair_b": (NMOS, "INN", {"OUTP", "TAIL"}),
 }
+PREAMP_P_GROUPS = {
+    "pair_a": (PMOS, "INP", {"OUTN", "TAIL"}),
+    "pair_b": (PMOS, "INN", {"OUTP", "TAIL"}),
+}
 TRIM_GROUPS = {f"unit_{bit}": (PMOS, "VBP", {f"D{bit}", "AVDD"}) for bit in range(nestap.TRIM_BITS)}
 TRIM_GROUPS["half"] = (PMOS, "VBP", {"DH", "AVDD"})
 TRIM_UNITS = {**{f"unit_{bit}": 1 << bit for bit in range(nestap.TRIM_BITS)}, "half": 1}
@@ -57,6 +62,21 @@ LATCH_GROUPS = {
     "cross_nb": (NMOS, "XN", {"XP", "DN"}),
     "cross_pa": (PMOS, "XP", {"XN", "AVDD"}),
     "cross_pb": (PMOS, "XN", {"XP", "AVDD"}),
+}
+
+LATCH_P_GROUPS = {
+    "pair_a": (PMOS, "INP", {"DP", "TAIL"}),
+    "pair_b": (PMOS, "INN", {"DN", "TAIL"}),
+    "cross_na": (NMOS, "XP", {"XN", "VSS"}),
+    "cross_nb": (NMOS, "XN", {"XP", "VSS"}),
+    "cross_pa": (PMOS, "XP", {"XN", "DP"}),
+    "cross_pb": (PMOS, "XN", {"XP", "DN"}),
+}
+
+# each comparator: its cells, groups, the rail its loads hang from and the clock level that resets its latch
+COMPARATORS = {
+    "n": ("preamp", "strongarm", PREAMP_GROUPS, LATCH_GROUPS, "AVDD", "0"),
+    "p": ("preamp_p", "strongarm_p", PREAMP_P_GROUPS, LATCH_P_GROUPS, "VSS", "avdd"),
 }
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -199,19 +219,25 @@ def prints(names):
     return [f"print {name}" for name in names]
 
 
-def string_run(folder):
+def string_run(folder, crossed=False):
+    """The string's taps through the crossbar, from the 50 Ohm reference sources."""
     names = [f"tap_{code}" for code in range(gamma.CODES)]
+    high, low = ("{vdd}", "0") if crossed else ("0", "{vdd}")
+    name = "string_crossed" if crossed else "string"
     deck = preamble("nestap model: string taps", levels=[]) + supplies() + [
         "vrefh refh_src 0 2.7",
-        "rrefh refh_src t63 50",
+        "rrefh refh_src vrefh 50",
         "vrefl refl_src 0 0.3",
-        "rrefl refl_src t0 50",
+        "rrefl refl_src vrefl 50",
+        f"vcross cross 0 {high}",
+        f"vcrossb crossb 0 {low}",
+        "xswap vrefh vrefl t0 t63 cross crossb avdd 0 refswap",
         "xstring " + " ".join(f"t{code}" for code in range(gamma.CODES)) + " 0 rstring",
     ]
     deck += control("op", *[f"let tap_{code} = v(t{code})" for code in range(gamma.CODES)],
                     "let string_current = -i(vrefh)", *prints(names + ["string_current"]))
-    run(deck, "string", folder)
-    values = echoed((folder / "string.log").read_text(), names + ["string_current"])
+    run(deck, name, folder)
+    values = echoed((folder / f"{name}.log").read_text(), names + ["string_current"])
     return np.array([values[name] for name in names]), values["string_current"]
 
 
@@ -294,7 +320,7 @@ def noise_line(node, source):
     return f"noise {node} {source} dec {points} {start:g} {stop:g}"
 
 
-def loop_run(folder, vp):
+def loop_run(folder, vp, name="loop"):
     """Loop gain with 30 pF, and the buffer's input-referred noise with the loop open at AC."""
     deck = preamble("nestap model: buffer loop gain with 30 pF", levels=[]) + supplies()
     deck += [f"vvp vp 0 {vp:.9g}"] + block("", nestap.TRIM_MID, "vp", vn="vn") + [
@@ -305,52 +331,54 @@ def loop_run(folder, vp):
         "cbrk vn inj 1",
         "vinj inj 0 dc 0 ac 1",
     ]
-    deck += control("ac dec 20 1 100meg", "let loop = -v(out)/v(vn)", "wrdata loop.dat loop",
-                    noise_line("v(out)", "vinj"), "setplot noise1", "wrdata buffer_noise.dat inoise_spectrum")
-    run(deck, "loop", folder)
-    columns = read(folder / "loop.dat", complex_columns=True)
+    deck += control("ac dec 20 1 100meg", "let loop = -v(out)/v(vn)", f"wrdata {name}.dat loop",
+                    noise_line("v(out)", "vinj"), "setplot noise1", f"wrdata {name}_noise.dat inoise_spectrum")
+    run(deck, name, folder)
+    columns = read(folder / f"{name}.dat", complex_columns=True)
     loop = figures.loop_figures(np.real(column(columns, "frequency")), column(columns, "loop"))
-    return loop, read(folder / "buffer_noise.dat")
+    return loop, read(folder / f"{name}_noise.dat")
 
 
-def output_noise_run(folder, vp):
+def output_noise_run(folder, vp, name="output_noise"):
     deck = preamble("nestap model: output noise in unity gain with 30 pF", levels=[]) + supplies()
     deck += [f"vvp vp 0 dc {vp:.9g} ac 1"] + block("", nestap.TRIM_MID, "vp") + ["cload out 0 30p"]
-    deck += control(noise_line("v(out)", "vvp"), "setplot noise1", "wrdata output_noise.dat onoise_spectrum")
-    run(deck, "output_noise", folder)
-    return read(folder / "output_noise.dat")
+    deck += control(noise_line("v(out)", "vvp"), "setplot noise1", f"wrdata {name}.dat onoise_spectrum")
+    run(deck, name, folder)
+    return read(folder / f"{name}.dat")
 
 
-def preamp_noise_run(folder, vp):
+def preamp_noise_run(folder, vp, comparator="n"):
+    preamp, latch, _, _, _, reset = COMPARATORS[comparator]
+    name = f"{preamp}_noise"
     deck = preamble("nestap model: preamp noise into the latch", levels=[]) + supplies() + [
         f"vinp inp 0 dc {vp:.9g} ac 1",
         f"vinn inn 0 {vp:.9g}",
         "xbias avdd 0 ipre vbp vbn vbpc vbnc vref bias",
-        "xpre inp inn outp outn avdd 0 ipre avdd 0 preamp",
+        f"xpre inp inn outp outn avdd 0 ipre avdd 0 {preamp}",
         "* latch held in reset, its input pair loads the preamp",
-        "xlatch outp outn 0 q qb avdd 0 strongarm",
+        f"xlatch outp outn {reset} q qb avdd 0 {latch}",
     ]
     deck += control(noise_line("v(outp,outn)", "vinp"), "setplot noise1",
-                    "wrdata preamp_noise.dat inoise_spectrum onoise_spectrum")
-    run(deck, "preamp_noise", folder)
-    return read(folder / "preamp_noise.dat")
+                    f"wrdata {name}.dat inoise_spectrum onoise_spectrum")
+    run(deck, name, folder)
+    return read(folder / f"{name}.dat")
 
 
-def preamp_loads(cells):
-    """Each load resistor as the chain of rppd segments from AVDD to its output, in order.
+def preamp_loads(cells, preamp="preamp", rail="AVDD"):
+    """Each load resistor as the chain of rppd segments from its rail to its output, in order.
 
     A drawn load is a series of segments joined through nets that touch no other device, and a
     schematic one is a chain of one.
     """
-    resistors = [(nodes[:2], params) for _, model, nodes, params in instances(cells["preamp"])
+    resistors = [(nodes[:2], params) for _, model, nodes, params in instances(cells[preamp])
                  if model == "rppd" and nodes[0] != nodes[1]]
     touches = {}
-    for _, model, nodes, _ in instances(cells["preamp"]):
+    for _, model, nodes, _ in instances(cells[preamp]):
         for node in set(nodes[:2] if model == "rppd" else nodes):
             touches[node] = touches.get(node, 0) + 1
     chains = {}
-    for start in [index for index, (ends, _) in enumerate(resistors) if "AVDD" in ends]:
-        chain, index, node = [], start, "AVDD"
+    for start in [index for index, (ends, _) in enumerate(resistors) if rail in ends]:
+        chain, index, node = [], start, rail
         while True:
             ends, params = resistors[index]
             chain.append(params)
@@ -363,7 +391,7 @@ def preamp_loads(cells):
     loads = []
     for output in ("OUTN", "OUTP"):
         if len(chains.get(output, [])) != 1:
-            raise DataError(f"the preamp's load to {output} is no single chain of resistors from AVDD")
+            raise DataError(f"the {preamp}'s load to {output} is no single chain of resistors from {rail}")
         loads.append(chains[output][0])
     return loads
 
@@ -429,11 +457,12 @@ def noise_figures(buffer, output, preamp, gain):
     }
 
 
-def comparator_op(folder, vp, cells, coefficients):
+def comparator_op(folder, vp, cells, coefficients, comparator="n"):
     """Preamp gain and the input-referred sigma of preamp and latch."""
-    pre_devices, pre_area = classify(cells["preamp"], PREAMP_GROUPS)
-    latch_devices, latch_area = classify(cells["strongarm"], LATCH_GROUPS)
-    loads = preamp_loads(cells)
+    preamp, latch, preamp_groups, latch_groups, rail, _ = COMPARATORS[comparator]
+    pre_devices, pre_area = classify(cells[preamp], preamp_groups)
+    latch_devices, latch_area = classify(cells[latch], latch_groups)
+    loads = preamp_loads(cells, preamp, rail)
 
     deck = preamble("nestap model: preamp operating point", levels=[]) + supplies()
     for suffix, split in (("0", 0.0), ("p", 0.5e-3), ("n", -0.5e-3)):
@@ -441,7 +470,7 @@ def comparator_op(folder, vp, cells, coefficients):
             f"vinp{suffix} inp{suffix} 0 {vp + split / 2:.9g}",
             f"vinn{suffix} inn{suffix} 0 {vp - split / 2:.9g}",
             f"xbias{suffix} avdd 0 ipre{suffix} vbp{suffix} vbn{suffix} vbpc{suffix} vbnc{suffix} vref{suffix} bias",
-            f"xpre{suffix} inp{suffix} inn{suffix} outp{suffix} outn{suffix} avdd 0 ipre{suffix} avdd 0 preamp",
+            f"xpre{suffix} inp{suffix} inn{suffix} outp{suffix} outn{suffix} avdd 0 ipre{suffix} avdd 0 {preamp}",
         ]
     lets, names = [], []
     for members in pre_devices.values():
@@ -453,8 +482,8 @@ def comparator_op(folder, vp, cells, coefficients):
     lets.append("let preamp_gain = (v(outpp) - v(outnp) - v(outpn) + v(outnn)) / 1e-3")
     names.append("preamp_gain")
     deck += control("op", *lets, *prints(names))
-    run(deck, "preamp", folder)
-    values = echoed((folder / "preamp.log").read_text(), names)
+    run(deck, preamp, folder)
+    values = echoed((folder / f"{preamp}.log").read_text(), names)
 
     def total(group, value):
         return sum(values[f"{value}_{device.lower()}"] for device, _, _ in pre_devices[group])
@@ -462,28 +491,28 @@ def comparator_op(folder, vp, cells, coefficients):
     gm_pair = (total("pair_a", "gm") + total("pair_b", "gm")) / 2
     overdrive = (total("pair_a", "ids") + total("pair_b", "ids")) / 2 / gm_pair
     variance = 0.0
-    for group in PREAMP_GROUPS:
+    for group in preamp_groups:
         vt, beta = mos_pair(coefficients, pre_devices[group][0][1], pre_area[group])
         variance += vt ** 2 + (beta * overdrive) ** 2
     for chain in loads:
         variance += (chain_relative(coefficients, chain) * overdrive) ** 2
-    preamp = math.sqrt(variance)
+    preamp_sigma = math.sqrt(variance)
 
     # the regenerative pairs count at full weight at the latch input, an upper bound: their real
     # share depends on how far the input pair has moved before regeneration, which DC cannot give
-    latch = math.sqrt(sum(mos_pair(coefficients, latch_devices[group][0][1], latch_area[group])[0] ** 2
-                          for group in LATCH_GROUPS))
-    return values["preamp_gain"], preamp, latch
+    latch_sigma = math.sqrt(sum(mos_pair(coefficients, latch_devices[group][0][1], latch_area[group])[0] ** 2
+                                for group in latch_groups))
+    return abs(values["preamp_gain"]), preamp_sigma, latch_sigma
 
 
-def transistor_search(folder, levels):
-    """The calibration's decisions on DC operating points at code 48, half-step cell on."""
+def transistor_search(folder, levels, crossed=False):
+    """A search's decisions on DC operating points at code 48, half-step cell on."""
     trials = {}
 
     def trial(code):
-        name = f"search_{code}"
+        name = f"search_{'p' if crossed else 'n'}_{code}"
         deck = preamble(f"nestap model: trim trial {code:05b}", levels)
-        deck += dc_channel(code, f"vindex index 0 {nestap.CAL_CODE}", half=True)
+        deck += dc_channel(code, f"vindex index 0 {nestap.CAL_CODE}", half=True, crossed=crossed)
         deck += ["op", "let trial = v(out) - v(vp)", "print trial", ".endc"]
         run(deck, name, folder)
         trials[code] = echoed((folder / f"{name}.log").read_text(), ["trial"])["trial"]
@@ -516,6 +545,26 @@ def write_csv(path, header, rows):
         writer.writerows(rows)
 
 
+def spread_of_decisions(folder, comparator, vp, cells, coefficients):
+    """One search's loop at its input level, its comparator sigma over the integration gain there,
+    and its noise figures."""
+    suffix = "" if comparator == "n" else "_p"
+    loop, buffer_noise = loop_run(folder, vp, f"loop{suffix}")
+    gain = nestap.integration_gain(loop["ugf_mhz"] * 1e6)
+    preamp_gain, preamp_sigma, latch_sigma = comparator_op(folder, vp, cells, coefficients, comparator)
+    noise = noise_figures(buffer_noise, output_noise_run(folder, vp, f"output_noise{suffix}"),
+                          preamp_noise_run(folder, vp, comparator), gain)
+    return {
+        "gain": gain,
+        "preamp_gain": preamp_gain,
+        "preamp_sigma": preamp_sigma,
+        "latch_sigma": latch_sigma,
+        "sigma": nestap.decision_sigma(preamp_sigma, latch_sigma, preamp_gain, gain),
+        "noise": noise,
+        "loop": loop,
+    }
+
+
 def main():
     try:
         folder = Path(environment("SIGNOFF_DIR"))
@@ -528,29 +577,37 @@ def main():
 
         # model parameters from the blocks
         taps, current = string_run(folder)
-        tap = taps[nestap.CAL_CODE]
+        crossed_taps, _ = string_run(folder, crossed=True)
+        tap, crossed_tap = taps[nestap.CAL_CODE], crossed_taps[nestap.CAL_CODE]
         devices, area = classify(cells["buffer"], BUFFER_GROUPS)
         units, unit_area = classify(cells["trimdac"], TRIM_GROUPS)
         levels = np.array(LEVELS)
         columns = block_dc(folder, levels, devices, units)
-        loop, buffer_noise = loop_run(folder, tap)
+        search_n = spread_of_decisions(folder, "n", tap, cells, coefficients)
+        search_p = spread_of_decisions(folder, "p", crossed_tap, cells, coefficients)
+        loop = search_n["loop"]
         loop_gain = 10 ** (loop["dc_gain_db"] / 20)
         unity_hz = loop["ugf_mhz"] * 1e6
         offset, step = nestap.offset_and_step(column(columns, "out_lo"), column(columns, "out_hi"), levels, loop_gain)
-        channel = nestap.Channel(taps, nestap.Buffer(levels, offset, step, loop_gain), unity_hz)
+        channel = nestap.Channel(taps, nestap.Buffer(levels, offset, step, loop_gain), unity_hz, crossed_taps)
 
-        # transistors through the whole dac at their own trim
+        # transistors through the whole dac at their own trims
         trim, trials = transistor_search(folder, dac_levels)
-        measured = sweep(folder, trim, "transistor", dac_levels)
-        transistor = np.array([measured[code] for code in range(gamma.CODES)])
-        compared = nestap.agreement(channel, transistor)
-        model = channel.volts(compared["model_trim"])
-        write_csv(folder / "model_codes.csv", ["code", "tap_v", "model_v", "transistor_v"],
-                  [[code, f"{taps[code]:.9g}", f"{model[code]:.9g}", f"{transistor[code]:.9g}"]
+        trim_p, trials_p = transistor_search(folder, dac_levels, crossed=True)
+        transistor = table(folder, trim, trim_p, False, "transistor", dac_levels)
+        crossed_transistor = table(folder, trim, trim_p, True, "transistor_crossed", dac_levels)
+        compared = nestap.agreement(channel, transistor, crossed_transistor)
+        model_trims = (compared["model_trim"], compared["model_trim_p"])
+        model = channel.line_volts(model_trims)
+        crossed_model = channel.line_volts(model_trims, crossed=True)
+        write_csv(folder / "model_codes.csv",
+                  ["code", "tap_v", "model_v", "transistor_v", "crossed_tap_v", "crossed_model_v", "crossed_transistor_v"],
+                  [[code, f"{taps[code]:.9g}", f"{model[code]:.9g}", f"{transistor[code]:.9g}",
+                    f"{crossed_taps[code]:.9g}", f"{crossed_model[code]:.9g}", f"{crossed_transistor[code]:.9g}"]
                    for code in range(gamma.CODES)])
 
         # spread between channels and between trials
-        groups = weights(columns, devices, area, coefficients, levels, taps)
+        groups = weights(columns, devices, area, coefficients, levels, taps, crossed_taps)
         string_steps = [params for _, model_name, _, params in instances(cells["rstring"]) if model_name == "rppd"]
         if len(string_steps) != gamma.CODES - 1:
             raise DataError(f"the string holds {len(string_steps)} rppd steps, not {gamma.CODES - 1}")
@@ -562,19 +619,17 @@ def main():
         step_sigma = np.empty(gamma.CODES - 1)
         for lower, params in zip(order, string_steps):
             step_sigma[lower] = rppd_relative(coefficients, params)
-        gain = nestap.integration_gain(unity_hz)
-        preamp_gain, preamp_sigma, latch_sigma = comparator_op(folder, tap, cells, coefficients)
-        comparator_sigma = nestap.decision_sigma(preamp_sigma, latch_sigma, preamp_gain, gain)
-        noise = noise_figures(buffer_noise, output_noise_run(folder, tap), preamp_noise_run(folder, tap), gain)
         rppd_ratio = rppd_noise_ratio(*rppd_noise_run(folder, preamp_loads(cells)[0][0]))
         if abs(rppd_ratio - 1) > 0.1:
             raise DataError(f"an rppd load shows {rppd_ratio:.3g} times its thermal noise, so .noise cannot be trusted")
         unit, gm_over_id = unit_sigma(columns, units, unit_area, coefficients, levels, tap)
-        spread = nestap.Spread(groups, step_sigma, current, comparator_sigma, noise["trial"], unit)
+        spread = nestap.Spread(groups, step_sigma, current, search_n["sigma"], search_n["noise"]["trial"], unit,
+                               search_p["sigma"], search_p["noise"]["trial"])
         rows = nestap.yield_run(channel, spread, SAMPLES, SEED)
-        write_csv(folder / "yield.csv", ["sample", "offset_before_mv", "trim_code", "offset_mv", "worst_error_lsb"],
-                  [[index, f"{row['offset_before'] * 1e3:.6g}", row["trim_code"], f"{row['offset'] * 1e3:.6g}",
-                    f"{row['worst_error_lsb']:.6g}"] for index, row in enumerate(rows)])
+        yield_columns = ["offset_before", "offset_p_before", "trim_code", "trim_p_code", "offset", "offset_p",
+                         "worst_error_lsb", "worst_mirrored_error_lsb", "dc_residue"]
+        write_csv(folder / "yield.csv", ["sample"] + yield_columns,
+                  [[index] + [f"{row[key]:.6g}" for key in yield_columns] for index, row in enumerate(rows)])
         offset_sigma = nestap.group_sigma(groups)
 
         # trim drift; the offset is held over temperature and only the trim step moves
@@ -586,39 +641,56 @@ def main():
 
         print_figure("agreement_mv", compared["worst"] * 1e3)
         print_figure("agreement_code", compared["code"])
+        print_figure("agreement_crossed", int(compared["crossed"]))
+        print_figure("straight_agreement_mv", nestap.largest(compared["difference"])[1] * 1e3)
+        print_figure("crossed_agreement_mv", nestap.largest(compared["crossed_difference"])[1] * 1e3)
         print_figure("transistor_trim_code", trim)
-        print_figure("model_trim_code", compared["model_trim"])
-        print_figure("trim_difference", compared["model_trim"] - trim)
-        for code in sorted(trials, reverse=True):
-            print_figure(f"trial_{code}_mv", trials[code] * 1e3)
+        print_figure("transistor_trim_p_code", trim_p)
+        print_figure("model_trim_code", model_trims[0])
+        print_figure("model_trim_p_code", model_trims[1])
+        print_figure("trim_difference", nestap.trim_difference(model_trims, (trim, trim_p)))
+        for pair, found in (("", trials), ("p_", trials_p)):
+            for code in sorted(found, reverse=True):
+                print_figure(f"trial_{pair}{code}_mv", found[code] * 1e3)
         for level, level_offset, level_step in zip(LEVELS, offset, step):
             print_figure(f"level_{level * 1e3:.0f}_offset_mv", level_offset * 1e3)
             print_figure(f"level_{level * 1e3:.0f}_step_mv", level_step * 1e3)
         print_figure("offset_mv", channel.seen() * 1e3)
+        print_figure("offset_p_mv", channel.seen(crossed=True) * 1e3)
         print_figure("trim_step_mv", channel.step[nestap.CAL_CODE] * 1e3)
+        print_figure("trim_p_step_mv", channel.crossed_step[nestap.CAL_CODE] * 1e3)
         print_figure("trim_step_code_8_mv", channel.step[8] * 1e3)
         print_figure("loop_gain_db", loop["dc_gain_db"])
+        print_figure("loop_gain_p_db", search_p["loop"]["dc_gain_db"])
         print_figure("unity_mhz", loop["ugf_mhz"])
-        print_figure("integration_gain", gain)
+        print_figure("unity_p_mhz", search_p["loop"]["ugf_mhz"])
         print_figure("offset_sigma_mv", offset_sigma * 1e3)
+        print_figure("offset_p_sigma_mv", nestap.group_sigma(groups, crossed=True) * 1e3)
         print_figure("offset_sigma_code_8_mv", nestap.group_sigma(groups, 8) * 1e3)
-        print_figure("preamp_gain", preamp_gain)
-        print_figure("preamp_sigma_mv", preamp_sigma * 1e3)
-        print_figure("latch_sigma_mv", latch_sigma * 1e3)
-        print_figure("comparator_sigma_mv", math.hypot(preamp_sigma, latch_sigma / preamp_gain) * 1e3)
-        print_figure("decision_sigma_mv", comparator_sigma * 1e3)
-        print_figure("buffer_density_nv", noise["buffer_density"] * 1e9)
-        print_figure("buffer_noise_uv", noise["buffer"] * 1e6)
-        print_figure("comparator_noise_uv", noise["comparator"] * 1e6)
-        print_figure("decision_noise_uv", noise["trial"] * 1e6)
-        print_figure("output_noise_uv", noise["output"] * 1e6)
+        for pair, search in (("", search_n), ("p_", search_p)):
+            print_figure(f"integration_{pair}gain", search["gain"])
+            print_figure(f"preamp_{pair}gain", search["preamp_gain"])
+            print_figure(f"preamp_{pair}sigma_mv", search["preamp_sigma"] * 1e3)
+            print_figure(f"latch_{pair}sigma_mv", search["latch_sigma"] * 1e3)
+            print_figure(f"comparator_{pair}sigma_mv", math.hypot(
+                search["preamp_sigma"], search["latch_sigma"] / search["preamp_gain"]) * 1e3)
+            print_figure(f"decision_{pair}sigma_mv", search["sigma"] * 1e3)
+            print_figure(f"buffer_{pair}density_nv", search["noise"]["buffer_density"] * 1e9)
+            print_figure(f"buffer_{pair}noise_uv", search["noise"]["buffer"] * 1e6)
+            print_figure(f"comparator_{pair}noise_uv", search["noise"]["comparator"] * 1e6)
+            print_figure(f"decision_{pair}noise_uv", search["noise"]["trial"] * 1e6)
+            print_figure(f"output_{pair}noise_uv", search["noise"]["output"] * 1e6)
         print_figure("rppd_noise_ratio", rppd_ratio)
         print_figure("trim_unit_gm_over_id", gm_over_id)
         print_figure("trim_unit_sigma_percent", unit * 100)
         print_figure("yield_percent", nestap.yield_percent(rows))
         for figure, key, scale in (("yield_worst_offset_mv", "offset", 1e3),
+                                   ("yield_worst_offset_p_mv", "offset_p", 1e3),
                                    ("yield_worst_error_lsb", "worst_error_lsb", 1),
-                                   ("yield_worst_offset_before_mv", "offset_before", 1e3)):
+                                   ("yield_worst_mirrored_error_lsb", "worst_mirrored_error_lsb", 1),
+                                   ("yield_worst_dc_residue_mv", "dc_residue", 1e3),
+                                   ("yield_worst_offset_before_mv", "offset_before", 1e3),
+                                   ("yield_worst_offset_p_before_mv", "offset_p_before", 1e3)):
             print_figure(figure, nestap.largest([row[key] for row in rows])[1] * scale)
         print_figure("trim_step_cold_mv", cold[1] * 1e3)
         print_figure("trim_step_hot_mv", hot[1] * 1e3)
