@@ -13,6 +13,7 @@ nestap crossbar, dac and buffer: full-scale code steps and polarity flips into 3
 .include ../build/netlist/buffer.spice
 .include ../build/netlist/trimdac.spice
 .include ../build/netlist/preamp.spice
+.include ../build/netlist/preamp_p.spice
 .include ../build/netlist/refswap.spice
 .include ../spice/decoder3to8.sp
 .include ../spice/tap_array.sp
@@ -35,13 +36,14 @@ rcrossb crossb_src crossb 1k
 xswap vrefh vrefl str0 str63 cross crossb avdd 0 refswap
 xdac code code code code code code str63 str0 vp avdd 0 dac
 
-* trim at mid-scale, half-step off, feedback closed, preamp off as after calibration
+* trim at mid-scale, half-step off, feedback closed, preamps off as after calibration
 xbias avdd 0 ipre vbp vbn vbpc vbnc vref bias
 xtrim 0 0 0 0 avdd avdd avdd avdd avdd 0 0 avdd vbp avdd 0 suma sumb trimdac
 xbuf vp vn avdd 0 vbp vbpc vbnc vref out suma sumb buffer
 xfb out vn avdd 0 avdd 0 tgate
 xfbo vp vn 0 avdd avdd 0 tgate
 xpre out vp prep pren 0 avdd ipre avdd 0 preamp
+xpre_p out vp ppp ppn 0 avdd ipre avdd 0 preamp_p
 cw_vp vp 0 20f
 cw_vn vn 0 10f
 cw_out out 0 20f

@@ -9,10 +9,12 @@ buffer loop gain over the input common-mode range
 .include ../build/netlist/buffer.spice
 .include ../build/netlist/tgate.spice
 .include ../build/netlist/preamp.spice
+.include ../build/netlist/preamp_p.spice
 
 vsup avdd 0 {vdd}
 xbias avdd 0 ipre vbp vbn vbpc vbnc vref bias
 xpre out vp prep pren 0 avdd ipre avdd 0 preamp
+xpre_p out vp ppp ppn 0 avdd ipre avdd 0 preamp_p
 
 * trim code 16, half off
 xtrim 0 0 0 0 avdd avdd avdd avdd avdd 0 0 avdd vbp avdd 0 suma sumb trimdac
