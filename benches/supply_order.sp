@@ -20,6 +20,9 @@ nestap channel: DVDD first, AVDD over 1 ms, calibration from AVDD valid
 .include ../build/netlist/trimdac.spice
 .include ../build/netlist/preamp.spice
 .include ../build/netlist/strongarm.spice
+.include ../build/netlist/refswap.spice
+.include ../build/netlist/preamp_p.spice
+.include ../build/netlist/strongarm_p.spice
 .include ../spice/decoder3to8.sp
 .include ../spice/tap_array.sp
 .include ../spice/dac.sp
@@ -44,7 +47,9 @@ vclk clk_src 0 pulse(0 {vddd} 0.5u 5n 5n 0.495u 1u)
 rclk clk_src clk 100
 cclk clk 0 50f
 
-* display code 48 throughout
+* display code 48 throughout; POL rises 6 us after calibration ends
+vpol pol_src 0 pwl(0 0 {reset_time + 68u} 0 {reset_time + 68.005u} {vddd})
+rpol pol_src pol 1k
 vd0 d0 0 0
 vd1 d1 0 0
 vd2 d2 0 0
@@ -52,10 +57,10 @@ vd3 d3 0 0
 vd4 d4 0 {vddd}
 vd5 d5 0 {vddd}
 
-xlogic clk rst_n d0 d1 d2 d3 d4 d5 cmp code0 code1 code2 code3 code4 code5
-+ trim0 trim1 trim2 trim3 trim4 cal fb_open cmp_clk cal_done nestap_logic
-xch code0 code1 code2 code3 code4 code5 trim0 trim1 trim2 trim3 trim4 cal fb_open cmp_clk cmp
-+ vrefh vrefl out avdd dvdd 0 channel
+xlogic clk rst_n d0 d1 d2 d3 d4 d5 pol cmp cmp_p code0 code1 code2 code3 code4 code5
++ trim0 trim1 trim2 trim3 trim4 cal cal_n cal_p fb_open cmp_clk cross cal_done nestap_logic
+xch code0 code1 code2 code3 code4 code5 trim0 trim1 trim2 trim3 trim4 cal cal_n cal_p fb_open cmp_clk cross
++ cmp cmp_p vrefh vrefl out avdd dvdd 0 channel
 
 * panel column
 cpanel out 0 30p
@@ -73,9 +78,9 @@ end
 shell ln -sf $ROOT/build/rtl/nestap_cal.vvp nestap_cal.vvp
 * 1 TOhm from every node to ground lets the supply ramp converge at every sample
 option method=gear reltol=1e-4 numdgt=7 rshunt=1e12
-save v(out) v(xch.vp) v(clk) v(rst_n) v(cal_done) v(avdd) v(dvdd) v(xch.fba)
+save v(out) v(xch.vp) v(clk) v(rst_n) v(cal_done) v(avdd) v(dvdd) v(xch.fba) v(xch.crossa) v(pol)
 + v(xch.ta0) v(xch.ta1) v(xch.ta2) v(xch.ta3) v(xch.ta4)
-* the stop time covers AVDD valid plus 66 clocks at 3.0 V, the latest of the corners
+* the stop time covers AVDD valid plus 80 clocks at 3.0 V, the latest of the corners
 tran 10n 1.1m 0 100n
 let vdd = v(avdd)
 let vddd = v(dvdd)
@@ -85,11 +90,13 @@ let clk = v(clk)
 let rst_n = v(rst_n)
 let cal_done = v(cal_done)
 let fb_open = v(xch.fba)
+let cross = v(xch.crossa)
+let pol = v(pol)
 let trim0 = v(xch.ta0)
 let trim1 = v(xch.ta1)
 let trim2 = v(xch.ta2)
 let trim3 = v(xch.ta3)
 let trim4 = v(xch.ta4)
-wrdata supply_order.dat out vp clk rst_n cal_done fb_open trim0 trim1 trim2 trim3 trim4 vdd vddd
+wrdata supply_order.dat out vp clk rst_n cal_done fb_open cross pol trim0 trim1 trim2 trim3 trim4 vdd vddd
 .endc
 .end
