@@ -81,7 +81,7 @@ option method=gear reltol=1e-4 numdgt=7 rshunt=1e12
 save v(out) v(xch.vp) v(clk) v(rst_n) v(cal_done) v(avdd) v(dvdd) v(xch.fba) v(xch.crossa) v(pol)
 + v(xch.ta0) v(xch.ta1) v(xch.ta2) v(xch.ta3) v(xch.ta4)
 * the stop time covers AVDD valid plus 80 clocks at 3.0 V, the latest of the corners
-tran 10n 1.1m 0 100n
+tran 10n 1.11m 0 100n
 let vdd = v(avdd)
 let vddd = v(dvdd)
 let out = v(out)
