@@ -58,6 +58,10 @@ def main():
         errors = gamma.error_lsb(codes, straight)
         mirrored = gamma.error_lsb(codes, crossed, crossed=True)
         residue = gamma.residue(straight, crossed)
+        with open(folder / "codes.csv", "w") as handle:
+            handle.write("code,straight_v,crossed_v\n")
+            for code in codes:
+                handle.write(f"{code},{straight[code]:.9g},{crossed[code]:.9g}\n")
         for code in codes:
             print_figure(f"code_{code}_error_lsb", float(errors[code]))
             print_figure(f"code_{code}_mirrored_error_lsb", float(mirrored[code]))

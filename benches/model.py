@@ -626,10 +626,14 @@ def main():
         spread = nestap.Spread(groups, step_sigma, current, search_n["sigma"], search_n["noise"]["trial"], unit,
                                search_p["sigma"], search_p["noise"]["trial"])
         rows = nestap.yield_run(channel, spread, SAMPLES, SEED)
-        yield_columns = ["offset_before", "offset_p_before", "trim_code", "trim_p_code", "offset", "offset_p",
-                         "worst_error_lsb", "worst_mirrored_error_lsb", "dc_residue"]
-        write_csv(folder / "yield.csv", ["sample"] + yield_columns,
-                  [[index] + [f"{row[key]:.6g}" for key in yield_columns] for index, row in enumerate(rows)])
+        # volts in millivolts, codes and errors as they are
+        yield_columns = [("offset_before", 1e3), ("offset_p_before", 1e3), ("trim_code", 1), ("trim_p_code", 1),
+                         ("offset", 1e3), ("offset_p", 1e3), ("worst_error_lsb", 1), ("worst_mirrored_error_lsb", 1),
+                         ("dc_residue", 1e3)]
+        header = [key + ("_mv" if scale == 1e3 else "") for key, scale in yield_columns]
+        write_csv(folder / "yield.csv", ["sample"] + header,
+                  [[index] + [f"{row[key] * scale:.6g}" for key, scale in yield_columns]
+                   for index, row in enumerate(rows)])
         offset_sigma = nestap.group_sigma(groups)
 
         # trim drift; the offset is held over temperature and only the trim step moves

@@ -20,7 +20,9 @@ ERROR_LIMIT_LSB = 0.5
 SETTLE_BAND = 5e-3
 OFFSET_LIMIT_MV = 2.0
 YIELD_SAMPLES = 2000
-YIELD_HEADER = ["sample", "offset_before_mv", "trim_code", "offset_mv", "worst_error_lsb"]
+YIELD_HEADER = ["sample", "offset_before_mv", "offset_p_before_mv", "trim_code", "trim_p_code", "offset_mv",
+                "offset_p_mv", "worst_error_lsb", "worst_mirrored_error_lsb", "dc_residue_mv"]
+CODES_HEADER = ["code", "straight_v", "crossed_v"]
 
 CORNER_COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ss_cold": "tab:purple", "ff_cold": "tab:green"}
 
@@ -72,29 +74,21 @@ def worst_settling(values):
     return where, value
 
 
-def sweep_volts(folder):
-    """Output voltage of each code at the found trim, from the sweep and any operating points after it."""
-    volts = {}
-    sweep = folder / "sweep.dat"
-    columns = read(sweep)
-    for index, value in zip(column(columns, "v-sweep"), column(columns, "out")):
-        volts[int(round(index))] = float(value)
-
-    # codes bench fills codes where the sweep stopped from operating points, echoed into these logs
-    for log in sorted(folder.glob("points*.log")):
-        text = log.read_text()
-        for match in re.finditer(r"^code_(\d+)_volts = (\S+)$", text, re.M):
-            code = int(match.group(1))
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                continue
-            if code not in volts and np.isfinite(value):
-                volts[code] = value
-    missing = [code for code in range(gamma.CODES) if code not in volts]
-    if missing or len(volts) != gamma.CODES:
-        raise DataError(f"{folder}: no output voltage for codes {missing or sorted(set(volts) - set(range(gamma.CODES)))}")
-    return np.array([volts[code] for code in range(gamma.CODES)])
+def table_volts(folder):
+    """Output voltage of each code in both tables, straight and crossed, from the codes bench's codes.csv."""
+    path = folder / "codes.csv"
+    rows = read_csv(path)
+    if not rows or rows[0] != CODES_HEADER:
+        raise DataError(f"{path}: header is not {','.join(CODES_HEADER)}")
+    try:
+        data = np.array([[float(field) for field in fields] for fields in rows[1:]])
+    except ValueError as error:
+        raise DataError(f"{path}: unparsed line ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(CODES_HEADER) or not np.all(np.isfinite(data)):
+        raise DataError(f"{path}: rows do not match the {len(CODES_HEADER)} named columns")
+    if list(data[:, 0]) != list(range(gamma.CODES)):
+        raise DataError(f"{path}: the codes are not 0 to {gamma.CODES - 1} in order")
+    return data[:, 1], data[:, 2]
 
 
 def loop_phase(loop):
@@ -156,7 +150,7 @@ def load(run, sample):
         raise DataError(f"{spec}: no such folder")
     data = {}
 
-    data["transfer"] = {folder.name: sweep_volts(folder) for folder in corner_folders(spec, "codes")}
+    data["transfer"] = {folder.name: table_volts(folder) for folder in corner_folders(spec, "codes")}
 
     corner, settle_us = worst_settling(read_values(spec / "values.csv"))
     columns = read(spec / "settling" / corner / "settling.dat")
@@ -166,6 +160,9 @@ def load(run, sample):
 
     columns = read(spec / "calibration" / sample / "calibration.dat")
     data["calibration"] = (sample, columns, figures.calibration(columns))
+
+    columns = read(spec / "function" / "tt" / "function.dat")
+    data["inversion"] = (columns, figures.function(columns))
 
     model = spec / "model"
     if not model.is_dir():
@@ -179,16 +176,19 @@ def load(run, sample):
 def plot_transfer(plt, volts):
     fig, (top, bottom) = plt.subplots(2, 1, sharex=True, gridspec_kw={"height_ratios": [2, 1]})
     codes = np.arange(gamma.CODES)
-    top.plot(codes, gamma.target(codes), color="black", linewidth=1, label="target")
-    for corner, values in volts.items():
-        top.plot(codes, values, ".", markersize=3, color=colour(corner), label=corner)
-        bottom.plot(codes, gamma.error_lsb(codes, values), ".-", markersize=3, linewidth=0.6,
+    top.plot(codes, gamma.target(codes), color="black", linewidth=1, label="V(k)")
+    top.plot(codes, gamma.mirrored(codes), color="black", linewidth=1, linestyle="--", label="3.0 V - V(k)")
+    for corner, (straight, crossed) in volts.items():
+        top.plot(codes, straight, ".", markersize=3, color=colour(corner), label=corner)
+        top.plot(codes, crossed, "x", markersize=3, color=colour(corner))
+        bottom.plot(codes, gamma.error_lsb(codes, straight), ".-", markersize=3, linewidth=0.6, color=colour(corner))
+        bottom.plot(codes, gamma.error_lsb(codes, crossed, crossed=True), "x--", markersize=3, linewidth=0.6,
                     color=colour(corner))
     for limit in (-ERROR_LIMIT_LSB, ERROR_LIMIT_LSB):
         bottom.axhline(limit, color="black", linestyle="--", linewidth=0.8)
     top.set_ylabel("OUT (V)")
-    top.set_title("Transfer after calibration")
-    top.legend(fontsize=7, ncol=5, loc="upper left")
+    top.set_title("Transfer after calibration, POL low (dots) and high (crosses)", fontsize=10)
+    top.legend(fontsize=7, ncol=6, loc="center left")
     bottom.set_ylabel("error (LSB)")
     bottom.set_xlabel("code")
     bottom.set_xlim(-1, gamma.CODES)
@@ -200,32 +200,60 @@ def plot_settling(plt, corner, settle_us, columns, result):
     time = column(columns, "time")
     out = column(columns, "out")
     vdd = column(columns, "vdd")[-1]
-    step = column(columns, "step")
-    edges = np.sort(np.concatenate((crossings(time, step, vdd / 2, True), crossings(time, step, vdd / 2, False))))
-    bounds = np.concatenate((edges, [time[-1]]))
+    edges = []
+    for name, kind in (("step", "code"), ("pol", "POL")):
+        signal = column(columns, name)
+        edges += [(when, kind) for when in crossings(time, signal, vdd / 2, True)]
+        edges += [(when, kind) for when in crossings(time, signal, vdd / 2, False)]
+    edges.sort()
+    bounds = [when for when, _ in edges] + [time[-1]]
 
     fig, (whole, detail) = plt.subplots(1, 2, gridspec_kw={"width_ratios": [3, 2]})
     whole.plot(time * 1e6, out, color="tab:blue", linewidth=1)
-    for start, end in zip(bounds[:-1], bounds[1:]):
+    for (start, kind), end in zip(edges, bounds[1:]):
         span = (time >= start) & (time <= end)
         t, v = time[span], out[span]
         final = v[-1]
         rising = final > v[0]
-        detail.plot((t - start) * 1e6, (v - final) * 1e3, linewidth=1,
-                    color="tab:red" if rising else "tab:green", label="rise" if rising else "fall")
+        detail.plot((t - start) * 1e6, (v - final) * 1e3, linewidth=1, linestyle="-" if kind == "code" else "--",
+                    color="tab:red" if rising else "tab:green", label=f"{kind} {'rise' if rising else 'fall'}")
     detail.axhspan(-SETTLE_BAND * 1e3, SETTLE_BAND * 1e3, color="tab:orange", alpha=0.4, linewidth=0,
                    label="5 mV band")
-    for name, style in (("settle_rise_us", "tab:red"), ("settle_fall_us", "tab:green")):
-        detail.axvline(result[name], color=style, linestyle=":", linewidth=0.8)
     whole.set_xlabel("time (us)")
     whole.set_ylabel("OUT (V)")
-    whole.set_title(f"Code 0 to 63 and back, 30 pF, {corner}", fontsize=10)
+    whole.set_title(f"Code 0 to 63 and back, then POL, 30 pF, {corner}", fontsize=9)
     detail.set_xlim(0, max(4.0, 1.5 * settle_us))
     detail.set_ylim(-25, 25)
     detail.set_xlabel("time after edge (us)")
     detail.set_ylabel("OUT - final (mV)")
-    detail.set_title(f"{result['settle_rise_us']:.2f} us up, {result['settle_fall_us']:.2f} us down", fontsize=9)
-    detail.legend(fontsize=7, loc="upper right")
+    detail.set_title(f"code {result['settle_us']:.2f} us, POL {result['settle_pol_us']:.2f} us", fontsize=9)
+    detail.legend(fontsize=6, loc="upper right")
+    return fig
+
+
+def plot_inversion(plt, columns, result):
+    time = column(columns, "time")
+    out = column(columns, "out")
+    vdd = column(columns, "vdd")[-1]
+    vddd = column(columns, "vddd")[-1]
+    done = crossings(time, column(columns, "cal_done"), vddd / 2)
+    if not len(done):
+        raise DataError("the line-inversion record never finishes calibration")
+    code = figures.bits(columns, "code", 6, vdd / 2)
+    crossed = column(columns, "cross") > vdd / 2
+    shown = time >= done[0] - 2e-6
+    fig, (upper, lower) = plt.subplots(2, 1, sharex=True, gridspec_kw={"height_ratios": [3, 1]})
+    upper.plot(time[shown] * 1e6, out[shown], color="tab:blue", linewidth=1, label="OUT")
+    upper.plot(time[shown] * 1e6, np.where(crossed, gamma.mirrored(code), gamma.target(code))[shown], color="black",
+               linewidth=0.6, linestyle="--", label="table of the line")
+    upper.set_ylabel("OUT (V)")
+    upper.set_title(f"Lines of alternate polarity at tt: worst {result['worst_error_lsb']:.2f} LSB", fontsize=10)
+    upper.legend(fontsize=7, loc="upper right")
+    lower.step(time[shown] * 1e6, crossed[shown].astype(int), where="post", color="tab:red", linewidth=1)
+    lower.set_yticks([0, 1])
+    lower.set_yticklabels(["low", "high"])
+    lower.set_ylabel("POL")
+    lower.set_xlabel("time (us)")
     return fig
 
 
@@ -266,8 +294,9 @@ def plot_calibration(plt, sample, columns, result):
     upper.set_ylabel("OUT - VP (mV)")
     corner, _, number = sample.rpartition("_sample_")
     name = f"{corner} sample {number}" if corner else sample
-    upper.set_title(f"Calibration of {name}: {result['offset_before_signed_mv']:.2f} mV before, "
-                    f"{result['offset_signed_mv']:.2f} mV after", fontsize=10)
+    upper.set_title(f"Calibration of {name}: n-pair {result['offset_before_signed_mv']:.2f} mV before, "
+                    f"{result['offset_signed_mv']:.2f} mV after; p-pair {result['offset_p_before_signed_mv']:.2f} mV "
+                    f"before, {result['offset_p_signed_mv']:.2f} mV after", fontsize=8)
     lower.step(time, trim_code(columns), where="post", color="tab:green", linewidth=1)
     lower.set_ylim(-1, 32)
     lower.set_yticks([0, 8, 16, 24, 31])
@@ -282,13 +311,17 @@ def plot_yield(plt, samples):
     for corner, data in samples.items():
         style = {"histtype": "step", "color": colour(corner), "linewidth": 1, "label": corner}
         before.hist(data["offset_before_mv"], bins=40, **style)
+        before.hist(data["offset_p_before_mv"], bins=40, **{**style, "linestyle": "--", "label": None})
         after.hist(data["offset_mv"], bins=40, **style)
-        good = (np.abs(data["offset_mv"]) <= OFFSET_LIMIT_MV) & (np.abs(data["worst_error_lsb"]) <= ERROR_LIMIT_LSB)
+        after.hist(data["offset_p_mv"], bins=40, **{**style, "linestyle": "--", "label": None})
+        good = ((np.abs(data["offset_mv"]) <= OFFSET_LIMIT_MV) & (np.abs(data["offset_p_mv"]) <= OFFSET_LIMIT_MV)
+                & (np.abs(data["worst_error_lsb"]) <= ERROR_LIMIT_LSB)
+                & (np.abs(data["worst_mirrored_error_lsb"]) <= ERROR_LIMIT_LSB))
         shares.append(f"{corner} {100 * np.mean(good):.1f}%")
     for limit in (-OFFSET_LIMIT_MV, OFFSET_LIMIT_MV):
         after.axvline(limit, color="black", linestyle="--", linewidth=0.8)
-    before.set_title("offset before calibration", fontsize=9)
-    after.set_title("offset after calibration", fontsize=9)
+    before.set_title("offset before calibration, n (solid) and p (dashed)", fontsize=8)
+    after.set_title("offset after calibration", fontsize=8)
     before.set_xlabel("offset (mV)")
     after.set_xlabel("offset (mV)")
     before.set_ylabel("samples")
@@ -336,6 +369,7 @@ def main(argv=None):
         ("settling.png", plot_settling, data["settling"]),
         ("loop.png", plot_loop, data["loop"]),
         ("calibration.png", plot_calibration, data["calibration"]),
+        ("inversion.png", plot_inversion, data["inversion"]),
         ("yield.png", plot_yield, (data["yield"],)),
     ]
     try:

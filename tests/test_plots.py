@@ -18,7 +18,7 @@ spec = importlib.util.spec_from_file_location("plots", ROOT / "doc" / "plots.py"
 plots = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(plots)
 
-PNGS = ["transfer.png", "settling.png", "loop.png", "calibration.png", "yield.png"]
+PNGS = ["transfer.png", "settling.png", "loop.png", "calibration.png", "inversion.png", "yield.png"]
 
 
 def write_values(path, settling):
@@ -29,11 +29,15 @@ def write_values(path, settling):
     return path
 
 
-def write_sweep(folder, codes=range(gamma.CODES), error=0.1):
+def write_codes(folder, codes=range(gamma.CODES), error=0.1, crossed_error=-0.2):
     folder.mkdir(parents=True, exist_ok=True)
     codes = np.array(list(codes))
-    volts = gamma.target(codes) + error * gamma.local_lsb(codes)
-    return signals.write(folder / "sweep.dat", {"v-sweep": codes.astype(float), "out": volts})
+    straight = gamma.target(codes) + error * gamma.local_lsb(codes)
+    crossed = gamma.mirrored(codes) + crossed_error * gamma.local_lsb(codes)
+    lines = ["code,straight_v,crossed_v"] + [f"{code},{a:.9g},{b:.9g}" for code, a, b in zip(codes, straight, crossed)]
+    path = folder / "codes.csv"
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
 def write_stability(folder, second_poles):
@@ -51,15 +55,18 @@ def write_run(root):
     spec.mkdir(parents=True)
     write_values(spec / "values.csv", {"tt": 2.1, "ss_cold": 2.7})
     for index, corner in enumerate(corners):
-        write_sweep(spec / "codes" / corner, error=0.1 * (index + 1))
+        write_codes(spec / "codes" / corner, error=0.1 * (index + 1))
         write_stability(spec / "stability" / corner, {"0.3": 4e6, "1.5": 3e6 + index * 1e6})
         (spec / "settling" / corner).mkdir(parents=True)
         signals.write(spec / "settling" / corner / "settling.dat", signals.step_record(1.5e6, 0.2e-6))
         (spec / "calibration" / f"{corner}_sample_2").mkdir(parents=True)
-        columns, _ = signals.calibration_record(4.2e-3, 1e-3)
+        columns, _, _ = signals.calibration_record(4.2e-3, 1e-3)
         signals.write(spec / "calibration" / f"{corner}_sample_2" / "calibration.dat", columns)
         (spec / "model" / corner).mkdir(parents=True)
         yield_case.write(spec / "model" / corner / "yield.csv", seed=index)
+    (spec / "function" / "tt").mkdir(parents=True)
+    lines = [(0, 0.1), (63, -0.2, True), (48, 0.05), (1, 0.1, True)]
+    signals.write(spec / "function" / "tt" / "function.dat", signals.function_record(lines))
     return root
 
 
@@ -94,22 +101,24 @@ def test_stability_file_without_common_mode_fails(tmp_path):
         plots.worst_stability(tmp_path)
 
 
-def test_sweep_reads_all_codes(tmp_path):
-    volts = plots.sweep_volts(write_sweep(tmp_path).parent)
-    assert len(volts) == gamma.CODES
-    assert gamma.error_lsb(np.arange(gamma.CODES), volts) == pytest.approx(np.full(gamma.CODES, 0.1))
+def test_tables_read_all_codes(tmp_path):
+    straight, crossed = plots.table_volts(write_codes(tmp_path).parent)
+    codes = np.arange(gamma.CODES)
+    assert gamma.error_lsb(codes, straight) == pytest.approx(np.full(gamma.CODES, 0.1), abs=1e-5)
+    assert gamma.error_lsb(codes, crossed, crossed=True) == pytest.approx(np.full(gamma.CODES, -0.2), abs=1e-5)
 
 
-def test_sweep_with_missing_code_fails(tmp_path):
-    write_sweep(tmp_path, codes=range(40))
+def test_tables_with_missing_code_fail(tmp_path):
+    write_codes(tmp_path, codes=range(40))
     with pytest.raises(DataError, match="codes"):
-        plots.sweep_volts(tmp_path)
+        plots.table_volts(tmp_path)
 
 
-def test_sweep_takes_codes_from_operating_points(tmp_path):
-    write_sweep(tmp_path, codes=range(62))
-    (tmp_path / "points0.log").write_text("code_62_volts = 2.68\ncode_63_volts = 2.70\n")
-    assert plots.sweep_volts(tmp_path)[-1] == pytest.approx(2.70)
+def test_garbled_tables_fail(tmp_path):
+    path = write_codes(tmp_path)
+    path.write_text(path.read_text().replace("\n5,", "\nfive,", 1))
+    with pytest.raises(DataError, match="unparsed"):
+        plots.table_volts(tmp_path)
 
 
 def test_garbled_values_fail(tmp_path):
@@ -134,7 +143,7 @@ def test_damaged_yield_fails(tmp_path, damage):
     elif damage == "short":
         lines = lines[:-1]
     else:
-        lines[5] = "4,1.2,x,0.3,0.1"
+        lines[5] = "4,1.2,0.3,x,16,0.3,0.1,0.1,0.1,0.2"
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(DataError):
         plots.read_yield(path)
@@ -149,7 +158,8 @@ def test_whole_run_writes_every_plot(tmp_path):
 
 
 @pytest.mark.parametrize("missing", ["spec/model/ss_cold/yield.csv", "spec/settling/ss_cold/settling.dat",
-                                     "spec/values.csv", "spec/calibration/tt_sample_2/calibration.dat"])
+                                     "spec/values.csv", "spec/calibration/tt_sample_2/calibration.dat",
+                                     "spec/function/tt/function.dat", "spec/codes/tt/codes.csv"])
 def test_missing_input_fails_without_plots(tmp_path, capsys, missing):
     run = write_run(tmp_path / "run")
     (run / missing).unlink()
