@@ -23,7 +23,7 @@ LAYOUT_GROUPS := core bias comparator switches
 LAYOUT_CELLS_core := buffer trimdac
 LAYOUT_CELLS_bias := bias
 LAYOUT_CELLS_comparator := preamp strongarm
-LAYOUT_CELLS_switches := tgate
+LAYOUT_CELLS_switches := tgate refswap
 LAYOUTS := $(foreach group,$(LAYOUT_GROUPS),$(LAYOUT_CELLS_$(group):%=build/layout/%.gds))
 
 layout: $(LAYOUTS)

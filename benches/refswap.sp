@@ -18,7 +18,7 @@ reference crossbar: on resistance, off leakage and break-before-make
 
 vavdd avdd 0 {vdd}
 
-* crossbar that flips: crossed at t_cross, straight again at t_straight
+* crossbar that flips, crossed at t_cross and straight again at t_straight
 vcross cross_src 0 pwl(0 0 {t_cross} 0 {t_cross + t_edge} {vdd} {t_straight} {vdd} {t_straight + t_edge} 0)
 vcrossb crossb_src 0 pwl(0 {vdd} {t_cross} {vdd} {t_cross + t_edge} 0 {t_straight} 0 {t_straight + t_edge} {vdd})
 rcross cross_src cross 'rselect'
@@ -67,9 +67,9 @@ rrefh_co refh_co vrefh_co 50
 rrefl_co refl_co vrefl_co 50
 xcrossed_open vrefh_co vrefl_co t0_co t63_co sel_high_co sel_low_co avdd 0 refswap
 
-* One finger of each switch, outside the cell, sets the gate voltage at
-* which a switch conducts: 1 uA through the whole switch with 0.1 V across,
-* with the switch's own source voltage and body.
+* One finger of each switch, outside the cell, gives the gate voltage at
+* which a switch conducts, taken as 1 uA through the whole switch with
+* 0.1 V across, at the switch's own source voltage and body.
 vgp_unit gp_unit 0 2.7
 vsp_unit sp_unit 0 2.7
 vdp_unit dp_unit 0 2.6

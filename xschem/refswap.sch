@@ -4,53 +4,53 @@ K {}
 V {}
 S {}
 E {}
-T {switches at min hv length; the pair at one end never conducts together} 0 -300 0 0 0.25 0.25 {}
-T {end T0 on CROSSB: each gate waits for the other switch's gate} 0 300 0 0 0.25 0.25 {}
-T {end T63 on CROSS, the same} 0 1300 0 0 0.25 0.25 {}
+T {switches at min hv length, never both on at one string end} 0 -300 0 0 0.25 0.25 {}
+T {end T0 follows CROSSB, each switch gate waiting for the other switch to turn off} 0 300 0 0 0.25 0.25 {}
+T {end T63 follows CROSS in the same way} 0 1300 0 0 0.25 0.25 {}
 T {400u, 22 ohm at ss_hot against 30} 140 -160 0 0 0.15 0.15 {}
 T {400u, 22 ohm at ss_hot against 30} 540 -160 0 0 0.15 0.15 {}
 T {96u, 22 ohm at ss_hot against 30} 940 -160 0 0 0.15 0.15 {}
 T {96u, 22 ohm at ss_hot against 30} 1340 -160 0 0 0.15 0.15 {}
 T {weak stack} 140 440 0 0 0.15 0.15 {}
 T {weak stack} 540 440 0 0 0.15 0.15 {}
-T {min hv} 940 440 0 0 0.15 0.15 {}
+T {select input} 940 440 0 0 0.15 0.15 {}
 T {strong, so the nand waits until the pmos switch is off} 1340 440 0 0 0.15 0.15 {}
-T {min hv} 1740 440 0 0 0.15 0.15 {}
+T {select input} 1740 440 0 0 0.15 0.15 {}
 T {strong, so the nor waits until the nmos switch is off} 2140 440 0 0 0.15 0.15 {}
 T {weak stack} 2540 440 0 0 0.15 0.15 {}
 T {weak stack} 2940 440 0 0 0.15 0.15 {}
-T {long, about 2 ns of dead time} 140 690 0 0 0.15 0.15 {}
-T {long, about 2 ns of dead time} 540 690 0 0 0.15 0.15 {}
+T {long, adds dead time} 140 690 0 0 0.15 0.15 {}
+T {long, adds dead time} 540 690 0 0 0.15 0.15 {}
 T {taper} 940 690 0 0 0.15 0.15 {}
 T {taper} 1340 690 0 0 0.15 0.15 {}
-T {0.3 pF switch gate} 1740 690 0 0 0.15 0.15 {}
-T {0.3 pF switch gate} 2140 690 0 0 0.15 0.15 {}
-T {long, about 2 ns of dead time} 2540 690 0 0 0.15 0.15 {}
-T {long, about 2 ns of dead time} 2940 690 0 0 0.15 0.15 {}
+T {drives the 96u switch gate} 1740 690 0 0 0.15 0.15 {}
+T {drives the 96u switch gate} 2140 690 0 0 0.15 0.15 {}
+T {long, adds dead time} 2540 690 0 0 0.15 0.15 {}
+T {long, adds dead time} 2940 690 0 0 0.15 0.15 {}
 T {taper} 140 940 0 0 0.15 0.15 {}
 T {taper} 540 940 0 0 0.15 0.15 {}
-T {1 pF switch gate} 940 940 0 0 0.15 0.15 {}
-T {1 pF switch gate} 1340 940 0 0 0.15 0.15 {}
+T {drives the 400u switch gate} 940 940 0 0 0.15 0.15 {}
+T {drives the 400u switch gate} 1340 940 0 0 0.15 0.15 {}
 T {weak stack} 140 1440 0 0 0.15 0.15 {}
 T {weak stack} 540 1440 0 0 0.15 0.15 {}
-T {min hv} 940 1440 0 0 0.15 0.15 {}
+T {select input} 940 1440 0 0 0.15 0.15 {}
 T {strong, so the nand waits until the pmos switch is off} 1340 1440 0 0 0.15 0.15 {}
-T {min hv} 1740 1440 0 0 0.15 0.15 {}
+T {select input} 1740 1440 0 0 0.15 0.15 {}
 T {strong, so the nor waits until the nmos switch is off} 2140 1440 0 0 0.15 0.15 {}
 T {weak stack} 2540 1440 0 0 0.15 0.15 {}
 T {weak stack} 2940 1440 0 0 0.15 0.15 {}
-T {long, about 2 ns of dead time} 140 1690 0 0 0.15 0.15 {}
-T {long, about 2 ns of dead time} 540 1690 0 0 0.15 0.15 {}
+T {long, adds dead time} 140 1690 0 0 0.15 0.15 {}
+T {long, adds dead time} 540 1690 0 0 0.15 0.15 {}
 T {taper} 940 1690 0 0 0.15 0.15 {}
 T {taper} 1340 1690 0 0 0.15 0.15 {}
-T {0.3 pF switch gate} 1740 1690 0 0 0.15 0.15 {}
-T {0.3 pF switch gate} 2140 1690 0 0 0.15 0.15 {}
-T {long, about 2 ns of dead time} 2540 1690 0 0 0.15 0.15 {}
-T {long, about 2 ns of dead time} 2940 1690 0 0 0.15 0.15 {}
+T {drives the 96u switch gate} 1740 1690 0 0 0.15 0.15 {}
+T {drives the 96u switch gate} 2140 1690 0 0 0.15 0.15 {}
+T {long, adds dead time} 2540 1690 0 0 0.15 0.15 {}
+T {long, adds dead time} 2940 1690 0 0 0.15 0.15 {}
 T {taper} 140 1940 0 0 0.15 0.15 {}
 T {taper} 540 1940 0 0 0.15 0.15 {}
-T {1 pF switch gate} 940 1940 0 0 0.15 0.15 {}
-T {1 pF switch gate} 1340 1940 0 0 0.15 0.15 {}
+T {drives the 400u switch gate} 940 1940 0 0 0.15 0.15 {}
+T {drives the 400u switch gate} 1340 1940 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 -150 0 0 {name=MPH0 l=0.45u w=20u ng=1 m=20 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -180 0 0 {name=l1 lab=VREFH}
 C {lab_pin.sym} 80 -150 0 0 {name=l2 lab=GP0}
@@ -91,7 +91,7 @@ C {lab_pin.sym} 1320 420 0 0 {name=l29 lab=AVDD}
 C {lab_pin.sym} 1280 450 0 0 {name=l30 lab=GP0}
 C {lab_pin.sym} 1320 480 0 0 {name=l31 lab=NAND0}
 C {lab_pin.sym} 1320 450 0 0 {name=l32 lab=AVDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 450 0 0 {name=MNNOR0S l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 450 0 0 {name=MNNOR0S l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 420 0 0 {name=l33 lab=NOR0}
 C {lab_pin.sym} 1680 450 0 0 {name=l34 lab=CROSSB}
 C {lab_pin.sym} 1720 480 0 0 {name=l35 lab=VSS}
@@ -131,12 +131,12 @@ C {lab_pin.sym} 1320 670 0 0 {name=l61 lab=N0B}
 C {lab_pin.sym} 1280 700 0 0 {name=l62 lab=N0A}
 C {lab_pin.sym} 1320 730 0 0 {name=l63 lab=VSS}
 C {lab_pin.sym} 1320 700 0 0 {name=l64 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 700 0 0 {name=MPN0C l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 700 0 0 {name=MPN0C l=0.45u w=4u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 670 0 0 {name=l65 lab=AVDD}
 C {lab_pin.sym} 1680 700 0 0 {name=l66 lab=N0B}
 C {lab_pin.sym} 1720 730 0 0 {name=l67 lab=GN0}
 C {lab_pin.sym} 1720 700 0 0 {name=l68 lab=AVDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 700 0 0 {name=MNN0C l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 700 0 0 {name=MNN0C l=0.45u w=2u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 670 0 0 {name=l69 lab=GN0}
 C {lab_pin.sym} 2080 700 0 0 {name=l70 lab=N0B}
 C {lab_pin.sym} 2120 730 0 0 {name=l71 lab=VSS}
@@ -151,22 +151,22 @@ C {lab_pin.sym} 2920 670 0 0 {name=l77 lab=P0A}
 C {lab_pin.sym} 2880 700 0 0 {name=l78 lab=NOR0}
 C {lab_pin.sym} 2920 730 0 0 {name=l79 lab=VSS}
 C {lab_pin.sym} 2920 700 0 0 {name=l80 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 950 0 0 {name=MPP0B l=0.45u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 950 0 0 {name=MPP0B l=0.45u w=4u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 920 0 0 {name=l81 lab=AVDD}
 C {lab_pin.sym} 80 950 0 0 {name=l82 lab=P0A}
 C {lab_pin.sym} 120 980 0 0 {name=l83 lab=P0B}
 C {lab_pin.sym} 120 950 0 0 {name=l84 lab=AVDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 950 0 0 {name=MNP0B l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 950 0 0 {name=MNP0B l=0.45u w=2u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 920 0 0 {name=l85 lab=P0B}
 C {lab_pin.sym} 480 950 0 0 {name=l86 lab=P0A}
 C {lab_pin.sym} 520 980 0 0 {name=l87 lab=VSS}
 C {lab_pin.sym} 520 950 0 0 {name=l88 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 950 0 0 {name=MPP0C l=0.45u w=8u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 950 0 0 {name=MPP0C l=0.45u w=4u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 920 0 0 {name=l89 lab=AVDD}
 C {lab_pin.sym} 880 950 0 0 {name=l90 lab=P0B}
 C {lab_pin.sym} 920 980 0 0 {name=l91 lab=GP0}
 C {lab_pin.sym} 920 950 0 0 {name=l92 lab=AVDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 950 0 0 {name=MNP0C l=0.45u w=4u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 950 0 0 {name=MNP0C l=0.45u w=2u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 920 0 0 {name=l93 lab=GP0}
 C {lab_pin.sym} 1280 950 0 0 {name=l94 lab=P0B}
 C {lab_pin.sym} 1320 980 0 0 {name=l95 lab=VSS}
@@ -191,7 +191,7 @@ C {lab_pin.sym} 1320 1420 0 0 {name=l109 lab=AVDD}
 C {lab_pin.sym} 1280 1450 0 0 {name=l110 lab=GP63}
 C {lab_pin.sym} 1320 1480 0 0 {name=l111 lab=NAND63}
 C {lab_pin.sym} 1320 1450 0 0 {name=l112 lab=AVDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 1450 0 0 {name=MNNOR63S l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 1450 0 0 {name=MNNOR63S l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 1420 0 0 {name=l113 lab=NOR63}
 C {lab_pin.sym} 1680 1450 0 0 {name=l114 lab=CROSS}
 C {lab_pin.sym} 1720 1480 0 0 {name=l115 lab=VSS}
@@ -231,12 +231,12 @@ C {lab_pin.sym} 1320 1670 0 0 {name=l141 lab=N63B}
 C {lab_pin.sym} 1280 1700 0 0 {name=l142 lab=N63A}
 C {lab_pin.sym} 1320 1730 0 0 {name=l143 lab=VSS}
 C {lab_pin.sym} 1320 1700 0 0 {name=l144 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 1700 0 0 {name=MPN63C l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 1700 0 0 {name=MPN63C l=0.45u w=4u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 1670 0 0 {name=l145 lab=AVDD}
 C {lab_pin.sym} 1680 1700 0 0 {name=l146 lab=N63B}
 C {lab_pin.sym} 1720 1730 0 0 {name=l147 lab=GN63}
 C {lab_pin.sym} 1720 1700 0 0 {name=l148 lab=AVDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1700 0 0 {name=MNN63C l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1700 0 0 {name=MNN63C l=0.45u w=2u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 1670 0 0 {name=l149 lab=GN63}
 C {lab_pin.sym} 2080 1700 0 0 {name=l150 lab=N63B}
 C {lab_pin.sym} 2120 1730 0 0 {name=l151 lab=VSS}
@@ -251,22 +251,22 @@ C {lab_pin.sym} 2920 1670 0 0 {name=l157 lab=P63A}
 C {lab_pin.sym} 2880 1700 0 0 {name=l158 lab=NOR63}
 C {lab_pin.sym} 2920 1730 0 0 {name=l159 lab=VSS}
 C {lab_pin.sym} 2920 1700 0 0 {name=l160 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 1950 0 0 {name=MPP63B l=0.45u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 1950 0 0 {name=MPP63B l=0.45u w=4u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 1920 0 0 {name=l161 lab=AVDD}
 C {lab_pin.sym} 80 1950 0 0 {name=l162 lab=P63A}
 C {lab_pin.sym} 120 1980 0 0 {name=l163 lab=P63B}
 C {lab_pin.sym} 120 1950 0 0 {name=l164 lab=AVDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 1950 0 0 {name=MNP63B l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 1950 0 0 {name=MNP63B l=0.45u w=2u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 1920 0 0 {name=l165 lab=P63B}
 C {lab_pin.sym} 480 1950 0 0 {name=l166 lab=P63A}
 C {lab_pin.sym} 520 1980 0 0 {name=l167 lab=VSS}
 C {lab_pin.sym} 520 1950 0 0 {name=l168 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 1950 0 0 {name=MPP63C l=0.45u w=8u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 1950 0 0 {name=MPP63C l=0.45u w=4u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1920 0 0 {name=l169 lab=AVDD}
 C {lab_pin.sym} 880 1950 0 0 {name=l170 lab=P63B}
 C {lab_pin.sym} 920 1980 0 0 {name=l171 lab=GP63}
 C {lab_pin.sym} 920 1950 0 0 {name=l172 lab=AVDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1950 0 0 {name=MNP63C l=0.45u w=4u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1950 0 0 {name=MNP63C l=0.45u w=2u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 1920 0 0 {name=l173 lab=GP63}
 C {lab_pin.sym} 1280 1950 0 0 {name=l174 lab=P63B}
 C {lab_pin.sym} 1320 1980 0 0 {name=l175 lab=VSS}
