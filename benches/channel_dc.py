@@ -71,6 +71,12 @@ def trim_sources(trim, half=False, prefix=""):
     return lines
 
 
+def crossbar_nodeset(instance, crossed):
+    on, off = ("0", "{vdd}") if crossed else ("{vdd}", "0")
+    return (f".nodeset v({instance}.gn0)={on} v({instance}.gp0)={on} v({instance}.gn63)={off}"
+            f" v({instance}.gp63)={off}")
+
+
 def dc_channel(trim, index_source, half=False, crossed=False):
     """The channel's analog path at a fixed trim, inputs at AVDD levels as the shifters deliver them.
 
@@ -94,6 +100,8 @@ def dc_channel(trim, index_source, half=False, crossed=False):
     deck += trim_sources(trim, half)
     deck += [
         "xswap vrefh vrefl str0 str63 cross crossb avdd 0 refswap",
+        "* the crossbar's interlock loop leaves Newton at NaN unless its gates start where the selects put them",
+        crossbar_nodeset("xswap", crossed),
         "xdac code0 code1 code2 code3 code4 code5 str63 str0 vp avdd 0 dac",
         "xbias avdd 0 ipre vbp vbn vbpc vbnc vref bias",
         "xtrim trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 half halfb vbp avdd 0"

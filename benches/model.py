@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from channel_dc import dc_channel, echoed, environment, preamble, run, table, trim_sources  # noqa: E402
+from channel_dc import crossbar_nodeset, dc_channel, echoed, environment, preamble, run, table, trim_sources  # noqa: E402
 from measure import figures, gamma  # noqa: E402
 from measure.wave import DataError, column, print_figure, read  # noqa: E402
 from model import nestap  # noqa: E402
@@ -232,6 +232,7 @@ def string_run(folder, crossed=False):
         f"vcross cross 0 {high}",
         f"vcrossb crossb 0 {low}",
         "xswap vrefh vrefl t0 t63 cross crossb avdd 0 refswap",
+        crossbar_nodeset("xswap", crossed),
         "xstring " + " ".join(f"t{code}" for code in range(gamma.CODES)) + " 0 rstring",
     ]
     deck += control("op", *[f"let tap_{code} = v(t{code})" for code in range(gamma.CODES)],

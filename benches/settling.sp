@@ -34,6 +34,8 @@ rcross cross_src cross 1k
 vcrossb crossb_src 0 pwl(0 {vdd} 42u {vdd} 42.001u 0 62u 0 62.001u {vdd})
 rcrossb crossb_src crossb 1k
 xswap vrefh vrefl str0 str63 cross crossb avdd 0 refswap
+* the crossbar's interlock loop leaves Newton at NaN unless its gates start where the selects put them
+.nodeset v(xswap.gn0)={vdd} v(xswap.gp0)={vdd} v(xswap.gn63)=0 v(xswap.gp63)=0
 xdac code code code code code code str63 str0 vp avdd 0 dac
 
 * trim at mid-scale, half-step off, feedback closed, preamps off as after calibration
