@@ -35,14 +35,20 @@ def offsets(step, draw):
 
 
 def vectors():
+    """One line a calibration: n-pair offset and step, p-pair offset and step, display code, both trims.
+
+    The p pair takes the n pair's cases in reverse order, so every case is searched by both pairs
+    and the two trims of one line differ in most lines.
+    """
     draw = random.Random(SEED)
+    cases = [(offset, step) for step in STEPS_UV for offset in offsets(step, draw)]
     lines = []
-    for step in STEPS_UV:
-        for offset in offsets(step, draw):
-            code = len(lines) * 37 % 64
-            if code == CAL_CODE:
-                code += 1
-            lines.append(f"{offset} {step} {code} {trim_search(offset, step)}")
+    for index, ((offset_n, step_n), (offset_p, step_p)) in enumerate(zip(cases, reversed(cases))):
+        code = index * 37 % 64
+        if code == CAL_CODE:
+            code += 1
+        lines.append(f"{offset_n} {step_n} {offset_p} {step_p} {code} "
+                     f"{trim_search(offset_n, step_n)} {trim_search(offset_p, step_p)}")
     return lines
 
 
