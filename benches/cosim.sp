@@ -15,30 +15,54 @@ vdvdd dvdd 0 {vddd}
 vvdd_half avdd_half 0 {vdd/2}
 vvddd_half dvdd_half 0 {vddd/2}
 
-* clock, reset and code_in stimulus (dvdd levels)
+* clock, reset, polarity and display code at dvdd levels, each through 1k with 5 ns edges
+* pol is high and ignored during calibration; after cal_done code 21 at pol low shows trim_n,
+* then code 42 at pol high shows trim_p
 vclk clk 0 pulse(0 {vddd} 0.5u 1n 1n 0.499u 1u)
 vrst rst_n 0 pwl(0 0 2.51u 0 2.511u {vddd})
-rcode_hi dvdd code_one 1k
-rcode_lo code_zero 0 1k
-aclk_in [clk cmp_a code_zero code_one code_zero code_one code_zero code_one rst_n]
-+ [d_clk d_cmp d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_rst_n] to_digital
+vpol pol_src 0 pwl(0 {vddd} 66u {vddd} 66.005u 0 71u 0 71.005u {vddd})
+vcode_5 code5_src 0 pwl(0 0 71u 0 71.005u {vddd})
+vcode_4 code4_src 0 pwl(0 0 66u 0 66.005u {vddd} 71u {vddd} 71.005u 0)
+vcode_3 code3_src 0 pwl(0 0 71u 0 71.005u {vddd})
+vcode_2 code2_src 0 pwl(0 {vddd} 71u {vddd} 71.005u 0)
+vcode_1 code1_src 0 pwl(0 0 71u 0 71.005u {vddd})
+vcode_0 code0_src 0 pwl(0 {vddd} 71u {vddd} 71.005u 0)
+rpol pol_src pol 1k
+rcode_5 code5_src code5 1k
+rcode_4 code4_src code4 1k
+rcode_3 code3_src code3 1k
+rcode_2 code2_src code2 1k
+rcode_1 code1_src code1 1k
+rcode_0 code0_src code0 1k
+cpol pol 0 20f
+ccode_5 code5 0 20f
+ccode_4 code4 0 20f
+ccode_3 code3 0 20f
+ccode_2 code2 0 20f
+ccode_1 code1 0 20f
+ccode_0 code0 0 20f
+aclk_in [clk cmp_a cmp_p_a pol code5 code4 code3 code2 code1 code0 rst_n]
++ [d_clk d_cmp d_cmp_p d_pol d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_rst_n] to_digital
 .model to_digital adc_bridge in_low={vddd/2} in_high={vddd/2}
 
 * calibration logic; the image is linked into the run folder before the transient
-acal [d_clk d_cmp d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_rst_n]
-+ [d_cal_done d_cmp_clk d_fb_open d_cal d_trim4 d_trim3 d_trim2 d_trim1 d_trim0
+acal [d_clk d_cmp d_cmp_p d_pol d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_rst_n]
++ [d_cal_done d_cross d_cal_p d_cal_n d_cmp_clk d_fb_open d_cal d_trim4 d_trim3 d_trim2 d_trim1 d_trim0
 + d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0] nestap_cal
 .model nestap_cal d_cosim simulation="ivlng" sim_args=["nestap_cal.vvp"]
 
-aout [d_cal_done d_cmp_clk d_fb_open d_cal d_trim4 d_trim3 d_trim2 d_trim1 d_trim0
+aout [d_cal_done d_cross d_cal_p d_cal_n d_cmp_clk d_fb_open d_cal d_trim4 d_trim3 d_trim2 d_trim1 d_trim0
 + d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0]
-+ [cal_done cmp_clk fb_open cal trim4 trim3 trim2 trim1 trim0 dac5 dac4 dac3 dac2 dac1 dac0] to_dvdd
++ [cal_done cross cal_p cal_n cmp_clk fb_open cal trim4 trim3 trim2 trim1 trim0 dac5 dac4 dac3 dac2 dac1 dac0] to_dvdd
 .model to_dvdd dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n
 
 * level shifters into avdd, each output loaded by an hv inverter
 xup_cmp_clk cmp_clk h_cmp_clk hb_cmp_clk dvdd avdd 0 level_up
 xup_fb_open fb_open h_fb_open hb_fb_open dvdd avdd 0 level_up
 xup_cal cal h_cal hb_cal dvdd avdd 0 level_up
+xup_cal_n cal_n h_cal_n hb_cal_n dvdd avdd 0 level_up
+xup_cal_p cal_p h_cal_p hb_cal_p dvdd avdd 0 level_up
+xup_cross cross h_cross hb_cross dvdd avdd 0 level_up
 xup_trim4 trim4 h_trim4 hb_trim4 dvdd avdd 0 level_up
 xup_trim3 trim3 h_trim3 hb_trim3 dvdd avdd 0 level_up
 xup_trim2 trim2 h_trim2 hb_trim2 dvdd avdd 0 level_up
@@ -55,6 +79,12 @@ xld_fb_open h_fb_open ld_fb_open avdd 0 inv_hv
 xldb_fb_open hb_fb_open ldb_fb_open avdd 0 inv_hv
 xld_cal h_cal ld_cal avdd 0 inv_hv
 xldb_cal hb_cal ldb_cal avdd 0 inv_hv
+xld_cal_n h_cal_n ld_cal_n avdd 0 inv_hv
+xldb_cal_n hb_cal_n ldb_cal_n avdd 0 inv_hv
+xld_cal_p h_cal_p ld_cal_p avdd 0 inv_hv
+xldb_cal_p hb_cal_p ldb_cal_p avdd 0 inv_hv
+xld_cross h_cross ld_cross avdd 0 inv_hv
+xldb_cross hb_cross ldb_cross avdd 0 inv_hv
 xld_trim4 h_trim4 ld_trim4 avdd 0 inv_hv
 xldb_trim4 hb_trim4 ldb_trim4 avdd 0 inv_hv
 xld_trim3 h_trim3 ld_trim3 avdd 0 inv_hv
@@ -79,20 +109,26 @@ xld_dac0 h_dac0 ld_dac0 avdd 0 inv_hv
 xldb_dac0 hb_dac0 ldb_dac0 avdd 0 inv_hv
 xldb_cmp_clk hb_cmp_clk ldb_cmp_clk avdd 0 inv_hv
 
-* comparator latch strobed by the shifted cmp_clk
-* the input pattern makes the decisions 1 0 1 1 0, so the trim ends at 01001
+* comparator latch strobed by the shifted cmp_clk, 0.7 us of pattern ahead of every strobe
+* strobes of the n search at 14.5u to 34.5u make the decisions 1 0 1 1 0 (trim_n 01001), those of
+* the p search at 42.5u to 62.5u see + - - + - and read 0 1 1 0 1 on cmp_p (trim_p 10010)
 vcm cm 0 2.42
-vpattern pattern 0 pwl(0 -5m 19.8u -5m 19.81u 5m 28.8u 5m 28.81u -5m 37.8u -5m 37.81u 5m
-+ 55.8u 5m 55.81u -5m)
+vpattern pattern 0 pwl(0 -5m 13.8u -5m 13.81u 5m 18.8u 5m 18.81u -5m 23.8u -5m 23.81u 5m
++ 33.8u 5m 33.81u -5m 41.8u -5m 41.81u 5m 46.8u 5m 46.81u -5m 56.8u -5m 56.81u 5m 61.8u 5m 61.81u -5m)
 binp inp_src 0 v=v(cm)+v(pattern)
 rinp inp_src inp 100
 rinn cm inn 100
 xsa inp inn h_cmp_clk sa_q sa_qb avdd 0 strongarm
 .ic v(sa_q)=0
 
-* decision back into dvdd; qb in gives cmp high when the buffer output is above vp
+* decisions back into dvdd; qb gives cmp high when the buffer output is above vp
+* The p latch (strongarm_p) is not drawn yet, so the p search reads this latch too, through a
+* second shifter on q. Reading the other output makes a search that takes the wrong comparator
+* end on another trim.
 xdown sa_qb cmp_a dvdd 0 level_down
+xdown_p sa_q cmp_p_a dvdd 0 level_down
 ccmp_load cmp_a 0 5f
+ccmp_p_load cmp_p_a 0 5f
 
 .control
 set num_threads=1
@@ -106,7 +142,7 @@ shell ln -sf $ROOT/build/rtl/nestap_cal.vvp nestap_cal.vvp
 set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4 numdgt=7
-tran 1n 62u
+tran 1n 76u
 
 let clk = v(clk)
 let rst_n = v(rst_n)
@@ -118,11 +154,20 @@ let strobe = v(h_cmp_clk)
 let strobe_bar = v(hb_cmp_clk)
 let latch_qb = v(sa_qb)
 let cmp = v(cmp_a)
+let cmp_p = v(cmp_p_a)
+let pol = v(pol)
+let code0 = v(code0)
+let code1 = v(code1)
+let code2 = v(code2)
+let code3 = v(code3)
+let code4 = v(code4)
+let code5 = v(code5)
 let trim0 = v(h_trim0)
 let trim1 = v(h_trim1)
 let trim2 = v(h_trim2)
 let trim3 = v(h_trim3)
 let trim4 = v(h_trim4)
-wrdata cosim.dat clk rst_n cal_done cmp_clk strobe strobe_bar latch_qb cmp trim0 trim1 trim2 trim3 trim4 vdd vddd
+wrdata cosim.dat clk rst_n cal_done cmp_clk strobe strobe_bar latch_qb cmp cmp_p pol code0 code1 code2 code3
++ code4 code5 trim0 trim1 trim2 trim3 trim4 vdd vddd
 .endc
 .end

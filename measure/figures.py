@@ -316,12 +316,47 @@ def delay(time, source, source_level, target, target_level, rising_source, risin
     return float(after[0] - edges[0])
 
 
-def cosim(columns):
-    """Clocks to done, the final trim and the level-shifter delays of the co-simulation deck."""
+# codes whose target lies below the input pairs' hand-over, by polarity
+P_PAIR_MAX_STRAIGHT = 9
+P_PAIR_MIN_CROSSED = 20
+
+
+def p_pair_target(pol, code):
+    """True where the line's target is served by the buffer's p pair."""
+    return code >= P_PAIR_MIN_CROSSED if pol else code <= P_PAIR_MAX_STRAIGHT
+
+
+def trims_by_pair(columns, after):
+    """The trim shown in settled windows of pol and code after a time, as one code for each pair."""
     time = column(columns, "time")
     vdd = column(columns, "vdd")[-1]
     vddd = column(columns, "vddd")[-1]
-    _, _, clocks = _sequence(columns)
+    pol = (column(columns, "pol") > vddd / 2).astype(int)
+    code = bits(columns, "code", 6, vddd / 2)
+    trim = bits(columns, "trim", 5, vdd / 2)
+
+    found = {"n": set(), "p": set()}
+    for first, last, selection in _windows(time, pol * 64 + code, after):
+        sample = last - GUARD if last < time[-1] else last
+        shown = int(trim[min(np.searchsorted(time, sample), len(time) - 1)])
+        found["p" if p_pair_target(selection >= 64, selection % 64) else "n"].add(shown)
+    trims = {}
+    for pair, shown in found.items():
+        if not shown:
+            raise DataError(f"no settled window after calibration selects the {pair} pair's trim")
+        if len(shown) > 1:
+            raise DataError(f"the {pair} pair's trim differs between windows: {sorted(shown)}")
+        trims[pair] = shown.pop()
+    return trims
+
+
+def cosim(columns):
+    """Clocks to done, both trims and the level-shifter delays of the co-simulation deck."""
+    time = column(columns, "time")
+    vdd = column(columns, "vdd")[-1]
+    vddd = column(columns, "vddd")[-1]
+    _, done, clocks = _sequence(columns)
+    trims = trims_by_pair(columns, done)
     strobe = column(columns, "cmp_clk")
     shifted = column(columns, "strobe")
     shifted_bar = column(columns, "strobe_bar")
@@ -329,7 +364,8 @@ def cosim(columns):
     decision = column(columns, "cmp")
     return {
         "clocks": clocks,
-        "trim_code": int(bits(columns, "trim", 5, vdd / 2)[-1]),
+        "trim_code": trims["n"],
+        "trim_p_code": trims["p"],
         "level_up_rise_ns": delay(time, strobe, vddd / 2, shifted, vdd / 2, True, True) * 1e9,
         "level_up_fall_ns": delay(time, strobe, vddd / 2, shifted, vdd / 2, False, False) * 1e9,
         "level_up_outb_rise_ns": delay(time, strobe, vddd / 2, shifted_bar, vdd / 2, False, True) * 1e9,

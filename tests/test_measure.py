@@ -291,6 +291,42 @@ def test_cosim_delays_known(tmp_path, rise, fall):
     assert figures.delay(time, latch_qb, 1.65, cmp, 0.6, False, True) == pytest.approx(rise, abs=0.2e-9)
 
 
+@pytest.mark.parametrize("windows", [[(1, 5, 9), (0, 21, 9), (1, 42, 18)], [(1, 42, 18), (0, 21, 9), (0, 63, 9)]])
+def test_cosim_trims_known(tmp_path, windows):
+    result = figures.cosim(roundtrip(tmp_path, signals.cosim_record(windows)))
+    assert (result["trim_code"], result["trim_p_code"]) == (9, 18)
+    assert result["clocks"] == 7
+    assert result["level_up_rise_ns"] == pytest.approx(2.0, abs=0.2)
+    assert result["level_up_fall_ns"] == pytest.approx(3.0, abs=0.2)
+    assert result["level_down_rise_ns"] == pytest.approx(2.0, abs=0.2)
+    assert result["level_down_fall_ns"] == pytest.approx(3.0, abs=0.2)
+
+
+@pytest.mark.parametrize("pol,code,p_pair", [(0, 9, True), (0, 10, False), (0, 63, False), (1, 19, False),
+                                             (1, 20, True), (1, 0, False)])
+def test_p_pair_target_edges(pol, code, p_pair):
+    assert figures.p_pair_target(pol, code) == p_pair
+
+
+def test_cosim_trim_by_polarity_alone_is_read_as_such(tmp_path):
+    # pol high with code 5 lies on the n pair, so a trim picked by pol alone shows as a second n trim
+    windows = [(0, 21, 9), (1, 5, 18), (1, 42, 18)]
+    with pytest.raises(DataError):
+        figures.cosim(roundtrip(tmp_path, signals.cosim_record(windows)))
+
+
+def test_cosim_without_p_window_fails(tmp_path):
+    with pytest.raises(DataError):
+        figures.cosim(roundtrip(tmp_path, signals.cosim_record([(0, 21, 9), (1, 12, 9)])))
+
+
+def test_cosim_without_pol_fails(tmp_path):
+    columns = signals.cosim_record([(0, 21, 9), (1, 42, 18)])
+    del columns["pol"]
+    with pytest.raises(DataError):
+        figures.cosim(roundtrip(tmp_path, columns))
+
+
 def test_delay_without_target_edge_fails():
     time = np.linspace(0, 1e-6, 101)
     with pytest.raises(DataError):

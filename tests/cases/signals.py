@@ -151,3 +151,33 @@ def shifted_edges(rise_delay, fall_delay, vdd=3.3, vddd=1.2):
     latch_qb = np.where(time < 2.5e-6, vdd, 0.0)
     cmp = np.where(time >= 2.5e-6 + rise_delay, vddd, 0.0)
     return time, strobe, shifted, shifted_bar, latch_qb, cmp
+
+
+def cosim_record(windows, vdd=3.3, vddd=1.2, rise_delay=2e-9, fall_delay=3e-9):
+    """Seven clocks to cal_done, one strobe and decision, then (pol, code, trim) windows of 3 us each."""
+    time = np.arange(0, 6.52e-6 + 3e-6 * len(windows) + 1e-9, 1e-9)
+    columns = {"time": time, "vdd": np.full(time.shape, vdd), "vddd": np.full(time.shape, vddd)}
+    columns["clk"] = square(time - 0.5e-6, 1e-6, 0.0, vddd)
+    columns["rst_n"] = np.where(time > 0.3e-6, vddd, 0.0)
+    columns["cal_done"] = np.where(time > 6.52e-6, vddd, 0.0)
+    columns["cmp_clk"] = np.where((time >= 2e-6) & (time < 3e-6), vddd, 0.0)
+    columns["strobe"] = np.where((time >= 2e-6 + rise_delay) & (time < 3e-6 + fall_delay), vdd, 0.0)
+    columns["strobe_bar"] = vdd - np.where((time >= 2e-6 + fall_delay) & (time < 3e-6 + rise_delay), vdd, 0.0)
+    columns["latch_qb"] = np.where((time < 3.5e-6) | (time >= 4.5e-6), vdd, 0.0)
+    columns["cmp"] = np.where((time >= 3.5e-6 + rise_delay) & (time < 4.5e-6 + fall_delay), vddd, 0.0)
+
+    pol = np.zeros(time.shape, dtype=int)
+    code = np.full(time.shape, 5)
+    trim = np.full(time.shape, 16)
+    for index, (polarity, value, shown) in enumerate(windows):
+        span = time >= 6.52e-6 + index * 3e-6
+        pol[span] = polarity
+        code[span] = value
+        # the trim output follows its inputs 40 ns later
+        trim[time >= 6.52e-6 + index * 3e-6 + 40e-9] = shown
+    columns["pol"] = pol * vddd
+    for bit in range(6):
+        columns[f"code{bit}"] = np.where(code >> bit & 1, vddd, 0.0)
+        if bit < 5:
+            columns[f"trim{bit}"] = np.where(trim >> bit & 1, vdd, 0.0)
+    return columns
