@@ -16,8 +16,8 @@ vvdd_half avdd_half 0 {vdd/2}
 vvddd_half dvdd_half 0 {vddd/2}
 
 * clock, reset, polarity and display code at dvdd levels, each through 1k with 5 ns edges
-* pol is high and ignored during calibration; after cal_done code 21 at pol low shows trim_n,
-* then code 42 at pol high shows trim_p
+* pol is high and ignored during calibration. After cal_done, code 21 at pol low shows trim_n
+* and then code 42 at pol high shows trim_p.
 vclk clk 0 pulse(0 {vddd} 0.5u 1n 1n 0.499u 1u)
 vrst rst_n 0 pwl(0 0 2.51u 0 2.511u {vddd})
 vpol pol_src 0 pwl(0 {vddd} 66u {vddd} 66.005u 0 71u 0 71.005u {vddd})
@@ -111,10 +111,12 @@ xldb_cmp_clk hb_cmp_clk ldb_cmp_clk avdd 0 inv_hv
 
 * comparator latch strobed by the shifted cmp_clk, 0.7 us of pattern ahead of every strobe
 * strobes of the n search at 14.5u to 34.5u make the decisions 1 0 1 1 0 (trim_n 01001), those of
-* the p search at 42.5u to 62.5u see + - - + - and read 0 1 1 0 1 on cmp_p (trim_p 10010)
+* the p search at 42.5u to 62.5u see + + - + - and read 0 0 1 0 1 on cmp_p (trim_p 11010)
+* The latch alone reads -5 mV as high when its previous decision was low (right at -10 mV), so
+* neither pattern asks for two low decisions in a row.
 vcm cm 0 2.42
 vpattern pattern 0 pwl(0 -5m 13.8u -5m 13.81u 5m 18.8u 5m 18.81u -5m 23.8u -5m 23.81u 5m
-+ 33.8u 5m 33.81u -5m 41.8u -5m 41.81u 5m 46.8u 5m 46.81u -5m 56.8u -5m 56.81u 5m 61.8u 5m 61.81u -5m)
++ 33.8u 5m 33.81u -5m 41.8u -5m 41.81u 5m 51.8u 5m 51.81u -5m 56.8u -5m 56.81u 5m 61.8u 5m 61.81u -5m)
 binp inp_src 0 v=v(cm)+v(pattern)
 rinp inp_src inp 100
 rinn cm inn 100

@@ -305,15 +305,18 @@ def comparator(columns):
 
 
 def delay(time, source, source_level, target, target_level, rising_source, rising_target):
-    """Time from the first source edge to the next target edge."""
+    """Time from the first source edge to the nearest target edge, negative when the target leads.
+
+    A receiver that switches below the source's mid level flips before the source reaches it, so
+    the nearest edge is taken rather than the next one.
+    """
     edges = crossings(time, source, source_level, rising_source)
     if not len(edges):
         raise DataError("no source edge")
-    after = crossings(time, target, target_level, rising_target)
-    after = after[after >= edges[0]]
-    if not len(after):
-        raise DataError("no target edge after the source edge")
-    return float(after[0] - edges[0])
+    targets = crossings(time, target, target_level, rising_target)
+    if not len(targets):
+        raise DataError("no target edge")
+    return float(targets[np.argmin(np.abs(targets - edges[0]))] - edges[0])
 
 
 # codes whose target lies below the input pairs' hand-over, by polarity

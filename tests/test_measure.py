@@ -327,6 +327,15 @@ def test_cosim_without_pol_fails(tmp_path):
         figures.cosim(roundtrip(tmp_path, columns))
 
 
+@pytest.mark.parametrize("lead,lag,expected", [(0.3e-9, 0.9e-9, -0.3e-9), (0.9e-9, 0.3e-9, 0.3e-9)])
+def test_delay_takes_the_nearest_target_edge(lead, lag, expected):
+    time = np.arange(0, 2e-6, 0.01e-9)
+    source = np.where(time >= 1e-6, 3.3, 0.0)
+    # target rising edges lead ahead of the source crossing and lag behind it
+    target = np.where((time >= 1e-6 - lead) & (time < 1e-6 - lead / 2) | (time >= 1e-6 + lag), 1.2, 0.0)
+    assert figures.delay(time, source, 1.65, target, 0.6, True, True) == pytest.approx(expected, abs=0.02e-9)
+
+
 def test_delay_without_target_edge_fails():
     time = np.linspace(0, 1e-6, 101)
     with pytest.raises(DataError):

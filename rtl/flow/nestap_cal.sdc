@@ -13,7 +13,7 @@ set inputs [all_inputs -no_clocks]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
-# min delays of zero: cmp and the display code may change right after an edge
+# min delays of zero: the comparators, pol and the display code may change right after an edge
 set_input_delay -clock clk -max $io_delay $inputs
 set_input_delay -clock clk -min 0 $inputs
 set_output_delay -clock clk -max $io_delay [all_outputs]
