@@ -170,3 +170,33 @@ Drawn preamp in the model bench
 -------------------------------
 
 Once the preamp was drawn, the model bench found no load resistor between AVDD and an output, because each load is now eight segments in series, and it stopped with "0 preamp load resistors found". It now follows each load as a chain of segments from AVDD to its output and takes the chain's mismatch as the segments' sigmas weighted by their share of the resistance.
+
+Crossbar switches at the plan's size
+------------------------------------
+
+The crossbar's first sizes, 300 um of PMOS for each VREFH switch and 70 um of NMOS for each VREFL switch at 0.45 um length, measured 30.1 Ohm and 29.6 Ohm at ss_hot on the refswap bench (schematic), with no margin to the 30 Ohm budget. The switches are now 400 um (20 fingers of 20 um) and 96 um (8 fingers of 12 um), 22 Ohm at ss_hot on the extracted cell.
+
+Operating point of the crossbar's interlock
+-------------------------------------------
+
+Each switch gate of the crossbar is driven by a NAND or NOR that also reads the gate of the other switch at the same string end, so that the new switch waits until the old one is off. The eight stages form a loop, and at ff_cold and partly at the ss corners Newton's iterations drove the models to NaN at full supply. In a deck with five copies even ngspice's fallback through a transient failed with "timestep too small". Every deck that starts the crossbar at full supply (the refswap, settling, codes and model benches) sets ``.nodeset`` on the four switch gates to the values its selects give. The channel's transients start from zero supply and need none.
+
+Interlock proved by a removed gate
+----------------------------------
+
+With the interlock gates replaced by plain inverters, the refswap bench reads a dead time of -1.1 ns at tt: both switches of one string end conduct for about a nanosecond at every flip. With the interlock the dead time is 4.2 to 7.6 ns on the extracted cell over the corners.
+
+``cross`` as a port name
+------------------------
+
+Icarus rejects ``cross`` as a port name, because it is a keyword of SystemVerilog's functional coverage. The logic's port is ``ref_cross``. Its place in the co-simulation vector is unchanged.
+
+Level-down delay across the record
+----------------------------------
+
+The co-simulation deck's level_down on DVDD switches before the latch output reaches half of AVDD, so the delay measurement, which looked for the next target edge after the source edge, skipped to an edge 15 us later. ``measure.figures.delay`` now takes the nearest target edge, so a level_down delay can read slightly negative (-0.002 ns at tt). No row reads it.
+
+Latch memory at 5 mV
+--------------------
+
+With the n-pair search and the p-pair search now both on the co-simulation deck, the drawn StrongARM alone at 2.42 V, with no mismatch, read an input of -5 mV as high whenever its previous decision was low, and read -10 mV correctly. A first pattern for the p search that asked for two low decisions in a row ended on trim 22 where 18 was expected. The n pattern, 1 0 1 1 0, never asks for two lows in a row and still ends on 01001. The p search of the co-simulation deck now runs on the p latch (strongarm_p) with a pattern that does ask for two lows in a row. The n latch's memory, like its systematic offset, is left for the repair of the drawn StrongARM and stands on the open list.

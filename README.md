@@ -1,24 +1,26 @@
 # Nestap
 
-Nestap is a 6-bit gamma-correcting source-driver DAC channel for small-panel TFT-LCD drivers on IHP SG13G2. A display code selects a tap of a gamma-sized resistor string, and a rail-to-rail buffer drives that tap voltage onto a 30 pF panel column. At every power-up the channel trims its own buffer offset with a sign-only successive-approximation search, so that columns match. Every analog device is a 3.3 V sg13_hv transistor, an rppd resistor or a cmim capacitor. The calibration logic is synthesisable SystemVerilog on the 1.2 V domain and meets the 3.3 V domain through level shifters.
+Nestap is a 6-bit gamma-correcting source-driver DAC channel for small-panel TFT-LCD drivers on IHP SG13G2. A display code selects a tap of a gamma-sized resistor string, and a rail-to-rail buffer drives that tap voltage onto a 30 pF panel column. For line inversion a POL input swaps the string's two ends through a reference crossbar, so the column takes the mirrored table 3.0 V - V(k). At every power-up the channel trims the offset of both of its buffer's input pairs with sign-only successive-approximation searches, so that columns match in either polarity. Every analog device is a 3.3 V sg13_hv transistor, an rppd resistor or a cmim capacitor. The calibration logic is synthesisable SystemVerilog on the 1.2 V domain and meets the 3.3 V domain through level shifters.
 
-The target is the panel's gamma table, V_k = 0.3 + 2.4 (k/63)^(1/2.2) V. The string holds 63 individually sized rppd steps (60 kOhm, 4.5 um wide) folded into eight rows of eight taps, alternate rows reversed, so a 1-of-8 row decoder and a 1-of-8 column decoder on d[2:0] XOR d[3] select one tap.
+The target is the panel's gamma table, V_k = 0.3 + 2.4 (k/63)^(1/2.2) V, or 3.0 V - V_k with POL high. The string holds 63 individually sized rppd steps (60 kOhm, 4.5 um wide) folded into eight rows of eight taps, alternate rows reversed, so a 1-of-8 row decoder and a 1-of-8 column decoder on d[2:0] XOR d[3] select one tap.
 
 The [datasheet](doc/datasheet.rst) gives the ports, the calibration sequence, the electrical characteristics over corners, the model's yield and trim drift, and the main curves.
 
 ```
-             DVDD domain                         AVDD domain
- D[5:0] ──►┌────────────┐ dac_code  ┌────────┐   ┌──────────────┐ rows  ┌─────────────────┐
- CLK ─────►│ nestap_cal │─────────► │level_up│──►│ row, column  │─────► │ 8x8 tap array,  │ columns
- RST_N ───►│ (SAR, SV)  │ trim      │  x14   │   │ decoders     │─────► │ folded R-string │──► mux ──► VP
- CAL_DONE ◄│            │ cal       └────────┘   └──────────────┘       └─────────────────┘          │
-           │            │ fb_open        │ trim, cal, fb_open, strobe       VREFH, VREFL          (+)│
-           └────────────┘                ▼                                                          ▼
-                 ▲        ┌──────────┐ ┌────────┐   ┌───────────────────────────────┐
-                 └────────│StrongARM │◄│ preamp │◄──│ buffer: rail-to-rail input,   │──┬──────► OUT (30 pF)
-               level_down └──────────┘ │OUT, VP │   │ two-stage Miller, trim DAC    │  │
-                                       └────────┘   └───────────────────────────────┘  └ VN: OUT normally,
-                                                                                          VP while integrating
+             DVDD domain                         AVDD domain                VREFH, VREFL
+ D[5:0] ──►┌────────────┐ dac_code  ┌────────┐   ┌──────────────┐ rows  ┌─────────────────┐   ┌─────────┐
+ POL ─────►│ nestap_cal │─────────► │level_up│──►│ row, column  │─────► │ 8x8 tap array,  │◄──│ refswap │◄─ cross
+ CLK ─────►│ (SAR, SV)  │ trim      │  x17   │   │ decoders     │─────► │ folded R-string │   │crossbar │
+ RST_N ───►│ trim_n,    │ cal,      └────────┘   └──────────────┘       └─────────────────┘   └─────────┘
+ CAL_DONE ◄│ trim_p     │ cal_n, cal_p   │ trim, cal, cal_n, cal_p,             │ columns, mux
+           │            │ fb_open, cross │ fb_open, strobe, cross               ▼ VP
+           └────────────┘                ▼                                   (+)
+               ▲   ▲      ┌────────────┐ ┌──────────┐   ┌───────────────────────────────┐
+ level_down x2 │   └──────│ StrongARM  │◄│ preamp   │◄──│ buffer: rail-to-rail input,   │──┬──► OUT (30 pF)
+               │          └────────────┘ │ (n)      │   │ two-stage Miller, trim DAC    │  │
+               │          ┌────────────┐ ┌──────────┐   └───────────────────────────────┘  └ VN: OUT normally,
+               └──────────│StrongARM_p │◄│ preamp_p │◄── OUT, VP                               VP while integrating
+                          └────────────┘ └──────────┘
 ```
 
 ## Results
@@ -119,24 +121,27 @@ One bench at one corner runs with `signoff sim signoff/nestap.toml BENCH --corne
 | VSS | ground | 0 V | one substrate ground for both domains |
 | VREFH, VREFL | input | 2.7 V, 0.3 V | string ends, each from a 50 Ohm source |
 | D[5:0] | input | DVDD | display code |
+| POL | input | DVDD | line polarity: low gives V(k), high gives 3.0 V - V(k); changes with D at a line start, ignored while CAL_DONE is low |
 | CLK | input | DVDD | 1 MHz calibration clock |
 | RST_N | input | DVDD | power-on reset, low active; its release starts calibration |
 | OUT | output | 0.3 to 2.7 V | panel column, 30 pF |
-| CAL_DONE | output | DVDD | high once the trim is set |
+| CAL_DONE | output | DVDD | high once both trims are set |
 
 RST_N must be released only once AVDD and DVDD are both in range and VREFH and VREFL have settled. With the references still low, VP sits near 0 V, every decision reads the same way and the trim ends at 00000 or 11111.
 
 ## Calibration
 
-While `cal` is high the logic forces the code to 48, so VP holds the code-48 tap at 2.42 V, the preamp is enabled and the trim DAC's half-step cell subtracts half a trim step. After a 10-clock wait each of the five trim bits, MSB first, takes 3 clocks of tracking (feedback closed), 5 of integration (feedback open, VN on VP, so the Miller capacitor integrates the offset) and 1 of decision. The logic clears the trial bit when the comparator finds OUT above VP. CAL_DONE rises on the 56th clock after reset is released, and the display code takes over on the same edge.
+While `cal` is high the logic forces the code to 48 and the trim DAC's half-step cell subtracts half a trim step. Two searches follow an 8-clock wait. The n-pair search runs with the references straight, so VP holds the code-48 tap at 2.42 V, where only the n-pair conducts, and reads the n comparator (preamp and StrongARM). The p-pair search runs with the references crossed, so VP holds the same tap at 0.58 V, where only the p-pair conducts, and reads the p comparator (preamp_p and strongarm_p). Each of the five trim bits of a search, MSB first, takes 2 clocks of tracking (feedback closed), 2 of integration (feedback open, VN on VP, so the Miller capacitor integrates the offset) and 1 of decision. The logic clears the trial bit when the comparator finds OUT above VP. CAL_DONE rises on the 62nd clock after reset is released, and the display code and POL take over on the same edge.
 
-| phase | clocks | feedback | VN | code |
+| phase | clocks | references | comparator | code |
 |---|---|---|---|---|
-| wait after reset | 10 | closed | OUT | 48 |
-| track, each bit | 3 | closed | OUT | 48 |
-| integrate, each bit | 5 | open | VP | 48 |
-| decide, each bit | 1 | open | VP | 48 |
-| hand-over | 1 | closed | OUT | 48, then D |
+| wait after reset | 8 | straight | n, enabled | 48 |
+| n-pair search, five bits of 2 + 2 + 1 | 25 | straight | n | 48 |
+| swap wait (OUT slews from 2.42 to 0.58 V) | 3 | crossed | p, enabled | 48 |
+| p-pair search, five bits of 2 + 2 + 1 | 25 | crossed | p | 48 |
+| hand-over | 1 | by POL | off | 48, then D |
+
+After calibration the trim DAC takes the trim of the pair that the line's target lies on: trim_p for POL low with code 9 or below and for POL high with code 20 or above, trim_n otherwise. Codes near the pairs' hand-over (about 1.3 V) see both pairs, but their half LSB is 17 mV or more.
 
 ## Core layout
 
