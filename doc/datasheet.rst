@@ -1,24 +1,26 @@
 Nestap gamma source-driver channel
 ==================================
 
-Nestap is one column of a small-panel TFT-LCD source driver on IHP SG13G2. A 6-bit display code selects a tap of a gamma-sized resistor string, and a rail-to-rail buffer drives that tap voltage onto a 30 pF panel column. The taps follow the panel's gamma table, V_k = 0.3 + 2.4 (k/63)^(1/2.2) V, from 0.3 V at code 0 to 2.7 V at code 63. At every power-up the channel trims its own buffer offset with a sign-only successive-approximation search, so that columns match. Every analog device is a 3.3 V sg13_hv transistor, an rppd resistor or a cmim capacitor. The calibration logic uses the kit's 1.2 V standard cells and meets the 3.3 V domain through level shifters.
+Nestap is one column of a small-panel TFT-LCD source driver on IHP SG13G2. A 6-bit display code selects a tap of a gamma-sized resistor string, and a rail-to-rail buffer drives that tap voltage onto a 30 pF panel column. The taps follow the panel's gamma table, V_k = 0.3 + 2.4 (k/63)^(1/2.2) V, from 0.3 V at code 0 to 2.7 V at code 63. For line inversion the POL input swaps the string's two ends through a reference crossbar, and the column then takes the mirrored table 3.0 V - V_k. At every power-up the channel trims the offset of both of its buffer's input pairs with sign-only successive-approximation searches, so that columns match in either polarity. Every analog device is a 3.3 V sg13_hv transistor, an rppd resistor or a cmim capacitor. The calibration logic uses the kit's 1.2 V standard cells and meets the 3.3 V domain through level shifters.
 
 .. code-block:: text
 
-               DVDD domain                         AVDD domain
-    D[5:0] ──►┌────────────┐ dac_code  ┌────────┐   ┌──────────────┐ rows  ┌─────────────────┐
-    CLK ─────►│ nestap_cal │─────────► │level_up│──►│ row, column  │─────► │ 8x8 tap array,  │ columns
-    RST_N ───►│ (SAR, SV)  │ trim      │  x14   │   │ decoders     │─────► │ folded R-string │──► mux ──► VP
-    CAL_DONE ◄│            │ cal       └────────┘   └──────────────┘       └─────────────────┘          │
-              │            │ fb_open        │ trim, cal, fb_open, strobe       VREFH, VREFL          (+)│
-              └────────────┘                ▼                                                          ▼
-                    ▲        ┌──────────┐ ┌────────┐   ┌───────────────────────────────┐
-                    └────────│StrongARM │◄│ preamp │◄──│ buffer: rail-to-rail input,   │──┬──────► OUT (30 pF)
-                  level_down └──────────┘ │OUT, VP │   │ two-stage Miller, trim DAC    │  │
-                                          └────────┘   └───────────────────────────────┘  └ VN: OUT normally,
-                                                                                             VP while integrating
+                 DVDD domain                         AVDD domain                VREFH, VREFL
+     D[5:0] ──►┌────────────┐ dac_code  ┌────────┐   ┌──────────────┐ rows  ┌─────────────────┐   ┌─────────┐
+     POL ─────►│ nestap_cal │─────────► │level_up│──►│ row, column  │─────► │ 8x8 tap array,  │◄──│ refswap │◄─ cross
+     CLK ─────►│ (SAR, SV)  │ trim      │  x17   │   │ decoders     │─────► │ folded R-string │   │crossbar │
+     RST_N ───►│ trim_n,    │ cal,      └────────┘   └──────────────┘       └─────────────────┘   └─────────┘
+     CAL_DONE ◄│ trim_p     │ cal_n, cal_p   │ trim, cal, cal_n, cal_p,             │ columns, mux
+               │            │ fb_open, cross │ fb_open, strobe, cross               ▼ VP
+               └────────────┘                ▼                                   (+)
+                   ▲   ▲      ┌────────────┐ ┌──────────┐   ┌───────────────────────────────┐
+     level_down x2 │   └──────│ StrongARM  │◄│ preamp   │◄──│ buffer: rail-to-rail input,   │──┬──► OUT (30 pF)
+                   │          └────────────┘ │ (n)      │   │ two-stage Miller, trim DAC    │  │
+                   │          ┌────────────┐ ┌──────────┐   └───────────────────────────────┘  └ VN: OUT normally,
+                   └──────────│StrongARM_p │◄│ preamp_p │◄── OUT, VP                               VP while integrating
+                              └────────────┘ └──────────┘
 
-The string holds 63 individually sized rppd steps, 60 kOhm in all and 4.5 um wide, folded into eight rows of eight taps with alternate rows reversed. A 1-of-8 row decoder drives the transmission-gate tap array onto eight column lines, and a 1-of-8 column decoder on d[2:0] XOR d[3] picks one of them. The buffer has an n-pair and a p-pair that share one tail current through a switch, which hands all of it to the n-pair above about 1.3 V of input common mode. Its second stage is class A with a cmim Miller capacitor and an rppd nulling resistor. The 5-bit trim DAC steers binary-weighted currents between the buffer's two summing nodes, so the trim range is about 31 steps of 1 mV at typical. Its half-step cell subtracts half a step while calibration runs.
+The string holds 63 individually sized rppd steps, 60 kOhm in all and 4.5 um wide, folded into eight rows of eight taps with alternate rows reversed. A 1-of-8 row decoder drives the transmission-gate tap array onto eight column lines, and a 1-of-8 column decoder on d[2:0] XOR d[3] picks one of them. The crossbar between VREFH, VREFL and the string's ends has four switches with break-before-make selects: a PMOS of 400 um for each of VREFH's two and an NMOS of 96 um for each of VREFL's two, since each always carries the same reference. The buffer has an n-pair and a p-pair that share one tail current through a switch, which hands all of it to the n-pair above about 1.3 V of input common mode. Its second stage is class A with a cmim Miller capacitor and an rppd nulling resistor. The 5-bit trim DAC steers binary-weighted currents between the buffer's two summing nodes, so the trim range is about 31 steps of 1 mV at typical. Its half-step cell subtracts half a step while calibration runs. Two comparators decide the calibration, an NMOS-input preamp and StrongARM for the n-pair's point at 2.42 V and a PMOS-input preamp_p and strongarm_p for the p-pair's at 0.58 V.
 
 Ports
 -----
@@ -46,11 +48,15 @@ Ports
    * - VREFH, VREFL
      - input
      - 2.7 V, 0.3 V
-     - string ends, each from a 50 Ohm source
+     - string ends through the crossbar, each from a 50 Ohm source
    * - D[5:0]
      - input
      - DVDD
      - display code
+   * - POL
+     - input
+     - DVDD
+     - line polarity: low gives V(k), high gives 3.0 V - V(k); changes with D at a line start, ignored while CAL_DONE is low
    * - CLK
      - input
      - DVDD
@@ -66,59 +72,61 @@ Ports
    * - CAL_DONE
      - output
      - DVDD
-     - high once the trim is set
+     - high once both trims are set
 
 Operation
 ---------
 
-Once CAL_DONE is high the channel follows D. The display code selects tap D of the string, and the buffer in unity gain drives it onto OUT. A full-scale step into 30 pF settles to within 5 mV in the time given in the characteristics below.
+Once CAL_DONE is high the channel follows D and POL. The display code selects tap D of the string, and the buffer in unity gain drives it onto OUT. With POL low the string runs from VREFL at tap 0 to VREFH at tap 63. With POL high the crossbar swaps the ends, so tap D lies at 3.0 V - V(D), the same distance from the other end. The crossbar's selects are break-before-make, so VREFH and VREFL never join through a string end while POL changes. A full-scale step into 30 pF, and a flip of POL at code 0 (0.3 V to 2.7 V), settle to within 5 mV in the times given in the characteristics below. A panel without inversion ties POL low.
+
+The buffer's offset belongs to the input pair that conducts, not to the polarity. Only the n-pair conducts above about 1.3 V and only the p-pair below it, so the trim DAC takes trim_p where the line's target lies below the hand-over (POL low and code 9 or below, POL high and code 20 or above) and trim_n otherwise. Codes near the hand-over see both pairs and a mix of both offsets, but their half LSB is 17 mV or more. The two polarities' errors at the same code, half summed, appear across the liquid crystal as DC, and the characteristics give that DC residue over all 64 codes.
 
 Calibration
 ~~~~~~~~~~~
 
-Calibration starts when RST_N is released. While ``cal`` is high the logic forces the code to 48, so VP holds the code-48 tap at 2.42 V, the preamp is enabled and the half-step cell is on. After a 10-clock wait each of the five trim bits, most significant first, takes 3 clocks of tracking with the feedback closed, 5 of integration and 1 of decision. During integration the feedback switch is open and VN is switched to VP, so the Miller capacitor integrates the residual offset, and OUT moves from the tap by about 23 to 54 times the offset in 5 us. At the decision the preamp and StrongARM compare OUT with VP, and the logic clears the trial bit when OUT is above VP. The trim starts at 10000.
+Calibration starts when RST_N is released. While ``cal`` is high the logic forces the code to 48 and the half-step cell is on. After an 8-clock wait the n-pair search runs with the references straight, so VP holds the code-48 tap at 2.42 V and the n comparator is enabled. After a 3-clock swap wait, in which the references cross and OUT slews to 0.58 V, the p-pair search runs with the p comparator enabled. Each of the five trim bits of a search, most significant first, takes 2 clocks of tracking with the feedback closed, 2 of integration and 1 of decision. During integration the feedback switch is open and VN is switched to VP, so the Miller capacitor integrates the residual offset, and OUT moves from the tap by at least 12.9 times the offset in 2 us. At the decision the search's comparator compares OUT with VP, and the logic clears the trial bit when OUT is above VP. Each trim starts at 10000.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 10 14 10 14
+   :widths: 34 10 14 14 14
 
    * - phase
      - clocks
-     - feedback
-     - VN
+     - references
+     - comparator
      - code
    * - wait after reset
-     - 10
-     - closed
-     - OUT
+     - 8
+     - straight
+     - n, enabled
      - 48
-   * - track, each bit
+   * - n-pair search, each bit: track, integrate, decide
+     - 2 + 2 + 1
+     - straight
+     - n
+     - 48
+   * - swap wait
      - 3
-     - closed
-     - OUT
+     - crossed
+     - p, enabled
      - 48
-   * - integrate, each bit
-     - 5
-     - open
-     - VP
-     - 48
-   * - decide, each bit
-     - 1
-     - open
-     - VP
+   * - p-pair search, each bit: track, integrate, decide
+     - 2 + 2 + 1
+     - crossed
+     - p
      - 48
    * - hand-over
      - 1
-     - closed
-     - OUT
+     - by POL
+     - off
      - 48, then D
 
-CAL_DONE rises on the 56th clock after RST_N is released, and D takes over on the same edge. The offset at trim code c is V_os + s (c - 15.5), with s the trim step. A trial at code c sees V_os + s (c - 16) because the half-step cell is on, so the search ends with the residual within half a step of zero. An offset beyond the trim range ends at code 0 or 31.
+CAL_DONE rises on the 62nd clock after RST_N is released, and D and POL take over on the same edge. After it the trim and the crossbar follow D and POL without the clock, which may stop. The offset at trim code c is V_os + s (c - 15.5), with s the trim step of the pair. A trial at code c sees V_os + s (c - 16) because the half-step cell is on, so each search ends with the residual within half a step of zero. An offset beyond the trim range ends at code 0 or 31.
 
 Power-up requirements
 ~~~~~~~~~~~~~~~~~~~~~
 
-RST_N must be released only once AVDD and DVDD are both in range and VREFH and VREFL have settled. The wait after reset covers the bias start-up (at most 5 us after the supply ramp) and the first slew of OUT to 2.42 V. With AVDD still ramping, or the references still low, the comparator's decisions carry no information about the offset, the trim ends at 00000 or 11111, and CAL_DONE still rises.
+RST_N must be released only once AVDD and DVDD are both in range and VREFH and VREFL have settled. The wait and the first track phase after reset cover the bias start-up (at most 5 us after the supply ramp) and the first slew of OUT to 2.42 V. The swap wait and the first track phase of the p-pair search give OUT 5 us for its 1.84 V slew to 0.58 V. With AVDD still ramping, or the references still low, the comparator's decisions carry no information about the offset, the trim ends at 00000 or 11111, and CAL_DONE still rises.
 
 Electrical characteristics
 --------------------------
