@@ -293,15 +293,17 @@ def trip_point(difference, decision):
 
 
 def comparator(columns):
-    """Trip point with the real source networks and with stiff inputs, their difference, and VP's dip."""
-    real = trip_point(column(columns, "diff_real"), column(columns, "decision_real"))
-    stiff = trip_point(column(columns, "diff_stiff"), column(columns, "decision_stiff"))
-    return {
-        "trip_mv": real * 1e3,
-        "trip_stiff_mv": stiff * 1e3,
-        "kickback_mv": (real - stiff) * 1e3,
-        "vp_dip_mv": float(np.max(column(columns, "dip"))) * 1e3,
-    }
+    """Trip points of both comparators with the real source networks and with stiff inputs, their
+    differences, and the largest excursion of each VP while the latches decide."""
+    figures = {}
+    for prefix, suffix in (("", ""), ("p_", "_p")):
+        real = trip_point(column(columns, f"diff_{prefix}real"), column(columns, f"decision_{prefix}real"))
+        stiff = trip_point(column(columns, f"diff_{prefix}stiff"), column(columns, f"decision_{prefix}stiff"))
+        figures[f"trip{suffix}_mv"] = real * 1e3
+        figures[f"trip{suffix}_stiff_mv"] = stiff * 1e3
+        figures[f"kickback{suffix}_mv"] = (real - stiff) * 1e3
+        figures[f"vp{suffix}_dip_mv"] = float(np.max(column(columns, f"dip{suffix}"))) * 1e3
+    return figures
 
 
 def delay(time, source, source_level, target, target_level, rising_source, rising_target):

@@ -267,6 +267,26 @@ def test_comparator_known_trip(tmp_path, real, stiff):
     assert result["vp_dip_mv"] == pytest.approx(17.0)
 
 
+@pytest.mark.parametrize("real,stiff", [(-3.2e-3, 0.6e-3), (2.1e-3, -0.4e-3)])
+def test_comparator_p_known_trip(tmp_path, real, stiff):
+    record = signals.comparator_record(0.8e-3, -0.2e-3, real_p=real, stiff_p=stiff)
+    result = figures.comparator(read(signals.write(tmp_path / "comparator.dat", record), ordered=False))
+    resolution = 0.04 / 2 ** 14 * 1e3
+    assert result["trip_p_mv"] == pytest.approx(real * 1e3, abs=resolution)
+    assert result["trip_p_stiff_mv"] == pytest.approx(stiff * 1e3, abs=resolution)
+    assert result["kickback_p_mv"] == pytest.approx((real - stiff) * 1e3, abs=2 * resolution)
+    assert result["vp_p_dip_mv"] == pytest.approx(9.0)
+    assert result["trip_mv"] == pytest.approx(0.8, abs=resolution)
+
+
+@pytest.mark.parametrize("name", ["decision_p_real", "diff_p_stiff", "dip_p"])
+def test_comparator_p_column_missing_fails(tmp_path, name):
+    record = signals.comparator_record(0.8e-3, -0.2e-3)
+    del record[name]
+    with pytest.raises(DataError):
+        figures.comparator(read(signals.write(tmp_path / "comparator.dat", record), ordered=False))
+
+
 def test_comparator_hysteresis_fails():
     with pytest.raises(DataError):
         figures.trip_point([0.0, 0.001, -0.001], [1, 0, 0])

@@ -135,11 +135,15 @@ def bisection(threshold, steps=14, span=0.02):
     return pairs
 
 
-def comparator_record(real, stiff, dips=(0.010, 0.017)):
-    first, second = bisection(real), bisection(stiff)
-    return {"diff_real": np.array([p[0] for p in first]), "decision_real": np.array([p[1] for p in first]),
-            "diff_stiff": np.array([p[0] for p in second]), "decision_stiff": np.array([p[1] for p in second]),
-            "dip": np.resize(np.array(dips), len(first))}
+def comparator_record(real, stiff, dips=(0.010, 0.017), real_p=-1.5e-3, stiff_p=0.7e-3, dips_p=(0.004, 0.009)):
+    columns = {}
+    for prefix, suffix, trips, excursions in (("", "", (real, stiff), dips), ("p_", "_p", (real_p, stiff_p), dips_p)):
+        for copy, trip in zip(("real", "stiff"), trips):
+            pairs = bisection(trip)
+            columns[f"diff_{prefix}{copy}"] = np.array([pair[0] for pair in pairs])
+            columns[f"decision_{prefix}{copy}"] = np.array([pair[1] for pair in pairs])
+        columns[f"dip{suffix}"] = np.resize(np.array(excursions), len(pairs))
+    return columns
 
 
 def shifted_edges(rise_delay, fall_delay, vdd=3.3, vddd=1.2):
