@@ -22,7 +22,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 LAYOUT_GROUPS := core bias comparator switches
 LAYOUT_CELLS_core := buffer trimdac
 LAYOUT_CELLS_bias := bias
-LAYOUT_CELLS_comparator := preamp strongarm
+LAYOUT_CELLS_comparator := preamp strongarm preamp_p strongarm_p
 LAYOUT_CELLS_switches := tgate
 LAYOUTS := $(foreach group,$(LAYOUT_GROUPS),$(LAYOUT_CELLS_$(group):%=build/layout/%.gds))
 

@@ -99,6 +99,80 @@ dict for {net xs} $span {
 channel 2.0 {VSS AVDD} {INP INN OUTP OUTN EN ENB IB AVDD VSS}
 write_gds preamp
 
+# preamp_p
+
+cellname create preamp_p
+load preamp_p
+set tracks [dict create]
+
+set x0 18.0
+set y 2.0
+
+# bias input switch, nmos mirror and its pull-down
+lassign [band $y $x0 [list \
+    [list mmirror_n sg13_hv_nmos [mos_params 2 4 2] VSS {{BGN BGN VSS} {BGP BGN VSS}}] \
+    [list mswitch sg13_hv_nmos [short_params 1 2] VSS {{IB EN BGN} {IB EN BGN}}] \
+    [list moff sg13_hv_nmos [short_params 0.5 2] VSS {{BGN ENB VSS} {VSS VSS VSS}}] \
+]] right_b1 top_b1
+set y [expr {$top_b1 + 1.0}]
+
+# pmos diode, tail and the tail's pull-up
+lassign [band $y $x0 [list \
+    [list mmirror_p sg13_hv_pmos [mos_params 4 4 2] AVDD {{BGP BGP AVDD} {TAIL BGP AVDD}}] \
+    [list moffp sg13_hv_pmos [short_params 0.5 2] AVDD {{BGP EN AVDD} {AVDD AVDD AVDD}}] \
+]] right_b2 top_b2
+set y [expr {$top_b2 + 1.0}]
+
+# input pair in 5u/2u units, BAABBAAB under ABBAABBA, dummies at the row ends
+set pair_map {A {OUTN INP TAIL} B {OUTP INN TAIL} D {AVDD AVDD AVDD}}
+lassign [band $y $x0 [list \
+    [list mpair0 sg13_hv_pmos [mos_params 5 2 10] AVDD [fingers {D B A A B B A A B D} $pair_map]] \
+]] right_b3 top_b3
+set y [expr {$top_b3 + 1.0}]
+lassign [band $y $x0 [list \
+    [list mpair1 sg13_hv_pmos [mos_params 5 2 10] AVDD [fingers {D A B B A A B B A D} $pair_map]] \
+]] right_b4 top_b4
+set y [expr {$top_b4 + 1.0}]
+
+# load resistors, eight 62.5 um segments each, placed and linked as in the preamp
+set res_nets {VSS OUTN OUTP}
+set res_y [track_places $res_nets $y]
+set array_y [expr {$y + ([llength $res_nets] - 1) * $pitch + 1.2}]
+set array_x [expr {$x0 + 1.6 + ($right_b4 - 3.5 - $x0 - 1.6) / 2.0 - 9.6}]
+lassign [device loads rppd $array_x $array_y {w 0.5 l 62.5 nx 18 bar 0 vias 0 res_spacing 0.7}] rx1 ry1 rx2 ry2
+
+foreach {from to} {1 4 5 8 9 12 13 16} {res_link metal2 1 $from $to}
+foreach {from to} {2 3 6 7 10 11 14 15} {res_link metal1 1 $from $to}
+foreach {from to} {4 5 8 9 12 13} {res_link metal1 2 $from $to}
+foreach {from to} {3 6 7 10 11 14} {res_link metal2 2 $from $to}
+
+foreach column {0 17} {
+    lassign [res_head 1 $column] tx ty
+    lassign [res_head 2 $column] bx by
+    vwire metal1 $bx $by $ty
+}
+
+set span [dict create]
+foreach {column net} {0 VSS 17 VSS 1 VSS 2 VSS 16 OUTN 15 OUTP} {
+    lassign [res_head 2 $column] hx hy
+    via 1 $hx $hy
+    vwire metal2 $hx $hy [dict get $res_y $net]
+    via 2 $hx [dict get $res_y $net]
+    dict lappend span $net $hx
+}
+lassign [pin loads B] gx gy
+via 1 $gx $gy
+vwire metal2 $gx $gy [dict get $res_y VSS]
+via 2 $gx [dict get $res_y VSS]
+dict lappend span VSS $gx
+dict for {net xs} $span {
+    set xs [lsort -real $xs]
+    add_track $net [dict get $res_y $net] [lindex $xs 0] [lindex $xs end]
+}
+
+channel 2.0 {VSS AVDD} {INP INN OUTP OUTN EN ENB IB AVDD VSS}
+write_gds preamp_p
+
 # strongarm
 #
 # The right half is the left half flipped about the axis with its nets
@@ -258,10 +332,23 @@ proc mirror_band {y devices centre} {
     return [expr {$top + 0.8 + ([llength $gate_keys] - 1) * $pitch}]
 }
 
+# one crossover on Metal5 from a net's left trunk to its right one
+proc cross_over {net y reach_name} {
+    upvar 1 $reach_name reach
+    upvar 1 trunk_x trunk_x
+    set xl [lindex [dict get $trunk_x $net/left] 0]
+    set xr [lindex [dict get $trunk_x $net/right] 0]
+    via 4 $xl $y
+    via 4 $xr $y
+    hwire metal5 $y $xl $xr
+    dict lappend reach $net/left $y
+    dict lappend reach $net/right $y
+}
+
 # Trunk slots are shared by a left net and its partner on the right, so
 # the two trunks lie at mirrored places. A self-swapped net gets a trunk
 # on each side.
-proc mirror_trunks {ports} {
+proc mirror_trunks {ports {shield {}}} {
     global axis pitch sym_tracks
 
     set levels [dict create]
@@ -314,18 +401,55 @@ proc mirror_trunks {ports} {
         dict set reach $id [lsort -real $ys]
     }
     set cross_y [expr {$y_top + 1.2}]
+    set crossing {}
     foreach id [dict keys $trunk_x] {
         lassign [split $id /] net part
         if {$part ne "left"} {continue}
         if {![dict exists $trunk_x $net/right]} {continue}
-        set xl [lindex [dict get $trunk_x $net/left] 0]
-        set xr [lindex [dict get $trunk_x $net/right] 0]
-        via 4 $xl $cross_y
-        via 4 $xr $cross_y
-        hwire metal5 $cross_y $xl $xr
-        dict lappend reach $net/left $cross_y
-        dict lappend reach $net/right $cross_y
-        set cross_y [expr {$cross_y + $pitch}]
+        lappend crossing $net
+    }
+    if {$shield eq {}} {
+        foreach net $crossing {
+            cross_over $net $cross_y reach
+            set cross_y [expr {$cross_y + $pitch}]
+        }
+    } else {
+        # Partners cross next to each other between two shield lines, and
+        # both run their trunks up to the upper crossover, so each node of
+        # a pair sees the same neighbours and the same metal.
+        set shield_x [dict get $trunk_x $shield/both]
+        set lo [lindex $shield_x 0]
+        set hi [lindex $shield_x end]
+        dict for {id xs} $trunk_x {
+            foreach xt $xs {
+                set lo [expr {min($lo, $xt)}]
+                set hi [expr {max($hi, $xt)}]
+            }
+        }
+        set done {}
+        set shield_ys [list $cross_y]
+        foreach net $crossing {
+            if {$net in $done} {continue}
+            set pair [list $net]
+            if {[partner $net] ne $net && [partner $net] in $crossing} {lappend pair [partner $net]}
+            set first_y [expr {$cross_y + $pitch}]
+            foreach member $pair {
+                set cross_y [expr {$cross_y + $pitch}]
+                cross_over $member $cross_y reach
+                lappend done $member
+            }
+            dict lappend reach [lindex $pair 0]/left $cross_y
+            dict lappend reach [lindex $pair 0]/right $cross_y
+            set cross_y [expr {$cross_y + $pitch}]
+            lappend shield_ys $cross_y
+        }
+        foreach ys $shield_ys {
+            hwire metal5 $ys [expr {$lo - 0.5}] [expr {$hi + 0.5}]
+            foreach xt $shield_x {
+                via 4 $xt $ys
+                dict lappend reach $shield/both $ys
+            }
+        }
     }
     dict for {id xs} $trunk_x {
         set ys [lsort -real [dict get $reach $id]]
@@ -380,4 +504,40 @@ mirror_band $y [list \
 
 mirror_trunks {INP INN CLK Q QB AVDD VSS}
 write_gds strongarm
+
+# strongarm_p
+#
+# Drawn like the strongarm, with the pmos pair and tail at the top. The
+# crossovers are shielded by AVDD so that XN and XP, and Q and QB, carry
+# equal loads.
+
+set swap {INP INN INN INP DP DN DN DP XN XP XP XN SNB SPB SPB SNB NB NQ NQ NB QB Q Q QB}
+
+cellname create strongarm_p
+load strongarm_p
+set sym_tracks {}
+
+set axis 30.0
+set y 2.0
+
+# nmos cross pair, reset switches, inverter pull-down and nand stack
+set y [expr {1.0 + [mirror_band $y [list \
+    [list mcross_n sg13_hv_nmos [mos_params 1 0.9 3] VSS {{VSS VSS VSS} {XN XP VSS} {XN XP VSS}}] \
+    [list mreset sg13_hv_nmos [short_params 0.5 2] VSS {{XN CLKB VSS} {DP CLKB VSS}}] \
+    [list mlogic_n sg13_hv_nmos [short_params 1 3] VSS {{SNB XN VSS} {NB SNB VSS} {QB Q NB}}] \
+] {}]}]
+
+# pmos cross pair
+set y [expr {1.0 + [mirror_band $y [list \
+    [list mcross_p sg13_hv_pmos [mos_params 1 0.9 3] AVDD {{AVDD AVDD AVDD} {XN XP DP} {XN XP DP}}] \
+] {}]}]
+
+# input pair either side of the clocked tail, then the inverter and nand pull-ups
+mirror_band $y [list \
+    [list minput sg13_hv_pmos [mos_params 6 0.9 3] AVDD {{AVDD AVDD AVDD} {DP INP TAIL} {DP INP TAIL}}] \
+    [list mlogic_p sg13_hv_pmos [short_params 0.5 4] AVDD {{SNB XN AVDD} {SNB XN AVDD} {QB SNB AVDD} {QB Q AVDD}}] \
+] [list mtail sg13_hv_pmos [short_params 2 2] AVDD {{TAIL CLKB AVDD} {TAIL CLKB AVDD}}]
+
+mirror_trunks {INP INN CLKB Q QB AVDD VSS} AVDD
+write_gds strongarm_p
 quit -noprompt
