@@ -1,4 +1,4 @@
-* comparator trip point with the drawn bias, switches, preamp and strongarm
+* comparator trip points with the drawn bias, switches and both comparators, straight and crossed
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -8,10 +8,15 @@
 .include ../build/netlist/tgate.spice
 .include ../build/netlist/preamp.spice
 .include ../build/netlist/strongarm.spice
+.include ../build/netlist/preamp_p.spice
+.include ../build/netlist/strongarm_p.spice
 
 * string thevenin resistance at code 48
 .param rstring=6.2k
 .param vtap=2.42
+
+* the same tap with the references crossed
+.param vtap_p=0.58
 
 * The bias takes about 1.5 us to start when the operating point leaves it
 * off (tt and ss_cold), so the strobe comes at 4 us.
@@ -24,10 +29,14 @@ vtap tap 0 {vtap}
 ven en_src 0 pwl(0 0 {t_en} 0 {t_en + t_edge} {vdd})
 venb enb_src 0 pwl(0 {vdd} {t_en} {vdd} {t_en + t_edge} 0)
 vclk clk_src 0 pwl(0 0 {t_clk} 0 {t_clk + t_edge} {vdd})
+vclkb clkb_src 0 pwl(0 {vdd} {t_clk} {vdd} {t_clk + t_edge} 0)
 
 * input difference for each copy, set by the control block
 vdiff_real diff_real 0 0
 vdiff_stiff diff_stiff 0 0
+vdiff_p_real diff_p_real 0 0
+vdiff_p_stiff diff_p_stiff 0 0
+vtap_p tap_p 0 {vtap_p}
 
 * The shifters that drive these lines are not drawn, so their output
 * resistance is a plain resistor of the bench, one a copy.
@@ -37,6 +46,12 @@ rclk_real clk_src clk_real 3k
 ren_stiff en_src en_stiff 3k
 renb_stiff enb_src enb_stiff 3k
 rclk_stiff clk_src clk_stiff 3k
+ren_p_real en_src en_p_real 3k
+renb_p_real enb_src enb_p_real 3k
+rclkb_p_real clkb_src clkb_p_real 3k
+ren_p_stiff en_src en_p_stiff 3k
+renb_p_stiff enb_src enb_p_stiff 3k
+rclkb_p_stiff clkb_src clkb_p_stiff 3k
 
 * level_down's input pair on both latch outputs, on a dvdd of its own
 vdvdd_load dvdd_load 0 {vddd}
@@ -69,33 +84,82 @@ xmp_qb_stiff load_qb_stiff qb_stiff dvdd_load dvdd_load sg13_hv_pmos w=1u l=0.45
 xmn_qb_stiff load_qb_stiff qb_stiff 0 0 sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 .ic v(q_stiff)=0
 
+* p comparator, real networks at the crossed tap, with its own bias
+xrstring_p tap_p vp_p_a 0 rppd w=1e-6 l={(rstring - 70) * 1.006e-6 / 260} m=1 b=0
+xtg1_p vp_p_a vp_p_b avdd 0 avdd 0 tgate
+xtg2_p vp_p_b vp_p avdd 0 avdd 0 tgate
+xcvp_p vp_p 0 cap_cmim w=11.5e-6 l=11.5e-6 m=1
+bout_p out_p_src 0 v=v(tap_p) + v(diff_p_real)
+rout_p out_p_src out_p 10k
+cout_p out_p 0 30p
+xbias_p_real avdd 0 ib_p_real vbp_p_real vbn_p_real vbpc_p_real vbnc_p_real vref_p_real bias
+xpa_p_real out_p vp_p pp_p pp_n en_p_real enb_p_real ib_p_real avdd 0 preamp_p
+xsa_p_real pp_p pp_n clkb_p_real q_p_real qb_p_real avdd 0 strongarm_p
+xmp_q_p_real load_q_p_real q_p_real dvdd_load dvdd_load sg13_hv_pmos w=1u l=0.45u ng=1 m=1
+xmn_q_p_real load_q_p_real q_p_real 0 0 sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+xmp_qb_p_real load_qb_p_real qb_p_real dvdd_load dvdd_load sg13_hv_pmos w=1u l=0.45u ng=1 m=1
+xmn_qb_p_real load_qb_p_real qb_p_real 0 0 sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+.ic v(q_p_real)=0 v(out_p)={vtap_p}
+
+* p comparator, stiff copy with its own bias
+bout_p_stiff out_p_stiff 0 v=v(tap_p) + v(diff_p_stiff)
+xbias_p_stiff avdd 0 ib_p_stiff vbp_p_stiff vbn_p_stiff vbpc_p_stiff vbnc_p_stiff vref_p_stiff bias
+xpa_p_stiff out_p_stiff tap_p sq_p sq_n en_p_stiff enb_p_stiff ib_p_stiff avdd 0 preamp_p
+xsa_p_stiff sq_p sq_n clkb_p_stiff q_p_stiff qb_p_stiff avdd 0 strongarm_p
+xmp_q_p_stiff load_q_p_stiff q_p_stiff dvdd_load dvdd_load sg13_hv_pmos w=1u l=0.45u ng=1 m=1
+xmn_q_p_stiff load_q_p_stiff q_p_stiff 0 0 sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+xmp_qb_p_stiff load_qb_p_stiff qb_p_stiff dvdd_load dvdd_load sg13_hv_pmos w=1u l=0.45u ng=1 m=1
+xmn_qb_p_stiff load_qb_p_stiff qb_p_stiff 0 0 sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+.ic v(q_p_stiff)=0
+
 .control
 set num_threads=1
 option method=gear reltol=1e-4
+save v(vp) v(vp_p) v(avdd) v(q_real) v(q_stiff) v(q_p_real) v(q_p_stiff)
 
-* bisection on both copies, 14 steps from +-20 mV; each step is one row of comparator.dat
-echo "diff_real decision_real diff_stiff decision_stiff dip" > comparator.dat
+* bisection on all four copies, 14 steps from +-20 mV; each step is one row of comparator.dat
+echo "diff_real decision_real diff_stiff decision_stiff dip diff_p_real decision_p_real diff_p_stiff decision_p_stiff dip_p" > comparator.dat
 set low_real = -0.02
 set high_real = 0.02
 set low_stiff = -0.02
 set high_stiff = 0.02
+set low_p_real = -0.02
+set high_p_real = 0.02
+set low_p_stiff = -0.02
+set high_p_stiff = 0.02
 repeat 14
   let mid = ($low_real + $high_real) / 2
   set mid_real = "$&mid"
   let mid = ($low_stiff + $high_stiff) / 2
   set mid_stiff = "$&mid"
+  let mid = ($low_p_real + $high_p_real) / 2
+  set mid_p_real = "$&mid"
+  let mid = ($low_p_stiff + $high_p_stiff) / 2
+  set mid_p_stiff = "$&mid"
   alter vdiff_real dc = $mid_real
   alter vdiff_stiff dc = $mid_stiff
+  alter vdiff_p_real dc = $mid_p_real
+  alter vdiff_p_stiff dc = $mid_p_stiff
   tran 1n 4.5u 0 10n
   meas tran vp_before find v(vp) at=3.99u
   meas tran vp_low min v(vp) from=4u to=4.5u
+  meas tran vp_p_before find v(vp_p) at=3.99u
+  meas tran vp_p_low min v(vp_p) from=4u to=4.5u
+  meas tran vp_p_high max v(vp_p) from=4u to=4.5u
   meas tran q_real_end find v(q_real) at=4.5u
   meas tran q_stiff_end find v(q_stiff) at=4.5u
+  meas tran q_p_real_end find v(q_p_real) at=4.5u
+  meas tran q_p_stiff_end find v(q_p_stiff) at=4.5u
   meas tran supply find v(avdd) at=4.5u
   let dip = vp_before - vp_low
+  let rise_p = vp_p_high - vp_p_before
+  let fall_p = vp_p_before - vp_p_low
+  let dip_p = (rise_p + fall_p + abs(rise_p - fall_p)) / 2
   let decision_real = q_real_end gt supply / 2
   let decision_stiff = q_stiff_end gt supply / 2
-  echo "$mid_real $&decision_real $mid_stiff $&decision_stiff $&dip" >> comparator.dat
+  let decision_p_real = q_p_real_end gt supply / 2
+  let decision_p_stiff = q_p_stiff_end gt supply / 2
+  echo "$mid_real $&decision_real $mid_stiff $&decision_stiff $&dip $mid_p_real $&decision_p_real $mid_p_stiff $&decision_p_stiff $&dip_p" >> comparator.dat
   if decision_real
     set high_real = $mid_real
   else
@@ -105,6 +169,16 @@ repeat 14
     set high_stiff = $mid_stiff
   else
     set low_stiff = $mid_stiff
+  end
+  if decision_p_real
+    set high_p_real = $mid_p_real
+  else
+    set low_p_real = $mid_p_real
+  end
+  if decision_p_stiff
+    set high_p_stiff = $mid_p_stiff
+  else
+    set low_p_stiff = $mid_p_stiff
   end
 end
 .endc
