@@ -93,7 +93,7 @@ CROSSING_RUNS += build/crossings/ss_cold_high/function.log
 FIGURES_startup := settled_us
 FIGURES_stability := phase_margin_deg
 FIGURES_settling := settle_us
-FIGURES_comparator := trip_mv
+FIGURES_comparator := trip_mv trip_p_mv
 FIGURES_cosim := trim_code level_up_rise_ns level_up_fall_ns
 FIGURES_function := worst_error_lsb
 
