@@ -22,7 +22,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 LAYOUT_GROUPS := core bias comparator switches
 LAYOUT_CELLS_core := buffer trimdac
 LAYOUT_CELLS_bias := bias
-LAYOUT_CELLS_comparator := preamp strongarm
+LAYOUT_CELLS_comparator := preamp strongarm preamp_p strongarm_p
 LAYOUT_CELLS_switches := tgate refswap
 LAYOUTS := $(foreach group,$(LAYOUT_GROUPS),$(LAYOUT_CELLS_$(group):%=build/layout/%.gds))
 
@@ -93,7 +93,7 @@ CROSSING_RUNS += build/crossings/ss_cold_high/function.log
 FIGURES_startup := settled_us
 FIGURES_stability := phase_margin_deg
 FIGURES_settling := settle_us
-FIGURES_comparator := trip_mv
+FIGURES_comparator := trip_mv trip_p_mv
 FIGURES_cosim := trim_code level_up_rise_ns level_up_fall_ns
 FIGURES_function := worst_error_lsb
 
