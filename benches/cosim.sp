@@ -1,4 +1,4 @@
-* calibration logic under co-simulation with the level shifters and latch
+* calibration logic under co-simulation with the level shifters and both latches
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -7,6 +7,7 @@
 .include ../build/netlist/level_up.spice
 .include ../build/netlist/level_down.spice
 .include ../build/netlist/strongarm.spice
+.include ../build/netlist/strongarm_p.spice
 .include ../build/netlist/inv_hv.spice
 
 * supplies
@@ -107,28 +108,31 @@ xld_dac1 h_dac1 ld_dac1 avdd 0 inv_hv
 xldb_dac1 hb_dac1 ldb_dac1 avdd 0 inv_hv
 xld_dac0 h_dac0 ld_dac0 avdd 0 inv_hv
 xldb_dac0 hb_dac0 ldb_dac0 avdd 0 inv_hv
-xldb_cmp_clk hb_cmp_clk ldb_cmp_clk avdd 0 inv_hv
 
-* comparator latch strobed by the shifted cmp_clk, 0.7 us of pattern ahead of every strobe
-* strobes of the n search at 14.5u to 34.5u make the decisions 1 0 1 1 0 (trim_n 01001), those of
-* the p search at 42.5u to 62.5u see + + - + - and read 0 0 1 0 1 on cmp_p (trim_p 11010)
-* The latch alone reads -5 mV as high when its previous decision was low (right at -10 mV), so
-* neither pattern asks for two low decisions in a row.
+* latches strobed by the shifted cmp_clk, the n latch on its true output and the p latch on its
+* complement, 0.7 us of pattern ahead of every strobe: the n search's strobes at 14.5u to 34.5u
+* make the decisions 1 0 1 1 0 (trim_n 01001), the p search's at 42.5u to 62.5u make 0 0 1 0 1
+* (trim_p 11010)
 vcm cm 0 2.42
 vpattern pattern 0 pwl(0 -5m 13.8u -5m 13.81u 5m 18.8u 5m 18.81u -5m 23.8u -5m 23.81u 5m
-+ 33.8u 5m 33.81u -5m 41.8u -5m 41.81u 5m 51.8u 5m 51.81u -5m 56.8u -5m 56.81u 5m 61.8u 5m 61.81u -5m)
++ 33.8u 5m 33.81u -5m)
 binp inp_src 0 v=v(cm)+v(pattern)
 rinp inp_src inp 100
 rinn cm inn 100
 xsa inp inn h_cmp_clk sa_q sa_qb avdd 0 strongarm
 .ic v(sa_q)=0
 
-* decisions back into dvdd; qb gives cmp high when the buffer output is above vp
-* The p latch (strongarm_p) is not drawn yet, so the p search reads this latch too, through a
-* second shifter on q. Reading the other output makes a search that takes the wrong comparator
-* end on another trim.
+vcm_p cm_p 0 0.58
+vpattern_p pattern_p 0 pwl(0 -5m 51.8u -5m 51.81u 5m 56.8u 5m 56.81u -5m 61.8u -5m 61.81u 5m)
+binp_p inp_p_src 0 v=v(cm_p)+v(pattern_p)
+rinp_p inp_p_src inp_p 100
+rinn_p cm_p inn_p 100
+xsa_p inp_p inn_p hb_cmp_clk sa_p_q sa_p_qb avdd 0 strongarm_p
+.ic v(sa_p_q)=0
+
+* decisions back into dvdd; qb gives a decision high when the input is above its reference
 xdown sa_qb cmp_a dvdd 0 level_down
-xdown_p sa_q cmp_p_a dvdd 0 level_down
+xdown_p sa_p_qb cmp_p_a dvdd 0 level_down
 ccmp_load cmp_a 0 5f
 ccmp_p_load cmp_p_a 0 5f
 
