@@ -87,8 +87,9 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | `column_fold_bit.patch` | the column address folded on d[4] instead of d[3] in `spice/dac.sp` | none | model_agreement (the transistors leave the model, which takes the string's own taps) |
 | `layout_miller_quarter.patch` | the drawn Miller capacitor at a quarter of its area | `make -B build/layout/buffer.gds` | phase_margin, and LVS in `signoff/core.toml` |
 | `logic_trial_polarity.patch` | the trial bit cleared on the wrong comparator polarity | none | logic_bench |
+| `logic_trim_by_polarity.patch` | after calibration the trim chosen by POL alone (trim_p whenever POL is high), not by the pair that the line's target lies on | none | logic_bench |
 
-The string and column faults are the two circuit faults, the Miller capacitor is the layout fault and the bias slip, which moved with the bias into its layout script, is a second one there.
+The string and column faults are the two circuit faults, the Miller capacitor is the layout fault and the bias slip, which moved with the bias into its layout script, is a second one there. The two logic slips are one in each rule of the searches: the sign of a decision and the choice of trim after calibration.
 
 ## Use
 
@@ -164,7 +165,7 @@ Every NMOS group sits in its own substrate-tie ring and every PMOS group in an n
 
 ## Other drawn cells
 
-The bias, the comparator's preamp and StrongARM, and the transmission gate are drawn the same way, one script a group, so that the core's stability, start-up and comparator benches in `signoff/core.toml` hold drawn cells alone. Every cell passes the kit's DRC and matches its schematic in LVS, and the channel's benches simulate the extraction of all six.
+The bias, both comparators' preamps and StrongARMs, the transmission gate and the reference crossbar are drawn the same way, one script a group, so that the core's stability, start-up, comparator and crossbar benches in `signoff/core.toml` hold drawn cells alone. Every cell passes the kit's DRC and matches its schematic in LVS, and the channel's benches simulate the extraction of all nine.
 
 | cell | script | size | matched groups and arrangement |
 |---|---|---|---|
@@ -173,11 +174,14 @@ The bias, the comparator's preamp and StrongARM, and the transmission gate are d
 | bias | `layout/bias.tcl` | 113.2 x 69.7 um | XMN1 between the four units of XMN2 (D B B A B B D) on one VBN gate line; the PMOS mirror (XMP1, XMP2 and the five units of XMP3) as D C C A C B C C D on one VBP gate line; the rppd as eight 20 um segments in series beside the pair it degenerates |
 | preamp | `layout/comparator.tcl` | 50.5 x 97.2 um | the pair as eight 5u/2u fingers a side in two rows, BAABBAAB under ABBAABBA, dummies at the row ends; each load as eight 47.5 um rppd segments in series, interleaved ABBA over 16 columns with a dummy at each end |
 | strongarm | `layout/comparator.tcl` | 49.0 x 51.5 um | the right half drawn as the mirror image of the left about one axis, with the input pair, both cross-coupled pairs and the precharge switches in mirrored places, the clocked tail on the axis, each side's nets on mirrored tracks |
+| preamp_p | `layout/comparator.tcl` | 51.2 x 126.1 um | the PMOS pair as eight 5u/2u fingers a side in two rows, BAABBAAB under ABBAABBA, dummies at the row ends; each load as eight 62.5 um rppd segments, interleaved as in the preamp |
+| strongarm_p | `layout/comparator.tcl` | 57.3 x 49.1 um | drawn like the strongarm, turned over, with the crossovers of XN and XP and of Q and QB shielded by AVDD, so that both latch nodes carry the same load (37 fF, within 0.01 fF) |
 | tgate | `layout/switches.tcl` | 11.5 x 11.0 um | the NMOS and PMOS as one finger each, side by side, each in its own tie ring |
+| refswap | `layout/switches.tcl` | 142.8 x 132.3 um | the four switches in one band (8 NMOS fingers of 12u, 20 PMOS fingers of 20u, 20 PMOS, 8 NMOS), so each string end's and each reference's 3 um Metal3 track stays within the band; the interlock gates and tapered drivers in rows above |
 
 The StrongARM is mirrored rather than routed on shared tracks because the first draft, routed like the other cells, loaded its two latch nodes unequally and gave a trip point of -5.8 mV with no mismatch at all (see the design notes).
 
-![Drawn cells: bias, preamp, StrongARM and transmission gate](doc/cells_layout.png)
+![Drawn cells: bias, both preamps and StrongARMs, transmission gate and reference crossbar](doc/cells_layout.png)
 
 The plots are written by `layout/plot.py` (`make plot`) from the GDS of `make layout`.
 
