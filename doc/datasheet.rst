@@ -221,17 +221,17 @@ The start-up figure is signed. The bias reaches 95 percent of its current before
 Model, yield and trim drift
 ---------------------------
 
-The behavioural model (``model/nestap.py``) gives the output of every code from a few parameters that the model bench (``benches/model.py``) takes from DC, AC and noise runs of the blocks at the same corner. The string's DC run with its 50 Ohm sources gives the 64 tap voltages V_tap(k), with the contact heads and the reference drops included. An AC run of the buffer with 30 pF gives its DC loop gain A_0 and its unity-gain frequency f_u. DC runs of the buffer and trim DAC in unity gain at trim codes 0 and 31 give the offset V_os and the trim step s at six input levels, 0.3 and 0.9 V where the p-pair conducts, 1.3 V at the hand-over and 1.7, 2.2 and 2.7 V where the n-pair conducts. Between the levels both follow straight lines. The output at trim code c is
+The behavioural model (``model/nestap.py``) gives the output of every code from a few parameters that the model bench (``benches/model.py``) takes from DC, AC and noise runs of the blocks at the same corner. Two DC runs of the string through the crossbar with its 50 Ohm sources, references straight and crossed, give the 64 tap voltages V_tap(k) of each table, with the contact heads, the switches and the reference drops included. An AC run of the buffer with 30 pF gives its DC loop gain A_0 and its unity-gain frequency f_u. DC runs of the buffer and trim DAC in unity gain at trim codes 0 and 31 give the offset V_os and the trim step s at seven input levels, 0.3, 0.58 and 0.9 V where the p-pair conducts, 1.3 V at the hand-over and 1.7, 2.2 and 2.7 V where the n-pair conducts. Between the levels both follow straight lines. The output at trim code c is
 
     V_out(k) = V_tap(k) (1 - 1/A_0) + V_os(V_tap(k)) + s(V_tap(k)) (c - 15.5)
 
-and c is the result of the model's own sign-only search at code 48, in which a trial at code c sees V_os + s (c - 16) + e and clears its bit when that is positive.
+where c is trim_p or trim_n by the pair that the line's target lies on, each the result of the model's own sign-only search at code 48 of its table, in which a trial at code c sees V_os + s (c - 16) + e and clears its bit when that is positive.
 
-The bench finds the transistor trim by the same search in five DC operating points of the buffer with the half-step cell on, and sweeps all 64 codes of the transistor channel in DC through the decoders, tap array and column multiplexer at that trim. The agreement is the largest difference between the model at its own trim and that sweep, and the model_trim row requires both trims to be equal.
+The bench finds both transistor trims by the same searches in five DC operating points each with the half-step cell on, and sweeps all 64 codes of both tables of the transistor channel in DC through the crossbar, decoders, tap array and column multiplexer, each code at the trim that the logic gives it. The agreement is the largest difference between the model at its own trims and those sweeps, and the model_trim row requires the model's trims to equal the transistors' (it prints the difference of the pair that differs more).
 
-The decision error e of each trial holds the comparator's input-referred offset over the integration gain G = 1 + 2 pi f_u t (t = 5 us), one draw a channel, and noise drawn afresh for every trial. That noise is the buffer's input-referred noise averaged over the 5 us integration (a noise bandwidth of 100 kHz), leaving out what is slower than a calibration, and the preamp's input-referred noise over G. ngspice has no periodic noise analysis and its devices are silent in transient, so every noise figure here is an estimate from .noise at the corner. The output noise is that of the buffer in unity gain into 30 pF.
+The decision error e of each trial holds the search's comparator's input-referred offset over the integration gain G = 1 + 2 pi f_u t (t = 2 us, f_u from an AC run at the search's own input level), one draw a channel, and noise drawn afresh for every trial. That noise is the buffer's input-referred noise averaged over the 2 us integration (a noise bandwidth of 250 kHz), leaving out what is slower than a calibration, and the preamp's input-referred noise over G. ngspice has no periodic noise analysis and its devices are silent in transient, so every noise figure here is an estimate from .noise at the corner. The output noise is that of the buffer in unity gain into 30 pF.
 
-The yield run draws 2,000 channels with a fixed seed. Each buffer group that sets the offset adds the kit's threshold and current-factor mismatch over the square root of its area, weighted by its g_m and I_D at each code, each string step is drawn from the rppd coefficients for its width and length, and each of the five binary trim weights and the half-step unit from the threshold and current-factor coefficients over its own area and the unit's g_m/I_D. A channel passes when every code lies within 0.5 local LSB of the gamma table and its offset at code 48 is at most 2 mV.
+The yield run draws 2,000 channels with a fixed seed. Each buffer group that sets the offset adds the kit's threshold and current-factor mismatch over the square root of its area, weighted by its g_m and I_D at each code, each string step is drawn from the rppd coefficients for its width and length, and each of the five binary trim weights and the half-step unit from the threshold and current-factor coefficients over its own area and the unit's g_m/I_D. A sample's device mismatch moves both tables, each by its own weights, and its string errors appear mirrored in the crossed table. A channel passes when every code of both tables lies within 0.5 local LSB and both offsets at code 48 (2.42 V straight, 0.58 V crossed) are at most 2 mV.
 
 .. model: begin
 

@@ -241,7 +241,8 @@ def test_model_table_one_column_a_corner_in_config_order(tmp_path):
     config.write_text(config.read_text() + '[[corner]]\nname = "tt"\n[[corner]]\nname = "ss_cold"\n')
     lines = results.model_table(tmp_path, "signoff/demo.toml").splitlines()
     assert lines[1] == '   :header: "figure", "tt", "ss_cold"'
-    assert "   trim step (mV),0.5,0.25" in lines
+    assert '   "trim step, n-pair (mV)",0.5,0.25' in lines
+    assert '   "trim step, p-pair (mV)",1.5,1.25' in lines
     assert '   "offset sigma, 8 transistor samples of the calibration bench (mV)",1.41,2.83' in lines
 
 
