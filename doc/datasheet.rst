@@ -316,7 +316,7 @@ The buffer and the trim DAC are drawn in Magic from the kit's device generators 
 Calibration logic
 -----------------
 
-The logic (``rtl/nestap_cal.sv``) holds a 6-bit clock counter, a phase counter, the 5-bit trim register and the code multiplexer. Its outputs are registered, so no decode glitch reaches the analog switches. A self-checking SystemVerilog testbench drives it with a behavioural buffer and comparator over offsets across and beyond the trim range, several trim steps and offsets exactly on a decision threshold, and takes each expected trim from the model's search. A reset test in Icarus asserts RST_N at points through the whole search and counts unknown outputs. The logic is placed and routed with the kit's stock OpenROAD flow at a 1 MHz clock, timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell corners with a 5% derate.
+The logic (``rtl/nestap_cal.sv``) holds a 6-bit clock counter, a phase counter, the two 5-bit trim registers (trim_n and trim_p), the register that drives the trim DAC during calibration and the code multiplexer. Its outputs that switch the analog blocks during calibration are registered, so no decode glitch reaches them. After CAL_DONE the trim choice and the crossbar select follow POL and D without a register, because the clock may stop. A self-checking SystemVerilog testbench drives it with a behavioural buffer and two comparators over offsets across and beyond the trim range, several trim steps and offsets exactly on a decision threshold, one offset and step for each pair, and takes each expected trim from the model's search. It checks every output in every phase of both searches, that POL is ignored before CAL_DONE, and the trim chosen for both polarities and all 64 codes after it. A reset test in Icarus asserts RST_N at points through both searches and the swap wait and counts unknown outputs. The logic is placed and routed with the kit's stock OpenROAD flow at a 1 MHz clock, timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell corners with a 5% derate.
 
 .. logic: begin
 
@@ -350,11 +350,11 @@ The curves are written by ``doc/plots.py`` (``make curves``) from the whole run 
 
 .. figure:: transfer.png
 
-   Output after calibration for all 64 codes at each corner, from the codes bench's DC sweep at the trim each corner found, and the code error in local LSB (extracted bias, buffer, preamp, StrongARM, transmission gates and trim DAC, other cells schematic).
+   Output after calibration for all 64 codes of both tables at each corner, POL low (dots) against V(k) and POL high (crosses) against 3.0 V - V(k), from the codes bench's DC sweeps at the trims each corner found, and the code error in local LSB (the drawn cells extracted, other cells schematic).
 
 .. figure:: settling.png
 
-   Full-scale step up and down into 30 pF at the corner with the longest settling time (extracted bias, buffer, preamp, transmission gates and trim DAC, decoders and string schematic).
+   Full-scale step up and down into 30 pF, then POL high and low again at code 0 (0.3 V to 2.7 V and back), at the corner with the longest settling time (the drawn cells extracted, decoders and string schematic).
 
 .. figure:: loop.png
 
@@ -362,8 +362,12 @@ The curves are written by ``doc/plots.py`` (``make curves``) from the whole run 
 
 .. figure:: calibration.png
 
-   One calibration: OUT minus VP and the trim code against time (whole channel, the six drawn cells extracted, other cells schematic).
+   One calibration, the n-pair search at 2.42 V and the p-pair search at 0.58 V: OUT minus VP and the trim code against time (whole channel, the drawn cells extracted, other cells schematic).
+
+.. figure:: inversion.png
+
+   Line inversion at tt: after calibration, lines of 6 us with codes 0, 63, 48, 1, 62 and 20, POL flipping at every line, OUT against the table of each line's polarity (whole channel, the drawn cells extracted, other cells schematic).
 
 .. figure:: yield.png
 
-   Offset at code 48 before and after calibration over the model's 2,000 samples at each corner (model).
+   Offsets at code 48 of both pairs before and after calibration over the model's 2,000 samples at each corner (model).
