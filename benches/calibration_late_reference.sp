@@ -7,6 +7,11 @@ nestap channel: calibration with the references rising after the supplies
 .param ref_start=15u reset_time=25u pol_time=93u
 .include common/channel_top.sp
 
+* 10 pF at each reference pin, 0.5 ns with the 50 ohm source: with the references still at 0 V
+* while AVDD ramps, ngspice stopped at ss_cold with "timestep too small" on vrefh without them
+crefh vrefh 0 10p
+crefl vrefl 0 10p
+
 * display code 48 throughout; after calibration POL low, then high from pol_time
 vd0 d0 0 0
 vd1 d1 0 0

@@ -200,3 +200,8 @@ Latch memory at 5 mV
 --------------------
 
 With the n-pair search and the p-pair search now both on the co-simulation deck, the drawn StrongARM alone at 2.42 V, with no mismatch, read an input of -5 mV as high whenever its previous decision was low, and read -10 mV correctly. A first pattern for the p search that asked for two low decisions in a row ended on trim 22 where 18 was expected. The n pattern, 1 0 1 1 0, never asks for two lows in a row and still ends on 01001. The p search of the co-simulation deck now runs on the p latch (strongarm_p) with a pattern that does ask for two lows in a row. The n latch's memory, like its systematic offset, is left for the repair of the drawn StrongARM and stands on the open list.
+
+Late references at ss_cold
+--------------------------
+
+In the clean-clone run of ``bash .ci/run`` on commit 1130738 (2026-12-25, 110.5 minutes, which ended SIGNOFF FAIL for ``signoff/nestap.toml``) the calibration_late_reference bench stopped at ss_cold with "timestep too small" on vrefh at 5.06 us, while AVDD ramped and the references were still at 0 V behind the crossbar's 400 um switches, so offset_late_reference and offset_p_late_reference had no value there. Every other row of both configurations was met and every fault was caught. A 10 pF capacitor on each reference pin (0.5 ns with the 50 Ohm source) lets the same deck run past that point. The whole bench with it was not run again in CI before this note.
