@@ -131,6 +131,8 @@ RST_N must be released only once AVDD and DVDD are both in range and VREFH and V
 Electrical characteristics
 --------------------------
 
+The tables of this section are still those of the release before polarity inversion, so they hold none of its rows. The clean-clone run of commit 1130738 of 2026-12-25 met every other row but stopped in the late-reference bench at ss_cold (see the design notes), and ``tools/results.py`` refuses a run with a row that has no value.
+
 Each row gives the worst value over the four corners of the table below and, where the row is sampled, over eight fixed-seed mismatch samples a corner. The rows of the logic and its flow have no analog corner, and the flow times its own slow and fast standard-cell corners. "From" names the netlist each figure was simulated on, as the headers of that run's own netlist give it. The buffer, trim DAC, bias, both preamps and StrongARMs, transmission gate and reference crossbar are drawn, so every bench that holds them simulates their Magic extraction (capacitance only) and the other cells as schematics, joined by estimated wire loads.
 
 .. list-table::
@@ -358,7 +360,7 @@ The flow inserts no metal fill. The kit's KLayout DRC (the flow's ``make drc``),
 Curves
 ------
 
-The curves are written by ``doc/plots.py`` (``make curves``) from the whole run named above, the clean-clone run of ``bash .ci/run`` on commit 9416d2c of 2026-12-24, and the layout plots by ``layout/plot.py`` from the GDS of ``make layout``.
+The curves are written by ``doc/plots.py`` (``make curves``) from the clean-clone run of ``bash .ci/run`` on commit 1130738 of 2026-12-25, the first with polarity inversion, and the layout plots by ``layout/plot.py`` from the GDS of ``make layout``.
 
 .. figure:: transfer.png
 
