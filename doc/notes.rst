@@ -205,3 +205,8 @@ Late references at ss_cold
 --------------------------
 
 In the clean-clone run of ``bash .ci/run`` on commit 1130738 (2026-12-25, 110.5 minutes, which ended SIGNOFF FAIL for ``signoff/nestap.toml``) the calibration_late_reference bench stopped at ss_cold with "timestep too small" on vrefh at 5.06 us, while AVDD ramped and the references were still at 0 V behind the crossbar's 400 um switches, so offset_late_reference and offset_p_late_reference had no value there. Every other row of both configurations was met and every fault was caught. A 10 pF capacitor on each reference pin (0.5 ns with the 50 Ohm source) lets the same deck run past that point. The whole bench with it was not run again in CI before this note.
+
+Run time of the two searches
+----------------------------
+
+The whole ``bash .ci/run`` of commit 1130738 took 110.5 minutes on 8 cores, against 37.6 minutes for the release before and a hard limit of 120 minutes. ``signoff/core.toml`` took about 16 minutes and ``signoff/nestap.toml`` about 94, of which its faults took 25. A whole-channel calibration transient now takes 420 to 490 s at one thread where it took 190 s: it runs 86 us where it ran 76 us, its bits of 5 clocks bring nearly twice the switching events a microsecond, and the channel holds the extracted crossbar (116 devices), the p comparator and three more level shifters. The function bench (144 us) takes about 11 minutes a corner and the codes bench about 12, of which its four partial DC sweeps take half. A test on the settling deck gave 25 percent less time with ngspice's KLU solver, which the kit's own spiceinit marks as not yet right for every simulation, so it is not used.
