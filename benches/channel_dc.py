@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +18,8 @@ from model import nestap  # noqa: E402
 from measure.wave import DataError, column, read  # noqa: E402
 
 LEVELS = ["decoder3to8", "tap_array", "dac", "channel", "logic"]
+SWEEP_CODES = 16
+SWEEP_WORKERS = 4
 
 
 def environment(name):
@@ -172,13 +175,32 @@ def sweep(folder, trim, name="sweep", levels=LEVELS, crossed=False, codes=range(
     return volts
 
 
-def table(folder, trim_n, trim_p, crossed, name, levels=LEVELS):
-    """All 64 codes of one polarity, each at the trim that the logic gives it after calibration."""
+def table_runs(trim_n, trim_p, crossed):
+    """The sweeps of one polarity: each trim's run of codes, cut into pieces of at most SWEEP_CODES."""
     on_p = nestap.uses_p_trim(np.arange(gamma.CODES), crossed)
-    volts = {}
+    runs = []
     for pair, trim, chosen in (("n", trim_n, ~on_p), ("p", trim_p, on_p)):
         codes = np.nonzero(chosen)[0]
         if len(codes):
-            found = sweep(folder, trim, f"{name}_{pair}", levels, crossed, range(codes[0], codes[-1] + 1))
-            volts.update({int(code): found[int(code)] for code in codes})
-    return np.array([volts[code] for code in range(gamma.CODES)])
+            span = list(range(int(codes[0]), int(codes[-1]) + 1))
+            for start in range(0, len(span), SWEEP_CODES):
+                runs.append((pair, trim, span[start:start + SWEEP_CODES], {int(code) for code in codes}))
+    return runs
+
+
+def tables(folder, trim_n, trim_p, names, levels=LEVELS):
+    """All 64 codes of both polarities, each at the trim that the logic gives it after calibration.
+
+    Every code in DC costs a gmin stepping, because the sweep cannot follow the mux from one tap
+    to the next, so the sweeps are cut short and run side by side, each in one ngspice thread.
+    """
+    jobs = [(crossed, pair, trim, codes, chosen)
+            for crossed in (False, True) for pair, trim, codes, chosen in table_runs(trim_n, trim_p, crossed)]
+    with ThreadPoolExecutor(max_workers=SWEEP_WORKERS) as pool:
+        futures = [pool.submit(sweep, folder, trim, f"{names[crossed]}_{pair}_{codes[0]}", levels, crossed, codes)
+                   for crossed, pair, trim, codes, _ in jobs]
+        found = [future.result() for future in futures]
+    volts = {False: {}, True: {}}
+    for (crossed, _, _, codes, chosen), result in zip(jobs, found):
+        volts[crossed].update({code: result[code] for code in codes if code in chosen})
+    return [np.array([volts[crossed][code] for code in range(gamma.CODES)]) for crossed in (False, True)]

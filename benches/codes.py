@@ -7,7 +7,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from channel_dc import environment, preamble, run, table  # noqa: E402
+from channel_dc import environment, preamble, run, tables  # noqa: E402
 from measure import figures, gamma  # noqa: E402
 from measure.wave import DataError, print_figure, read  # noqa: E402
 
@@ -52,8 +52,7 @@ def main():
         folder = Path(environment("SIGNOFF_DIR"))
         calibration = calibrate(folder)
         trims = calibration["trim_code"], calibration["trim_p_code"]
-        straight = table(folder, *trims, False, "straight")
-        crossed = table(folder, *trims, True, "crossed")
+        straight, crossed = tables(folder, *trims, {False: "straight", True: "crossed"})
         codes = np.arange(gamma.CODES)
         errors = gamma.error_lsb(codes, straight)
         mirrored = gamma.error_lsb(codes, crossed, crossed=True)

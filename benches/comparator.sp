@@ -94,7 +94,7 @@ save v(out) v(vp) v(out_p) v(vp_p) v(clk) v(avdd) v(sp_p) v(sp_n) v(sq_p) v(sq_n
 * preamp gains from the stiff copies at +-10 mV
 alter vdiff_stiff dc = 0.01
 alter vdiff_p_stiff dc = 0.01
-tran 1n 3u 0 10n
+tran 1n 3u 0 50n
 meas tran pos_p find v(sp_p) at=2.99u
 meas tran pos_n find v(sp_n) at=2.99u
 meas tran pos_p_p find v(sq_p) at=2.99u
@@ -103,7 +103,7 @@ set split_pos = "$&pos_p - $&pos_n"
 set split_p_pos = "$&pos_p_p - $&pos_p_n"
 alter vdiff_stiff dc = -0.01
 alter vdiff_p_stiff dc = -0.01
-tran 1n 3u 0 10n
+tran 1n 3u 0 50n
 meas tran neg_p find v(sp_p) at=2.99u
 meas tran neg_n find v(sp_n) at=2.99u
 meas tran neg_p_p find v(sq_p) at=2.99u
@@ -136,7 +136,7 @@ repeat 14
   alter vdiff_stiff dc = $mid_stiff
   alter vdiff_p_real dc = $mid_p_real
   alter vdiff_p_stiff dc = $mid_p_stiff
-  tran 1n 3.9u 0 10n
+  tran 1n 3.9u 0 50n
   meas tran vp_before find v(vp) at=2.99u
   meas tran vp_low min v(vp) from=3u to=3.9u
   meas tran vp_p_before find v(vp_p) at=2.99u
@@ -187,7 +187,7 @@ alter vdiff_stiff dc = $over
 alter vdiff_p_stiff dc = $over_p
 alter vdiff_real dc = 0
 alter vdiff_p_real dc = 0
-tran 1n 6u 0 10n
+tran 1n 6u 0 50n
 meas tran resolve trig v(clk) val=1.65 rise=1 targ v(q_stiff) val=1.65 rise=1
 meas tran resolve_p trig v(clk) val=1.65 rise=1 targ v(q_p_stiff) val=1.65 rise=1
 meas tran idle avg i(vavdd_cmp) from=5u to=6u

@@ -140,7 +140,7 @@ repeat 14
   alter vdiff_stiff dc = $mid_stiff
   alter vdiff_p_real dc = $mid_p_real
   alter vdiff_p_stiff dc = $mid_p_stiff
-  tran 1n 4.5u 0 10n
+  tran 1n 4.5u 0 50n
   meas tran vp_before find v(vp) at=3.99u
   meas tran vp_low min v(vp) from=4u to=4.5u
   meas tran vp_p_before find v(vp_p) at=3.99u

@@ -3,6 +3,7 @@ import csv
 import math
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -10,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from channel_dc import crossbar_nodeset, dc_channel, echoed, environment, preamble, run, table, trim_sources  # noqa: E402
+from channel_dc import crossbar_nodeset, dc_channel, echoed, environment, preamble, run, tables, trim_sources  # noqa: E402
 from measure import figures, gamma  # noqa: E402
 from measure.wave import DataError, column, print_figure, read  # noqa: E402
 from model import nestap  # noqa: E402
@@ -593,10 +594,11 @@ def main():
         channel = nestap.Channel(taps, nestap.Buffer(levels, offset, step, loop_gain), unity_hz, crossed_taps)
 
         # transistors through the whole dac at their own trims
-        trim, trials = transistor_search(folder, dac_levels)
-        trim_p, trials_p = transistor_search(folder, dac_levels, crossed=True)
-        transistor = table(folder, trim, trim_p, False, "transistor", dac_levels)
-        crossed_transistor = table(folder, trim, trim_p, True, "transistor_crossed", dac_levels)
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            searches = [pool.submit(transistor_search, folder, dac_levels, crossed) for crossed in (False, True)]
+            (trim, trials), (trim_p, trials_p) = [search.result() for search in searches]
+        transistor, crossed_transistor = tables(folder, trim, trim_p, {False: "transistor", True: "transistor_crossed"},
+                                                dac_levels)
         compared = nestap.agreement(channel, transistor, crossed_transistor)
         model_trims = (compared["model_trim"], compared["model_trim_p"])
         model = channel.line_volts(model_trims)

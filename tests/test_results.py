@@ -1,4 +1,5 @@
 import json
+import os
 import sys
 from pathlib import Path
 
@@ -136,7 +137,6 @@ def test_run_netlist_missing_or_garbled_fails(tmp_path, damage):
 
 
 def timed_run(tmp_path, bench, folder, stamps):
-    import os
     project(tmp_path, [("tt", 2.0)], [("tt", 60.0)])
     config = tmp_path / "signoff" / "demo.toml"
     config.write_text(CONFIG + f'[[bench]]\nname = "{bench}"\ndeck = "benches/{bench}.sp"\n')
@@ -159,6 +159,38 @@ def test_run_times_from_file_times(tmp_path):
 def test_run_times_of_a_sampled_bench(tmp_path):
     timed_run(tmp_path, "comparator", "tt_sample_1", [("run.log.cmd", 100.0), ("run.log", 117.0)])
     assert "| comparator (one mismatch sample) | 17 |" in results.run_times(["signoff/demo.toml"], tmp_path)
+
+
+def test_run_times_sum_every_run_and_set_the_earlier_beside(tmp_path):
+    run = timed_run(tmp_path, "settling", "tt", [("run.log.cmd", 1000.0), ("run.log", 1040.0)])
+    hot = run.parent / "ss_hot"
+    hot.mkdir()
+    for name, stamp in (("run.log.cmd", 2000.0), ("run.log", 2100.0)):
+        (hot / name).write_text("")
+        os.utime(hot / name, (stamp, stamp))
+    earlier = {("signoff/demo.toml", "settling"): 12}
+    text = results.run_times(["signoff/demo.toml"], tmp_path, before=earlier, before_name="release x")
+    assert "| signoff/demo.toml | settling | 40 | 140 | 12 |" in text
+    assert "| all | every bench | | 140 | |" in text
+    assert "seconds at tt, release x" in text
+    assert "| settling | 40 | 140 | new |" in results.run_times(["signoff/demo.toml"], tmp_path, before={})
+    (tmp_path / "build" / "signoff" / "demo" / "spec" / "settling" / "ss_hot" / "run.log").unlink()
+    with pytest.raises(results.ResultsError):
+        results.run_times(["signoff/demo.toml"], tmp_path)
+
+
+def test_previous_times_read_an_earlier_block():
+    block = (f"{results.TIMES_BEGIN}\nGenerated from a run.\n\n| configuration | bench | seconds at tt |\n|---|---|---|\n"
+             f"| signoff/a.toml | codes | 242 |\n| signoff/a.toml | comparator (one mismatch sample) | 19 |\n"
+             f"{results.TIMES_END}")
+    times = results.previous_times("text before\n" + block)
+    assert times == {("signoff/a.toml", "codes"): 242, ("signoff/a.toml", "comparator (one mismatch sample)"): 19}
+    with pytest.raises(results.ResultsError):
+        results.previous_times("no block here")
+    with pytest.raises(results.ResultsError):
+        results.previous_times(block.replace("| 242 |", "| many |"))
+    with pytest.raises(results.ResultsError):
+        results.previous_times(block + block)
 
 
 def model_run(tmp_path, logs):
