@@ -65,36 +65,41 @@ proc res_link {layer end from to} {
     hwire $layer $y1 $x1 $x2
 }
 
-# top heads R1, bottom heads R2
-foreach {from to} {1 4 5 8 9 12 13 16} {res_link metal2 1 $from $to}
-foreach {from to} {2 3 6 7 10 11 14 15} {res_link metal1 1 $from $to}
-foreach {from to} {4 5 8 9 12 13} {res_link metal1 2 $from $to}
-foreach {from to} {3 6 7 10 11 14} {res_link metal2 2 $from $to}
+# load resistor links, dummies and head tracks; ends pairs bottom-head columns with nets
+proc load_wiring {res_y ends} {
+    # top heads R1, bottom heads R2
+    foreach {from to} {1 4 5 8 9 12 13 16} {res_link metal2 1 $from $to}
+    foreach {from to} {2 3 6 7 10 11 14 15} {res_link metal1 1 $from $to}
+    foreach {from to} {4 5 8 9 12 13} {res_link metal1 2 $from $to}
+    foreach {from to} {3 6 7 10 11 14} {res_link metal2 2 $from $to}
 
-# dummies shorted over their bodies
-foreach column {0 17} {
-    lassign [res_head 1 $column] tx ty
-    lassign [res_head 2 $column] bx by
-    vwire metal1 $bx $by $ty
+    # dummies shorted over their bodies
+    foreach column {0 17} {
+        lassign [res_head 1 $column] tx ty
+        lassign [res_head 2 $column] bx by
+        vwire metal1 $bx $by $ty
+    }
+
+    set span [dict create]
+    foreach {column net} $ends {
+        lassign [res_head 2 $column] hx hy
+        via 1 $hx $hy
+        vwire metal2 $hx $hy [dict get $res_y $net]
+        via 2 $hx [dict get $res_y $net]
+        dict lappend span $net $hx
+    }
+    lassign [pin loads B] gx gy
+    via 1 $gx $gy
+    vwire metal2 $gx $gy [dict get $res_y VSS]
+    via 2 $gx [dict get $res_y VSS]
+    dict lappend span VSS $gx
+    dict for {net xs} $span {
+        set xs [lsort -real $xs]
+        add_track $net [dict get $res_y $net] [lindex $xs 0] [lindex $xs end]
+    }
 }
 
-set span [dict create]
-foreach {column net} {0 VSS 17 VSS 1 AVDD 2 AVDD 16 OUTN 15 OUTP} {
-    lassign [res_head 2 $column] hx hy
-    via 1 $hx $hy
-    vwire metal2 $hx $hy [dict get $res_y $net]
-    via 2 $hx [dict get $res_y $net]
-    dict lappend span $net $hx
-}
-lassign [pin loads B] gx gy
-via 1 $gx $gy
-vwire metal2 $gx $gy [dict get $res_y VSS]
-via 2 $gx [dict get $res_y VSS]
-dict lappend span VSS $gx
-dict for {net xs} $span {
-    set xs [lsort -real $xs]
-    add_track $net [dict get $res_y $net] [lindex $xs 0] [lindex $xs end]
-}
+load_wiring $res_y {0 VSS 17 VSS 1 AVDD 2 AVDD 16 OUTN 15 OUTP}
 
 channel 2.0 {VSS AVDD} {INP INN OUTP OUTN EN ENB IB AVDD VSS}
 write_gds preamp
@@ -141,34 +146,7 @@ set array_y [expr {$y + ([llength $res_nets] - 1) * $pitch + 1.2}]
 set array_x [expr {$x0 + 1.6 + ($right_b4 - 3.5 - $x0 - 1.6) / 2.0 - 9.6}]
 lassign [device loads rppd $array_x $array_y {w 0.5 l 62.5 nx 18 bar 0 vias 0 res_spacing 0.7}] rx1 ry1 rx2 ry2
 
-foreach {from to} {1 4 5 8 9 12 13 16} {res_link metal2 1 $from $to}
-foreach {from to} {2 3 6 7 10 11 14 15} {res_link metal1 1 $from $to}
-foreach {from to} {4 5 8 9 12 13} {res_link metal1 2 $from $to}
-foreach {from to} {3 6 7 10 11 14} {res_link metal2 2 $from $to}
-
-foreach column {0 17} {
-    lassign [res_head 1 $column] tx ty
-    lassign [res_head 2 $column] bx by
-    vwire metal1 $bx $by $ty
-}
-
-set span [dict create]
-foreach {column net} {0 VSS 17 VSS 1 VSS 2 VSS 16 OUTN 15 OUTP} {
-    lassign [res_head 2 $column] hx hy
-    via 1 $hx $hy
-    vwire metal2 $hx $hy [dict get $res_y $net]
-    via 2 $hx [dict get $res_y $net]
-    dict lappend span $net $hx
-}
-lassign [pin loads B] gx gy
-via 1 $gx $gy
-vwire metal2 $gx $gy [dict get $res_y VSS]
-via 2 $gx [dict get $res_y VSS]
-dict lappend span VSS $gx
-dict for {net xs} $span {
-    set xs [lsort -real $xs]
-    add_track $net [dict get $res_y $net] [lindex $xs 0] [lindex $xs end]
-}
+load_wiring $res_y {0 VSS 17 VSS 1 VSS 2 VSS 16 OUTN 15 OUTP}
 
 channel 2.0 {VSS AVDD} {INP INN OUTP OUTN EN ENB IB AVDD VSS}
 write_gds preamp_p
