@@ -204,9 +204,13 @@ With the n-pair search and the p-pair search now both on the co-simulation deck,
 Late references at ss_cold
 --------------------------
 
-In the clean-clone run of ``bash .ci/run`` on commit 1130738 (2026-12-25, 110.5 minutes, which ended SIGNOFF FAIL for ``signoff/nestap.toml``) the calibration_late_reference bench stopped at ss_cold with "timestep too small" on vrefh at 5.06 us, while AVDD ramped and the references were still at 0 V behind the crossbar's 400 um switches, so offset_late_reference and offset_p_late_reference had no value there. Every other row of both configurations was met and every fault was caught. A 10 pF capacitor on each reference pin (0.5 ns with the 50 Ohm source) lets the same deck run past that point. With them the bench, run alone at ss_cold with ``signoff sim`` (nominal sample), met both rows at 0.47 mV and 0.24 mV. The whole configuration was not run again in CI with the change.
+In the clean-clone run of ``bash .ci/run`` on commit 1130738 (2026-12-25, 110.5 minutes, which ended SIGNOFF FAIL for ``signoff/nestap.toml``) the calibration_late_reference bench stopped at ss_cold with "timestep too small" on vrefh at 5.06 us, while AVDD ramped and the references were still at 0 V behind the crossbar's 400 um switches, so offset_late_reference and offset_p_late_reference had no value there. Every other row of both configurations was met and every fault was caught. A 10 pF capacitor on each reference pin (0.5 ns with the 50 Ohm source) lets the same deck run past that point. With them the bench, run alone at ss_cold with ``signoff sim`` (nominal sample), met both rows at 0.47 mV and 0.24 mV. The landing run of commit bc1f24f, which holds the change, passed CI, and the clean-clone run named in the README's results met both rows at every corner.
 
 Run time of the two searches
 ----------------------------
 
 The whole ``bash .ci/run`` of commit 1130738 took 110.5 minutes on 8 cores, against 37.6 minutes for the release before and a hard limit of 120 minutes. ``signoff/core.toml`` took about 16 minutes and ``signoff/nestap.toml`` about 94, of which its faults took 25. A whole-channel calibration transient now takes 420 to 490 s at one thread where it took 190 s: it runs 86 us where it ran 76 us, its bits of 5 clocks bring nearly twice the switching events a microsecond, and the channel holds the extracted crossbar (116 devices), the p comparator and three more level shifters. The function bench (144 us) takes about 11 minutes a corner and the codes bench about 12, of which its four partial DC sweeps take half. A test on the settling deck gave 25 percent less time with ngspice's KLU solver, which the kit's own spiceinit marks as not yet right for every simulation, so it is not used.
+
+The faults stage was the longest piece that the machine's cores could not share out. Each of the two model faults runs the model bench at four corners, one after the other, and the bench spent 320 of its 380 s in four DC sweeps of the transistor tables. Every code there starts a gmin stepping (48 of the 54 codes of one sweep), because Newton cannot follow the column mux from one tap to the next with the closed buffer behind it. Neither a larger ``itl2`` (1000), a ramped code with 0.01 steps, a tolerance change nor an ideal copy of vp into the buffer removed it, while the buffer alone under a stepped ideal vp converged at every point. The tables are now cut into sweeps of at most 16 codes that run four at a time, each in one ngspice thread, and the two transistor searches run side by side. At tt the model bench took 142 s instead of 379, and the codes bench 484 s instead of 766, with the same table to 5 nV.
+
+The comparator benches rerun a whole transient for each of the 14 bisection steps, and their 10 ns step limit set about 390 of the 600 time points of each while nothing moved. At a 50 ns limit the nestap comparator gave the same figures to the last digit in two samples at tt, and the core's gave trip points within 0.05 mV of the 10 ns ones in two samples each at tt and ss_cold, in about half the time.
