@@ -204,7 +204,7 @@ With the n-pair search and the p-pair search now both on the co-simulation deck,
 Late references at ss_cold
 --------------------------
 
-In the clean-clone run of ``bash .ci/run`` on commit 1130738 (2026-12-25, 110.5 minutes, which ended SIGNOFF FAIL for ``signoff/nestap.toml``) the calibration_late_reference bench stopped at ss_cold with "timestep too small" on vrefh at 5.06 us, while AVDD ramped and the references were still at 0 V behind the crossbar's 400 um switches, so offset_late_reference and offset_p_late_reference had no value there. Every other row of both configurations was met and every fault was caught. A 10 pF capacitor on each reference pin (0.5 ns with the 50 Ohm source) lets the same deck run past that point. With them the bench, run alone at ss_cold with ``signoff sim`` (nominal sample), met both rows at 0.47 mV and 0.24 mV. The landing run of commit bc1f24f, which holds the change, passed CI, and the clean-clone run named in the README's results met both rows at every corner.
+In the clean-clone run of ``bash .ci/run`` on commit 1130738 (2026-12-25, 110.5 minutes, which ended SIGNOFF FAIL for ``signoff/nestap.toml``) the calibration_late_reference bench stopped at ss_cold with "timestep too small" on vrefh at 5.06 us, while AVDD ramped and the references were still at 0 V behind the crossbar's 400 um switches, so offset_late_reference and offset_p_late_reference had no value there. Every other row of both configurations was met and every fault was caught. A 10 pF capacitor on each reference pin (0.5 ns with the 50 Ohm source) lets the same deck run past that point. With them the bench, run alone at ss_cold with ``signoff sim`` (nominal sample), met both rows at 0.47 mV and 0.24 mV. The landing run of commit bc1f24f, which holds the change, passed CI.
 
 Run time of the two searches
 ----------------------------
