@@ -283,3 +283,9 @@ def test_bench_without_corners_names_none(tmp_path):
     config = tmp_path / "signoff" / "demo.toml"
     config.write_text(CONFIG + '[[bench]]\nname = "settling"\ncommand = "true"\nno_corners = "no corner"\n')
     assert "| settling | at most 10 us | 2 us | none |" in lines(tmp_path)["settling"]
+
+
+def test_run_folder_of_a_sample_and_of_a_set_value(tmp_path):
+    assert results.run_folder(tmp_path, "codes", "ss_hot sample 6") == tmp_path / "spec" / "codes" / "ss_hot_sample_6"
+    assert results.run_folder(tmp_path, "refswap", "ff_cold temp=80") == tmp_path / "spec" / "refswap" / "ff_cold_temp_80"
+    assert results.run_folder(tmp_path, "codes", "tt") == tmp_path / "spec" / "codes" / "tt"

@@ -63,8 +63,9 @@ def run_cells(run):
 
 
 def run_folder(folder, bench, where):
-    """The folder of the run that values.csv names as, for example, 'ss_hot sample 6'."""
-    return folder / "spec" / bench / where.replace(" sample ", "_sample_")
+    """The folder of the run that values.csv names as, for example, 'ss_hot sample 6' or 'ff_cold temp=80'."""
+    name = re.sub(r" (\w+)=(\w+)", r"_\1_\2", where.replace(" sample ", "_sample_"))
+    return folder / "spec" / bench / name
 
 
 def source(bench, run, figure=""):
