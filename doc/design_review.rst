@@ -171,14 +171,14 @@ The plan for line inversion (a POL input, the reference crossbar, a second compa
      - A trim chosen by POL gives code 10 at POL high (1.661 V, where the n-pair conducts) the p-pair's trim. At ss_hot with +4 mV on the n-pair and -4 mV on the p-pair, the line is +8.73 mV off against -2.80 mV at POL low, so codes 8 to 21 carry a DC residue of 2.97 mV.
      - serious
      - The trim follows the pair that the line's target lies on: trim_p for POL low with code 9 or below and for POL high with code 20 or above, trim_n otherwise. The DC residue is held over all 64 codes.
-     - logic bench, the trim checked for both polarities and all 64 codes (exists); the planted slip that chooses the trim by POL alone, caught by logic_bench (exists); dc_residue on the codes bench at every corner (exists).
+     - logic bench, the trim checked for both polarities and all 64 codes (exists); the planted slip that chooses the trim by POL alone, caught by logic_bench (exists); dc_residue on the codes bench at every corner (exists). In the clean-clone CI run of commit 9182c09 (2026-12-25) logic_bench had no failure and dc_residue was 0.435 mV at worst (ss_hot).
    * - I3
      - Separate sampled calibrations of 126 us for the inverted polarity, with their own function and code runs, would add about 133 CPU-minutes, as much as the whole first run.
      - moderate
      - Both searches run in the one calibration transient, which keeps 62 clocks where it had 56. The calibration, codes and function benches report both tables, and the mirrored table adds DC sweeps, not a transient.
-     - run times in the README (exists).
+     - run times in the README (exists), from the clean-clone CI run of commit 9182c09 (2026-12-25), which took 97.4 minutes.
    * - I4
      - A second search of 9 clocks a bit puts CAL_DONE on clock 106, against the specification's 64.
      - serious
      - Each bit takes 2 clocks of tracking, 2 of integration and 1 of decision, after 8 clocks of wait, with 3 clocks of swap wait between the searches, so CAL_DONE rises on clock 62. The integration gain falls to 12.9 at worst, so both comparators' trip points are held within +-5 mV.
-     - calibration_clocks, offset_calibrated and offset_p_calibrated at every corner (exists); comparator_trip and comparator_p_trip over 8 samples at every corner (exists).
+     - calibration_clocks, offset_calibrated and offset_p_calibrated at every corner (exists); comparator_trip and comparator_p_trip over 8 samples at every corner (exists). In the clean-clone CI run of commit 9182c09 (2026-12-25) CAL_DONE rose on clock 62, the offsets after calibration were at most 0.566 mV (n-pair) and 0.509 mV (p-pair), and the trip points at most -2.12 mV and -4.06 mV.
