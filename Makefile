@@ -19,11 +19,13 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # one magic script a group of cells, each writing one GDS a cell
-LAYOUT_GROUPS := core bias comparator switches
+LAYOUT_GROUPS := core bias comparator switches gates shifters
 LAYOUT_CELLS_core := buffer trimdac
 LAYOUT_CELLS_bias := bias
 LAYOUT_CELLS_comparator := preamp strongarm preamp_p strongarm_p
 LAYOUT_CELLS_switches := tgate refswap
+LAYOUT_CELLS_gates := inv_hv nand3_hv xor2_hv
+LAYOUT_CELLS_shifters := level_up level_down
 LAYOUTS := $(foreach group,$(LAYOUT_GROUPS),$(LAYOUT_CELLS_$(group):%=build/layout/%.gds))
 
 layout: $(LAYOUTS)
@@ -43,6 +45,7 @@ $(foreach group,$(LAYOUT_GROUPS),$(eval $(call layout_group,$(group))))
 plot: $(LAYOUTS)
 	python3 layout/plot.py $(LAYOUT_CELLS_core:%=build/layout/%.gds) doc/core_layout.png
 	python3 layout/plot.py $(foreach group,bias comparator switches,$(LAYOUT_CELLS_$(group):%=build/layout/%.gds)) doc/cells_layout.png
+	python3 layout/plot.py $(foreach group,gates shifters,$(LAYOUT_CELLS_$(group):%=build/layout/%.gds)) doc/logic_layout.png
 
 # the datasheet's curves from the last whole run, rewritten only on request
 curves: venv

@@ -10,6 +10,8 @@
 .include ../build/netlist/strongarm.spice
 .include ../build/netlist/preamp_p.spice
 .include ../build/netlist/strongarm_p.spice
+.include ../build/netlist/level_up.spice
+.include ../build/netlist/level_down.spice
 
 * string thevenin resistance at code 48
 .param rstring=6.2k
@@ -20,16 +22,15 @@
 
 * The bias takes about 1.5 us to start when the operating point leaves it
 * off (tt and ss_cold), so the strobe comes at 4 us.
-.param t_en=1u t_clk=4u t_edge=3n
+.param t_en=1u t_clk=4u t_edge=1n
 
 vavdd avdd 0 {vdd}
 vtap tap 0 {vtap}
 
-* enables and clock at avdd level with real edges
-ven en_src 0 pwl(0 0 {t_en} 0 {t_en + t_edge} {vdd})
-venb enb_src 0 pwl(0 {vdd} {t_en} {vdd} {t_en + t_edge} 0)
-vclk clk_src 0 pwl(0 0 {t_clk} 0 {t_clk + t_edge} {vdd})
-vclkb clkb_src 0 pwl(0 {vdd} {t_clk} {vdd} {t_clk + t_edge} 0)
+* enable and strobe from the logic at dvdd, 1 ns edges
+vdvdd dvdd 0 {vddd}
+ven en_logic 0 pwl(0 0 {t_en} 0 {t_en + t_edge} {vddd})
+vclk clk_logic 0 pwl(0 0 {t_clk} 0 {t_clk + t_edge} {vddd})
 
 * input difference for each copy, set by the control block
 vdiff_real diff_real 0 0
@@ -38,23 +39,39 @@ vdiff_p_real diff_p_real 0 0
 vdiff_p_stiff diff_p_stiff 0 0
 vtap_p tap_p 0 {vtap_p}
 
-* The shifters that drive these lines are not drawn, so their output
-* resistance is a plain resistor of the bench, one a copy.
-ren_real en_src en_real 3k
-renb_real enb_src enb_real 3k
-rclk_real clk_src clk_real 3k
-ren_stiff en_src en_stiff 3k
-renb_stiff enb_src enb_stiff 3k
-rclk_stiff clk_src clk_stiff 3k
-ren_p_real en_src en_p_real 3k
-renb_p_real enb_src enb_p_real 3k
-rclkb_p_real clkb_src clkb_p_real 3k
-ren_p_stiff en_src en_p_stiff 3k
-renb_p_stiff enb_src enb_p_stiff 3k
-rclkb_p_stiff clkb_src clkb_p_stiff 3k
-
-* level_down's input pair on both latch outputs, on a dvdd of its own
-vdvdd_load dvdd_load 0 {vddd}
+* Each preamp has its own enable shifter, as cal_n and cal_p do in the channel, and each pair
+* of n and p copies shares one strobe shifter, whose complement clocks the p latch. Every
+* shifter input comes through 1k onto 20 fF, and every shifted line carries 30 fF of wire.
+ren_real en_logic en_in_real 1k
+ren_stiff en_logic en_in_stiff 1k
+ren_p_real en_logic en_in_p_real 1k
+ren_p_stiff en_logic en_in_p_stiff 1k
+rclk_real clk_logic clk_in_real 1k
+rclk_stiff clk_logic clk_in_stiff 1k
+cen_in_real en_in_real 0 20f
+cen_in_stiff en_in_stiff 0 20f
+cen_in_p_real en_in_p_real 0 20f
+cen_in_p_stiff en_in_p_stiff 0 20f
+cclk_in_real clk_in_real 0 20f
+cclk_in_stiff clk_in_stiff 0 20f
+xup_en_real en_in_real en_real enb_real dvdd avdd 0 level_up
+xup_en_stiff en_in_stiff en_stiff enb_stiff dvdd avdd 0 level_up
+xup_en_p_real en_in_p_real en_p_real enb_p_real dvdd avdd 0 level_up
+xup_en_p_stiff en_in_p_stiff en_p_stiff enb_p_stiff dvdd avdd 0 level_up
+xup_clk_real clk_in_real clk_real clkb_p_real dvdd avdd 0 level_up
+xup_clk_stiff clk_in_stiff clk_stiff clkb_p_stiff dvdd avdd 0 level_up
+cw_en_real en_real 0 30f
+cw_enb_real enb_real 0 30f
+cw_en_stiff en_stiff 0 30f
+cw_enb_stiff enb_stiff 0 30f
+cw_en_p_real en_p_real 0 30f
+cw_enb_p_real enb_p_real 0 30f
+cw_en_p_stiff en_p_stiff 0 30f
+cw_enb_p_stiff enb_p_stiff 0 30f
+cw_clk_real clk_real 0 30f
+cw_clkb_p_real clkb_p_real 0 30f
+cw_clk_stiff clk_stiff 0 30f
+cw_clkb_p_stiff clkb_p_stiff 0 30f
 
 * real networks: string resistance, two tgates and the vp load; out on 30 pF
 xrstring tap vp_a 0 rppd w=1e-6 l={(rstring - 70) * 1.006e-6 / 260} m=1 b=0
@@ -67,10 +84,8 @@ cout out 0 30p
 xbias_real avdd 0 ib_real vbp_real vbn_real vbpc_real vbnc_real vref_real bias
 xpa_real out vp pa_p pa_n en_real enb_real ib_real avdd 0 preamp
 xsa_real pa_p pa_n clk_real q_real qb_real avdd 0 strongarm
-xmp_q_real load_q_real q_real dvdd_load dvdd_load sg13_hv_pmos w=1u l=0.45u ng=1 m=1
-xmn_q_real load_q_real q_real 0 0 sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
-xmp_qb_real load_qb_real qb_real dvdd_load dvdd_load sg13_hv_pmos w=1u l=0.45u ng=1 m=1
-xmn_qb_real load_qb_real qb_real 0 0 sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+xdown_q_real q_real down_q_real dvdd 0 level_down
+xdown_qb_real qb_real down_qb_real dvdd 0 level_down
 .ic v(q_real)=0 v(out)={vtap}
 
 * stiff copy with its own bias
@@ -78,10 +93,8 @@ bout_stiff out_stiff 0 v=v(tap) + v(diff_stiff)
 xbias_stiff avdd 0 ib_stiff vbp_stiff vbn_stiff vbpc_stiff vbnc_stiff vref_stiff bias
 xpa_stiff out_stiff tap sp_p sp_n en_stiff enb_stiff ib_stiff avdd 0 preamp
 xsa_stiff sp_p sp_n clk_stiff q_stiff qb_stiff avdd 0 strongarm
-xmp_q_stiff load_q_stiff q_stiff dvdd_load dvdd_load sg13_hv_pmos w=1u l=0.45u ng=1 m=1
-xmn_q_stiff load_q_stiff q_stiff 0 0 sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
-xmp_qb_stiff load_qb_stiff qb_stiff dvdd_load dvdd_load sg13_hv_pmos w=1u l=0.45u ng=1 m=1
-xmn_qb_stiff load_qb_stiff qb_stiff 0 0 sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+xdown_q_stiff q_stiff down_q_stiff dvdd 0 level_down
+xdown_qb_stiff qb_stiff down_qb_stiff dvdd 0 level_down
 .ic v(q_stiff)=0
 
 * p comparator, real networks at the crossed tap, with its own bias
@@ -95,10 +108,8 @@ cout_p out_p 0 30p
 xbias_p_real avdd 0 ib_p_real vbp_p_real vbn_p_real vbpc_p_real vbnc_p_real vref_p_real bias
 xpa_p_real out_p vp_p pp_p pp_n en_p_real enb_p_real ib_p_real avdd 0 preamp_p
 xsa_p_real pp_p pp_n clkb_p_real q_p_real qb_p_real avdd 0 strongarm_p
-xmp_q_p_real load_q_p_real q_p_real dvdd_load dvdd_load sg13_hv_pmos w=1u l=0.45u ng=1 m=1
-xmn_q_p_real load_q_p_real q_p_real 0 0 sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
-xmp_qb_p_real load_qb_p_real qb_p_real dvdd_load dvdd_load sg13_hv_pmos w=1u l=0.45u ng=1 m=1
-xmn_qb_p_real load_qb_p_real qb_p_real 0 0 sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+xdown_q_p_real q_p_real down_q_p_real dvdd 0 level_down
+xdown_qb_p_real qb_p_real down_qb_p_real dvdd 0 level_down
 .ic v(q_p_real)=0 v(out_p)={vtap_p}
 
 * p comparator, stiff copy with its own bias
@@ -106,10 +117,8 @@ bout_p_stiff out_p_stiff 0 v=v(tap_p) + v(diff_p_stiff)
 xbias_p_stiff avdd 0 ib_p_stiff vbp_p_stiff vbn_p_stiff vbpc_p_stiff vbnc_p_stiff vref_p_stiff bias
 xpa_p_stiff out_p_stiff tap_p sq_p sq_n en_p_stiff enb_p_stiff ib_p_stiff avdd 0 preamp_p
 xsa_p_stiff sq_p sq_n clkb_p_stiff q_p_stiff qb_p_stiff avdd 0 strongarm_p
-xmp_q_p_stiff load_q_p_stiff q_p_stiff dvdd_load dvdd_load sg13_hv_pmos w=1u l=0.45u ng=1 m=1
-xmn_q_p_stiff load_q_p_stiff q_p_stiff 0 0 sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
-xmp_qb_p_stiff load_qb_p_stiff qb_p_stiff dvdd_load dvdd_load sg13_hv_pmos w=1u l=0.45u ng=1 m=1
-xmn_qb_p_stiff load_qb_p_stiff qb_p_stiff 0 0 sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+xdown_q_p_stiff q_p_stiff down_q_p_stiff dvdd 0 level_down
+xdown_qb_p_stiff qb_p_stiff down_qb_p_stiff dvdd 0 level_down
 .ic v(q_p_stiff)=0
 
 .control

@@ -214,3 +214,23 @@ The whole ``bash .ci/run`` of commit 1130738 took 110.5 minutes on 8 cores, agai
 The faults stage was the longest piece that the machine's cores could not share out. Each of the two model faults runs the model bench at four corners, one after the other, and the bench spent 320 of its 380 s in four DC sweeps of the transistor tables. Every code there starts a gmin stepping (48 of the 54 codes of one sweep), because Newton cannot follow the column mux from one tap to the next with the closed buffer behind it. Neither a larger ``itl2`` (1000), a ramped code with 0.01 steps, a tolerance change nor an ideal copy of vp into the buffer removed it, while the buffer alone under a stepped ideal vp converged at every point. The tables are now cut into sweeps of at most 16 codes that run four at a time, each in one ngspice thread, and the two transistor searches run side by side. At tt the model bench took 142 s instead of 379, and the codes bench 484 s instead of 766, with the same table to 5 nV.
 
 The comparator benches rerun a whole transient for each of the 14 bisection steps, and their 10 ns step limit set about 390 of the 600 time points of each while nothing moved. At a 50 ns limit the nestap comparator gave the same figures to the last digit in two samples at tt, and the core's gave trip points within 0.05 mV of the 10 ns ones in two samples each at tt and ss_cold, in about half the time.
+
+Second copy of the shifter's half
+---------------------------------
+
+The up shifter is one half drawn as a subcell and placed twice, the right copy flipped about the axis. Magic's ``getcell`` refused to place the second copy where the first stood ("Can't place a cell on an exact copy of itself"), so the flip and move that followed found no cell and the first layout held one half. The second copy is now placed at its mirrored position first and flipped there. With both halves from one subcell, the extraction gives X and XB the same 1.60 fF to AVDD, and their loads differ only where the crossover and the input inverter break the symmetry (6.88 and 7.15 fF to VSS).
+
+Kit buffer's port order
+-----------------------
+
+The shifter bench loads the level_down output with the kit's sg13g2_buf_1 as the logic's input. That cell lists its output X ahead of its input A, and wired in the order of the hv gates (input first) the buffer drove the level_down output, which settled at 0.67 V with 7 uA drawn from DVDD. The instance now names the output first, and the operating point shows the buffer's output at DVDD and no current from it.
+
+Drawn shifters in the core's comparator deck (design review W2)
+---------------------------------------------------------------
+
+The core's comparator deck drove the StrongARM clocks and the preamp enables through 3 kOhm bench resistors and loaded the latch outputs with loose devices. It now takes each preamp's enable from a drawn level_up of its own, as cal_n and cal_p have in the channel, and the strobe of each pair of n and p copies from one more, whose complement clocks the p latch. Every shifter input comes from DVDD through 1 kOhm with 1 ns edges, and every latch output drives a drawn level_down. With no mismatch at tt the trip point with the real networks moved from -0.03 to -0.17 mV for the n comparator and from -0.84 to -1.07 mV for the p comparator, the stiff copies from -0.40 to -0.89 mV and from -0.41 to -0.44 mV, and the dip of VP during the decision from 30.2 to 32.9 mV. Two mismatch samples at tt gave -0.91 to 1.86 mV (n) and -1.56 to 0.04 mV (p), against -0.60 to 0.40 mV and -1.43 to 0.54 mV with the resistors, all within the 5 mV rows. The samples changed by more than the nominal figures did, and the deck now holds 60 more devices, so the fixed seeds most likely draw other mismatch for the comparator's own devices. A sample takes about 90 s at tt where it took about 51 s. In one bisection step the transient took 1,538 iterations against 1,129 with the resistors.
+
+Decoder gates and level shifters drawn
+--------------------------------------
+
+The shifter bench times every level_up into its load in the channel (a code bit into the row decoder's first inputs and the three fold gates, the feedback select into both feedback switches, the strobe into both latches) and a level_down from a level_up output into the kit buffer. Over the lock's corners the up shifter's outputs rise within 1.46 to 4.22 ns and fall within 3.30 to 7.63 ns, and the down shifter's within 0.92 to 2.86 ns and 0.080 to 0.166 ns. The level_down on DVDD switches well before its input reaches half of AVDD, which is why its falling delay stays near zero. The decoder bench steps six drawn level_up cells through all 64 codes, 100 ns each, into both decoders and the fold gates loaded by the tap array, the column mux and estimated select wires. No code selects any line but its own at any corner, and the slowest step takes 4.31 ns (ff_cold) to 9.58 ns (ss_hot), always a row change with the column held, such as 15 to 16. The bench takes about 95 s a corner.

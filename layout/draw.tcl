@@ -348,3 +348,9 @@ proc fingers {pattern map} {
     return $result
 }
 
+
+# one-finger logic device at l = 0.45 um, the gate contact moved up to
+# clear the drain's Metal2
+proc logic_params {w nf} {
+    return [dict merge [mos_params $w 0.45 $nf] {gate_to_polycont 0.4}]
+}

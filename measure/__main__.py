@@ -7,7 +7,7 @@ from .wave import DataError, print_figure, read
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure")
-    parser.add_argument("bench", choices=["function", "calibration", "settling", "stability", "power", "startup", "comparator", "cosim"])
+    parser.add_argument("bench", choices=["function", "calibration", "settling", "stability", "power", "startup", "comparator", "cosim", "shifters", "decoder"])
     parser.add_argument("data", nargs="+")
     parser.add_argument("--window-us", type=float, default=5.0, help="power: averaging window")
     parser.add_argument("--operating-point", help="startup: the bias current at full supply")

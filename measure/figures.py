@@ -424,3 +424,127 @@ def cosim(columns):
         "level_down_rise_ns": delay(time, latch, vdd / 2, decision, vddd / 2, False, True) * 1e9,
         "level_down_fall_ns": delay(time, latch, vdd / 2, decision, vddd / 2, True, False) * 1e9,
     }
+
+
+# each level_up copy of the shifter bench: its DVDD input, true and complement outputs
+SHIFTER_COPIES = (
+    ("code", "da", "dab"),
+    ("fb", "fba", "fbab"),
+    ("strobe", "strobe_h", "strobe_hb"),
+    ("decision", "dec_h", "dec_hb"),
+)
+
+
+def shifters(columns):
+    """Rising and falling output delays of every level_up copy and of the level_down, worst of each."""
+    time = column(columns, "time")
+    vdd = column(columns, "vdd")[-1]
+    vddd = column(columns, "vddd")[-1]
+    results = {}
+    rises, falls = [], []
+    for source, true, complement in SHIFTER_COPIES:
+        drive = column(columns, source)
+        rise = max(
+            delay(time, drive, vddd / 2, column(columns, true), vdd / 2, True, True),
+            delay(time, drive, vddd / 2, column(columns, complement), vdd / 2, False, True),
+        )
+        fall = max(
+            delay(time, drive, vddd / 2, column(columns, true), vdd / 2, False, False),
+            delay(time, drive, vddd / 2, column(columns, complement), vdd / 2, True, False),
+        )
+        results[f"{source}_rise_ns"] = rise * 1e9
+        results[f"{source}_fall_ns"] = fall * 1e9
+        rises.append(rise)
+        falls.append(fall)
+    results["level_up_rise_ns"] = max(rises) * 1e9
+    results["level_up_fall_ns"] = max(falls) * 1e9
+
+    # the down shifter inverts
+    shifted = column(columns, "dec_h")
+    decision = column(columns, "cmp")
+    results["level_down_rise_ns"] = delay(time, shifted, vdd / 2, decision, vddd / 2, False, True) * 1e9
+    results["level_down_fall_ns"] = delay(time, shifted, vdd / 2, decision, vddd / 2, True, False) * 1e9
+    return results
+
+
+# input edges closer than this belong to one code step
+STEP_CLUSTER = 10e-9
+# a select counts as driven within this share of a rail
+RAIL_SHARE = 0.1
+
+
+def expected_lines(code):
+    """Row and column of a code: rows in order, columns reversed on odd rows."""
+    row, place = divmod(code, 8)
+    return row, 7 - place if row % 2 else place
+
+
+def code_steps(time, inputs, threshold):
+    """Times of the code steps: the first input edge of each cluster."""
+    edges = np.sort(np.concatenate([crossings(time, bit, threshold, rising) for bit in inputs for rising in (True, False)]))
+    if not len(edges):
+        raise DataError("the code inputs never switch")
+    steps = [edges[0]]
+    for edge in edges[1:]:
+        if edge - steps[-1] > STEP_CLUSTER:
+            steps.append(edge)
+    return np.array(steps)
+
+
+def decoder(columns, guard=2e-9):
+    """Codes whose selects differ from their own row and column, and the worst step's delay.
+
+    Each window runs from one code step to the next. Its code is read from the DVDD inputs at the
+    window's end, where every select must lie within RAIL_SHARE of its rail: the true select of the
+    code's row and column high and every other low, the complements the other way round. The delay
+    of a step is the last crossing of AVDD/2 by any select before the next step.
+    """
+    time = column(columns, "time")
+    vdd = column(columns, "vdd")[-1]
+    vddd = column(columns, "vddd")[-1]
+    inputs = [column(columns, f"d{bit}") for bit in range(6)]
+    lines = {}
+    for prefix in ("r", "rb", "cs", "csb"):
+        lines[prefix] = [column(columns, f"{prefix}{index}") for index in range(8)]
+
+    steps = code_steps(time, inputs, vddd / 2)
+    starts = np.concatenate(([time[0]], steps))
+    ends = np.concatenate((steps, [time[-1]]))
+    seen = set()
+    wrong = set()
+    worst = None
+    for index, (start, end) in enumerate(zip(starts, ends)):
+        sample = end - guard
+        if sample <= start:
+            raise DataError(f"window at {start:g} s is shorter than the guard")
+        code = sum(int(value_at(time, bit, sample) > vddd / 2) << place for place, bit in enumerate(inputs))
+        seen.add(code)
+        row, place = expected_lines(code)
+        for prefix, selected in (("r", row), ("rb", row), ("cs", place), ("csb", place)):
+            for line, signal in enumerate(lines[prefix]):
+                high = (line == selected) != prefix.endswith("b")
+                level = value_at(time, signal, sample)
+                if (level < (1 - RAIL_SHARE) * vdd) if high else (level > RAIL_SHARE * vdd):
+                    wrong.add(code)
+        if index == 0:
+            continue
+
+        inside = (time > start) & (time < end)
+        last = None
+        for signals in lines.values():
+            for signal in signals:
+                for rising in (True, False):
+                    times = crossings(time[inside], signal[inside], vdd / 2, rising)
+                    if len(times) and (last is None or times[-1] > last):
+                        last = float(times[-1])
+        if last is None:
+            raise DataError(f"the step to code {code} at {start:g} s moves no select")
+        if worst is None or last - start > worst[0]:
+            worst = (last - start, code)
+
+    missing = sorted(set(range(64)) - seen)
+    if missing:
+        raise DataError(f"codes never applied: {missing}")
+    if worst is None:
+        raise DataError("no code step")
+    return {"miscodes": len(wrong), "delay_ns": worst[0] * 1e9, "slowest_code": worst[1]}

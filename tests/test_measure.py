@@ -442,3 +442,126 @@ def test_delay_without_target_edge_fails():
     time = np.linspace(0, 1e-6, 101)
     with pytest.raises(DataError):
         figures.delay(time, np.where(time > 0.5e-6, 1.2, 0.0), 0.6, np.zeros(101), 1.65, True, True)
+
+
+SHIFTER_DELAYS = {"code": (3e-9, 6e-9), "fb": (2e-9, 5e-9), "strobe": (4e-9, 4e-9), "decision": (1e-9, 2e-9)}
+
+
+def test_shifters_known(tmp_path):
+    result = figures.shifters(roundtrip(tmp_path, signals.shifter_record(SHIFTER_DELAYS, down_delays=(1.5e-9, 0.4e-9))))
+    assert result["code_rise_ns"] == pytest.approx(3.0, abs=0.1)
+    assert result["code_fall_ns"] == pytest.approx(6.0, abs=0.1)
+    assert result["strobe_rise_ns"] == pytest.approx(4.0, abs=0.1)
+    assert result["level_up_rise_ns"] == pytest.approx(4.0, abs=0.1)
+    assert result["level_up_fall_ns"] == pytest.approx(6.0, abs=0.1)
+    assert result["level_down_rise_ns"] == pytest.approx(1.5, abs=0.1)
+    assert result["level_down_fall_ns"] == pytest.approx(0.4, abs=0.1)
+
+
+@pytest.mark.parametrize("slow", ["code", "decision"])
+def test_shifters_worst_either_order(tmp_path, slow):
+    delays = {name: (2e-9, 3e-9) for name in SHIFTER_DELAYS}
+    delays[slow] = (12e-9, 30e-9)
+    result = figures.shifters(roundtrip(tmp_path, signals.shifter_record(delays)))
+    assert result["level_up_rise_ns"] == pytest.approx(12.0, abs=0.1)
+    assert result["level_up_fall_ns"] == pytest.approx(30.0, abs=0.1)
+    assert result[f"{slow}_fall_ns"] == pytest.approx(30.0, abs=0.1)
+
+
+def test_shifters_slow_complement_counts(tmp_path):
+    record = signals.shifter_record({name: (2e-9, 3e-9) for name in SHIFTER_DELAYS})
+    time = record["time"]
+    # the strobe's complement falls 8 ns and rises 7 ns after the input edges
+    record["strobe_hb"] = 3.3 - np.where((time >= 28e-9) & (time < 227e-9), 3.3, 0.0)
+    result = figures.shifters(roundtrip(tmp_path, record))
+    assert result["level_up_rise_ns"] == pytest.approx(7.0, abs=0.1)
+    assert result["level_up_fall_ns"] == pytest.approx(8.0, abs=0.1)
+
+
+def test_shifters_down_not_inverting_is_caught(tmp_path):
+    record = signals.shifter_record(SHIFTER_DELAYS)
+    record["cmp"] = record["vddd"] - record["cmp"]
+    result = figures.shifters(roundtrip(tmp_path, record))
+    assert result["level_down_rise_ns"] < -100
+    assert result["level_down_fall_ns"] > 100
+
+
+def test_shifters_stuck_output_fails(tmp_path):
+    record = signals.shifter_record(SHIFTER_DELAYS)
+    record["fba"] = np.zeros(record["time"].shape)
+    with pytest.raises(DataError):
+        figures.shifters(roundtrip(tmp_path, record))
+
+
+def test_shifters_missing_column_fails(tmp_path):
+    record = signals.shifter_record(SHIFTER_DELAYS)
+    del record["strobe_hb"]
+    with pytest.raises(DataError):
+        figures.shifters(roundtrip(tmp_path, record))
+
+
+def test_decoder_expected_lines():
+    assert figures.expected_lines(0) == (0, 0)
+    assert figures.expected_lines(7) == (0, 7)
+    assert figures.expected_lines(8) == (1, 7)
+    assert figures.expected_lines(15) == (1, 0)
+    assert figures.expected_lines(48) == (6, 0)
+    assert figures.expected_lines(63) == (7, 0)
+
+
+@pytest.mark.parametrize("slow", [3, 40])
+def test_decoder_worst_step_either_order(tmp_path, slow):
+    delays = {slow: 30e-9, 20: 12e-9} if slow == 3 else {slow: 30e-9, 5: 12e-9}
+    result = figures.decoder(roundtrip(tmp_path, signals.decoder_record(delays)))
+    assert result["miscodes"] == 0
+    assert result["delay_ns"] == pytest.approx(30.0, abs=0.1)
+    assert result["slowest_code"] == slow
+
+
+def test_decoder_settled_delay_known(tmp_path):
+    result = figures.decoder(roundtrip(tmp_path, signals.decoder_record(settle=7e-9)))
+    assert result["delay_ns"] == pytest.approx(7.0, abs=0.1)
+    assert result["miscodes"] == 0
+
+
+def test_decoder_stuck_row_counts_its_codes(tmp_path):
+    result = figures.decoder(roundtrip(tmp_path, signals.decoder_record(stuck=("r5", 0.0))))
+    assert result["miscodes"] == 8
+
+
+def test_decoder_half_level_select_counts(tmp_path):
+    result = figures.decoder(roundtrip(tmp_path, signals.decoder_record(stuck=("csb2", 1.65))))
+    # csb2 must be low for column 2 and high for every other, so no code is clean
+    assert result["miscodes"] == 64
+
+
+def test_decoder_without_fold_misses_odd_rows(tmp_path):
+    result = figures.decoder(roundtrip(tmp_path, signals.decoder_record(straight_columns=True)))
+    assert result["miscodes"] == 32
+
+
+def test_decoder_step_beyond_window_is_a_miscode(tmp_path):
+    result = figures.decoder(roundtrip(tmp_path, signals.decoder_record({30: 150e-9})))
+    assert result["miscodes"] >= 1
+
+
+def test_decoder_short_record_fails(tmp_path):
+    record = signals.decoder_record()
+    keep = record["time"] < 30 * 100e-9
+    with pytest.raises(DataError):
+        figures.decoder(roundtrip(tmp_path, {name: values[keep] for name, values in record.items()}))
+
+
+def test_decoder_missing_select_fails(tmp_path):
+    record = signals.decoder_record()
+    del record["cs7"]
+    with pytest.raises(DataError):
+        figures.decoder(roundtrip(tmp_path, record))
+
+
+def test_decoder_without_steps_fails(tmp_path):
+    record = signals.decoder_record()
+    for bit in range(6):
+        record[f"d{bit}"] = np.zeros(record["time"].shape)
+    with pytest.raises(DataError):
+        figures.decoder(roundtrip(tmp_path, record))

@@ -212,3 +212,65 @@ def cosim_record(windows, vdd=3.3, vddd=1.2, rise_delay=2e-9, fall_delay=3e-9):
         if bit < 5:
             columns[f"trim{bit}"] = np.where(trim >> bit & 1, vdd, 0.0)
     return columns
+
+
+def shifter_record(delays, down_delays=(1.5e-9, 0.1e-9), vdd=3.3, vddd=1.2):
+    """The shifter bench's pulse at 20 ns and 220 ns through each level_up copy after its (rise, fall) delays.
+
+    The true output follows the input and the complement mirrors it; the level_down output is the
+    inverse of the decision copy's true output after its own (rise, fall) delays.
+    """
+    time = np.arange(0, 420e-9, 0.05e-9)
+    columns = {"time": time, "vdd": np.full(time.shape, vdd), "vddd": np.full(time.shape, vddd)}
+    drive = np.where((time >= 20e-9) & (time < 220e-9), vddd, 0.0)
+    names = {"code": ("da", "dab"), "fb": ("fba", "fbab"), "strobe": ("strobe_h", "strobe_hb"), "decision": ("dec_h", "dec_hb")}
+    for source, (true, complement) in names.items():
+        rise, fall = delays[source]
+        columns[source] = drive
+        columns[true] = np.where((time >= 20e-9 + rise) & (time < 220e-9 + fall), vdd, 0.0)
+        columns[complement] = vdd - np.where((time >= 20e-9 + fall) & (time < 220e-9 + rise), vdd, 0.0)
+    rise, fall = delays["decision"]
+    down_rise, down_fall = down_delays
+    columns["cmp"] = vddd - np.where((time >= 20e-9 + rise + down_fall) & (time < 220e-9 + fall + down_rise), vddd, 0.0)
+    return columns
+
+
+def decoder_record(delays=None, period=100e-9, settle=5e-9, stuck=None, straight_columns=False, vdd=3.3, vddd=1.2):
+    """Code 63, then codes 0 to 63 one a period, through an ideal decoder whose selects move after a delay.
+
+    delays maps a code to the delay of the step into it (settle otherwise); stuck names a select held
+    at a level; straight_columns leaves the odd rows' columns in order, as a decoder without the fold.
+    """
+    delays = delays or {}
+    time = np.arange(0, 65 * period, 0.25e-9)
+    columns = {"time": time, "vdd": np.full(time.shape, vdd), "vddd": np.full(time.shape, vddd)}
+    starts = np.arange(65) * period
+    codes = np.array([63] + list(range(64)))
+    window = np.clip(np.searchsorted(starts, time, side="right") - 1, 0, 64)
+    for bit in range(6):
+        level = np.where(codes[window] >> bit & 1, vddd, 0.0)
+        # 1 ns edges centred 0.5 ns after each step
+        previous = np.where(codes[np.maximum(window - 1, 0)] >> bit & 1, vddd, 0.0)
+        share = np.clip((time - starts[window]) / 1e-9, 0, 1)
+        columns[f"d{bit}"] = np.where(window > 0, previous + (level - previous) * share, level)
+    for prefix in ("r", "rb", "cs", "csb"):
+        for line in range(8):
+            targets = []
+            for code in codes:
+                row, place = divmod(int(code), 8)
+                if prefix.startswith("c"):
+                    place = place if straight_columns or row % 2 == 0 else 7 - place
+                    selected = place == line
+                else:
+                    selected = row == line
+                targets.append(vdd if selected != prefix.endswith("b") else 0.0)
+            targets = np.array(targets)
+            # the inputs cross half swing 0.5 ns after the step, the selects a delay later
+            wait = np.array([0.0] + [delays.get(code, settle) for code in range(64)])
+            share = np.clip((time - starts[window] - 0.5e-9 - wait[window]) / 1e-9 + 0.5, 0, 1)
+            share[window == 0] = 1.0
+            signal = targets[np.maximum(window - 1, 0)] + (targets[window] - targets[np.maximum(window - 1, 0)]) * share
+            if stuck and stuck[0] == f"{prefix}{line}":
+                signal = np.full(time.shape, stuck[1])
+            columns[f"{prefix}{line}"] = signal
+    return columns
