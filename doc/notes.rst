@@ -228,7 +228,7 @@ The shifter bench loads the level_down output with the kit's sg13g2_buf_1 as the
 Drawn shifters in the core's comparator deck (design review W2)
 ---------------------------------------------------------------
 
-The core's comparator deck drove the StrongARM clocks and the preamp enables through 3 kOhm bench resistors and loaded the latch outputs with loose devices. It now takes each preamp's enable from a drawn level_up of its own, as cal_n and cal_p have in the channel, and the strobe of each pair of n and p copies from one more, whose complement clocks the p latch. Every shifter input comes from DVDD through 1 kOhm with 1 ns edges, and every latch output drives a drawn level_down. With no mismatch at tt the trip point with the real networks moved from -0.03 to -0.17 mV for the n comparator and from -0.84 to -1.07 mV for the p comparator, the stiff copies from -0.40 to -0.89 mV and from -0.41 to -0.44 mV, and the dip of VP during the decision from 30.2 to 32.9 mV. Two mismatch samples at tt gave -0.91 to 1.86 mV (n) and -1.56 to 0.04 mV (p), against -0.60 to 0.40 mV and -1.43 to 0.54 mV with the resistors, all within the 5 mV rows. The samples changed by more than the nominal figures did, and the deck now holds 60 more devices, so the fixed seeds most likely draw other mismatch for the comparator's own devices. A sample takes about 90 s at tt where it took about 51 s. In one bisection step the transient took 1,538 iterations against 1,129 with the resistors.
+The core's comparator deck drove the StrongARM clocks and the preamp enables through 3 kOhm bench resistors and loaded the latch outputs with loose devices. It now takes each preamp's enable from a drawn level_up of its own, as cal_n and cal_p have in the channel, and the strobe of each pair of n and p copies from one more, whose complement clocks the p latch. Every shifter input comes from DVDD through 1 kOhm with 1 ns edges, and every latch output drives a drawn level_down. With no mismatch at tt the trip point with the real networks moved from -0.03 to -0.17 mV for the n comparator and from -0.84 to -1.07 mV for the p comparator, the stiff copies from -0.40 to -0.89 mV and from -0.41 to -0.44 mV, and the dip of VP during the decision from 30.2 to 32.9 mV. Two mismatch samples at tt gave -0.91 to 1.86 mV (n) and -1.56 to 0.04 mV (p), against -0.60 to 0.40 mV and -1.43 to 0.54 mV with the resistors, all within the 5 mV rows. With no mismatch the other lock corners gave -0.39 to 0.19 mV (n) and -1.50 to -0.72 mV (p). The samples changed by more than the nominal figures did, and the deck now holds 60 more devices, so the fixed seeds most likely draw other mismatch for the comparator's own devices. A sample takes about 90 s at tt where it took about 51 s. In one bisection step the transient took 1,538 iterations against 1,129 with the resistors.
 
 Decoder gates and level shifters drawn
 --------------------------------------

@@ -26,7 +26,7 @@ band 2.0 10.0 [list \
 channel 2.0 {VSS AVDD} {A B C Y AVDD VSS}
 write_gds nand3_hv
 
-# xor2: input inverters and the two series branches of each polarity
+# xor2, its input inverters and both series branches of each polarity
 
 cellname create xor2_hv
 load xor2_hv

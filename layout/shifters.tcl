@@ -43,6 +43,7 @@ set d_low [track_y D 1]
 set d_high [track_y D 0]
 if {$d_low > $d_high} {lassign [list $d_low $d_high] d_high d_low}
 
+# tracks, run on to the trunks and to the inner edge
 dict for {net list} $tracks {
     foreach track $list {
         lassign $track y x1 x2
@@ -67,7 +68,7 @@ cellname create level_up
 load level_up
 set tracks [dict create]
 
-# the input inverter fills the gap between the halves
+# the input inverter and the INB trunk fit within 8 um of the axis
 set gap 8.0
 set axis [expr {$edge + $gap}]
 
@@ -91,12 +92,13 @@ move to ${right_x}um [snap $half_y1]um
 select clear
 
 # input inverter on the axis, its tracks on the levels that the halves
-# leave free there: DVDD on the output's level and INB on the drain's
+# leave free there, DVDD on the output's level and INB on the drain's
 set avdd_y [track_y AVDD]
 set vss_y [track_y VSS]
 set dvdd_y [track_y O]
 set inb_y $d_low
 set in_y [track_y IN]
+# mni ends 1 um left of the axis, mpi's ring tab lands 1.3 um right of it
 device mni sg13_hv_nmos [expr {$axis - 4.25}] $row_y [logic_params 0.5 1]
 lassign [device mpi sg13_hv_pmos [expr {$axis + 2.0}] $row_y [logic_params 1 1]] - - mpi_x2
 
@@ -117,7 +119,7 @@ proc ring_tab {name level} {
     return $tab_x
 }
 
-set vss_tab [ring_tab mni $vss_y]
+ring_tab mni $vss_y
 set dvdd_tab [ring_tab mpi $dvdd_y]
 foreach {name label level} [list mni S $vss_y mni D $inb_y mpi S $dvdd_y mpi D $inb_y mni G $in_y mpi G $in_y] {
     lassign [pin $name $label] x y
