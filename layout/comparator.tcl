@@ -156,8 +156,8 @@ write_gds preamp_p
 # The right half is the left half flipped about the axis with its nets
 # swapped, so the two sides of every node see the same wiring. A swapped
 # pair shares a track level, one net on each side, and each net runs to a
-# Metal4 trunk at mirrored places beside the axis. Only the crossovers of
-# the cross-coupled nets, above the bands, break the symmetry.
+# Metal4 trunk at mirrored places beside the axis. The crossovers of the
+# cross-coupled nets, above the bands, lie between shield lines.
 
 set swap {INP INN INN INP DP DN DN DP XN XP XP XN SN SP SP SN PB PQ PQ PB QB Q Q QB}
 
@@ -325,8 +325,9 @@ proc cross_over {net y reach_name} {
 
 # Trunk slots are shared by a left net and its partner on the right, so
 # the two trunks lie at mirrored places. A self-swapped net gets a trunk
-# on each side.
-proc mirror_trunks {ports {shield {}}} {
+# on each side. Slots named in order come first, from the axis outward,
+# the rest follow in the order their tracks were drawn.
+proc mirror_trunks {ports {shield {}} {order {}}} {
     global axis pitch sym_tracks
 
     set levels [dict create]
@@ -334,7 +335,8 @@ proc mirror_trunks {ports {shield {}}} {
         lassign $track net part y x1 x2
         dict lappend levels $net/$part $y
     }
-    set slots {}
+    set slots $order
+    set used {}
     set trunk_x [dict create]
     dict for {id ys} $levels {
         lassign [split $id /] net part
@@ -348,6 +350,7 @@ proc mirror_trunks {ports {shield {}}} {
             set slot_key $net/pair
         }
         if {$slot_key ni $slots} {lappend slots $slot_key}
+        lappend used $slot_key
         set offset [expr {$pitch * ([lsearch $slots $slot_key] + 1)}]
         if {$part eq "left"} {
             dict set trunk_x $id [list [expr {$axis - $offset}]]
@@ -356,6 +359,10 @@ proc mirror_trunks {ports {shield {}}} {
         } else {
             dict set trunk_x $id [list [expr {$axis - $offset}] [expr {$axis + $offset}]]
         }
+    }
+
+    foreach slot_key $order {
+        if {$slot_key ni $used} {error "trunk slot $slot_key has no trunk"}
     }
 
     # tracks, each run on to its trunks
@@ -480,14 +487,18 @@ mirror_band $y [list \
     [list mlogic_p sg13_hv_pmos [short_params 2 2] AVDD {{PB SN AVDD} {QB Q PB}}] \
 ] {}
 
-mirror_trunks {INP INN CLK Q QB AVDD VSS}
+# AVDD shields the crossovers. Drawn one above the other without it,
+# they left XP 0.55 fF heavier than XN. The latch nodes' trunks sit
+# between the pair drains and the inverter outputs, because beside the
+# trunks of Q and QB they took 6.8 fF from them and the trip point moved
+# with the last decision.
+mirror_trunks {INP INN CLK Q QB AVDD VSS} AVDD \
+    {VSS/both CLK/both DP/pair XN/pair XP/pair SN/pair QB/pair Q/pair}
 write_gds strongarm
 
 # strongarm_p
 #
-# Drawn like the strongarm, with the pmos pair and tail at the top. The
-# crossovers are shielded by AVDD so that XN and XP, and Q and QB, carry
-# equal loads.
+# Drawn like the strongarm, with the pmos pair and tail at the top.
 
 set swap {INP INN INN INP DP DN DN DP XN XP XP XN SNB SPB SPB SNB NB NQ NQ NB QB Q Q QB}
 
