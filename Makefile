@@ -89,6 +89,11 @@ CROSSING_JOBS ?= 3
 CROSSING_RUNS := $(foreach corner,$(CROSSING_CORNERS),$(CROSSING_BENCHES:%=build/crossings/$(corner)/%.log))
 CROSSING_RUNS += build/crossings/ss_cold_high/function.log
 
+# the skew corners for the comparator and the shifters (cosim) alone
+SKEW_CORNERS := sf_hot_low fs_cold_high
+SKEW_BENCHES := comparator cosim
+CROSSING_RUNS += $(foreach corner,$(SKEW_CORNERS),$(SKEW_BENCHES:%=build/crossings/$(corner)/%.log))
+
 # figures each run must print
 FIGURES_startup := settled_us
 FIGURES_stability := phase_margin_deg
