@@ -6,7 +6,7 @@ The lock's four corners tie the MOS corner, the passives, both supplies and the 
 Configuration
 -------------
 
-``signoff/crossings/crossings.toml`` includes ``signoff/nestap.toml``, so every bench and row is the channel's own, and adds the four corners below. It sits in a subfolder, which ``make check`` does not read. The hbt setting follows the passives.
+``signoff/crossings/crossings.toml`` includes ``signoff/nestap.toml``, so every bench and row is the channel's own, and adds the six corners below. It sits in a subfolder, which ``make check`` does not read. The hbt setting follows the passives.
 
 .. list-table::
    :header-rows: 1
@@ -46,8 +46,22 @@ Configuration
      - 1.32 V
      - 80 C
      - fast transistors with high-value passives
+   * - sf_hot_low
+     - sf
+     - typical
+     - 3.0 V
+     - 1.08 V
+     - 80 C
+     - slow NMOS against fast PMOS in the cross-coupled latches and shifters
+   * - fs_cold_high
+     - fs
+     - typical
+     - 3.6 V
+     - 1.32 V
+     - -30 C
+     - fast NMOS against slow PMOS in the same devices
 
-``make crossings`` runs ``signoff sim signoff/crossings/crossings.toml BENCH --corner NAME --samples 0`` for the startup, stability, settling, comparator and cosim benches at every crossing, and the function bench at ss_cold_high as well. It runs at most three simulations at once (``CROSSING_JOBS``, 3 unless set lower). Each run writes ``build/crossings/CORNER/BENCH.log`` and its own folder beside it, and the rows of all runs are gathered in ``build/crossings/values.csv``. The target fails when a run does not print its figures. A missed row does not stop it, and is printed with the other rows.
+``make crossings`` runs ``signoff sim signoff/crossings/crossings.toml BENCH --corner NAME --samples 0`` for the startup, stability, settling, comparator and cosim benches at the first four crossings, the comparator and cosim benches alone at the two skew corners, and the function bench at ss_cold_high as well. It runs at most three simulations at once (``CROSSING_JOBS``, 3 unless set lower). Each run writes ``build/crossings/CORNER/BENCH.log`` and its own folder beside it, and the rows of all runs are gathered in ``build/crossings/values.csv``. The target fails when a run does not print its figures. A missed row does not stop it, and is printed with the other rows.
 
 Results
 -------
@@ -150,3 +164,54 @@ The figures below come from the runs of ``make crossings`` on 2026-12-24 with th
      - at most 0.5 LSB
 
 Note that the unity-gain frequency reached 1.91 MHz at ss_bcs and 1.79 MHz at ff_hot_low, above the 0.7 to 1.7 MHz window planned for the buffer. The phase margin still held at 63.9 and 63.7 deg there. The slowest level-shifter edge (3.56 ns falling at ss_bcs) lies near the worst of the lock corners in the README results (3.71 ns at ss_hot), so ss_cold_high is not the shifters' worst case in this design.
+
+Skew corners
+------------
+
+The skew corners were added after the repair of the drawn StrongARM (see the design notes, 'Systematic offset and memory of the drawn StrongARM'). The figures below come from single runs of ``signoff sim signoff/crossings/crossings.toml BENCH --corner NAME --samples 0 -j 1`` on the comparator and cosim benches, with the drawn cells simulated from their extraction and the shifters as schematics. The lock corners bound the comparator rows, so none is judged at a skew corner, and the figures are reported against the limits of the lock corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - figure
+     - sf_hot_low
+     - fs_cold_high
+     - limit
+   * - comparator
+     - trip_mv
+     - 0.773 mV
+     - 0.914 mV
+     - -5 to 5 mV
+   * - comparator
+     - trip_p_mv
+     - -0.995 mV
+     - -1.134 mV
+     - -5 to 5 mV
+   * - comparator
+     - preamp_gain
+     - 9.31
+     - 12.09
+     - reported
+   * - cosim
+     - trim_code
+     - 9
+     - 9
+     - exactly 9
+   * - cosim
+     - trim_p_code
+     - 26
+     - 26
+     - exactly 26
+   * - cosim
+     - level_up_rise_ns
+     - 0.778
+     - 0.500
+     - at most 50 ns
+   * - cosim
+     - level_up_fall_ns
+     - 3.22
+     - 2.02
+     - at most 50 ns
+
+With the StrongARM as first drawn, the cosim bench at sf_hot_low gave no trim code, because the n latch read every decision as high, so its QB output never rose after the first strobe.

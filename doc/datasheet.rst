@@ -272,7 +272,7 @@ In the model, with the trim steps from DC runs of the extracted cells in the run
 Layout
 ------
 
-The buffer and the trim DAC are drawn in Magic from the kit's device generators and abut as in the floorplan. The n-pair and p-pair are common-centroid quads (ABBA over BAAB) with dummies, the fold sources are interdigitated on one gate line, and each trim weight is placed point-symmetric about the centre of the DAC array. The bias, both comparators' preamps and StrongARMs, the transmission gate and the reference crossbar are drawn the same way, one script a group. In the bias, XMN1 sits between the four units of XMN2 on one gate line and the PMOS mirror devices are interleaved on another, beside the rppd that sets g_m. Each preamp's pair and its two load resistors are common-centroid, and each StrongARM's right half is the mirror image of its left about one axis. In strongarm_p the crossovers of the latch nodes and of the outputs are shielded by AVDD, so that XN and XP carry the same load within 0.01 fF of 37 fF. The crossbar's four switches share one band, so that the tracks of both string ends and both references, 3 um wide on Metal3, stay within it. Every device group sits in its own tie ring. Every cell passes the kit's DRC and matches its schematic in LVS, and every bench that holds it simulates its extraction (capacitance only).
+The buffer and the trim DAC are drawn in Magic from the kit's device generators and abut as in the floorplan. The n-pair and p-pair are common-centroid quads (ABBA over BAAB) with dummies, the fold sources are interdigitated on one gate line, and each trim weight is placed point-symmetric about the centre of the DAC array. The bias, both comparators' preamps and StrongARMs, the transmission gate and the reference crossbar are drawn the same way, one script a group. In the bias, XMN1 sits between the four units of XMN2 on one gate line and the PMOS mirror devices are interleaved on another, beside the rppd that sets g_m. Each preamp's pair and its two load resistors are common-centroid, and each StrongARM's right half is the mirror image of its left about one axis. In both StrongARMs the crossovers of the latch nodes and of the outputs are shielded by AVDD, and no output's trunk runs beside a latch node's, so that XN and XP carry the same load within 0.01 fF (28.6 fF in strongarm, 37 fF in strongarm_p). The crossbar's four switches share one band, so that the tracks of both string ends and both references, 3 um wide on Metal3, stay within it. Every device group sits in its own tie ring. Every cell passes the kit's DRC and matches its schematic in LVS, and every bench that holds it simulates its extraction (capacitance only).
 
 .. list-table::
    :header-rows: 1

@@ -201,6 +201,17 @@ Latch memory at 5 mV
 
 With the n-pair search and the p-pair search now both on the co-simulation deck, the drawn StrongARM alone at 2.42 V, with no mismatch, read an input of -5 mV as high whenever its previous decision was low, and read -10 mV correctly. A first pattern for the p search that asked for two low decisions in a row ended on trim 22 where 18 was expected. The n pattern, 1 0 1 1 0, never asks for two lows in a row and still ends on 01001. The p search of the co-simulation deck now runs on the p latch (strongarm_p) with a pattern that does ask for two lows in a row. The n latch's memory, like its systematic offset, is left for the repair of the drawn StrongARM and stands on the open list.
 
+Systematic offset and memory of the drawn StrongARM (design review W6)
+----------------------------------------------------------------------
+
+The drawn n StrongARM alone, at 2.42 V with no mismatch and each input fed through a copy of the preamp's load resistor, tripped at -2.57 mV after a high decision and at -4.88 mV after a low one at tt, and at -2.62 and -6.94 mV at ss_hot, where the schematic trips at 0.00 mV after either. Two faults of the drawing added up. The crossovers of XN and XP and of Q and QB lay one above the other on Metal5 without shields, so the trunks reached different heights and XP carried 0.55 fF more than XN. The Metal4 trunks also stood in the order their tracks were drawn, which put the trunks of Q and QB beside those of the latch nodes, so each latch node took about 7 fF from the output on its own side and the trip point moved with the stored decision. After a low decision the latch then read -5 mV as high at ss_hot and at sf, 80 C, 3.0 V, and the co-simulation bench at that skew corner read every decision of the n search as high and gave no trim code. The crossovers now lie between AVDD shield lines, as in strongarm_p, and the latch nodes' trunks sit between the pair drains and the inverter outputs. XN and XP carry 28.64 and 28.65 fF, Q and QB couple at most 0.38 fF into either, and the cell grew from 2,520 to 2,637 um2. The latch bench then gives trip points from -0.11 to +0.07 mV for both latches at the lock corners and at both skew corners, the two start states lie within 0.07 mV of each other, and the co-simulation bench ends on trims 9 and 26 at tt, sf_hot_low and fs_cold_high.
+
+The comparator bench with no mismatch at tt moved with the repair. Its stiff copy's trip point went from -0.89 to +0.12 mV, and the trip point with the real source networks from -0.15 to +0.86 mV, because the latch's offset had hidden most of the 0.75 mV that kickback into the real networks adds. With two mismatch samples at tt the trip point with the real networks lies from 0.77 to 1.24 mV, where it lay from -0.09 to +0.12 mV before.
+
+A pattern that alternates between -5 and +5 mV did not show the memory, because the unrepaired latch read every such change correctly even at ss_hot. The fault was a repeated low decision, so the memory row's pattern holds both repeats and changes of sign.
+
+The latch bench holds the inputs at the co-simulation bench's levels (2.42 V and 0.58 V). With the 5 uA bias, the preamps' outputs sit at 2.81 V and 0.65 V at tt, and at those levels the trip points are -0.10 and +0.05 mV.
+
 Late references at ss_cold
 --------------------------
 
