@@ -6,7 +6,7 @@ The lock's four corners tie the MOS corner, the passives, both supplies and the 
 Configuration
 -------------
 
-``signoff/crossings/crossings.toml`` includes ``signoff/nestap.toml``, so every bench and row is the channel's own, and adds the four corners below. It sits in a subfolder, which ``make check`` does not read. The hbt setting follows the passives.
+``signoff/crossings/crossings.toml`` includes ``signoff/nestap.toml``, so every bench and row is the channel's own, and adds the six corners below. It sits in a subfolder, which ``make check`` does not read. The hbt setting follows the passives.
 
 .. list-table::
    :header-rows: 1
@@ -46,8 +46,22 @@ Configuration
      - 1.32 V
      - 80 C
      - fast transistors with high-value passives
+   * - sf_hot_low
+     - sf
+     - typical
+     - 3.0 V
+     - 1.08 V
+     - 80 C
+     - slow NMOS against fast PMOS in the cross-coupled latches and shifters
+   * - fs_cold_high
+     - fs
+     - typical
+     - 3.6 V
+     - 1.32 V
+     - -30 C
+     - fast NMOS against slow PMOS in the same devices
 
-``make crossings`` runs ``signoff sim signoff/crossings/crossings.toml BENCH --corner NAME --samples 0`` for the startup, stability, settling, comparator and cosim benches at every crossing, and the function bench at ss_cold_high as well. It runs at most three simulations at once (``CROSSING_JOBS``, 3 unless set lower). Each run writes ``build/crossings/CORNER/BENCH.log`` and its own folder beside it, and the rows of all runs are gathered in ``build/crossings/values.csv``. The target fails when a run does not print its figures. A missed row does not stop it, and is printed with the other rows.
+``make crossings`` runs ``signoff sim signoff/crossings/crossings.toml BENCH --corner NAME --samples 0`` for the startup, stability, settling, comparator and cosim benches at the first four crossings, the comparator and cosim benches alone at the two skew corners, and the function bench at ss_cold_high as well. It runs at most three simulations at once (``CROSSING_JOBS``, 3 unless set lower). Each run writes ``build/crossings/CORNER/BENCH.log`` and its own folder beside it, and the rows of all runs are gathered in ``build/crossings/values.csv``. The target fails when a run does not print its figures. A missed row does not stop it, and is printed with the other rows.
 
 Results
 -------
@@ -203,3 +217,54 @@ Drawn gates and shifters
      - at most 50 ns
 
 The slowest edge at either crossing is the up shifter's falling output at ss_cold_high (6.61 ns), below the 7.63 ns of ss_hot, and the decoders too are slowest at ss_hot, so neither crossing is the worst case of these cells.
+
+Skew corners
+------------
+
+The skew corners were added after the repair of the drawn StrongARM (see the design notes, 'Systematic offset and memory of the drawn StrongARM'). The figures below come from single runs of ``signoff sim signoff/crossings/crossings.toml BENCH --corner NAME --samples 0 -j 1`` on the comparator and cosim benches, with the drawn cells simulated from their extraction and the shifters as schematics. The lock corners bound the comparator rows, so none is judged at a skew corner, and the figures are reported against the limits of the lock corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - figure
+     - sf_hot_low
+     - fs_cold_high
+     - limit
+   * - comparator
+     - trip_mv
+     - 0.773 mV
+     - 0.914 mV
+     - -5 to 5 mV
+   * - comparator
+     - trip_p_mv
+     - -0.995 mV
+     - -1.134 mV
+     - -5 to 5 mV
+   * - comparator
+     - preamp_gain
+     - 9.31
+     - 12.09
+     - reported
+   * - cosim
+     - trim_code
+     - 9
+     - 9
+     - exactly 9
+   * - cosim
+     - trim_p_code
+     - 26
+     - 26
+     - exactly 26
+   * - cosim
+     - level_up_rise_ns
+     - 0.778
+     - 0.500
+     - at most 50 ns
+   * - cosim
+     - level_up_fall_ns
+     - 3.22
+     - 2.02
+     - at most 50 ns
+
+With the StrongARM as first drawn, the cosim bench at sf_hot_low gave no trim code, because the n latch read every decision as high, so its QB output never rose after the first strobe.
