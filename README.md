@@ -103,6 +103,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | `layout_miller_quarter.patch` | the drawn Miller capacitor at a quarter of its area | `make -B build/layout/buffer.gds` | phase_margin, and LVS in `signoff/core.toml` |
 | `logic_trial_polarity.patch` | the trial bit cleared on the wrong comparator polarity | none | logic_bench |
 | `logic_trim_by_polarity.patch` | after calibration the trim chosen by POL alone (trim_p whenever POL is high), not by the pair that the line's target lies on | none | logic_bench |
+| `strongarm_trunks_unshielded.patch` | the drawn StrongARM's crossovers without their AVDD shields and its trunks in drawing order in `layout/comparator.tcl` | `make -B build/layout/strongarm.gds` | strongarm_offset and strongarm_memory in `signoff/core.toml` |
 
 The string and column faults are the two circuit faults, the Miller capacitor is the layout fault and the bias slip, which moved with the bias into its layout script, is a second one there. The two logic slips are one in each rule of the searches: the sign of a decision and the choice of trim after calibration.
 
