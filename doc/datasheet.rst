@@ -131,7 +131,7 @@ RST_N must be released only once AVDD and DVDD are both in range and VREFH and V
 Electrical characteristics
 --------------------------
 
-Each row gives the worst value over the four corners of the table below and, where the row is sampled, over eight fixed-seed mismatch samples a corner. The rows of the logic and its flow have no analog corner, and the flow times its own slow and fast standard-cell corners. "From" names the netlist each figure was simulated on, as the headers of that run's own netlist give it. The buffer, trim DAC, bias, both preamps and StrongARMs, transmission gate and reference crossbar are drawn, so every bench that holds them simulates their Magic extraction (capacitance only) and the other cells as schematics, joined by estimated wire loads.
+Each row gives the worst value over the four corners of the table below and, where the row is sampled, over eight fixed-seed mismatch samples a corner. The rows of the logic and its flow have no analog corner, and the flow times its own slow and fast standard-cell corners. "From" names the netlist each figure was simulated on, as the headers of that run's own netlist give it. The buffer, trim DAC, bias, both preamps and StrongARMs, transmission gate and reference crossbar are drawn, so every bench that holds them simulates their Magic extraction (capacitance only) and the other cells as schematics, joined by estimated wire loads. The decoder gates and both level shifters are drawn as well and judged on their own benches in ``signoff/core.toml``, but the channel's benches still simulate them as schematics.
 
 .. list-table::
    :header-rows: 1
