@@ -182,3 +182,48 @@ The plan for line inversion (a POL input, the reference crossbar, a second compa
      - serious
      - Each bit takes 2 clocks of tracking, 2 of integration and 1 of decision, after 8 clocks of wait, with 3 clocks of swap wait between the searches, so CAL_DONE rises on clock 62. The integration gain falls to 12.9 at worst, so both comparators' trip points are held within +-5 mV.
      - calibration_clocks, offset_calibrated and offset_p_calibrated at every corner (exists); comparator_trip and comparator_p_trip over 8 samples at every corner (exists). In the clean-clone CI run of commit 9182c09 (2026-12-25) CAL_DONE rose on clock 62, the offsets after calibration were at most 0.566 mV (n-pair) and 0.509 mV (p-pair), and the trip points at most -2.12 mV and -4.06 mV.
+
+Review of the release repairs
+-----------------------------
+
+The release with six drawn cells was read from a clean-clone run's folders, its configurations, the core's comparator deck, the layout scripts and the extracted StrongARM. Cases W2, W4 and W6 are repaired. W1, W3 and W5 stay open until every leaf is drawn and the channel simulates them all.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - The crossings and the recorded runs (supply order, slow bias, offset spread) were last run with the bias, preamps, StrongARMs and switches as schematics.
+     - moderate
+     - Run them again on the drawn cells, once every leaf is drawn.
+     - open. The skew corners and the drawn gates and shifters have runs of their own in the crossings record.
+   * - W2
+     - The core's comparator deck drove the StrongARMs' clocks and the preamps' enables through 3 kOhm bench resistors and loaded the latch outputs with loose devices, in place of the undrawn shifters.
+     - moderate
+     - The deck takes its clocks and enables from drawn level_up cells fed from DVDD and loads each latch output with a drawn level_down.
+     - preamp_trip, strongarm_trip, preamp_p_trip and strongarm_p_trip in signoff/core.toml, in the signoff runs of both configurations on a clean clone of commit e5963b4 (2026-12-25), with the trip points at most 3.22 mV (n) and -2.88 mV (p).
+   * - W3
+     - The whole CI run took 37.6 minutes against the 30 aimed at, before polarity inversion added a second search and a second table.
+     - moderate
+     - The DC tables run side by side and the comparator decks step at 50 ns at most while nothing moves. No row, corner, sample or fault was removed.
+     - open. The run-time table of the README gives 97.4 minutes for the run of commit 9182c09.
+   * - W4
+     - The core's trip rows stayed at +-9.2 mV while the channel's comparator rows tightened to +-5 mV.
+     - moderate
+     - The core's trip rows and the p comparator's take +-5 mV.
+     - preamp_trip, strongarm_trip, preamp_p_trip and strongarm_p_trip in signoff/core.toml, in the clean-clone CI run of commit 9182c09 (2026-12-25).
+   * - W5
+     - The string's steps are sized but not drawn, so neither the head count of a segmented step nor a gradient across the rows is simulated.
+     - moderate
+     - One step table for schematic and layout, the string drawn in eight rows of eight, and a bench of the drawn string alone.
+     - open.
+   * - W6
+     - The drawn StrongARM alone, with no mismatch, tripped at -3.4 mV at tt and -5.8 mV at ss_hot, and after a low decision it read -5 mV as high. Its stacked crossovers loaded XP 0.55 fF above XN, and the Q and QB trunks lay beside the latch nodes' trunks.
+     - serious
+     - The crossovers are shielded by AVDD, as in strongarm_p, and the latch nodes' trunks sit between the pair drains and the inverter outputs. The latch bench holds each latch alone within +-1 mV with no mismatch and counts wrong decisions at +-5 mV after decisions of both signs. The planted fault that takes the repair back is caught by strongarm_offset and strongarm_memory.
+     - strongarm_offset, strongarm_p_offset, strongarm_memory and strongarm_p_memory in signoff/core.toml, and cosim_trim and cosim_trim_p in signoff/nestap.toml, in the signoff runs of both configurations on a clean clone of commit e5963b4 (2026-12-25). The latches alone tripped within -0.111 mV (n) and 0.070 mV (p), with no wrong decision, and the trims were 9 and 26 at every corner.
