@@ -354,3 +354,18 @@ proc fingers {pattern map} {
 proc logic_params {w nf} {
     return [dict merge [mos_params $w 0.45 $nf] {gate_to_polycont 0.4}]
 }
+
+# a static inverter, nmos and pmos side by side, the pmos ring on its own supply
+proc draw_inverter {cell in out supply} {
+    global tracks
+    cellname create $cell
+    load $cell
+    set tracks [dict create]
+    band 2.0 10.0 [list \
+        [list mn sg13_hv_nmos [logic_params 0.5 1] VSS [list [list $out $in VSS]]] \
+        [list mp sg13_hv_pmos [logic_params 1 1] $supply [list [list $out $in $supply]]] \
+    ]
+    channel 2.0 [list VSS $supply] [list $in $out $supply VSS]
+    write_gds $cell
+}
+

@@ -2,16 +2,7 @@ source [file join [file dirname [info script]] draw.tcl]
 
 # inverter
 
-cellname create inv_hv
-load inv_hv
-set tracks [dict create]
-
-band 2.0 10.0 [list \
-    [list mn sg13_hv_nmos [logic_params 0.5 1] VSS {{Y A VSS}}] \
-    [list mp sg13_hv_pmos [logic_params 1 1] AVDD {{Y A AVDD}}] \
-]
-channel 2.0 {VSS AVDD} {A Y AVDD VSS}
-write_gds inv_hv
+draw_inverter inv_hv A Y AVDD
 
 # nand3, the n stack in one device with A at the output as drawn in the schematic
 

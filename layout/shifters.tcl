@@ -168,14 +168,5 @@ write_gds level_up
 
 # down shifter: an inverter from hv devices on DVDD
 
-cellname create level_down
-load level_down
-set tracks [dict create]
-
-band 2.0 10.0 [list \
-    [list mn sg13_hv_nmos [logic_params 0.5 1] VSS {{OUT IN VSS}}] \
-    [list mp sg13_hv_pmos [logic_params 1 1] DVDD {{OUT IN DVDD}}] \
-]
-channel 2.0 {VSS DVDD} {IN OUT DVDD VSS}
-write_gds level_down
+draw_inverter level_down IN OUT DVDD
 quit -noprompt
