@@ -6,32 +6,27 @@
 
 .include ../build/netlist/strongarm.spice
 .include ../build/netlist/strongarm_p.spice
+.include ../build/netlist/level_up.spice
+.include ../build/netlist/level_down.spice
 
 * input levels of the co-simulation bench
 .param vcm=2.42 vcm_p=0.58
 
 * one strobe of 1 us every 5 us, as the logic gives it
-.param t_edge=3n t_high=1u t_period=5u
+.param t_high=1u t_period=5u
 
 vavdd avdd 0 {vdd}
 vcm cm 0 {vcm}
 vcm_p cm_p 0 {vcm_p}
 
-* The strobe shifter is not drawn, so its output resistance is a plain
-* resistor, with the channel's 30 fF of wire on each strobe line.
-vclk clk_src 0 pulse(0 {vdd} 1u {t_edge} {t_edge} {t_high} {t_period})
-vclkb clkb_src 0 pulse({vdd} 0 1u {t_edge} {t_edge} {t_high} {t_period})
-rclk clk_src clk 3k
-rclkb clkb_src clkb 3k
+* strobe from the logic at DVDD through a drawn up shifter, 30 fF of wire on each line
+vdvdd dvdd 0 {vddd}
+vclk clk_logic 0 pulse(0 {vddd} 1u 1n 1n {t_high} {t_period})
+rclk clk_logic clk_in 1k
+cclk_in clk_in 0 20f
+xup_clk clk_in clk clkb dvdd avdd 0 level_up
 cclk clk 0 30f
 cclkb clkb 0 30f
-
-* level_down's input pair on qb, as in the channel
-vdvdd dvdd 0 {vddd}
-.subckt down_load IN DVDD VSS
-xmp load IN DVDD DVDD sg13_hv_pmos w=1u l=0.45u ng=1 m=1
-xmn load IN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
-.ends
 
 * Every input is fed through a copy of its preamp's load resistor. INP is
 * the common mode plus the step's difference plus a forcing term that
@@ -44,7 +39,7 @@ vforce_nh nh_b nh_a pwl(0 0.05 3.5u 0.05 3.51u 0)
 xrp_nh nh_b inp_nh 0 rppd w=0.5e-6 l=380u m=1 b=0
 xrn_nh cm inn_nh 0 rppd w=0.5e-6 l=380u m=1 b=0
 xsa_nh inp_nh inn_nh clk q_nh qb_nh avdd 0 strongarm
-xload_nh qb_nh dvdd 0 down_load
+xload_nh qb_nh cmp_nh dvdd 0 level_down
 
 * n latch, first decision low
 vdiff_nl nl_a cm 0
@@ -52,7 +47,7 @@ vforce_nl nl_b nl_a pwl(0 -0.05 3.5u -0.05 3.51u 0)
 xrp_nl nl_b inp_nl 0 rppd w=0.5e-6 l=380u m=1 b=0
 xrn_nl cm inn_nl 0 rppd w=0.5e-6 l=380u m=1 b=0
 xsa_nl inp_nl inn_nl clk q_nl qb_nl avdd 0 strongarm
-xload_nl qb_nl dvdd 0 down_load
+xload_nl qb_nl cmp_nl dvdd 0 level_down
 
 * p latch, first decision high
 vdiff_ph ph_a cm_p 0
@@ -60,7 +55,7 @@ vforce_ph ph_b ph_a pwl(0 0.05 3.5u 0.05 3.51u 0)
 xrp_ph ph_b inp_ph 0 rppd w=0.5e-6 l=500u m=1 b=0
 xrn_ph cm_p inn_ph 0 rppd w=0.5e-6 l=500u m=1 b=0
 xsa_ph inp_ph inn_ph clkb q_ph qb_ph avdd 0 strongarm_p
-xload_ph qb_ph dvdd 0 down_load
+xload_ph qb_ph cmp_ph dvdd 0 level_down
 
 * p latch, first decision low
 vdiff_pl pl_a cm_p 0
@@ -68,7 +63,7 @@ vforce_pl pl_b pl_a pwl(0 -0.05 3.5u -0.05 3.51u 0)
 xrp_pl pl_b inp_pl 0 rppd w=0.5e-6 l=500u m=1 b=0
 xrn_pl cm_p inn_pl 0 rppd w=0.5e-6 l=500u m=1 b=0
 xsa_pl inp_pl inn_pl clkb q_pl qb_pl avdd 0 strongarm_p
-xload_pl qb_pl dvdd 0 down_load
+xload_pl qb_pl cmp_pl dvdd 0 level_down
 
 * Memory: decisions at -5, -5, +5, +5 and -5 mV from a start state high,
 * so each sign follows a decision of either sign once.
@@ -76,12 +71,12 @@ vmem mem_a cm pwl(0 -5m 8.5u -5m 8.51u 5m 18.5u 5m 18.51u -5m)
 xrp_m mem_a inp_m 0 rppd w=0.5e-6 l=380u m=1 b=0
 xrn_m cm inn_m 0 rppd w=0.5e-6 l=380u m=1 b=0
 xsa_m inp_m inn_m clk q_m qb_m avdd 0 strongarm
-xload_m qb_m dvdd 0 down_load
+xload_m qb_m cmp_m dvdd 0 level_down
 vmem_p mem_p_a cm_p pwl(0 -5m 8.5u -5m 8.51u 5m 18.5u 5m 18.51u -5m)
 xrp_pm mem_p_a inp_pm 0 rppd w=0.5e-6 l=500u m=1 b=0
 xrn_pm cm_p inn_pm 0 rppd w=0.5e-6 l=500u m=1 b=0
 xsa_pm inp_pm inn_pm clkb q_pm qb_pm avdd 0 strongarm_p
-xload_pm qb_pm dvdd 0 down_load
+xload_pm qb_pm cmp_pm dvdd 0 level_down
 
 .ic v(q_nh)=0 v(qb_nh)={vdd} v(q_nl)={vdd} v(qb_nl)=0
 .ic v(q_ph)=0 v(qb_ph)={vdd} v(q_pl)={vdd} v(qb_pl)=0
