@@ -245,3 +245,8 @@ Decoder gates and level shifters drawn
 --------------------------------------
 
 The shifter bench times every level_up into its load in the channel (a code bit into the row decoder's first inputs and the three fold gates, the feedback select into both feedback switches, the strobe into both latches) and a level_down from a level_up output into the kit buffer. Over the lock's corners the up shifter's outputs rise within 1.46 to 4.22 ns and fall within 3.30 to 7.63 ns, and the down shifter's within 0.92 to 2.86 ns and 0.080 to 0.166 ns. The level_down on DVDD switches well before its input reaches half of AVDD, which is why its falling delay stays near zero. The decoder bench steps six drawn level_up cells through all 64 codes, 100 ns each, into both decoders and the fold gates loaded by the tap array, the column mux and estimated select wires. No code selects any line but its own at any corner, and the slowest step takes 4.31 ns (ff_cold) to 9.58 ns (ss_hot), always a row change with the column held, such as 15 to 16. The bench takes about 95 s a corner.
+
+Latch bench with drawn shifters
+-------------------------------
+
+The latch bench was first written with the strobe through a 3 kOhm resistor and loose devices on each latch output, as the core's comparator deck had been before the shifters were drawn. It now takes its strobe from a drawn level_up and loads each output with a drawn level_down. Run alone with ``signoff sim`` at the four lock corners after the signoff runs of commit e5963b4, it gave trip points of -0.116 mV (n, ss_hot) and 0.077 mV (p, tt) and no wrong decision, and the planted trunk fault still failed strongarm_offset (-7.17 mV at ss_hot) and strongarm_memory at tt and ss_hot. The results tables still give that run's figures from the bench with the resistor.
