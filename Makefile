@@ -19,13 +19,14 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # one magic script a group of cells, each writing one GDS a cell
-LAYOUT_GROUPS := core bias comparator switches gates shifters
+LAYOUT_GROUPS := core bias comparator switches gates shifters string
 LAYOUT_CELLS_core := buffer trimdac
 LAYOUT_CELLS_bias := bias
 LAYOUT_CELLS_comparator := preamp strongarm preamp_p strongarm_p
 LAYOUT_CELLS_switches := tgate refswap
 LAYOUT_CELLS_gates := inv_hv nand3_hv xor2_hv
 LAYOUT_CELLS_shifters := level_up level_down
+LAYOUT_CELLS_string := rstring
 LAYOUTS := $(foreach group,$(LAYOUT_GROUPS),$(LAYOUT_CELLS_$(group):%=build/layout/%.gds))
 
 layout: $(LAYOUTS)
@@ -41,11 +42,15 @@ $$(LAYOUT_CELLS_$(1):%=build/layout/%.gds) &: layout/$(1).tcl layout/draw.tcl
 endef
 $(foreach group,$(LAYOUT_GROUPS),$(eval $(call layout_group,$(group))))
 
+# the string's layout reads the step table that its schematic is written from
+build/layout/rstring.gds: xschem/rstring_steps.txt
+
 # the committed plots of the drawn cells, rewritten only on request
 plot: $(LAYOUTS)
 	python3 layout/plot.py $(LAYOUT_CELLS_core:%=build/layout/%.gds) doc/core_layout.png
 	python3 layout/plot.py $(foreach group,bias comparator switches,$(LAYOUT_CELLS_$(group):%=build/layout/%.gds)) doc/cells_layout.png
 	python3 layout/plot.py $(foreach group,gates shifters,$(LAYOUT_CELLS_$(group):%=build/layout/%.gds)) doc/logic_layout.png
+	python3 layout/plot.py $(LAYOUT_CELLS_string:%=build/layout/%.gds) doc/string_layout.png
 
 # the datasheet's curves from the last whole run, rewritten only on request
 curves: venv
@@ -128,8 +133,8 @@ supply-order: all
 	signoff sim signoff/records/supply_order.toml supply_order --corner tt -j 3 --out build/supply_order/tt > build/supply_order/tt.log 2>&1; \
 		status=$$?; cat build/supply_order/tt.log; exit $$status
 
-# the start-up node of a copy of the bias gets a capacitor to ground, sized at each corner
-# for a settled_us just under the 5 us limit
+# the start-up node of a copy of the drawn bias's extraction gets a capacitor to ground,
+# sized at each corner for a settled_us just under the 5 us limit
 SLOW_BIAS_CORNERS := tt ss_cold
 SLOW_BIAS_CAP_tt := 2.7p
 SLOW_BIAS_CAP_ss_cold := 1.6p
@@ -138,9 +143,11 @@ slow-bias: all
 	@for corner in $(SLOW_BIAS_CORNERS); do \
 		mkdir -p build/slow_bias/$$corner; \
 		case $$corner in tt) cap=$(SLOW_BIAS_CAP_tt) ;; ss_cold) cap=$(SLOW_BIAS_CAP_ss_cold) ;; *) exit 1 ;; esac; \
-		sed "/^\.ends/i cslow ST VSS $$cap" build/netlist/bias.spice > build/slow_bias/$$corner/bias.spice; \
-		grep -q '^cslow ST VSS' build/slow_bias/$$corner/bias.spice || exit 1; \
-		echo "slowed bias at $$corner: cslow ST VSS $$cap"; \
+		signoff extract signoff/nestap.toml bias --out build/slow_bias/$$corner/extract \
+			--to build/slow_bias/$$corner/extracted >/dev/null || exit 1; \
+		sed "/^\.ends/i cslow st VSS $$cap" build/slow_bias/$$corner/extracted/bias.spice > build/slow_bias/$$corner/bias.spice; \
+		grep -q '^cslow st VSS' build/slow_bias/$$corner/bias.spice || exit 1; \
+		echo "slowed bias at $$corner: cslow st VSS $$cap"; \
 		signoff sim signoff/records/slow_bias.toml startup --corner $$corner -D slowed=$$corner -j 1 \
 			--out build/slow_bias/$$corner/startup > build/slow_bias/$$corner/startup.log 2>&1; \
 		status=$$?; cat build/slow_bias/$$corner/startup.log; test $$status = 0 || exit 1; \

@@ -112,8 +112,8 @@ xldb_dac0 hb_dac0 ldb_dac0 avdd 0 inv_hv
 * latches strobed by the shifted cmp_clk, the n latch on its true output and the p latch on its
 * complement, 0.7 us of pattern ahead of every strobe: the n search's strobes at 14.5u to 34.5u
 * make the decisions 1 0 1 1 0 (trim_n 01001), the p search's at 42.5u to 62.5u make 0 0 1 0 1
-* (trim_p 11010)
-vcm cm 0 2.42
+* (trim_p 11010); each latch sits at its preamp's output level at tt (2.81 V and 0.65 V)
+vcm cm 0 2.81
 vpattern pattern 0 pwl(0 -5m 13.8u -5m 13.81u 5m 18.8u 5m 18.81u -5m 23.8u -5m 23.81u 5m
 + 33.8u 5m 33.81u -5m)
 binp inp_src 0 v=v(cm)+v(pattern)
@@ -122,7 +122,7 @@ rinn cm inn 100
 xsa inp inn h_cmp_clk sa_q sa_qb avdd 0 strongarm
 .ic v(sa_q)=0
 
-vcm_p cm_p 0 0.58
+vcm_p cm_p 0 0.65
 vpattern_p pattern_p 0 pwl(0 -5m 51.8u -5m 51.81u 5m 56.8u 5m 56.81u -5m 61.8u -5m 61.81u 5m)
 binp_p inp_p_src 0 v=v(cm_p)+v(pattern_p)
 rinp_p inp_p_src inp_p 100

@@ -75,23 +75,23 @@ xmux5 taps taps cs5 csb5 avdd 0 tgate
 xmux6 taps taps cs6 csb6 avdd 0 tgate
 xmux7 taps taps cs7 csb7 avdd 0 tgate
 
-* select wires: rows across the 180 um tap array, columns 60 um to the mux, 0.2 fF/um of metal2
-cw_r0 r0 0 36f
-cw_r1 r1 0 36f
-cw_r2 r2 0 36f
-cw_r3 r3 0 36f
-cw_r4 r4 0 36f
-cw_r5 r5 0 36f
-cw_r6 r6 0 36f
-cw_r7 r7 0 36f
-cw_rb0 rb0 0 36f
-cw_rb1 rb1 0 36f
-cw_rb2 rb2 0 36f
-cw_rb3 rb3 0 36f
-cw_rb4 rb4 0 36f
-cw_rb5 rb5 0 36f
-cw_rb6 rb6 0 36f
-cw_rb7 rb7 0 36f
+* select wires: rows along the 285 um drawn string, columns 60 um to the mux, 0.2 fF/um of metal2
+cw_r0 r0 0 57f
+cw_r1 r1 0 57f
+cw_r2 r2 0 57f
+cw_r3 r3 0 57f
+cw_r4 r4 0 57f
+cw_r5 r5 0 57f
+cw_r6 r6 0 57f
+cw_r7 r7 0 57f
+cw_rb0 rb0 0 57f
+cw_rb1 rb1 0 57f
+cw_rb2 rb2 0 57f
+cw_rb3 rb3 0 57f
+cw_rb4 rb4 0 57f
+cw_rb5 rb5 0 57f
+cw_rb6 rb6 0 57f
+cw_rb7 rb7 0 57f
 cw_cs0 cs0 0 12f
 cw_cs1 cs1 0 12f
 cw_cs2 cs2 0 12f

@@ -184,6 +184,47 @@ def mos_pair(coefficients, model, area):
             nestap.mos_sigma(coefficients[f"sg13g2_hv_{kind}_factuo_mm"], area))
 
 
+def string_steps(devices, steps):
+    """The string's rppd segments, step by step, walked from T0 to the top tap.
+
+    A dummy (both ends on one node) is left out. Every other segment must lie on the one path, and
+    each tap must end exactly one step.
+    """
+    segments = [(nodes[0], nodes[1], params) for _, model_name, nodes, params in devices
+                if model_name == "rppd" and nodes[0] != nodes[1]]
+    ends = {}
+    for index, (first, second, _) in enumerate(segments):
+        ends.setdefault(first, []).append(index)
+        ends.setdefault(second, []).append(index)
+    grouped, current, node, used = [], [], "T0", set()
+    for _ in range(len(segments)):
+        following = [index for index in ends.get(node, []) if index not in used]
+        if len(following) != 1:
+            raise DataError(f"the string branches or stops at {node}")
+        index = following[0]
+        used.add(index)
+        current.append(segments[index][2])
+        first, second, _ = segments[index]
+        node = second if node == first else first
+        if node == f"T{len(grouped) + 1}":
+            grouped.append(current)
+            current = []
+            if len(grouped) == steps:
+                break
+        elif re.fullmatch(r"T\d+", node):
+            raise DataError(f"the string reaches {node} out of order")
+    if len(grouped) != steps or len(used) != len(segments):
+        raise DataError(f"the string's rppd segments do not make {steps} steps from T0 to T{steps}")
+    return grouped
+
+
+def step_relative(coefficients, segments):
+    """Relative sigma of a step of series segments, each weighted by its length."""
+    lengths = np.array([spice_number(params["l"]) for params in segments])
+    sigmas = np.array([rppd_relative(coefficients, params) for params in segments])
+    return float(np.sqrt(np.sum((sigmas * lengths) ** 2)) / np.sum(lengths))
+
+
 def rppd_relative(coefficients, params):
     return nestap.rppd_sigma(spice_number(params["w"]) * 1e6, spice_number(params["l"]) * 1e6,
                              coefficients["rppd_smm_rsh"], coefficients["rppd_smm_w"], coefficients["rppd_smm_l"])
@@ -611,17 +652,9 @@ def main():
 
         # spread between channels and between trials
         groups = weights(columns, devices, area, coefficients, levels, taps, crossed_taps)
-        string_steps = [params for _, model_name, _, params in instances(cells["rstring"]) if model_name == "rppd"]
-        if len(string_steps) != gamma.CODES - 1:
-            raise DataError(f"the string holds {len(string_steps)} rppd steps, not {gamma.CODES - 1}")
-        order = [min(int(node[1:]) for node in nodes[:2])
-                 for _, model_name, nodes, _ in instances(cells["rstring"]) if model_name == "rppd"]
-        if sorted(order) != list(range(gamma.CODES - 1)):
-            raise DataError("the string's steps do not join T0 to T63 one after another")
-        # the body's sigma is put on the whole step, heads included, which overstates it by the heads' share
-        step_sigma = np.empty(gamma.CODES - 1)
-        for lower, params in zip(order, string_steps):
-            step_sigma[lower] = rppd_relative(coefficients, params)
+        # the body's sigma is put on the whole segment, heads included, which overstates it by the heads' share
+        steps = string_steps(instances(cells["rstring"]), gamma.CODES - 1)
+        step_sigma = np.array([step_relative(coefficients, segments) for segments in steps])
         rppd_ratio = rppd_noise_ratio(*rppd_noise_run(folder, preamp_loads(cells)[0][0]))
         if abs(rppd_ratio - 1) > 0.1:
             raise DataError(f"an rppd load shows {rppd_ratio:.3g} times its thermal noise, so .noise cannot be trusted")

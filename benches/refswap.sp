@@ -2,27 +2,30 @@ reference crossbar: on resistance, off leakage and break-before-make
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.param vdd=3.3
+.param vdd=3.3 vddd=1.2
 
 .include ../build/netlist/refswap.spice
+.include ../build/netlist/level_up.spice
 
 * 60 kOhm string of one rppd, head resistance taken off its length
 .param rstring=60k
 .param lstring={(rstring - 70) * 1.006e-6 / 260}
 
-* level_up's output inverter (1u/0.45u pmos, 0.5u/0.45u nmos) is not
-* drawn, so its output resistance is a plain resistor of the bench
-.param rselect=8k
-.param t_cross=1u t_straight=4u t_edge=2n
+* selects from drawn level_up cells, as in the channel: the logic's output
+* through 1k onto 15 fF, each select onto 27 fF of wire
+.param t_cross=1u t_straight=4u t_edge=1n
 .csparam t_cross={t_cross} t_straight={t_straight}
 
 vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {vddd}
 
 * crossbar that flips, crossed at t_cross and straight again at t_straight
-vcross cross_src 0 pwl(0 0 {t_cross} 0 {t_cross + t_edge} {vdd} {t_straight} {vdd} {t_straight + t_edge} 0)
-vcrossb crossb_src 0 pwl(0 {vdd} {t_cross} {vdd} {t_cross + t_edge} 0 {t_straight} 0 {t_straight + t_edge} {vdd})
-rcross cross_src cross 'rselect'
-rcrossb crossb_src crossb 'rselect'
+vcross cross_src 0 pwl(0 0 {t_cross} 0 {t_cross + t_edge} {vddd} {t_straight} {vddd} {t_straight + t_edge} 0)
+rcross cross_src cross_in 1k
+cw_cross cross_in 0 15f
+xup cross_in cross crossb dvdd avdd 0 level_up
+cw_sel cross 0 27f
+cw_selb crossb 0 27f
 vrefh refh 0 2.7
 vrefl refl 0 0.3
 rrefh refh vrefh 50
@@ -30,13 +33,10 @@ rrefl refl vrefl 50
 xflip vrefh vrefl t0 t63 cross crossb avdd 0 refswap
 xstring t0 t63 0 rppd w=1u l={lstring} m=1 b=0
 
-* static copies with the string, straight and crossed
-vlow low_src 0 0
-vhigh high_src 0 {vdd}
-rlow_s low_src sel_low_s 'rselect'
-rhigh_s high_src sel_high_s 'rselect'
-rlow_c low_src sel_low_c 'rselect'
-rhigh_c high_src sel_high_c 'rselect'
+* static copies with the string, straight and crossed, each from its own
+* level_up held low
+xup_s 0 sel_low_s sel_high_s dvdd avdd 0 level_up
+xup_c 0 sel_low_c sel_high_c dvdd avdd 0 level_up
 vrefh_s refh_s 0 2.7
 vrefl_s refl_s 0 0.3
 rrefh_s refh_s vrefh_s 50
@@ -52,10 +52,8 @@ xstring_c t0_c t63_c 0 rppd w=1u l={lstring} m=1 b=0
 
 * static copies with open ends: whatever a reference then carries flows
 * through the two off switches (2.4 V across) and their junctions
-rlow_so low_src sel_low_so 'rselect'
-rhigh_so high_src sel_high_so 'rselect'
-rlow_co low_src sel_low_co 'rselect'
-rhigh_co high_src sel_high_co 'rselect'
+xup_so 0 sel_low_so sel_high_so dvdd avdd 0 level_up
+xup_co 0 sel_low_co sel_high_co dvdd avdd 0 level_up
 vrefh_so refh_so 0 2.7
 vrefl_so refl_so 0 0.3
 rrefh_so refh_so vrefh_so 50

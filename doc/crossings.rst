@@ -66,7 +66,7 @@ Configuration
 Results
 -------
 
-The figures below come from the runs of ``make crossings`` on 2026-12-24 with the buffer and trim DAC simulated from their extraction and every other cell as a schematic with estimated wire loads, the nominal device models (``--samples 0``) and one ngspice thread a run. The first attempt stopped at the four comparator runs, because that bench now carries mismatch samples and the target read the nominal run's figures. With ``--samples 0`` added, those four runs were made again by naming their logs to make. Every run printed its figures, every row was met, and no block stopped working at a crossing. An earlier run of the same target on the same day, with the buffer and trim DAC as schematics and the comparator at its first sizes, also met every row.
+The figures below come from one run of ``make crossings`` on commit 8e852d6 on 2026-12-25, with every leaf cell simulated from its extraction (the buffer, trim DAC, bias, both preamps and StrongARMs, transmission gate, crossbar, string, decoder gates and both level shifters), the nominal device models (``--samples 0``) and one ngspice thread a run. All 25 runs printed their figures, and all 50 rows that they judge were met. No block stopped working at a crossing. The co-simulation bench then still held the latches' inputs at 2.42 V and 0.58 V; the run of that bench with the latches at the preamps' levels is given under the skew corners below.
 
 .. list-table::
    :header-rows: 1
@@ -80,90 +80,113 @@ The figures below come from the runs of ``make crossings`` on 2026-12-24 with th
      - limit
    * - startup
      - settled_us
-     - 0
-     - 0
-     - 0
-     - 0
+     - -4.66
+     - -4.50
+     - -3.78
+     - -5.28
      - at most 5 us
    * - startup
-     - final current (fast ramp)
-     - 6.96 uA
-     - 10.96 uA
-     - 8.90 uA
-     - 8.61 uA
+     - operating current
+     - 6.84 uA
+     - 10.75 uA
+     - 8.70 uA
+     - 8.48 uA
      - reported
    * - stability
      - phase_margin_deg, worst common mode
-     - 70.9 (1.5 V)
-     - 63.7 (1.1 V)
-     - 63.9 (1.5 V)
-     - 70.8 (1.1 V)
+     - 70.7 (1.5 V)
+     - 63.5 (1.1 V)
+     - 63.7 (1.5 V)
+     - 70.7 (1.1 V)
      - at least 50 deg
    * - stability
      - unity-gain frequency over the common-mode points
-     - 1.00 to 1.38 MHz
-     - 1.37 to 1.79 MHz
-     - 1.41 to 1.91 MHz
-     - 0.98 to 1.29 MHz
+     - 0.99 to 1.37 MHz
+     - 1.37 to 1.78 MHz
+     - 1.39 to 1.89 MHz
+     - 0.99 to 1.28 MHz
      - reported
    * - settling
-     - settle_us
-     - 2.56
-     - 1.63
-     - 1.96
-     - 2.14
+     - settle_us, settle_pol_us
+     - 2.65, 2.66
+     - 1.65, 1.67
+     - 2.01, 2.02
+     - 2.27, 2.28
      - at most 10 us (5 us stretch)
    * - settling
      - slew rise, fall
-     - 1.22, 1.44 V/us
-     - 2.08, 2.56 V/us
-     - 1.72, 2.31 V/us
-     - 1.56, 1.63 V/us
+     - 1.18, 1.42 V/us
+     - 2.04, 2.52 V/us
+     - 1.69, 2.27 V/us
+     - 1.46, 1.61 V/us
      - reported
+   * - settling
+     - overshoot of the rising full-scale step
+     - 145 mV
+     - 191 mV
+     - 252 mV
+     - 161 mV
+     - reported (review case V6)
    * - comparator
      - trip_mv
+     - 0.673
+     - 0.992
+     - 0.743
      - 0.953
-     - 1.368
-     - 1.168
-     - 1.161
-     - within 9.2 mV
+     - -5 to 5 mV
+   * - comparator
+     - trip_p_mv
+     - -0.861
+     - -1.154
+     - -0.792
+     - -1.251
+     - -5 to 5 mV
+   * - comparator
+     - preamp gain, n and p
+     - 12.9, 12.0
+     - 8.65, 8.13
+     - 10.5, 9.86
+     - 10.6, 9.95
+     - reported
    * - cosim
-     - trim_code
-     - 9
-     - 9
-     - 9
-     - 9
-     - exactly 9
+     - trim_code, trim_p_code
+     - 9, 26
+     - 9, 26
+     - 9, 26
+     - 9, 26
+     - exactly 9 and 26
    * - cosim
-     - level_up_rise_ns
-     - 0.716
-     - 0.544
-     - 0.687
-     - 0.411
+     - level_up_rise_ns, level_up_fall_ns
+     - 1.12, 6.09
+     - 0.82, 4.78
+     - 1.07, 6.32
+     - 0.63, 3.55
      - at most 50 ns
    * - cosim
-     - level_up_fall_ns
-     - 3.49
-     - 2.63
-     - 3.56
-     - 1.96
-     - at most 50 ns
+     - level_down rise, fall (ns)
+     - 1.52, -0.013
+     - 0.99, 0.014
+     - 1.56, 0.028
+     - 0.72, -0.003
+     - reported
    * - cosim
      - clocks, reset to done
-     - 56
-     - 56
-     - 56
-     - 56
+     - 62
+     - 62
+     - 62
+     - 62
      - reported (64 in calibration_clocks)
    * - function
      - worst_error_lsb
-     - 0.079
+     - 0.147
      - not run
      - not run
      - not run
      - at most 0.5 LSB
 
-Note that the unity-gain frequency reached 1.91 MHz at ss_bcs and 1.79 MHz at ff_hot_low, above the 0.7 to 1.7 MHz window planned for the buffer. The phase margin still held at 63.9 and 63.7 deg there. The slowest level-shifter edge (3.56 ns falling at ss_bcs) lies near the worst of the lock corners in the README results (3.71 ns at ss_hot), so ss_cold_high is not the shifters' worst case in this design.
+A negative settled_us means that the bias reached 95 percent of its current before its supply ramp ended, as the README explains for the start-up row. A negative level_down fall time means that the down shifter's output fell before its input had crossed half of AVDD. The unity-gain frequency again reaches 1.89 MHz at ss_bcs and 1.78 MHz at ff_hot_low, above the 0.7 to 1.7 MHz window planned for the buffer, with 63.7 and 63.5 deg of phase margin. The rising full-scale step overshoots by 145 to 252 mV, the class-A second stage's overshoot that the design review records as case V6; the settling rows are met regardless. The slowest shifter edge, the up shifter's falling output, is 6.32 ns at ss_bcs, below the 7.63 ns that the shifter bench gives at ss_hot, so no crossing is the shifters' worst case.
+
+The runs of 2026-12-24, with only the buffer and trim DAC drawn, gave figures within a few percent of these: a phase margin of 63.7 to 70.9 deg, settling within 1.63 to 2.56 us and a trim of 9 at every crossing.
 
 Drawn gates and shifters
 ------------------------
@@ -221,7 +244,7 @@ The slowest edge at either crossing is the up shifter's falling output at ss_col
 Skew corners
 ------------
 
-The skew corners were added after the repair of the drawn StrongARM (see the design notes, 'Systematic offset and memory of the drawn StrongARM'). The figures below come from single runs of ``signoff sim signoff/crossings/crossings.toml BENCH --corner NAME --samples 0 -j 1`` on the comparator and cosim benches, with the drawn cells simulated from their extraction and the shifters as schematics. The lock corners bound the comparator rows, so none is judged at a skew corner, and the figures are reported against the limits of the lock corners.
+The skew corners were added after the repair of the drawn StrongARM (see the design notes, 'Systematic offset and memory of the drawn StrongARM'). The figures below come from the same run of ``make crossings`` on commit 8e852d6, with every leaf extracted. The lock corners bound the comparator rows, so none is judged at a skew corner, and the figures are reported against the limits of the lock corners.
 
 .. list-table::
    :header-rows: 1
@@ -233,38 +256,35 @@ The skew corners were added after the repair of the drawn StrongARM (see the des
      - limit
    * - comparator
      - trip_mv
-     - 0.773 mV
-     - 0.914 mV
+     - 0.760 mV
+     - 0.900 mV
      - -5 to 5 mV
    * - comparator
      - trip_p_mv
-     - -0.995 mV
-     - -1.134 mV
+     - -0.924 mV
+     - -1.075 mV
      - -5 to 5 mV
    * - comparator
-     - preamp_gain
-     - 9.31
-     - 12.09
+     - preamp gain, n and p
+     - 9.31, 8.93
+     - 12.09, 11.04
      - reported
    * - cosim
-     - trim_code
-     - 9
-     - 9
-     - exactly 9
-   * - cosim
-     - trim_p_code
-     - 26
-     - 26
-     - exactly 26
+     - trim_code, trim_p_code
+     - 9, 26
+     - 9, 26
+     - exactly 9 and 26
    * - cosim
      - level_up_rise_ns
-     - 0.778
-     - 0.500
+     - 1.03
+     - 0.62
      - at most 50 ns
    * - cosim
      - level_up_fall_ns
-     - 3.22
-     - 2.02
+     - 5.58
+     - 3.38
      - at most 50 ns
+
+After the co-simulation bench moved the latches' inputs to the preamps' output levels (2.81 V and 0.65 V), it was run again at sf_hot_low alone, with ``signoff sim signoff/crossings/crossings.toml cosim --corner sf_hot_low --samples 0 -j 1`` on the change that commit b2341a8 holds, every leaf extracted. It gave trim codes 9 and 26 and the same shifter edges (1.03 and 5.58 ns).
 
 With the StrongARM as first drawn, the cosim bench at sf_hot_low gave no trim code, because the n latch read every decision as high, so its QB output never rose after the first strobe.

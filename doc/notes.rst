@@ -8,6 +8,11 @@ String contact heads over 4 percent
 
 At the planned 4 um width both rppd heads of a step add 17.5 Ohm, which is 4.02 percent of the smallest step (435 Ohm, codes 62 to 63). A DC run of the kit's rppd at 10 um and 100 um gave 259.7 Ohm a square and 70 Ohm um over the width for both heads. Every step is now 4.5 um wide, which brings the heads to 15.6 Ohm (3.6 percent). The lengths are computed by ``tools/gen_rstring.py`` with the heads counted.
 
+Extracted string lengths rounded to 0.01 um
+-------------------------------------------
+
+The first step table held segment lengths on a 5 nm grid. Magic writes the length of an extracted resistor to 0.01 um, so a segment drawn 22.355 um long came back as 22.36 um, and the extracted string was simulated up to 0.3 Ohm a segment away from its own drawing. The table now rounds every segment to 0.01 um, so the schematic, the drawing and the extraction hold the same lengths. The coarser grid leaves at most 1.4 Ohm on step 0, which has seven segments, and 0.3 Ohm on the smallest step.
+
 Latch hysteresis from the SR latch
 ----------------------------------
 
@@ -107,12 +112,16 @@ Calibration after a slow supply ramp (design review R2)
 
 ``make supply-order`` runs ``benches/supply_order.sp`` through ``signoff/records/supply_order.toml`` at tt, nominal and with eight fixed-seed mismatch samples. DVDD ramps over 10 us, AVDD ramps from 20 us over 1 ms, the references follow AVDD to 2.7 V and 0.3 V, and RST_N is released where AVDD crosses 3.0 V, at 929.1 us. In the run of 2026-12-24 (extracted buffer and trim DAC, other cells schematic) every run took 56 clocks, the offset at code 48 after calibration was 0.058 to 0.557 mV (0.504 mV nominal) from untrimmed offsets of up to 5.29 mV, and the trim ended between codes 11 and 21, never at a rail. Calibration started at AVDD valid therefore works as it does after a 10 us ramp. The case that the review showed, calibration on a half-ramped AVDD, is excluded by the port table and was not run.
 
+The record was made again on commit 8e852d6 (2026-12-25) with every leaf extracted and the two searches of 62 clocks, with ``signoff sim`` run as ``make supply-order`` runs it but with nine runs at once (``-j 9``) in place of three. Every run took 62 clocks. The offset at code 48 after calibration was 0.015 to 0.393 mV over the eight samples (0.511 mV nominal) from untrimmed offsets of up to 3.93 mV, and the p-pair's offset at 0.58 V 0.043 to 0.422 mV (0.097 mV nominal). trim_n ended between codes 13 and 19 and trim_p between 12 and 18, never at a rail. Each run took about 34 minutes of one core.
+
 Calibration with a slow bias (design review R1)
 -----------------------------------------------
 
 ``make slow-bias`` slows the bias in a copy of its netlist under ``build/slow_bias/``, never in the product's files: an ideal capacitor from the start-up node ST to VSS (2.7 pF at tt, 1.6 pF at ss_cold) holds the start-up pull-down off, so the core idles near 0.3 uA until it snaps on. A capacitor on VBP was tried first and was too sensitive to size (110 pF gave 0 us, 118 pF gave 9.2 us), and it left the core at 92 percent of its current at the ramp's end, a much milder case. In the run of 2026-12-24 the startup bench on the slowed copy gave 4.87 us at tt and 4.76 us at ss_cold against the 5 us limit (0 us unslowed).
 
 The calibration bench on the slowed copy (extracted buffer and trim DAC, other cells schematic) took 56 clocks in every run. The offset after calibration was 0.058 to 0.557 mV over the tt run and its eight samples, and 0.093 to 0.491 mV over the ss_cold run and its eight samples, so the ten wait clocks still cover a bias that starts at its limit. In the first ss_cold run, sample 7 gave no figure: ngspice stopped with "timestep too small" at 5.84 us, while the slowed bias was snapping on. The ss_cold run was made again once the whole-channel decks carried ``rshunt=1e12`` (next section), and that sample then ended at 0.469 mV, with the other figures as before. The tt figures and the supply-order figures above come from runs made before that option.
+
+The record was made again with ``make slow-bias`` on commit 376d0f3 (2026-12-25), every leaf extracted and the slowing capacitor on a copy of the drawn bias's extraction (see 'Slowed bias after the bias was drawn'). The startup bench on the slowed copy gave 4.90 us at tt and 4.86 us at ss_cold. At tt every run took 62 clocks, and the offsets after calibration were 0.016 to 0.390 mV (n-pair, 0.510 mV nominal) and 0.042 to 0.421 mV (p-pair) over the eight samples. At ss_cold the eight samples ended within 0.073 to 0.713 mV (n-pair) and 0.029 to 0.397 mV (p-pair), with untrimmed offsets of up to 4.58 mV, and the DC residue at code 48 was at most 0.40 mV. The nominal run at ss_cold stopped with "timestep too small" at 6.41 us, while the supplies ramp and the slowed bias starts, so calibration_clocks has no value there. That run is on the open list; the same failure at the same stage once stopped a mismatch sample of the first record (above).
 
 Supply ramp stopping one mismatch sample
 ----------------------------------------
@@ -249,4 +258,29 @@ The shifter bench times every level_up into its load in the channel (a code bit 
 Latch bench with drawn shifters
 -------------------------------
 
-The latch bench was first written with the strobe through a 3 kOhm resistor and loose devices on each latch output, as the core's comparator deck had been before the shifters were drawn. It now takes its strobe from a drawn level_up and loads each output with a drawn level_down. Run alone with ``signoff sim`` at the four lock corners after the signoff runs of commit e5963b4, it gave trip points of -0.116 mV (n, ss_hot) and 0.077 mV (p, tt) and no wrong decision, and the planted trunk fault still failed strongarm_offset (-7.17 mV at ss_hot) and strongarm_memory at tt and ss_hot. The results tables still give that run's figures from the bench with the resistor.
+The latch bench was first written with the strobe through a 3 kOhm resistor and loose devices on each latch output, as the core's comparator deck had been before the shifters were drawn. It now takes its strobe from a drawn level_up and loads each output with a drawn level_down. Run alone with ``signoff sim`` at the four lock corners after the signoff runs of commit e5963b4, it gave trip points of -0.116 mV (n, ss_hot) and 0.077 mV (p, tt) and no wrong decision, and the planted trunk fault still failed strongarm_offset (-7.17 mV at ss_hot) and strongarm_memory at tt and ss_hot. The results tables now give the figures of this bench, from the whole run of commit 9a0d0bd.
+
+Wire loads counted twice and select lines with none
+---------------------------------------------------
+
+The channel's wire loads were estimated while the gates, shifters and string were schematics, so each one counted the wiring inside the cell that it entered. With every leaf extracted, that share was counted twice. It now comes off the estimate: 5 fF at each level_up input (20 to 15 fF), 3 fF at each level_up output and 2 fF at each level_down output (CMP and CMP_P, 20 to 18 fF), the in-cell wiring that each cell's extraction holds. The row selects had no load in ``spice/dac.sp`` at all, though each one runs the length of the tap array. They now take 57 fF each, for the 285 um of the drawn string at 0.2 fF/um, and the column selects take 12 fF, in the channel and the decoder bench alike. With 57 fF in place of the decoder bench's earlier 36 fF, that bench at tt (``signoff sim`` on commit 9344de3, drawn cells extracted) found no wrong code and a slowest step of 6.65 ns, against the 50 ns row. The channel's stability bench at tt (``signoff sim`` on commit 8e852d6, every leaf extracted) gave 67.5 deg of phase margin. The whole run of commit 9a0d0bd then met every row of both configurations with these loads.
+
+Crossbar bench with drawn shifters
+----------------------------------
+
+The crossbar bench drove its selects through 8 kOhm resistors, standing in for the output inverter of the level_up that was not yet drawn. It now takes every select from a drawn level_up, as the channel does: the flipping copy from one fed by a 1 ns DVDD edge through 1 kOhm onto 15 fF, with 27 fF on each select, and each static copy from its own level_up held low. Run alone with ``signoff sim`` at the four lock corners on the extracted cells, with the change that commit 6b36bae holds, it gave 22.4 Ohm at worst (ss_hot, 22.43 Ohm with the resistors), 0.85 nA of leakage at 80 C (ff_cold, 0.846 nA) and a dead time of 3.9 ns at worst (ff_cold), against 4.15 ns with the resistors. The shifter's edges are sharper than the resistor's, so the old switch has less time to leave before the new one turns on, and the interlock still holds the gap above zero.
+
+Latch levels in the co-simulation bench
+---------------------------------------
+
+The co-simulation bench held each latch's inputs at the calibration points, 2.42 V and 0.58 V, through 100 Ohm. In the channel the latches read the preamps' outputs, which sit at 2.81 V and 0.65 V at tt with the 5 uA bias. The drawn latch alone trips within 0.1 mV at either level, so the bench now holds them at the preamps' levels. Run alone at tt with ``signoff sim`` on the extracted cells, with the change that commit b2341a8 holds, it still found trim_n 9 and trim_p 26 from the ±5 mV pattern, and the up shifter's edges were 0.77 ns rising and 4.31 ns falling.
+
+Slowed bias after the bias was drawn
+------------------------------------
+
+``make slow-bias`` wrote its slowed copy from the bias schematic and set the drawn bias's layout key aside in ``signoff/records/slow_bias.toml``. signoff refuses a configuration in which two ``[[cell]]`` entries of one cell set the layout key ("two [[cell]] entries of bias set layout"), so the record had not run since the bias was drawn. The target now extracts the drawn bias with ``signoff extract``, adds the slowing capacitor on the start-up node to a copy of that extraction, and the record's configuration names the copy as the bias's extracted netlist. With the same 2.7 pF at tt, the start-up bench on the copy gave 4.90 us, just under the 5 us row, as the schematic copy did (4.87 us).
+
+Results tool and its own sum row
+--------------------------------
+
+``tools/results.py`` writes a last row, the sum over every bench, into the README's run-time table, and reads an earlier README's table for the column of the release before. Given the README of commit 9182c09 it stopped with "unreadable row of the earlier times block" on that sum row, which it had written itself and which has no time at one corner. It now passes over the sum row when it is well formed and still fails on any other row that it cannot read; a unit test gives it both.

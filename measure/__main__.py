@@ -1,13 +1,13 @@
 import argparse
 import sys
 
-from . import figures
+from . import figures, taps
 from .wave import DataError, print_figure, read
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure")
-    parser.add_argument("bench", choices=["function", "calibration", "settling", "stability", "power", "startup", "comparator", "cosim", "shifters", "decoder"])
+    parser.add_argument("bench", choices=["function", "calibration", "settling", "stability", "power", "startup", "comparator", "cosim", "shifters", "decoder", "string"])
     parser.add_argument("data", nargs="+")
     parser.add_argument("--window-us", type=float, default=5.0, help="power: averaging window")
     parser.add_argument("--operating-point", help="startup: the bias current at full supply")
@@ -32,6 +32,8 @@ def main(argv=None):
             columns = read(args.data[0], ordered=args.bench != "comparator")
             if args.bench == "power":
                 results = figures.power(columns, args.window_us * 1e-6)
+            elif args.bench == "string":
+                results = taps.string(columns)
             else:
                 results = getattr(figures, args.bench)(columns)
         for name, value in results.items():

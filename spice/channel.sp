@@ -42,53 +42,54 @@ xpre_p OUT VP PPP PPN CALPA CALPAB IPRE AVDD VSS preamp_p
 xlatch_p PPP PPN STROBEB LPQ LPQB AVDD VSS strongarm_p
 xdown_p LPQB CMP_P DVDD VSS level_down
 
-* wire loads, estimated from a floorplan with the string and tap array (180 x 120 um) on the
-* left and the crossbar at its ends, decoders and level shifters in a 60 um column beside them,
-* the drawn core (buffer and trim dac) on the right with the bias beside it and both
-* comparators under it; 0.2 fF/um of metal2. The drawn cells (core, bias, comparator, switches) are simulated from their
-* extraction, which carries their own wiring, so every load here is a run between cells, and
-* suma and sumb, which join the core's two cells where they abut, have none.
-cw_code0 CODE0 VSS 20f
-cw_code1 CODE1 VSS 20f
-cw_code2 CODE2 VSS 20f
-cw_code3 CODE3 VSS 20f
-cw_code4 CODE4 VSS 20f
-cw_code5 CODE5 VSS 20f
-cw_trim0 TRIM0 VSS 20f
-cw_trim1 TRIM1 VSS 20f
-cw_trim2 TRIM2 VSS 20f
-cw_trim3 TRIM3 VSS 20f
-cw_trim4 TRIM4 VSS 20f
-cw_cal CAL VSS 20f
-cw_cal_n CAL_N VSS 20f
-cw_cal_p CAL_P VSS 20f
-cw_cross CROSS VSS 20f
-cw_fb FB_OPEN VSS 20f
-cw_strobe CMP_CLK VSS 20f
-cw_ta0 TA0 VSS 35f
-cw_ta1 TA1 VSS 35f
-cw_ta2 TA2 VSS 35f
-cw_ta3 TA3 VSS 35f
-cw_ta4 TA4 VSS 35f
-cw_tab0 TAB0 VSS 35f
-cw_tab1 TAB1 VSS 35f
-cw_tab2 TAB2 VSS 35f
-cw_tab3 TAB3 VSS 35f
-cw_tab4 TAB4 VSS 35f
-cw_cala CALA VSS 45f
-cw_calab CALAB VSS 45f
-cw_calna CALNA VSS 30f
-cw_calnab CALNAB VSS 30f
-cw_calpa CALPA VSS 30f
-cw_calpab CALPAB VSS 30f
-cw_crossa CROSSA VSS 30f
-cw_crossab CROSSAB VSS 30f
+* wire loads, estimated from a floorplan with the drawn string (285 x 81 um) and the tap array
+* along it on the left and the crossbar at its ends, decoders and level shifters in a column
+* beside them, the drawn core (buffer and trim dac) on the right with the bias beside it and
+* both comparators under it; 0.2 fF/um of metal2. Every leaf is simulated from its extraction,
+* which carries its own wiring, so each load here is the run between cells: a level shifter's
+* pins lose what its extraction holds (5 fF at a level_up input, 3 fF at its outputs, 2 fF at a
+* level_down output), and suma and sumb, which join the core's two cells where they abut, have none.
+cw_code0 CODE0 VSS 15f
+cw_code1 CODE1 VSS 15f
+cw_code2 CODE2 VSS 15f
+cw_code3 CODE3 VSS 15f
+cw_code4 CODE4 VSS 15f
+cw_code5 CODE5 VSS 15f
+cw_trim0 TRIM0 VSS 15f
+cw_trim1 TRIM1 VSS 15f
+cw_trim2 TRIM2 VSS 15f
+cw_trim3 TRIM3 VSS 15f
+cw_trim4 TRIM4 VSS 15f
+cw_cal CAL VSS 15f
+cw_cal_n CAL_N VSS 15f
+cw_cal_p CAL_P VSS 15f
+cw_cross CROSS VSS 15f
+cw_fb FB_OPEN VSS 15f
+cw_strobe CMP_CLK VSS 15f
+cw_ta0 TA0 VSS 32f
+cw_ta1 TA1 VSS 32f
+cw_ta2 TA2 VSS 32f
+cw_ta3 TA3 VSS 32f
+cw_ta4 TA4 VSS 32f
+cw_tab0 TAB0 VSS 32f
+cw_tab1 TAB1 VSS 32f
+cw_tab2 TAB2 VSS 32f
+cw_tab3 TAB3 VSS 32f
+cw_tab4 TAB4 VSS 32f
+cw_cala CALA VSS 42f
+cw_calab CALAB VSS 42f
+cw_calna CALNA VSS 27f
+cw_calnab CALNAB VSS 27f
+cw_calpa CALPA VSS 27f
+cw_calpab CALPAB VSS 27f
+cw_crossa CROSSA VSS 27f
+cw_crossab CROSSAB VSS 27f
 cw_str0 STR0 VSS 10f
 cw_str63 STR63 VSS 10f
-cw_fba FBA VSS 30f
-cw_fbab FBAB VSS 30f
-cw_strobea STROBE VSS 30f
-cw_strobeb STROBEB VSS 30f
+cw_fba FBA VSS 27f
+cw_fbab FBAB VSS 27f
+cw_strobea STROBE VSS 27f
+cw_strobeb STROBEB VSS 27f
 cw_vp VP VSS 20f
 cw_vn VN VSS 10f
 cw_out OUT VSS 20f
@@ -96,8 +97,8 @@ cw_prep PREP VSS 5f
 cw_pren PREN VSS 5f
 cw_ppp PPP VSS 5f
 cw_ppn PPN VSS 5f
-cw_cmp CMP VSS 20f
-cw_cmp_p CMP_P VSS 20f
+cw_cmp CMP VSS 18f
+cw_cmp_p CMP_P VSS 18f
 cw_vbp VBP VSS 4f
 cw_vbpc VBPC VSS 4f
 cw_vbnc VBNC VSS 4f

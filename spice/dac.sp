@@ -27,6 +27,40 @@ xmux5 C5 VP CS5 CSB5 AVDD VSS tgate
 xmux6 C6 VP CS6 CSB6 AVDD VSS tgate
 xmux7 C7 VP CS7 CSB7 AVDD VSS tgate
 
+* row selects along the 285 um string, column selects 60 um to the mux, at 0.2 fF/um
+cw_r0 R0 VSS 57f
+cw_r1 R1 VSS 57f
+cw_r2 R2 VSS 57f
+cw_r3 R3 VSS 57f
+cw_r4 R4 VSS 57f
+cw_r5 R5 VSS 57f
+cw_r6 R6 VSS 57f
+cw_r7 R7 VSS 57f
+cw_rb0 RB0 VSS 57f
+cw_rb1 RB1 VSS 57f
+cw_rb2 RB2 VSS 57f
+cw_rb3 RB3 VSS 57f
+cw_rb4 RB4 VSS 57f
+cw_rb5 RB5 VSS 57f
+cw_rb6 RB6 VSS 57f
+cw_rb7 RB7 VSS 57f
+cw_cs0 CS0 VSS 12f
+cw_cs1 CS1 VSS 12f
+cw_cs2 CS2 VSS 12f
+cw_cs3 CS3 VSS 12f
+cw_cs4 CS4 VSS 12f
+cw_cs5 CS5 VSS 12f
+cw_cs6 CS6 VSS 12f
+cw_cs7 CS7 VSS 12f
+cw_csb0 CSB0 VSS 12f
+cw_csb1 CSB1 VSS 12f
+cw_csb2 CSB2 VSS 12f
+cw_csb3 CSB3 VSS 12f
+cw_csb4 CSB4 VSS 12f
+cw_csb5 CSB5 VSS 12f
+cw_csb6 CSB6 VSS 12f
+cw_csb7 CSB7 VSS 12f
+
 * column line wiring, 8 rows of metal2 at about 12 um pitch, 100 um at 0.2 fF/um
 ccol0 C0 VSS 20f
 ccol1 C1 VSS 20f

@@ -721,3 +721,40 @@ def test_chain_sigma_of_equal_segments_and_of_one():
     mixed = module.chain_relative(coefficients, [one, short])
     expected = math.hypot(single * 50 / 60, module.rppd_relative(coefficients, short) * 10 / 60)
     assert mixed == pytest.approx(expected)
+
+
+def string_devices():
+    return [("XR1_0", "rppd", ["S1_1", "T1", "VSS"], {"w": "4.5u", "l": "10u"}),
+            ("XR0", "rppd", ["T1", "T0", "VSS"], {"w": "4.5u", "l": "30u"}),
+            ("XDUMMY", "rppd", ["VSS", "VSS", "VSS"], {"w": "4.5u", "l": "10u"}),
+            ("XR2", "rppd", ["T3", "T2", "VSS"], {"w": "4.5u", "l": "5u"}),
+            ("XR1_1", "rppd", ["T2", "S1_1", "VSS"], {"w": "4.5u", "l": "10u"})]
+
+
+def test_string_steps_walk_segments_in_order():
+    steps = bench().string_steps(string_devices(), 3)
+    assert [[params["l"] for params in step] for step in steps] == [["30u"], ["10u", "10u"], ["5u"]]
+
+
+@pytest.mark.parametrize("change", ["missing", "branch", "order"])
+def test_string_steps_refuse_a_broken_string(change):
+    module = bench()
+    devices = string_devices()
+    if change == "missing":
+        devices = [device for device in devices if device[0] != "XR1_1"]
+    elif change == "branch":
+        devices.append(("XR9", "rppd", ["S1_1", "T0", "VSS"], {"w": "4.5u", "l": "1u"}))
+    else:
+        devices = [device if device[0] != "XR2" else ("XR2", "rppd", ["T3", "T1", "VSS"], device[3])
+                   for device in devices]
+    with pytest.raises(module.DataError):
+        module.string_steps(devices, 3)
+
+
+def test_step_sigma_of_equal_and_unequal_segments(monkeypatch):
+    module = bench()
+    monkeypatch.setattr(module, "rppd_relative", lambda coefficients, params: 0.01 if params["l"] == "10u" else 0.02)
+    assert module.step_relative({}, [{"l": "10u"}, {"l": "10u"}]) == pytest.approx(0.01 / 2 ** 0.5)
+    assert module.step_relative({}, [{"l": "10u"}]) == pytest.approx(0.01)
+    # 10u at 1% and 30u at 2%: sqrt(0.1^2 + 0.6^2) / 40
+    assert module.step_relative({}, [{"l": "10u"}, {"l": "30u"}]) == pytest.approx((0.1 ** 2 + 0.6 ** 2) ** 0.5 / 40)

@@ -193,6 +193,14 @@ def test_previous_times_read_an_earlier_block():
         results.previous_times(block + block)
 
 
+def test_previous_times_skip_the_sum_row_only():
+    block = (f"{results.TIMES_BEGIN}\nGenerated from a run.\n\n| configuration | bench | seconds at tt | seconds, every corner and sample |\n"
+             f"|---|---|---|---|\n| signoff/a.toml | codes | 242 | 900 |\n| all | every bench | | 900 |\n{results.TIMES_END}")
+    assert results.previous_times(block) == {("signoff/a.toml", "codes"): 242}
+    with pytest.raises(results.ResultsError):
+        results.previous_times(block.replace("| all | every bench | | 900 |", "| all | every bench | | lots |"))
+
+
 def model_run(tmp_path, logs):
     project(tmp_path, [("tt", 2.0)], [("tt", 60.0)])
     folder = tmp_path / "build" / "signoff" / "demo" / "spec" / "model"

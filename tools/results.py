@@ -278,6 +278,9 @@ def previous_times(text):
         raise ResultsError("the earlier times block has no rows")
     times = {}
     for line in rows:
+        # the sum over every bench, which run_times writes last, has no time at one corner
+        if re.fullmatch(r"\| all \| every bench \| \| \d+ \|.*", line):
+            continue
         match = re.fullmatch(r"\| (\S+) \| ([^|]+?) \| (\d+) \|.*", line)
         if not match:
             raise ResultsError(f"unreadable row of the earlier times block: {line}")
