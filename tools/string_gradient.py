@@ -11,6 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "layout"))
 
 import gen_rstring  # noqa: E402
 from measure import gamma  # noqa: E402
@@ -31,16 +32,12 @@ class GradientError(Exception):
 
 def drawn_segments(path):
     """(step, segment) to (length, x, y) of each segment's body in um, from the top cell's instance names."""
-    import klayout.db as db
+    import rules
 
-    path = Path(path)
-    if not path.is_file():
-        raise GradientError(f"{path}: no such file")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise GradientError(f"{path}: cannot read: {error}")
+        layout = rules.read_layout(path)
+    except rules.LayoutError as error:
+        raise GradientError(str(error))
     body = layout.find_layer(*BODY_LAYER)
     if body is None:
         raise GradientError(f"{path}: no resistor body layer {BODY_LAYER[0]}/{BODY_LAYER[1]}")
