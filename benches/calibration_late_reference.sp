@@ -34,7 +34,7 @@ if $shellstatus <> 0
 end
 shell ln -sf $ROOT/build/rtl/nestap_cal.vvp nestap_cal.vvp
 * 1 TOhm from every node to ground lets the supply ramp converge at every sample
-option method=gear reltol=1e-4 numdgt=7 rshunt=1e12
+option klu method=gear reltol=1e-4 numdgt=7 rshunt=1e12
 save v(out) v(xch.vp) v(clk) v(rst_n) v(cal_done) v(avdd) v(dvdd) v(xch.fba) v(xch.crossa) v(pol)
 + v(xch.ta0) v(xch.ta1) v(xch.ta2) v(xch.ta3) v(xch.ta4)
 tran 10n 101u 0 50n

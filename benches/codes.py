@@ -32,7 +32,7 @@ def calibrate(folder):
         "set wr_singlescale",
         "set wr_vecnames",
         f"shell ln -sf {image} nestap_cal.vvp",
-        "option method=gear reltol=1e-4 numdgt=7 rshunt=1e12",
+        "option klu method=gear reltol=1e-4 numdgt=7 rshunt=1e12",
         "save v(out) v(xch.vp) v(clk) v(rst_n) v(cal_done) v(avdd) v(dvdd) v(xch.fba) v(xch.crossa) v(pol)"
         " v(xch.ta0) v(xch.ta1) v(xch.ta2) v(xch.ta3) v(xch.ta4)",
         "tran 10n 86u 0 50n",

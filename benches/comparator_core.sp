@@ -123,7 +123,7 @@ xdown_qb_p_stiff qb_p_stiff down_qb_p_stiff dvdd 0 level_down
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option klu method=gear reltol=1e-4
 save v(vp) v(vp_p) v(avdd) v(q_real) v(q_stiff) v(q_p_real) v(q_p_stiff)
 
 * bisection on all four copies, 14 steps from +-20 mV; each step is one row of comparator.dat

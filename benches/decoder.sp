@@ -113,7 +113,7 @@ cw_csb7 csb7 0 12f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option method=gear reltol=1e-4 numdgt=7
+option klu method=gear reltol=1e-4 numdgt=7
 save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(avdd) v(dvdd)
 + v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(rb0) v(rb1) v(rb2) v(rb3) v(rb4) v(rb5) v(rb6) v(rb7)
 + v(cs0) v(cs1) v(cs2) v(cs3) v(cs4) v(cs5) v(cs6) v(cs7) v(csb0) v(csb1) v(csb2) v(csb3) v(csb4) v(csb5) v(csb6) v(csb7)

@@ -35,7 +35,7 @@ if $shellstatus <> 0
 end
 shell ln -sf $ROOT/build/rtl/nestap_cal.vvp nestap_cal.vvp
 * 1 TOhm from every node to ground lets the supply ramp converge at every sample
-option method=gear reltol=1e-4 numdgt=7 rshunt=1e12
+option klu method=gear reltol=1e-4 numdgt=7 rshunt=1e12
 save v(out) v(cal_done) v(avdd) v(dvdd) v(xch.crossa) v(xch.da0) v(xch.da1) v(xch.da2) v(xch.da3) v(xch.da4) v(xch.da5)
 tran 10n 144u 0 50n
 let vdd = v(avdd)

@@ -84,7 +84,7 @@ xload_pm qb_pm cmp_pm dvdd 0 level_down
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option klu method=gear reltol=1e-4
 save v(avdd) v(q_nh) v(q_nl) v(q_ph) v(q_pl) v(q_m) v(q_pm)
 
 * bisection on the four copies, 14 steps from +-20 mV, the decision of the second strobe

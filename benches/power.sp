@@ -27,7 +27,7 @@ if $shellstatus <> 0
 end
 shell ln -sf $ROOT/build/rtl/nestap_cal.vvp nestap_cal.vvp
 * 1 TOhm from every node to ground lets the supply ramp converge at every sample
-option method=gear reltol=1e-4 numdgt=7 rshunt=1e12
+option klu method=gear reltol=1e-4 numdgt=7 rshunt=1e12
 save i(vavdd) i(vdvdd) i(vrefh)
 tran 10n 86u 0 50n
 * average over the last 10 us, after calibration ends at 71.5 us

@@ -88,7 +88,7 @@ xn_unit dn_unit gn_unit sn_unit 0 sg13_hv_nmos w=12u l=0.45u ng=1 m=1
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option klu method=gear reltol=1e-4
 set failed = 0
 
 * threshold of each switch, the whole switch's 1 uA shared over its fingers

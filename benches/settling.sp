@@ -57,7 +57,7 @@ cpanel out 0 30p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option method=gear reltol=1e-4 numdgt=7
+option klu method=gear reltol=1e-4 numdgt=7
 save v(out) v(code) v(cross) v(avdd)
 tran 5n 82u 0 10n
 let vdd = v(avdd)

@@ -78,7 +78,7 @@ xlogic_in logic_out cmp dvdd 0 sg13g2_buf_1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option method=gear reltol=1e-4 numdgt=7
+option klu method=gear reltol=1e-4 numdgt=7
 tran 0.02n 420n 0 0.2n
 let vdd = v(avdd)
 let vddd = v(dvdd)

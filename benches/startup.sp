@@ -40,7 +40,7 @@ xslow avdd_s bias_s channel_load
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option method=gear reltol=1e-4 numdgt=7
+option klu method=gear reltol=1e-4 numdgt=7
 
 * the reference current, then that copy switched off for the ramps
 op

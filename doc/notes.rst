@@ -229,7 +229,7 @@ In the clean-clone run of ``bash .ci/run`` on commit 1130738 (2026-12-25, 110.5 
 Run time of the two searches
 ----------------------------
 
-The whole ``bash .ci/run`` of commit 1130738 took 110.5 minutes on 8 cores, against 37.6 minutes for the release before and a hard limit of 120 minutes. ``signoff/core.toml`` took about 16 minutes and ``signoff/nestap.toml`` about 94, of which its faults took 25. A whole-channel calibration transient now takes 420 to 490 s at one thread where it took 190 s: it runs 86 us where it ran 76 us, its bits of 5 clocks bring nearly twice the switching events a microsecond, and the channel holds the extracted crossbar (116 devices), the p comparator and three more level shifters. The function bench (144 us) takes about 11 minutes a corner and the codes bench about 12, of which its four partial DC sweeps take half. A test on the settling deck gave 25 percent less time with ngspice's KLU solver, which the kit's own spiceinit marks as not yet right for every simulation, so it is not used.
+The whole ``bash .ci/run`` of commit 1130738 took 110.5 minutes on 8 cores, against 37.6 minutes for the release before and a hard limit of 120 minutes. ``signoff/core.toml`` took about 16 minutes and ``signoff/nestap.toml`` about 94, of which its faults took 25. A whole-channel calibration transient now takes 420 to 490 s at one thread where it took 190 s: it runs 86 us where it ran 76 us, its bits of 5 clocks bring nearly twice the switching events a microsecond, and the channel holds the extracted crossbar (116 devices), the p comparator and three more level shifters. The function bench (144 us) takes about 11 minutes a corner and the codes bench about 12, of which its four partial DC sweeps take half. A test on the settling deck gave 25 percent less time with ngspice's KLU solver, which the kit's own spiceinit marks as not yet right for every simulation, so it was not used then (see 'KLU solver for the transient decks').
 
 The faults stage was the longest piece that the machine's cores could not share out. Each of the two model faults runs the model bench at four corners, one after the other, and the bench spent 320 of its 380 s in four DC sweeps of the transistor tables. Every code there starts a gmin stepping (48 of the 54 codes of one sweep), because Newton cannot follow the column mux from one tap to the next with the closed buffer behind it. Neither a larger ``itl2`` (1000), a ramped code with 0.01 steps, a tolerance change nor an ideal copy of vp into the buffer removed it, while the buffer alone under a stepped ideal vp converged at every point. The tables are now cut into sweeps of at most 16 codes that run four at a time, each in one ngspice thread, and the two transistor searches run side by side. At tt the model bench took 142 s instead of 379, and the codes bench 484 s instead of 766, with the same table to 5 nV.
 
@@ -284,3 +284,31 @@ Results tool and its own sum row
 --------------------------------
 
 ``tools/results.py`` writes a last row, the sum over every bench, into the README's run-time table, and reads an earlier README's table for the column of the release before. Given the README of commit 9182c09 it stopped with "unreadable row of the earlier times block" on that sum row, which it had written itself and which has no time at one corner. It now passes over the sum row when it is well formed and still fails on any other row that it cannot read; a unit test gives it both.
+
+KLU solver for the transient decks
+----------------------------------
+
+The whole run of commit 9a0d0bd took 111.0 minutes against the 120-minute limit, and its CPU time had grown past that of the release before (design review W3). A profile of the calibration deck at tt (``rusage all``, first 30 us) put 80 percent of the time into loading the devices and most of the rest into factoring the matrix with ngspice's default solver. Every transient deck of both configurations now sets ``option klu``; the recorded runs (supply order, offset spread) and the DC, AC and noise decks keep the default solver, since KLU breaks ``.noise`` and their records were made without it. Each deck below was run by hand or with ``signoff sim`` at tt on commit 30e525a, with the extracted cells and both solvers:
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - default solver
+     - KLU
+     - figures
+   * - settling, nominal
+     - 240 s
+     - 89 s
+     - every figure the same to five digits (overshoot 224.61 mV, settling 2.145 us)
+   * - core comparator, 8 samples
+     - 12.0 CPU-minutes
+     - 9.3 CPU-minutes
+     - trip ranges the same to five digits in every sample (n 0.170 to 2.904 mV, p -2.128 to 0.529 mV)
+   * - calibration, samples 1 and 2
+     - 460 to 511 s
+     - 381 to 382 s
+     - trim codes the same, offsets within 0.02 uV
+
+The iteration counts stayed within 1 percent, so the time saved is the solver's own. No row, corner, sample, fault or step limit changed. A larger step limit on the settling deck (25 or 50 ns in place of 10 ns) would halve its time again, but it read the rising overshoot 3 to 5 mV low and the falling one up to 1.1 mV high, so the 10 ns limit stays.
+
