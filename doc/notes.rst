@@ -310,5 +310,5 @@ The whole run of commit 9a0d0bd took 111.0 minutes against the 120-minute limit,
      - 381 to 382 s
      - trim codes the same, offsets within 0.02 uV
 
-The iteration counts stayed within 1 percent, so the time saved is the solver's own. No row, corner, sample, fault or step limit changed. A larger step limit on the settling deck (25 or 50 ns in place of 10 ns) would halve its time again, but it read the rising overshoot 3 to 5 mV low and the falling one up to 1.1 mV high, so the 10 ns limit stays.
+The iteration counts stayed within 5 percent (0.2 percent in the first 30 us of the calibration deck), so the time saved is the solver's own. No row, corner, sample, fault or step limit changed. A larger step limit on the settling deck (25 or 50 ns in place of 10 ns) would halve its time again, but it read the rising overshoot 2.9 to 5.5 mV low and the falling one up to 1.1 mV high, so the 10 ns limit stays.
 
