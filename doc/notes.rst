@@ -312,3 +312,8 @@ The whole run of commit 9a0d0bd took 111.0 minutes against the 120-minute limit,
 
 The iteration counts stayed within 5 percent (0.2 percent in the first 30 us of the calibration deck), so the time saved is the solver's own. No row, corner, sample, fault or step limit changed. A larger step limit on the settling deck (25 or 50 ns in place of 10 ns) would halve its time again, but it read the rising overshoot 2.9 to 5.5 mV low and the falling one up to 1.1 mV high, so the 10 ns limit stays.
 
+Runs on commits that did not land
+---------------------------------
+
+The session that drew the string and the last small cells was cut off while its hand-in was checked, and its commits were lost. Its work stood in the next checkout as uncommitted changes and was committed there as 30e525a. The runs that these notes, the crossings and the design review name by commits 376d0f3, 6b36bae, 8e852d6, 9344de3, 9a0d0bd and b2341a8 were made on that session's commits, whose trees can no longer be checked out. Their figures are kept as they were recorded. The results and run-time tables, the curves and the string's gradient estimate come from runs on commits that did land.
+
