@@ -66,7 +66,7 @@ Configuration
 Results
 -------
 
-The figures below come from one run of ``make crossings`` on commit 8e852d6 on 2026-12-25, with every leaf cell simulated from its extraction (the buffer, trim DAC, bias, both preamps and StrongARMs, transmission gate, crossbar, string, decoder gates and both level shifters), the nominal device models (``--samples 0``) and one ngspice thread a run. All 25 runs printed their figures, and all 50 rows that they judge were met. No block stopped working at a crossing. The co-simulation bench then still held the latches' inputs at 2.42 V and 0.58 V; the run of that bench with the latches at the preamps' levels is given under the skew corners below.
+The figures below come from one run of ``make crossings`` on commit 8e852d6 on 2026-12-25 (a commit that did not land; see the design notes, 'Runs on commits that did not land'), with every leaf cell simulated from its extraction (the buffer, trim DAC, bias, both preamps and StrongARMs, transmission gate, crossbar, string, decoder gates and both level shifters), the nominal device models (``--samples 0``) and one ngspice thread a run. All 25 runs printed their figures, and all 50 rows that they judge were met. No block stopped working at a crossing. The co-simulation bench then still held the latches' inputs at 2.42 V and 0.58 V; the run of that bench with the latches at the preamps' levels is given under the skew corners below.
 
 .. list-table::
    :header-rows: 1
