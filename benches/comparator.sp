@@ -87,7 +87,7 @@ xdown_p_stiff qb_p_stiff cmp_p_stiff dvdd 0 level_down
 
 .control
 set num_threads=1
-option klu method=gear reltol=1e-4
+option method=gear reltol=1e-4
 
 save v(out) v(vp) v(out_p) v(vp_p) v(clk) v(avdd) v(sp_p) v(sp_n) v(sq_p) v(sq_n) v(q_real) v(q_stiff) v(q_p_real) v(q_p_stiff) i(vavdd_cmp)
 

@@ -147,7 +147,7 @@ end
 shell ln -sf $ROOT/build/rtl/nestap_cal.vvp nestap_cal.vvp
 set wr_singlescale
 set wr_vecnames
-option klu method=gear reltol=1e-4 numdgt=7
+option method=gear reltol=1e-4 numdgt=7
 tran 1n 76u
 
 let clk = v(clk)
