@@ -186,7 +186,7 @@ The plan for line inversion (a POL input, the reference crossbar, a second compa
 Review of the release repairs
 -----------------------------
 
-The release with six drawn cells was read from a clean-clone run's folders, its configurations, the core's comparator deck, the layout scripts and the extracted StrongARM. Cases W1, W2, W4, W5 and W6 are repaired. W3 is repaired in part: no row, corner, sample or fault was removed, but the run still takes more than the 30 minutes aimed at, and it stays on the open list.
+The release with six drawn cells was read from a clean-clone run's folders, its configurations, the core's comparator deck, the layout scripts and the extracted StrongARM. Cases W1, W2, W4, W5 and W6 are repaired. W3 is repaired in part: no row, corner, sample or fault was removed and the run's CPU time is below that of the release before, but the run still takes more than the 30 minutes aimed at, and it stays on the open list.
 
 .. list-table::
    :header-rows: 1
@@ -210,8 +210,8 @@ The release with six drawn cells was read from a clean-clone run's folders, its 
    * - W3
      - The whole CI run took 37.6 minutes against the 30 aimed at, before polarity inversion added a second search and a second table.
      - moderate
-     - The DC tables run side by side and the comparator decks step at 50 ns at most while nothing moves. No row, corner, sample or fault was removed. A whole-channel calibration transient at tt was timed again with every leaf extracted (about 8 minutes at one thread, no longer than before) and with a 200 ns step limit or trtol=10 (no faster), so neither was taken.
-     - open. The run-time table of the README gives the run of a clean clone of commit 9a0d0bd (2026-12-25, 111.0 minutes) against that of commit 9182c09 (97.4 minutes).
+     - The DC tables run side by side and the comparator decks step at 50 ns at most while nothing moves. No row, corner, sample or fault was removed. Every transient deck but the channel's comparator and co-simulation decks uses ngspice's KLU solver, with the figures compared at tt unchanged (design notes, 'KLU solver for the transient decks'). A whole-channel calibration transient at tt was also timed with a 200 ns step limit and with trtol=10, and neither was faster, so neither was taken.
+     - open for the 30 minutes aimed at. The run-time table of the README gives the run of a clean clone of commit 68227e7 (2026-12-25, 89.1 minutes, 621 CPU-minutes, benches summed to 34,549 s) against that of commit 9182c09 (97.4 minutes, 39,821 s), so the CPU time no longer grows.
    * - W4
      - The core's trip rows stayed at +-9.2 mV while the channel's comparator rows tightened to +-5 mV.
      - moderate
@@ -221,7 +221,7 @@ The release with six drawn cells was read from a clean-clone run's folders, its 
      - The string's steps are sized but not drawn, so neither the head count of a segmented step nor a gradient across the rows is simulated.
      - moderate
      - One step table, ``xschem/rstring_steps.txt``, written by ``tools/gen_rstring.py`` and read by the schematic and ``layout/string.tcl`` alike; a step over 24 um drawn as an odd number of series segments, each counted with its heads; the string drawn in eight rows of eight, alternate rows reversed, with row-end dummies and a tie ring; a bench of the drawn string alone; the gradient estimate from the drawn positions. The string fault moved into the table's generator.
-     - string_error in signoff/core.toml at the lock's corners, LVS of rstring, and the string fault caught by string_error and model_yield, in the signoff runs of both configurations on a clean clone of commit 9a0d0bd (2026-12-25, 111.0 minutes). The gradient and mismatch estimates are in the datasheet's layout section.
+     - string_error in signoff/core.toml at the lock's corners, LVS of rstring, and the string fault caught by string_error and model_yield, in the signoff runs of both configurations on a clean clone of commit 68227e7 (2026-12-25, 89.1 minutes). The gradient and mismatch estimates are in the datasheet's layout section.
    * - W6
      - The drawn StrongARM alone, with no mismatch, tripped at -3.4 mV at tt and -5.8 mV at ss_hot, and after a low decision it read -5 mV as high. Its stacked crossovers loaded XP 0.55 fF above XN, and the Q and QB trunks lay beside the latch nodes' trunks.
      - serious
