@@ -312,7 +312,7 @@ The whole run of commit 9a0d0bd took 111.0 minutes against the 120-minute limit,
 
 The iteration counts stayed within 5 percent (0.2 percent in the first 30 us of the calibration deck), so the time saved is the solver's own. No row, corner, sample, fault or step limit changed. A larger step limit on the settling deck (25 or 50 ns in place of 10 ns) would halve its time again, but it read the rising overshoot 2.9 to 5.5 mV low and the falling one up to 1.1 mV high, so the 10 ns limit stays.
 
-The first whole run with KLU in every transient deck (commit 8673306) was stopped after 85 minutes, with both configurations' benches done except the channel's comparator and co-simulation benches. The channel's comparator deck had spent 11 minutes a sample without finishing its first bisection step. Run by hand at tt, its first 3 us transient took 4.5 s (165 time points) with the default solver and had not ended after 66 s with KLU; with KLU ngspice reported a singular matrix at the noise node of a preamp device and went to gmin stepping, as it also did in the core's comparator deck, which KLU made faster. That deck keeps the default solver. The co-simulation deck keeps it too: at tt it took 258 s with KLU and 261 s without, with the same trims and shifter edges. In the stopped run the benches summed to these times against the run of commit 9a0d0bd: calibration 16,677 s (21,538), settling 458 s (3,026), the core's comparator 2,320 s (4,881), function 3,461 s (3,581).
+The first whole run with KLU in every transient deck (commit 8673306) was stopped after 85 minutes, with both configurations' benches done except the channel's comparator and co-simulation benches. The channel's comparator deck had spent 11 minutes a sample without finishing its first bisection step. Run by hand at tt, its first 3 us transient took 4.5 s (165 time points) with the default solver and had not ended after 66 s with KLU; with KLU ngspice reported a singular matrix at the noise node of a preamp device and went to gmin stepping, as it also did in the core's comparator deck, which KLU made faster. That deck keeps the default solver. The co-simulation deck keeps it too: at tt it took 258 s with KLU and 261 s without, with the same trims and shifter edges. In the stopped run the benches summed to these times against the run of commit 9a0d0bd: calibration 16,677 s (21,538), settling 458 s (3,026), the core's comparator 2,320 s (4,881), function 3,461 s (3,581). The whole run of commit 68227e7, with those two decks back on the default solver, then met every row of both configurations and caught every fault, in 89.1 minutes and 621 CPU-minutes; its bench times are in the README's run-time table.
 
 Runs on commits that did not land
 ---------------------------------
