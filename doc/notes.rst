@@ -219,7 +219,7 @@ The comparator bench with no mismatch at tt moved with the repair. Its stiff cop
 
 A pattern that alternates between -5 and +5 mV did not show the memory, because the unrepaired latch read every such change correctly even at ss_hot. The fault was a repeated low decision, so the memory row's pattern holds both repeats and changes of sign.
 
-The latch bench holds the inputs at the co-simulation bench's levels (2.42 V and 0.58 V). With the 5 uA bias, the preamps' outputs sit at 2.81 V and 0.65 V at tt, and at those levels the trip points are -0.10 and +0.05 mV.
+The latch bench holds the inputs at the calibration points (2.42 V and 0.58 V), where the co-simulation bench held them when the repair was made. With the 5 uA bias, the preamps' outputs sit at 2.81 V and 0.65 V at tt, and at those levels the trip points are -0.10 and +0.05 mV. The co-simulation bench now holds its latches at the preamps' levels (see 'Latch levels in the co-simulation bench'), while the latch bench still holds them at the calibration points.
 
 Late references at ss_cold
 --------------------------
