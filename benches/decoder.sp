@@ -11,6 +11,7 @@
 .include ../build/netlist/tgate.spice
 .include ../spice/decoder3to8.sp
 .include ../spice/tap_array.sp
+.include ../spice/dac.sp
 
 .param t_code=100n t_edge=1n
 
@@ -75,39 +76,9 @@ xmux5 taps taps cs5 csb5 avdd 0 tgate
 xmux6 taps taps cs6 csb6 avdd 0 tgate
 xmux7 taps taps cs7 csb7 avdd 0 tgate
 
-* select wires: rows along the 285 um drawn string, columns 60 um to the mux, 0.2 fF/um of metal2
-cw_r0 r0 0 57f
-cw_r1 r1 0 57f
-cw_r2 r2 0 57f
-cw_r3 r3 0 57f
-cw_r4 r4 0 57f
-cw_r5 r5 0 57f
-cw_r6 r6 0 57f
-cw_r7 r7 0 57f
-cw_rb0 rb0 0 57f
-cw_rb1 rb1 0 57f
-cw_rb2 rb2 0 57f
-cw_rb3 rb3 0 57f
-cw_rb4 rb4 0 57f
-cw_rb5 rb5 0 57f
-cw_rb6 rb6 0 57f
-cw_rb7 rb7 0 57f
-cw_cs0 cs0 0 12f
-cw_cs1 cs1 0 12f
-cw_cs2 cs2 0 12f
-cw_cs3 cs3 0 12f
-cw_cs4 cs4 0 12f
-cw_cs5 cs5 0 12f
-cw_cs6 cs6 0 12f
-cw_cs7 cs7 0 12f
-cw_csb0 csb0 0 12f
-cw_csb1 csb1 0 12f
-cw_csb2 csb2 0 12f
-cw_csb3 csb3 0 12f
-cw_csb4 csb4 0 12f
-cw_csb5 csb5 0 12f
-cw_csb6 csb6 0 12f
-cw_csb7 csb7 0 12f
+* select wires, as in the dac
+xwires r0 r1 r2 r3 r4 r5 r6 r7 rb0 rb1 rb2 rb3 rb4 rb5 rb6 rb7
++ cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 csb0 csb1 csb2 csb3 csb4 csb5 csb6 csb7 0 select_wires
 
 .control
 set num_threads=1

@@ -27,7 +27,25 @@ xmux5 C5 VP CS5 CSB5 AVDD VSS tgate
 xmux6 C6 VP CS6 CSB6 AVDD VSS tgate
 xmux7 C7 VP CS7 CSB7 AVDD VSS tgate
 
-* row selects along the 285 um string, column selects 60 um to the mux, at 0.2 fF/um
+* select wires
+xwires R0 R1 R2 R3 R4 R5 R6 R7 RB0 RB1 RB2 RB3 RB4 RB5 RB6 RB7
++ CS0 CS1 CS2 CS3 CS4 CS5 CS6 CS7 CSB0 CSB1 CSB2 CSB3 CSB4 CSB5 CSB6 CSB7 VSS select_wires
+
+* column line wiring, 8 rows of metal2 at about 12 um pitch, 100 um at 0.2 fF/um
+ccol0 C0 VSS 20f
+ccol1 C1 VSS 20f
+ccol2 C2 VSS 20f
+ccol3 C3 VSS 20f
+ccol4 C4 VSS 20f
+ccol5 C5 VSS 20f
+ccol6 C6 VSS 20f
+ccol7 C7 VSS 20f
+.ends dac
+
+* row selects along the 285 um string, column selects 60 um to the mux, at 0.2 fF/um;
+* the decoder bench loads its decoders with the same subcircuit
+.subckt select_wires R0 R1 R2 R3 R4 R5 R6 R7 RB0 RB1 RB2 RB3 RB4 RB5 RB6 RB7
++ CS0 CS1 CS2 CS3 CS4 CS5 CS6 CS7 CSB0 CSB1 CSB2 CSB3 CSB4 CSB5 CSB6 CSB7 VSS
 cw_r0 R0 VSS 57f
 cw_r1 R1 VSS 57f
 cw_r2 R2 VSS 57f
@@ -60,14 +78,4 @@ cw_csb4 CSB4 VSS 12f
 cw_csb5 CSB5 VSS 12f
 cw_csb6 CSB6 VSS 12f
 cw_csb7 CSB7 VSS 12f
-
-* column line wiring, 8 rows of metal2 at about 12 um pitch, 100 um at 0.2 fF/um
-ccol0 C0 VSS 20f
-ccol1 C1 VSS 20f
-ccol2 C2 VSS 20f
-ccol3 C3 VSS 20f
-ccol4 C4 VSS 20f
-ccol5 C5 VSS 20f
-ccol6 C6 VSS 20f
-ccol7 C7 VSS 20f
-.ends dac
+.ends select_wires
