@@ -317,5 +317,5 @@ The first whole run with KLU in every transient deck (commit 8673306) was stoppe
 Runs on commits that did not land
 ---------------------------------
 
-The session that drew the string and the last small cells was cut off while its hand-in was checked, and its commits were lost. Its work stood in the next checkout as uncommitted changes and was committed there as 30e525a. The runs that these notes, the crossings and the design review name by commits 376d0f3, 6b36bae, 8e852d6, 9344de3, 9a0d0bd and b2341a8 were made on that session's commits, whose trees can no longer be checked out. Their figures are kept as they were recorded. The results and run-time tables, the curves and the string's gradient estimate come from runs on commits that did land.
+The commits that drew the string and the last small cells were lost before they landed. Their work was recovered from the working tree and committed as 30e525a. The runs that these notes, the crossings and the design review name by commits 376d0f3, 6b36bae, 8e852d6, 9344de3, 9a0d0bd and b2341a8 were made on those lost commits, whose trees can no longer be checked out. Their figures are kept as they were recorded. The results and run-time tables, the curves and the string's gradient estimate come from runs on commits that did land.
 
