@@ -28,17 +28,25 @@ LAYOUT_CELLS_gates := inv_hv nand3_hv xor2_hv
 LAYOUT_CELLS_shifters := level_up level_down
 LAYOUT_CELLS_string := rstring
 LAYOUTS := $(foreach group,$(LAYOUT_GROUPS),$(LAYOUT_CELLS_$(group):%=build/layout/%.gds))
+# buffer and bias are simulated from signoff's own extraction (signoff/nestap.toml says why)
+LEAN_CELLS := $(filter-out buffer bias,$(foreach group,$(LAYOUT_GROUPS),$(LAYOUT_CELLS_$(group))))
+LEAN := $(LEAN_CELLS:%=build/lean/%.spice)
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) $(LEAN)
 
-# magic exits 0 whatever the script did, so the GDS files are the verdict
+# magic exits 0 whatever the script did, so the GDS files are the verdict.
+# every GDS is written together with its lean extraction, so that a target which redraws
+# a cell (a layout fault's build above all) never leaves the benches a stale netlist
 define layout_group
-$$(LAYOUT_CELLS_$(1):%=build/layout/%.gds) &: layout/$(1).tcl layout/draw.tcl
-	@mkdir -p build/layout
-	rm -f $$(LAYOUT_CELLS_$(1):%=build/layout/%.gds)
+$$(LAYOUT_CELLS_$(1):%=build/layout/%.gds) $$(filter $$(LEAN),$$(LAYOUT_CELLS_$(1):%=build/lean/%.spice)) &: layout/$(1).tcl layout/draw.tcl \
+		tools/lean_extract.py $$(LAYOUT_CELLS_$(1):%=build/netlist/%.spice)
+	@mkdir -p build/layout build/lean
+	rm -f $$(LAYOUT_CELLS_$(1):%=build/layout/%.gds) $$(LAYOUT_CELLS_$(1):%=build/lean/%.spice)
 	$$(MAGIC) layout/$(1).tcl </dev/null >build/layout/$(1).log 2>&1 || (tail -20 build/layout/$(1).log; exit 1)
 	@for gds in $$(LAYOUT_CELLS_$(1):%=build/layout/%.gds); do \
 		test -s $$$$gds || { tail -20 build/layout/$(1).log; echo "$$$$gds is missing or empty"; exit 1; }; done
+	@for cell in $$(filter $$(LEAN_CELLS),$$(LAYOUT_CELLS_$(1))); do \
+		python3 tools/lean_extract.py --gds build/layout/$$$$cell.gds --cell $$$$cell -o build/lean/$$$$cell.spice || exit 1; done
 endef
 $(foreach group,$(LAYOUT_GROUPS),$(eval $(call layout_group,$(group))))
 
@@ -84,6 +92,7 @@ flow:
 	python3 benches/flow.py
 
 check: all test
+	python3 tools/lean_extract.py --check $(LEAN)
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 clean:

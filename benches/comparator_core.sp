@@ -73,6 +73,8 @@ cw_clkb_p_real clkb_p_real 0 30f
 cw_clk_stiff clk_stiff 0 30f
 cw_clkb_p_stiff clkb_p_stiff 0 30f
 
+* each latch loaded as in the channel: qb into a level_down and its 18 fF of wire, q open
+
 * real networks: string resistance, two tgates and the vp load; out on 30 pF
 xrstring tap vp_a 0 rppd w=1e-6 l={(rstring - 70) * 1.006e-6 / 260} m=1 b=0
 xtg1 vp_a vp_b avdd 0 avdd 0 tgate
@@ -84,8 +86,8 @@ cout out 0 30p
 xbias_real avdd 0 ib_real vbp_real vbn_real vbpc_real vbnc_real vref_real bias
 xpa_real out vp pa_p pa_n en_real enb_real ib_real avdd 0 preamp
 xsa_real pa_p pa_n clk_real q_real qb_real avdd 0 strongarm
-xdown_q_real q_real down_q_real dvdd 0 level_down
 xdown_qb_real qb_real down_qb_real dvdd 0 level_down
+cw_down_qb_real down_qb_real 0 18f
 .ic v(q_real)=0 v(out)={vtap}
 
 * stiff copy with its own bias
@@ -93,8 +95,8 @@ bout_stiff out_stiff 0 v=v(tap) + v(diff_stiff)
 xbias_stiff avdd 0 ib_stiff vbp_stiff vbn_stiff vbpc_stiff vbnc_stiff vref_stiff bias
 xpa_stiff out_stiff tap sp_p sp_n en_stiff enb_stiff ib_stiff avdd 0 preamp
 xsa_stiff sp_p sp_n clk_stiff q_stiff qb_stiff avdd 0 strongarm
-xdown_q_stiff q_stiff down_q_stiff dvdd 0 level_down
 xdown_qb_stiff qb_stiff down_qb_stiff dvdd 0 level_down
+cw_down_qb_stiff down_qb_stiff 0 18f
 .ic v(q_stiff)=0
 
 * p comparator, real networks at the crossed tap, with its own bias
@@ -108,8 +110,8 @@ cout_p out_p 0 30p
 xbias_p_real avdd 0 ib_p_real vbp_p_real vbn_p_real vbpc_p_real vbnc_p_real vref_p_real bias
 xpa_p_real out_p vp_p pp_p pp_n en_p_real enb_p_real ib_p_real avdd 0 preamp_p
 xsa_p_real pp_p pp_n clkb_p_real q_p_real qb_p_real avdd 0 strongarm_p
-xdown_q_p_real q_p_real down_q_p_real dvdd 0 level_down
 xdown_qb_p_real qb_p_real down_qb_p_real dvdd 0 level_down
+cw_down_qb_p_real down_qb_p_real 0 18f
 .ic v(q_p_real)=0 v(out_p)={vtap_p}
 
 * p comparator, stiff copy with its own bias
@@ -117,8 +119,8 @@ bout_p_stiff out_p_stiff 0 v=v(tap_p) + v(diff_p_stiff)
 xbias_p_stiff avdd 0 ib_p_stiff vbp_p_stiff vbn_p_stiff vbpc_p_stiff vbnc_p_stiff vref_p_stiff bias
 xpa_p_stiff out_p_stiff tap_p sq_p sq_n en_p_stiff enb_p_stiff ib_p_stiff avdd 0 preamp_p
 xsa_p_stiff sq_p sq_n clkb_p_stiff q_p_stiff qb_p_stiff avdd 0 strongarm_p
-xdown_q_p_stiff q_p_stiff down_q_p_stiff dvdd 0 level_down
 xdown_qb_p_stiff qb_p_stiff down_qb_p_stiff dvdd 0 level_down
+cw_down_qb_p_stiff down_qb_p_stiff 0 18f
 .ic v(q_p_stiff)=0
 
 .control

@@ -9,6 +9,9 @@
 .include ../build/netlist/strongarm.spice
 .include ../build/netlist/strongarm_p.spice
 .include ../build/netlist/inv_hv.spice
+.include ../build/netlist/bias.spice
+.include ../build/netlist/preamp.spice
+.include ../build/netlist/preamp_p.spice
 
 * supplies
 vavdd avdd 0 {vdd}
@@ -57,7 +60,7 @@ aout [d_cal_done d_cross d_cal_p d_cal_n d_cmp_clk d_fb_open d_cal d_trim4 d_tri
 + [cal_done cross cal_p cal_n cmp_clk fb_open cal trim4 trim3 trim2 trim1 trim0 dac5 dac4 dac3 dac2 dac1 dac0] to_dvdd
 .model to_dvdd dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n
 
-* level shifters into avdd, each output loaded by an hv inverter
+* level shifters into avdd, each output loaded by an hv inverter, the preamp enables by the preamps
 xup_cmp_clk cmp_clk h_cmp_clk hb_cmp_clk dvdd avdd 0 level_up
 xup_fb_open fb_open h_fb_open hb_fb_open dvdd avdd 0 level_up
 xup_cal cal h_cal hb_cal dvdd avdd 0 level_up
@@ -80,10 +83,6 @@ xld_fb_open h_fb_open ld_fb_open avdd 0 inv_hv
 xldb_fb_open hb_fb_open ldb_fb_open avdd 0 inv_hv
 xld_cal h_cal ld_cal avdd 0 inv_hv
 xldb_cal hb_cal ldb_cal avdd 0 inv_hv
-xld_cal_n h_cal_n ld_cal_n avdd 0 inv_hv
-xldb_cal_n hb_cal_n ldb_cal_n avdd 0 inv_hv
-xld_cal_p h_cal_p ld_cal_p avdd 0 inv_hv
-xldb_cal_p hb_cal_p ldb_cal_p avdd 0 inv_hv
 xld_cross h_cross ld_cross avdd 0 inv_hv
 xldb_cross hb_cross ldb_cross avdd 0 inv_hv
 xld_trim4 h_trim4 ld_trim4 avdd 0 inv_hv
@@ -110,24 +109,29 @@ xld_dac0 h_dac0 ld_dac0 avdd 0 inv_hv
 xldb_dac0 hb_dac0 ldb_dac0 avdd 0 inv_hv
 
 * latches strobed by the shifted cmp_clk, the n latch on its true output and the p latch on its
-* complement, 0.7 us of pattern ahead of every strobe: the n search's strobes at 14.5u to 34.5u
-* make the decisions 1 0 1 1 0 (trim_n 01001), the p search's at 42.5u to 62.5u make 0 0 1 0 1
-* (trim_p 11010); each latch sits at its preamp's output level at tt (2.81 V and 0.65 V)
-vcm cm 0 2.81
-vpattern pattern 0 pwl(0 -5m 13.8u -5m 13.81u 5m 18.8u 5m 18.81u -5m 23.8u -5m 23.81u 5m
+* complement, each fed by its drawn preamp, which cal_n or cal_p enables through its shifter and
+* whose inputs sit on the code-48 tap of its search; the preamps share one drawn bias, as in the
+* channel. The pattern is added in series at the latch input, 0.7 us ahead of every strobe: the
+* n search's strobes at 14.5u to 34.5u make the decisions 1 0 1 1 0 (trim_n 01001), the p
+* search's at 42.5u to 62.5u make 0 0 1 0 1 (trim_p 11010).
+vtap tap 0 2.42
+vtap_p tap_p 0 0.58
+xbias avdd 0 ipre vbp vbn vbpc vbnc vref bias
+cw_ipre ipre 0 20f
+cw_cal_n h_cal_n 0 27f
+cw_cal_nb hb_cal_n 0 27f
+cw_cal_p h_cal_p 0 27f
+cw_cal_pb hb_cal_p 0 27f
+xpre tap tap pre_p pre_n h_cal_n hb_cal_n ipre avdd 0 preamp
+xpre_p tap_p tap_p pre_pp pre_pn h_cal_p hb_cal_p ipre avdd 0 preamp_p
+
+vpattern inp pre_p pwl(0 -5m 13.8u -5m 13.81u 5m 18.8u 5m 18.81u -5m 23.8u -5m 23.81u 5m
 + 33.8u 5m 33.81u -5m)
-binp inp_src 0 v=v(cm)+v(pattern)
-rinp inp_src inp 100
-rinn cm inn 100
-xsa inp inn h_cmp_clk sa_q sa_qb avdd 0 strongarm
+xsa inp pre_n h_cmp_clk sa_q sa_qb avdd 0 strongarm
 .ic v(sa_q)=0
 
-vcm_p cm_p 0 0.65
-vpattern_p pattern_p 0 pwl(0 -5m 51.8u -5m 51.81u 5m 56.8u 5m 56.81u -5m 61.8u -5m 61.81u 5m)
-binp_p inp_p_src 0 v=v(cm_p)+v(pattern_p)
-rinp_p inp_p_src inp_p 100
-rinn_p cm_p inn_p 100
-xsa_p inp_p inn_p hb_cmp_clk sa_p_q sa_p_qb avdd 0 strongarm_p
+vpattern_p inp_p pre_pp pwl(0 -5m 51.8u -5m 51.81u 5m 56.8u 5m 56.81u -5m 61.8u -5m 61.81u 5m)
+xsa_p inp_p pre_pn hb_cmp_clk sa_p_q sa_p_qb avdd 0 strongarm_p
 .ic v(sa_p_q)=0
 
 * decisions back into dvdd; qb gives a decision high when the input is above its reference
@@ -148,7 +152,14 @@ shell ln -sf $ROOT/build/rtl/nestap_cal.vvp nestap_cal.vvp
 set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4 numdgt=7
+* xspice devices hold trtol at 1, ten times tighter than this run needs, so xtrtol
+* raises it once reset is released; set earlier, the shifters' power-up stopped with timestep too small
+stop when time > 3u
 tran 1n 76u
+set xtrtol=7
+echo "truncation: xtrtol $xtrtol from 3u"
+delete all
+resume
 
 let clk = v(clk)
 let rst_n = v(rst_n)

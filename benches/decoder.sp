@@ -77,7 +77,7 @@ xmux6 taps taps cs6 csb6 avdd 0 tgate
 xmux7 taps taps cs7 csb7 avdd 0 tgate
 
 * select wires, as in the dac
-xwires r0 r1 r2 r3 r4 r5 r6 r7 rb0 rb1 rb2 rb3 rb4 rb5 rb6 rb7
+xwires da0 da1 da2 da3 da4 da5 r0 r1 r2 r3 r4 r5 r6 r7 rb0 rb1 rb2 rb3 rb4 rb5 rb6 rb7
 + cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 csb0 csb1 csb2 csb3 csb4 csb5 csb6 csb7 0 select_wires
 
 .control

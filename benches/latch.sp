@@ -8,8 +8,12 @@
 .include ../build/netlist/strongarm_p.spice
 .include ../build/netlist/level_up.spice
 .include ../build/netlist/level_down.spice
+.include ../build/netlist/bias.spice
+.include ../build/netlist/preamp.spice
+.include ../build/netlist/preamp_p.spice
 
-* input levels of the co-simulation bench
+* the code-48 tap in either polarity, and latch input levels until the preamps have set them
+.param vtap=2.42 vtap_p=0.58
 .param vcm=2.42 vcm_p=0.58
 
 * one strobe of 1 us every 5 us, as the logic gives it
@@ -18,6 +22,15 @@
 vavdd avdd 0 {vdd}
 vcm cm 0 {vcm}
 vcm_p cm_p 0 {vcm_p}
+
+* enabled preamps, each fed by a drawn bias and with both inputs on its tap, whose output
+* level at this corner becomes the latches' common mode
+vtap tap 0 {vtap}
+vtap_p tap_p 0 {vtap_p}
+xbias_level avdd 0 ib_level vbp_level vbn_level vbpc_level vbnc_level vref_level bias
+xbias_level_p avdd 0 ib_level_p vbp_level_p vbn_level_p vbpc_level_p vbnc_level_p vref_level_p bias
+xpre_level tap tap level_outp level_outn avdd 0 ib_level avdd 0 preamp
+xpre_level_p tap_p tap_p level_p_outp level_p_outn avdd 0 ib_level_p avdd 0 preamp_p
 
 * strobe from the logic at DVDD through a drawn up shifter, 30 fF of wire on each line
 vdvdd dvdd 0 {vddd}
@@ -85,7 +98,22 @@ xload_pm qb_pm cmp_pm dvdd 0 level_down
 .control
 set num_threads=1
 option klu method=gear reltol=1e-4
-save v(avdd) v(q_nh) v(q_nl) v(q_ph) v(q_pl) v(q_m) v(q_pm)
+save v(avdd) v(q_nh) v(q_nl) v(q_ph) v(q_pl) v(q_m) v(q_pm) v(level_outp) v(level_outn) v(level_p_outp) v(level_p_outn)
+
+* the bias can take a few us to start, so the levels are read from a transient
+tran 10n 8u 0 50n
+meas tran level_n_outp find v(level_outp) at=8u
+meas tran level_n_outn find v(level_outn) at=8u
+meas tran level_p_outp find v(level_p_outp) at=8u
+meas tran level_p_outn find v(level_p_outn) at=8u
+let level_n = (level_n_outp + level_n_outn) / 2
+let level_p = (level_p_outp + level_p_outn) / 2
+alter vcm dc = $&level_n
+alter vcm_p dc = $&level_p
+echo "latch_level_v = $&level_n"
+echo "latch_level_p_v = $&level_p"
+* the searches' own vectors belong to no transient
+setplot const
 
 * bisection on the four copies, 14 steps from +-20 mV, the decision of the second strobe
 set low_nh = -0.02

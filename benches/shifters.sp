@@ -42,6 +42,7 @@ xrow_nand7 da avdd avdd row_y7 avdd 0 nand3_hv
 xfold0 0 da fold_x0 avdd 0 xor2_hv
 xfold1 0 da fold_x1 avdd 0 xor2_hv
 xfold2 0 da fold_x2 avdd 0 xor2_hv
+cw_da da 0 20f
 
 * feedback select: true and complement each on one gate of both feedback switches
 xup_fb fb fba fbab dvdd avdd 0 level_up

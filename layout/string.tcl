@@ -46,8 +46,9 @@ set ring_width 1.0
 # slots -2 and 8 hold the row-end dummies, -1 and 7 the turns
 set first_slot -2
 set last_slot 8
+# levels -1 and $levels are dummy levels below the first row and above the last
 set x_origin [expr {$ring_gap + $ring_width + 1.0 - $first_slot * $slot_pitch}]
-set y_origin [expr {$ring_gap + $ring_width + 1.0}]
+set y_origin [expr {$ring_gap + $ring_width + 1.0 + $level_pitch}]
 
 proc slot_centre {slot} {
     global x_origin slot_pitch
@@ -76,11 +77,12 @@ proc level_centre {level} {
 # the turn in slot -1. A row is as many levels high as its longest step
 # has segments. Each step climbs or falls from the level where the one
 # before it ended, and the last step of a row must end on its top level.
+# The turn's link to the next row runs on Metal2, so the slot it crosses
+# holds a dummy like every other free place.
 
 set bars [dict create]
 set chain {}
 set taps [dict create]
-set link_slots [dict create]
 set base 0
 for {set row 0} {$row < 8} {incr row} {
     set first [expr {8 * $row}]
@@ -112,25 +114,26 @@ for {set row 0} {$row < 8} {incr row} {
         }
         if {$level < 0 || $level >= $height} {error "step $step leaves row $row"}
     }
-    # the next row's first level is left free in its end slot for the turn's link
-    if {$row < 7} {
-        dict set link_slots [expr {$rightward ? 7 : -1}],[expr {$base + $height}] 1
-    }
     lappend row_levels [list $base $height]
     set base [expr {$base + $height}]
 }
 set levels $base
 
-# dummies in every other place, each as long as the nearest slot's longest bar
-foreach entry $row_levels {
-    lassign $entry row_base height
+# dummies in every other place, each as long as the nearest slot's longest bar in
+# its row; the dummy levels take their lengths from the row beside them
+set first_row [lindex $row_levels 0]
+set last_row [lindex $row_levels end]
+set dummy_rows [list {*}$row_levels [list -1 1 {*}$first_row] [list $levels 1 {*}$last_row]]
+foreach entry $dummy_rows {
+    lassign $entry row_base height near_base near_height
+    if {$near_base eq ""} {lassign [list $row_base $height] near_base near_height}
     for {set slot $first_slot} {$slot <= $last_slot} {incr slot} {
         for {set level $row_base} {$level < $row_base + $height} {incr level} {
-            if {[dict exists $bars $slot,$level] || [dict exists $link_slots $slot,$level]} {continue}
+            if {[dict exists $bars $slot,$level]} {continue}
             set length 0.0
             for {set reach 0} {$reach <= $last_slot - $first_slot && $length == 0.0} {incr reach} {
                 foreach near [list [expr {$slot - $reach}] [expr {$slot + $reach}]] {
-                    for {set other $row_base} {$other < $row_base + $height} {incr other} {
+                    for {set other $near_base} {$other < $near_base + $near_height} {incr other} {
                         if {[dict exists $bars $near,$other] && [lindex [dict get $bars $near,$other] 2] eq "active"} {
                             set length [expr {max($length, [lindex [dict get $bars $near,$other] 1])}]
                         }
@@ -171,8 +174,9 @@ proc strap {level x1 x2} {
 # string
 #
 # Segments of one step join by a link along their heads, and steps join
-# by a strap across the gap, which is the tap. A turn rises from the
-# outer head to the next row and crosses the end slot that was left free.
+# by a strap across the gap, which is the tap. A turn rises on Metal2
+# from the outer head to the next row and crosses the dummy in the end
+# slot to the next row's first head, where its tap is.
 for {set index 0} {$index < [llength $chain] - 1} {incr index} {
     lassign [lindex $chain $index] name step slot level entry
     lassign [lindex $chain [expr {$index + 1}]] next_name next_step next_slot next_level next_entry
@@ -185,9 +189,11 @@ for {set index 0} {$index < [llength $chain] - 1} {incr index} {
         strap $level $x_exit $x_entry
         dict set taps $next_step [list $level [expr {($x_exit + $x_entry) / 2.0}]]
     } else {
-        vwire metal1 $x_exit [level_centre $level] [level_centre $next_level] 0.5
-        strap $next_level $x_exit $x_entry
-        dict set taps $next_step [list $next_level $x_exit]
+        via 1 $x_exit [level_centre $level]
+        vwire metal2 $x_exit [level_centre $level] [level_centre $next_level] 0.5
+        hwire metal2 [level_centre $next_level] $x_exit $x_entry 0.5
+        via 1 $x_entry [level_centre $next_level]
+        dict set taps $next_step [list $next_level $x_entry]
     }
 }
 
@@ -211,8 +217,8 @@ for {set tap 0} {$tap <= 63} {incr tap} {
 # substrate ring
 set ring_x1 [expr {[boundary $first_slot] - $ring_width - 0.5}]
 set ring_x2 [expr {[boundary [expr {$last_slot + 1}]] + $ring_width + 0.5}]
-set ring_y1 [expr {$y_origin - $ring_gap - $ring_width}]
-set ring_y2 [expr {[level_bottom [expr {$levels - 1}]] + $width + $ring_gap + $ring_width}]
+set ring_y1 [expr {[level_bottom -1] - $ring_gap - $ring_width}]
+set ring_y2 [expr {[level_bottom $levels] + $width + $ring_gap + $ring_width}]
 foreach place [dict keys $bars] {
     lassign [split $place ,] slot level
     lassign [dict get $bars $place] name length
@@ -230,8 +236,7 @@ port_label VSS metal1 [expr {$ring_x1 + 0.5}] [expr {$ring_y1 + 0.5}]
 # Each dummy is shorted along its body and joined to its dummy
 # neighbours on the same level. A run of them reaches the ring through
 # the dummy at its row end.
-set tied [dict create]
-for {set level 0} {$level < $levels} {incr level} {
+for {set level -1} {$level <= $levels} {incr level} {
     set run {}
     for {set slot $first_slot} {$slot <= $last_slot + 1} {incr slot} {
         set dummy [expr {[dict exists $bars $slot,$level] && [lindex [dict get $bars $slot,$level] 2] eq "dummy"}]

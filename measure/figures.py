@@ -459,11 +459,12 @@ def shifters(columns):
     results["level_up_rise_ns"] = max(rises) * 1e9
     results["level_up_fall_ns"] = max(falls) * 1e9
 
-    # the down shifter inverts
+    # the down shifter inverts. Its input is timed at DVDD/2, near where the DVDD inverter
+    # switches, because at AVDD/2 a rising input has already flipped the output
     shifted = column(columns, "dec_h")
     decision = column(columns, "cmp")
-    results["level_down_rise_ns"] = delay(time, shifted, vdd / 2, decision, vddd / 2, False, True) * 1e9
-    results["level_down_fall_ns"] = delay(time, shifted, vdd / 2, decision, vddd / 2, True, False) * 1e9
+    results["level_down_rise_ns"] = delay(time, shifted, vddd / 2, decision, vddd / 2, False, True) * 1e9
+    results["level_down_fall_ns"] = delay(time, shifted, vddd / 2, decision, vddd / 2, True, False) * 1e9
     return results
 
 

@@ -28,7 +28,7 @@ xmux6 C6 VP CS6 CSB6 AVDD VSS tgate
 xmux7 C7 VP CS7 CSB7 AVDD VSS tgate
 
 * select wires
-xwires R0 R1 R2 R3 R4 R5 R6 R7 RB0 RB1 RB2 RB3 RB4 RB5 RB6 RB7
+xwires D0 D1 D2 D3 D4 D5 R0 R1 R2 R3 R4 R5 R6 R7 RB0 RB1 RB2 RB3 RB4 RB5 RB6 RB7
 + CS0 CS1 CS2 CS3 CS4 CS5 CS6 CS7 CSB0 CSB1 CSB2 CSB3 CSB4 CSB5 CSB6 CSB7 VSS select_wires
 
 * column line wiring, 8 rows of metal2 at about 12 um pitch, 100 um at 0.2 fF/um
@@ -42,10 +42,17 @@ ccol6 C6 VSS 20f
 ccol7 C7 VSS 20f
 .ends dac
 
-* row selects along the 285 um string, column selects 60 um to the mux, at 0.2 fF/um;
-* the decoder bench loads its decoders with the same subcircuit
-.subckt select_wires R0 R1 R2 R3 R4 R5 R6 R7 RB0 RB1 RB2 RB3 RB4 RB5 RB6 RB7
+* code bits 100 um across the decoders and fold gates, row selects along the 285 um string,
+* column selects 60 um to the mux, at 0.2 fF/um; the decoder bench loads its decoders with
+* the same subcircuit
+.subckt select_wires D0 D1 D2 D3 D4 D5 R0 R1 R2 R3 R4 R5 R6 R7 RB0 RB1 RB2 RB3 RB4 RB5 RB6 RB7
 + CS0 CS1 CS2 CS3 CS4 CS5 CS6 CS7 CSB0 CSB1 CSB2 CSB3 CSB4 CSB5 CSB6 CSB7 VSS
+cw_d0 D0 VSS 20f
+cw_d1 D1 VSS 20f
+cw_d2 D2 VSS 20f
+cw_d3 D3 VSS 20f
+cw_d4 D4 VSS 20f
+cw_d5 D5 VSS 20f
 cw_r0 R0 VSS 57f
 cw_r1 R1 VSS 57f
 cw_r2 R2 VSS 57f

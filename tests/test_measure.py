@@ -478,6 +478,23 @@ def test_shifters_slow_complement_counts(tmp_path):
     assert result["level_up_fall_ns"] == pytest.approx(8.0, abs=0.1)
 
 
+@pytest.mark.parametrize("down", [(3e-9, 2e-9), (2e-9, 3e-9)])
+def test_level_down_timed_from_its_switching_level(tmp_path, down):
+    # a 10 ns input ramp crosses DVDD/2 at 1.82 ns and AVDD/2 at 5 ns after it starts
+    record = signals.shifter_record(SHIFTER_DELAYS)
+    time, vdd, vddd = record["time"], 3.3, 1.2
+    up = np.clip((time - 20e-9) / 10e-9, 0, 1)
+    down_edge = np.clip((time - 220e-9) / 10e-9, 0, 1)
+    record["dec_h"] = vdd * (up - down_edge)
+    switch_up = 20e-9 + 10e-9 * (vddd / 2) / vdd
+    switch_down = 220e-9 + 10e-9 * (1 - (vddd / 2) / vdd)
+    rise, fall = down
+    record["cmp"] = vddd - np.where((time >= switch_up + fall) & (time < switch_down + rise), vddd, 0.0)
+    result = figures.shifters(roundtrip(tmp_path, record))
+    assert result["level_down_rise_ns"] == pytest.approx(rise * 1e9, abs=0.1)
+    assert result["level_down_fall_ns"] == pytest.approx(fall * 1e9, abs=0.1)
+
+
 def test_shifters_down_not_inverting_is_caught(tmp_path):
     record = signals.shifter_record(SHIFTER_DELAYS)
     record["cmp"] = record["vddd"] - record["cmp"]
