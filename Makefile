@@ -111,6 +111,11 @@ SKEW_CORNERS := sf_hot_low fs_cold_high
 SKEW_BENCHES := comparator cosim
 CROSSING_RUNS += $(foreach corner,$(SKEW_CORNERS),$(SKEW_BENCHES:%=build/crossings/$(corner)/%.log))
 
+# the drawn shifters and decoders at the shifters' own worst supplies
+CORE_CROSSING_CORNERS := ss_cold_high sf_cold_high
+CORE_CROSSING_BENCHES := shifters decoder
+CROSSING_RUNS += $(foreach corner,$(CORE_CROSSING_CORNERS),$(CORE_CROSSING_BENCHES:%=build/crossings/$(corner)/%.log))
+
 # figures each run must print
 FIGURES_startup := settled_us
 FIGURES_stability := phase_margin_deg
@@ -118,11 +123,18 @@ FIGURES_settling := settle_us
 FIGURES_comparator := trip_mv trip_p_mv
 FIGURES_cosim := trim_code level_up_rise_ns level_up_fall_ns
 FIGURES_function := worst_error_lsb
+FIGURES_shifters := level_up_rise_ns level_up_fall_ns level_down_rise_ns level_down_fall_ns
+FIGURES_decoder := miscodes delay_ns
+
+# the comparator, shifter and decoder decks are the core's
+CROSSINGS_comparator := signoff/crossings/core.toml
+CROSSINGS_shifters := signoff/crossings/core.toml
+CROSSINGS_decoder := signoff/crossings/core.toml
 
 # a missed row still counts as a run, so only missing figures fail here
-build/crossings/%.log: $(CROSSINGS) signoff/nestap.toml
+build/crossings/%.log: $(CROSSINGS) signoff/crossings/core.toml signoff/nestap.toml signoff/core.toml
 	@mkdir -p $(@D)
-	signoff sim $(CROSSINGS) $(*F) --corner $(*D) --samples 0 -j 1 --out build/crossings/$* > $@.part 2>&1 || true
+	signoff sim $(or $(CROSSINGS_$(*F)),$(CROSSINGS)) $(*F) --corner $(*D) --samples 0 -j 1 --out build/crossings/$* > $@.part 2>&1 || true
 	@grep -q '^$(*F) $(*D): [a-z0-9_]*=' $@.part || { cat $@.part; echo "$*: no figures"; exit 1; }
 	@for figure in $(FIGURES_$(*F)); do \
 		grep -q "^$$figure = " build/crossings/$*/spec/$(*F)/$(*D)/post.log || { echo "$*: no $$figure"; exit 1; }; \

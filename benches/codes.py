@@ -35,14 +35,10 @@ def calibrate(folder):
         "option klu method=gear reltol=1e-4 numdgt=7 rshunt=1e12",
         "save v(out) v(xch.vp) v(clk) v(rst_n) v(cal_done) v(avdd) v(dvdd) v(xch.fba) v(xch.crossa) v(pol)"
         " v(xch.ta0) v(xch.ta1) v(xch.ta2) v(xch.ta3) v(xch.ta4)",
-        # xspice devices hold trtol at 1, so xtrtol raises it once the supplies are up;
-        # set earlier, the shifters' power-up stopped with timestep too small
-        "stop when time > 11u",
-        "tran 10n 86u 0 50n",
+        # xspice devices hold trtol at 1; xtrtol is set from the start, as in the calibration deck
         "set xtrtol=7",
-        'echo "truncation: xtrtol $xtrtol from 11u"',
-        "delete all",
-        "resume",
+        'echo "truncation: xtrtol $xtrtol from 0 s"',
+        "tran 10n 86u 0 50n",
         "let vdd = v(avdd)", "let vddd = v(dvdd)", "let out = v(out)", "let vp = v(xch.vp)",
         "let clk = v(clk)", "let rst_n = v(rst_n)", "let cal_done = v(cal_done)", "let fb_open = v(xch.fba)",
         "let cross = v(xch.crossa)", "let pol = v(pol)",

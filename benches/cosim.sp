@@ -152,14 +152,10 @@ shell ln -sf $ROOT/build/rtl/nestap_cal.vvp nestap_cal.vvp
 set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4 numdgt=7
-* xspice devices hold trtol at 1, ten times tighter than this run needs, so xtrtol
-* raises it once reset is released; set earlier, the shifters' power-up stopped with timestep too small
-stop when time > 3u
-tran 1n 76u
+* xspice devices hold trtol at 1, ten times tighter than this run needs
 set xtrtol=7
-echo "truncation: xtrtol $xtrtol from 3u"
-delete all
-resume
+echo "truncation: xtrtol $xtrtol from 0 s"
+tran 1n 76u
 
 let clk = v(clk)
 let rst_n = v(rst_n)

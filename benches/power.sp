@@ -29,14 +29,12 @@ shell ln -sf $ROOT/build/rtl/nestap_cal.vvp nestap_cal.vvp
 * 1 TOhm from every node to ground lets the supply ramp converge at every sample
 option klu method=gear reltol=1e-4 numdgt=7 rshunt=1e12
 save i(vavdd) i(vdvdd) i(vrefh)
-* xspice devices hold trtol at 1, ten times tighter than this run needs, so xtrtol
-* raises it once the supplies are up; set earlier, the shifters' power-up stopped with timestep too small
-stop when time > 11u
-tran 10n 86u 0 50n
+* xspice devices hold trtol at 1, ten times tighter than this run needs. xtrtol is set
+* from the start: raised only after the supply ramp, the run could stop with timestep too
+* small where the level shifters leave their power-up state (ss_cold, about 6.4 us)
 set xtrtol=7
-echo "truncation: xtrtol $xtrtol from 11u"
-delete all
-resume
+echo "truncation: xtrtol $xtrtol from 0 s"
+tran 10n 86u 0 50n
 * average over the last 10 us, after calibration ends at 71.5 us
 let i_avdd = i(vavdd)
 let i_dvdd = i(vdvdd)

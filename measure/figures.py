@@ -421,8 +421,9 @@ def cosim(columns):
         "level_up_fall_ns": delay(time, strobe, vddd / 2, shifted, vdd / 2, False, False) * 1e9,
         "level_up_outb_rise_ns": delay(time, strobe, vddd / 2, shifted_bar, vdd / 2, False, True) * 1e9,
         "level_up_outb_fall_ns": delay(time, strobe, vddd / 2, shifted_bar, vdd / 2, True, False) * 1e9,
-        "level_down_rise_ns": delay(time, latch, vdd / 2, decision, vddd / 2, False, True) * 1e9,
-        "level_down_fall_ns": delay(time, latch, vdd / 2, decision, vddd / 2, True, False) * 1e9,
+        # the down shifter's input is timed where it switches, as in shifters()
+        "level_down_rise_ns": delay(time, latch, vddd / 2, decision, vddd / 2, False, True) * 1e9,
+        "level_down_fall_ns": delay(time, latch, vddd / 2, decision, vddd / 2, True, False) * 1e9,
     }
 
 

@@ -168,12 +168,14 @@ def test_run_times_sum_every_run_and_set_the_earlier_beside(tmp_path):
     for name, stamp in (("run.log.cmd", 2000.0), ("run.log", 2100.0)):
         (hot / name).write_text("")
         os.utime(hot / name, (stamp, stamp))
-    earlier = {("signoff/demo.toml", "settling"): 12}
+    earlier = {("signoff/demo.toml", "settling"): (12, 80), ("signoff/old.toml", "comparator"): (65, 2348),
+               ("all", "every bench"): (None, 2428)}
     text = results.run_times(["signoff/demo.toml"], tmp_path, before=earlier, before_name="release x")
-    assert "| signoff/demo.toml | settling | 40 | 140 | 12 |" in text
-    assert "| all | every bench | | 140 | |" in text
-    assert "seconds at tt, release x" in text
-    assert "| settling | 40 | 140 | new |" in results.run_times(["signoff/demo.toml"], tmp_path, before={})
+    assert "| signoff/demo.toml | settling | 40 | 140 | 12 | 80 |" in text
+    assert "| signoff/old.toml | comparator | none | none | 65 | 2348 |" in text
+    assert "| all | every bench | | 140 | | 2428 |" in text
+    assert "seconds at tt, release x | seconds, every corner and sample, release x" in text
+    assert "| settling | 40 | 140 | new | new |" in results.run_times(["signoff/demo.toml"], tmp_path, before={})
     (tmp_path / "build" / "signoff" / "demo" / "spec" / "settling" / "ss_hot" / "run.log").unlink()
     with pytest.raises(results.ResultsError):
         results.run_times(["signoff/demo.toml"], tmp_path)
@@ -184,7 +186,8 @@ def test_previous_times_read_an_earlier_block():
              f"| signoff/a.toml | codes | 242 |\n| signoff/a.toml | comparator (one mismatch sample) | 19 |\n"
              f"{results.TIMES_END}")
     times = results.previous_times("text before\n" + block)
-    assert times == {("signoff/a.toml", "codes"): 242, ("signoff/a.toml", "comparator (one mismatch sample)"): 19}
+    assert times == {("signoff/a.toml", "codes"): (242, None),
+                     ("signoff/a.toml", "comparator (one mismatch sample)"): (19, None)}
     with pytest.raises(results.ResultsError):
         results.previous_times("no block here")
     with pytest.raises(results.ResultsError):
@@ -196,7 +199,7 @@ def test_previous_times_read_an_earlier_block():
 def test_previous_times_skip_the_sum_row_only():
     block = (f"{results.TIMES_BEGIN}\nGenerated from a run.\n\n| configuration | bench | seconds at tt | seconds, every corner and sample |\n"
              f"|---|---|---|---|\n| signoff/a.toml | codes | 242 | 900 |\n| all | every bench | | 900 |\n{results.TIMES_END}")
-    assert results.previous_times(block) == {("signoff/a.toml", "codes"): 242}
+    assert results.previous_times(block) == {("signoff/a.toml", "codes"): (242, 900), ("all", "every bench"): (None, 900)}
     with pytest.raises(results.ResultsError):
         results.previous_times(block.replace("| all | every bench | | 900 |", "| all | every bench | | lots |"))
 

@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Lean extraction of a drawn cell from Magic's flat extraction.
-
-Parallel MOS fingers with the same nets and sizes become one device with m = N, and
-dummies with every terminal on one net are dropped. Every capacitor is kept.
-"""
+"""Lean extraction of a drawn cell: parallel fingers merged, shorted dummies dropped."""
 
 import argparse
 import hashlib
@@ -48,17 +44,17 @@ def parse_instance(tokens):
 
 def lean(lines, merge=True):
     """Return the lean netlist lines and a count of what was merged and dropped."""
-    out, groups, order = [], {}, []
+    out, groups = [], {}
     counts = {"mos_in": 0, "mos_out": 0, "dummies": 0, "resistor_dummies": 0, "capacitance": 0.0}
     for line in lines:
         tokens = line.split()
+        if tokens and tokens[0].startswith("+"):
+            raise ValueError(f"continuation lines are not read: {line.strip()}")
         if not tokens or tokens[0].startswith(("*", ".")) or tokens[0][0] not in "Xx":
             if tokens and tokens[0][0] in "Cc":
                 counts["capacitance"] += number(tokens[3])
             out.append(line.rstrip("\n"))
             continue
-        if tokens[0].startswith("+"):
-            raise ValueError(f"continuation lines are not read: {line.strip()}")
         name, nodes, model, params = parse_instance(tokens)
 
         if model in RESISTOR_MODELS and len(set(nodes)) == 1:
@@ -85,7 +81,6 @@ def lean(lines, merge=True):
             group = {"name": name, "nodes": [drain, gate, source, bulk], "model": model, "params": params,
                      "m": 0, "area": dict.fromkeys(JUNCTION, 0.0)}
             groups[key if merge else (key, name)] = group
-            order.append(group)
             out.append(group)
         group = groups[key if merge else (key, name)]
         # a finger drawn with drain and source swapped adds its areas to the other side

@@ -268,7 +268,8 @@ def run_seconds(run):
 
 
 def previous_times(text):
-    """The rows of an earlier times block: (configuration, bench) to its seconds at one corner."""
+    """The rows of an earlier times block: (configuration, bench) to its seconds at one corner and over
+    every run (None where the block has no such column), and ("all", "every bench") to the sum."""
     pattern = re.compile(re.escape(TIMES_BEGIN) + "(.*?)" + re.escape(TIMES_END), re.S)
     blocks = pattern.findall(text)
     if len(blocks) != 1:
@@ -279,25 +280,35 @@ def previous_times(text):
     times = {}
     for line in rows:
         # the sum over every bench, which run_times writes last, has no time at one corner
-        if re.fullmatch(r"\| all \| every bench \| \| \d+ \|.*", line):
+        match = re.fullmatch(r"\| all \| every bench \| \| (\d+) \|.*", line)
+        if match:
+            times[("all", "every bench")] = (None, int(match.group(1)))
             continue
-        match = re.fullmatch(r"\| (\S+) \| ([^|]+?) \| (\d+) \|.*", line)
+        match = re.fullmatch(r"\| (\S+) \| ([^|]+?) \| (\d+) \|(?: (\d+) \|)?.*", line)
         if not match:
             raise ResultsError(f"unreadable row of the earlier times block: {line}")
-        times[(match.group(1), match.group(2))] = int(match.group(3))
+        total = int(match.group(4)) if match.group(4) is not None else None
+        times[(match.group(1), match.group(2))] = (int(match.group(3)), total)
     return times
 
 
 def run_times(configs, root, corner="tt", before=None, before_name="before"):
     """Each bench's wall time at one corner and summed over all its runs, from the file times of its run
-    folders, beside an earlier record's seconds at that corner where one is given."""
+    folders, beside an earlier record's seconds where one is given; a bench of the earlier record that
+    this run no longer has is listed with none."""
     header = f"| configuration | bench | seconds at {corner} | seconds, every corner and sample |"
     rule = "|---|---|---|---|"
     if before is not None:
-        header += f" seconds at {corner}, {before_name} |"
-        rule += "---|"
+        header += f" seconds at {corner}, {before_name} | seconds, every corner and sample, {before_name} |"
+        rule += "---|---|"
     lines = [header, rule]
     everything = 0.0
+    seen = set()
+
+    def earlier(key):
+        tt, total = before.get(key, ("new", "new"))
+        return "".join(" |" if value is None else f" {value} |" for value in (tt, total))
+
     for path in configs:
         config = load_config(root / path)
         folder = root / "build" / "signoff" / config["name"] / "spec"
@@ -314,10 +325,14 @@ def run_times(configs, root, corner="tt", before=None, before_name="before"):
             everything += total
             line = f"| {path} | {bench['name']}{label} | {seconds:.0f} | {total:.0f} |"
             if before is not None:
-                earlier = before.get((path, bench["name"] + label))
-                line += f" {earlier if earlier is not None else 'new'} |"
+                seen.add((path, bench["name"] + label))
+                line += earlier((path, bench["name"] + label))
             lines.append(line)
-    lines.append(f"| all | every bench | | {everything:.0f} |" + (" |" if before is not None else ""))
+    if before is not None:
+        for key in before:
+            if key not in seen and key != ("all", "every bench"):
+                lines.append(f"| {key[0]} | {key[1]} | none | none |" + earlier(key))
+    lines.append(f"| all | every bench | | {everything:.0f} |" + (earlier(("all", "every bench")) if before is not None else ""))
     return "\n".join(lines)
 
 

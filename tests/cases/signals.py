@@ -194,8 +194,11 @@ def cosim_record(windows, vdd=3.3, vddd=1.2, rise_delay=2e-9, fall_delay=3e-9):
     columns["cmp_clk"] = np.where((time >= 2e-6) & (time < 3e-6), vddd, 0.0)
     columns["strobe"] = np.where((time >= 2e-6 + rise_delay) & (time < 3e-6 + fall_delay), vdd, 0.0)
     columns["strobe_bar"] = vdd - np.where((time >= 2e-6 + fall_delay) & (time < 3e-6 + rise_delay), vdd, 0.0)
-    columns["latch_qb"] = np.where((time < 3.5e-6) | (time >= 4.5e-6), vdd, 0.0)
-    columns["cmp"] = np.where((time >= 3.5e-6 + rise_delay) & (time < 4.5e-6 + fall_delay), vddd, 0.0)
+    # the latch output moves in 2 ns ramps, and the level-down follows from where they cross DVDD/2
+    columns["latch_qb"] = vdd * (1 - np.clip((time - 3.5e-6) / 2e-9, 0, 1) + np.clip((time - 4.5e-6) / 2e-9, 0, 1))
+    falls = 3.5e-6 + 2e-9 * (1 - vddd / 2 / vdd)
+    rises = 4.5e-6 + 2e-9 * (vddd / 2 / vdd)
+    columns["cmp"] = np.where((time >= falls + rise_delay) & (time < rises + fall_delay), vddd, 0.0)
 
     pol = np.zeros(time.shape, dtype=int)
     code = np.full(time.shape, 5)
