@@ -35,10 +35,10 @@ def calibrate(folder):
         "option klu method=gear reltol=1e-4 numdgt=7 rshunt=1e12",
         "save v(out) v(xch.vp) v(clk) v(rst_n) v(cal_done) v(avdd) v(dvdd) v(xch.fba) v(xch.crossa) v(pol)"
         " v(xch.ta0) v(xch.ta1) v(xch.ta2) v(xch.ta3) v(xch.ta4)",
-        # xspice devices hold trtol at 1; xtrtol is set from the start, as in the calibration deck
+        # xtrtol and the 20 ns step limit as in the calibration deck, whose comment gives the reason
         "set xtrtol=7",
-        'echo "truncation: xtrtol $xtrtol from 0 s"',
-        "tran 10n 86u 0 50n",
+        'echo "truncation: xtrtol $xtrtol from 0 s, step limit 20 ns"',
+        "tran 10n 86u 0 20n",
         "let vdd = v(avdd)", "let vddd = v(dvdd)", "let out = v(out)", "let vp = v(xch.vp)",
         "let clk = v(clk)", "let rst_n = v(rst_n)", "let cal_done = v(cal_done)", "let fb_open = v(xch.fba)",
         "let cross = v(xch.crossa)", "let pol = v(pol)",

@@ -37,12 +37,13 @@ shell ln -sf $ROOT/build/rtl/nestap_cal.vvp nestap_cal.vvp
 * 1 TOhm from every node to ground lets the supply ramp converge at every sample
 option klu method=gear reltol=1e-4 numdgt=7 rshunt=1e12
 save v(out) v(cal_done) v(avdd) v(dvdd) v(xch.crossa) v(xch.da0) v(xch.da1) v(xch.da2) v(xch.da3) v(xch.da4) v(xch.da5)
-* xspice devices hold trtol at 1, ten times tighter than this run needs. xtrtol is set
-* from the start: raised only after the supply ramp, the run could stop with timestep too
-* small where the level shifters leave their power-up state (ss_cold, about 6.4 us)
+* xspice devices hold trtol at 1, ten times tighter than this run needs, so xtrtol raises it.
+* The 20 ns step limit is a workaround: with 50 ns steps the solver strode into the level
+* shifters' power-up flip and stopped with timestep too small, whether xtrtol was set
+* before the supply ramp or after it
 set xtrtol=7
-echo "truncation: xtrtol $xtrtol from 0 s"
-tran 10n 144u 0 50n
+echo "truncation: xtrtol $xtrtol from 0 s, step limit 20 ns"
+tran 10n 144u 0 20n
 let vdd = v(avdd)
 let vddd = v(dvdd)
 let out = v(out)

@@ -80,12 +80,10 @@ shell ln -sf $ROOT/build/rtl/nestap_cal.vvp nestap_cal.vvp
 option method=gear reltol=1e-4 numdgt=7 rshunt=1e12
 save v(out) v(xch.vp) v(clk) v(rst_n) v(cal_done) v(avdd) v(dvdd) v(xch.fba) v(xch.crossa) v(pol)
 + v(xch.ta0) v(xch.ta1) v(xch.ta2) v(xch.ta3) v(xch.ta4)
-* the stop time covers AVDD valid plus 80 clocks at 3.0 V, the latest of the corners
-* xspice devices hold trtol at 1, ten times tighter than this run needs. xtrtol is set
-* from the start: raised only after the supply ramp, the run could stop with timestep too
-* small where the level shifters leave their power-up state (ss_cold, about 6.4 us)
+* xspice devices hold trtol at 1, ten times tighter than this run needs
 set xtrtol=7
 echo "truncation: xtrtol $xtrtol from 0 s"
+* the stop time covers AVDD valid plus 80 clocks at 3.0 V, the latest of the corners
 tran 10n 1.11m 0 100n
 let vdd = v(avdd)
 let vddd = v(dvdd)
