@@ -20,7 +20,7 @@ Nestap is one column of a small-panel TFT-LCD source driver on IHP SG13G2. A 6-b
                    └──────────│StrongARM_p │◄│ preamp_p │◄── OUT, VP                               VP while integrating
                               └────────────┘ └──────────┘
 
-Every analog block in the diagram is built from drawn leaf cells, each simulated from its Magic extraction: level_up and level_down; the decoders' inv_hv, nand3_hv and xor2_hv; the tap array's and the feedback's transmission gates (tgate); the string (rstring); the crossbar (refswap); the buffer, trim DAC and bias; and both preamps and StrongARMs. The decoders, tap array, DAC and channel above them are SPICE levels that join the drawn cells with estimated wire loads. The logic (``nestap_cal``) runs as RTL in co-simulation, and the kit's OpenROAD flow places and routes it for its timing rows.
+Every analog block in the diagram is built from drawn leaf cells, each simulated from its extraction (a lean netlist with parallel fingers merged for all but the buffer and bias): level_up and level_down; the decoders' inv_hv, nand3_hv and xor2_hv; the tap array's and the feedback's transmission gates (tgate); the string (rstring); the crossbar (refswap); the buffer, trim DAC and bias; and both preamps and StrongARMs. The decoders, tap array, DAC and channel above them are SPICE levels that join the drawn cells with estimated wire loads. The logic (``nestap_cal``) runs as RTL in co-simulation, and the kit's OpenROAD flow places and routes it for its timing rows.
 
 The string holds 63 individually sized rppd steps, 60 kOhm in all and 4.5 um wide, folded into eight rows of eight taps with alternate rows reversed. A 1-of-8 row decoder drives the transmission-gate tap array onto eight column lines, and a 1-of-8 column decoder on d[2:0] XOR d[3] picks one of them. The crossbar between VREFH, VREFL and the string's ends has four switches with break-before-make selects: a PMOS of 400 um for each of VREFH's two and an NMOS of 96 um for each of VREFL's two, since each always carries the same reference. The buffer has an n-pair and a p-pair that share one tail current through a switch, which hands all of it to the n-pair above about 1.3 V of input common mode. Its second stage is class A with a cmim Miller capacitor and an rppd nulling resistor. The 5-bit trim DAC steers binary-weighted currents between the buffer's two summing nodes, so the trim range is about 31 steps of 1 mV at typical. Its half-step cell subtracts half a step while calibration runs. Two comparators decide the calibration, an NMOS-input preamp and StrongARM for the n-pair's point at 2.42 V and a PMOS-input preamp_p and strongarm_p for the p-pair's at 0.58 V.
 
@@ -313,9 +313,9 @@ Layout
 
 The buffer and the trim DAC are drawn in Magic from the kit's device generators and abut as in the floorplan. The n-pair and p-pair are common-centroid quads (ABBA over BAAB) with dummies, the fold sources are interdigitated on one gate line, and each trim weight is placed point-symmetric about the centre of the DAC array. The bias, both comparators' preamps and StrongARMs, the transmission gate and the reference crossbar are drawn the same way, one script a group. In the bias, XMN1 sits between the four units of XMN2 on one gate line and the PMOS mirror devices are interleaved on another, beside the rppd that sets g_m. Each preamp's pair and its two load resistors are common-centroid, and each StrongARM's right half is the mirror image of its left about one axis. In both StrongARMs the crossovers of the latch nodes and of the outputs are shielded by AVDD, and no output's trunk runs beside a latch node's, so that XN and XP carry the same load within 0.01 fF (28.6 fF in strongarm, 37 fF in strongarm_p). The crossbar's four switches share one band, so that the tracks of both string ends and both references, 3 um wide on Metal3, stay within it. Every device group sits in its own tie ring. Every cell passes the kit's DRC and matches its schematic in LVS, and every bench that holds it simulates its extraction (capacitance only).
 
-The gamma string (``layout/string.tcl``) reads the same step table as its schematic, which ``tools/gen_rstring.py`` writes from the gamma equation and the kit's rppd sheet and head figures. Every step is 4.5 um wide. A step longer than 24 um is drawn as an odd number of equal series segments, each counted with its own heads. The steps lie in eight rows of eight, and alternate rows are reversed, so tap k lies beside taps k - 1 and k + 1 and the column lines run straight. Each row end has a dummy rppd, and a substrate-tie ring runs round the array. A row is as many bars high as its longest step has segments, the bars 5.5 um apart with no channel between rows, since the links, straps and taps all lie in the gaps between bar ends. The decoder gates (``layout/gates.tcl``) and both level shifters (``layout/shifters.tcl``) are drawn from the kit's device generators with explicit wires. The up shifter's half is one subcell placed twice, the second copy mirrored, so that its cross-coupled devices are symmetric.
+The gamma string (``layout/string.tcl``) reads the same step table as its schematic, which ``tools/gen_rstring.py`` writes from the gamma equation and the kit's rppd sheet and head figures. Every step is 4.5 um wide. A step longer than 24 um is drawn as an odd number of equal series segments, each counted with its own heads. The steps lie in eight rows of eight, and alternate rows are reversed, so tap k lies beside taps k - 1 and k + 1 and the column lines run straight. Each row end has a dummy rppd, every free place in a row holds one, a level of dummies lies below the first row and above the last, and a substrate-tie ring runs round the array. Each turn's link to the next row runs on Metal2 over the dummy in the end slot to the next row's first head, which is that row's first tap. A row is as many bars high as its longest step has segments, the bars 5.5 um apart with no channel between rows, since the links, straps and taps all lie in the gaps between bar ends. The decoder gates (``layout/gates.tcl``) and both level shifters (``layout/shifters.tcl``) are drawn from the kit's device generators with explicit wires. The up shifter's half is one subcell placed twice, the second copy mirrored, so that its cross-coupled devices are symmetric.
 
-A sheet gradient of 0.1 percent per 100 um, applied to the drawn positions of the string's segments by ``tools/string_gradient.py``, moves no tap by more than 0.16 mV (0.0054 local LSB) across the rows and 0.32 mV (0.0051 local LSB) along them. The model's random ratio errors are larger: from the same table and the kit's rppd mismatch coefficients, the same tool gives a tap sigma of at most 0.28 mV (code 14), or 0.010 local LSB (code 36). Both figures are estimates, not simulations: they come from the tool's run on commit 8673306, on the committed table and the GDS of ``make layout``, with ``--models`` set to the kit's ngspice model folder.
+A sheet gradient of 0.1 percent per 100 um, applied to the drawn positions of the string's segments by ``tools/string_gradient.py``, moves no tap by more than 0.16 mV (0.0054 local LSB) across the rows and 0.32 mV (0.0051 local LSB) along them. The model's random ratio errors are larger: from the same table and the kit's rppd mismatch coefficients, the same tool gives a tap sigma of at most 0.28 mV (code 14), or 0.010 local LSB (code 36). Both figures are estimates, not simulations: they come from the tool's run on the redrawn string of commit STRINGRUN (the same figures as on commit 8673306, before the dummy levels), on the committed table and the GDS of ``make layout``, with ``--models`` set to the kit's ngspice model folder.
 
 .. list-table::
    :header-rows: 1
@@ -363,8 +363,8 @@ A sheet gradient of 0.1 percent per 100 um, applied to the drawn positions of th
      - 18,890
    * - rstring
      - ``layout/string.tcl``
-     - 285.2 x 81.1
-     - 23,115
+     - 285.2 x 92.1
+     - 26,251
    * - inv_hv
      - ``layout/gates.tcl``
      - 20.2 x 12.0
@@ -386,7 +386,7 @@ A sheet gradient of 0.1 percent per 100 um, applied to the drawn positions of th
      - 20.2 x 12.0
      - 242
 
-The fifteen cells cover 101,519 um2 of bounding boxes, of which the string, the buffer and the crossbar take 62 percent. The areas are those of the GDS that ``make layout`` writes.
+The fifteen cells cover 104,655 um2 of bounding boxes, of which the string, the buffer and the crossbar take 63 percent. The areas are those of the GDS that ``make layout`` writes.
 
 .. figure:: core_layout.png
 
@@ -398,7 +398,7 @@ The fifteen cells cover 101,519 um2 of bounding boxes, of which the string, the 
 
 .. figure:: string_layout.png
 
-   The gamma string: 63 rppd steps in eight rows of eight, alternate rows reversed, a dummy at each row end and a substrate-tie ring round the array.
+   The gamma string: 63 rppd steps in eight rows of eight, alternate rows reversed, dummies at the row ends, in the turns' slots and in a level below and above the rows, and a substrate-tie ring round the array.
 
 .. figure:: logic_layout.png
 

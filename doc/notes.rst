@@ -314,6 +314,72 @@ The iteration counts stayed within 5 percent (0.2 percent in the first 30 us of 
 
 The first whole run with KLU in every transient deck (commit 8673306) was stopped after 85 minutes, with both configurations' benches done except the channel's comparator and co-simulation benches. The channel's comparator deck had spent 11 minutes a sample without finishing its first bisection step. Run by hand at tt, its first 3 us transient took 4.5 s (165 time points) with the default solver and had not ended after 66 s with KLU; with KLU ngspice reported a singular matrix at the noise node of a preamp device and went to gmin stepping, as it also did in the core's comparator deck, which KLU made faster. That deck keeps the default solver. The co-simulation deck keeps it too: at tt it took 258 s with KLU and 261 s without, with the same trims and shifter edges. In the stopped run the benches summed to these times against the run of commit 9a0d0bd: calibration 16,677 s (21,538), settling 458 s (3,026), the core's comparator 2,320 s (4,881), function 3,461 s (3,581). The whole run of commit 68227e7, with those two decks back on the default solver, then met every row of both configurations and caught every fault, in 89.1 minutes and 621 CPU-minutes; its bench times are in the README's run-time table.
 
+Truncation control with the logic in the deck
+---------------------------------------------
+
+With any XSPICE device in a deck, ngspice sets trtol to 1 whatever ``option trtol`` asks, and says so in the run log ("Reducing trtol to 1 for xspice 'A' devices"). The trial of trtol=10 that the README's run times and review case W3 recorded therefore never took effect, and the finding that a larger trtol made the calibration transient no faster was wrong. ``set xtrtol=N`` is the control that reaches a deck with the logic in it. Every deck and command bench that co-simulates the logic now sets xtrtol=7 and prints the value in each run's log.
+
+The first version raised xtrtol only once the supply ramp was over (``stop when time > 11u``, ``set xtrtol=7``, ``resume``), as the plan asked. Its condition stays armed after ``resume``, so the run stopped again on its next step until a ``delete all`` came before the ``resume``. On the lean netlist the nominal calibration run at ss_cold then stopped with "timestep too small" at 6.418 us, before xtrtol had been raised. The raw file of that run shows the cause: 14 level shifters leave their power-up state together there, their XB nodes falling from 1.44 to 1.25 V in two steps of 46 ns at the 50 ns step limit, and the step then collapsed. Set before the transient, xtrtol gave the same failure at tt at 4.58 us, and the late-reference deck at ss_cold stopped at 5.32 us. Changes of gmin, itl4 or the integration method left the failure where it was, while a 20 ns step limit, a 10 pA absolute tolerance, the default solver or another moment for xtrtol each let one of the failing runs through, so the failure depends on how the solver strides into the shifters' flip and not on one setting. The whole-channel decks now step at 20 ns at most and set xtrtol=7 from the start. At tt the calibration run then took 42,748 Newton iterations and 12,503 time points, against 56,714 and 15,893 on the full extraction with trtol 1 and a 50 ns step limit (both with seven other simulations on the machine, 207 s against 334 s), and its offsets moved by 0.01 uV (n), 0.00 uV (p) and 0.29 uV (dc residue), with the same trims. With a 50 ns limit and xtrtol raised at 11 us the same run took 41,895 iterations, so the smaller limit costs about 2 percent, because the clock and logic edges set most time points. The supply-order record (``make supply-order``, outside CI) sets xtrtol=7 from the start with its own 100 ns step limit and has not been run since.
+
+Lean extraction
+---------------
+
+Magic extracts every finger, unit and dummy as a device of its own. ``tools/lean_extract.py`` writes a lean netlist of each drawn cell when ``make layout`` draws it: it takes Magic's extraction as ``signoff extract`` matches it to the schematic (so net names and port order are the schematic's), merges MOS fingers with the same nets and sizes into one device with m = N and the fingers' junction areas summed, drops every MOS and rppd dummy whose terminals all lie on one net, and keeps every capacitor. A merged device has the threshold and mobility spread of its N units, since the kit scales that sigma by the whole area. The trim DAC's units keep one device each, because their own width and length draws set how the binary weights differ. The netlist names the GDS it came from with its SHA-256, ``make check`` refuses one whose GDS has changed, and the GDS and the netlist are written by one make target, so a layout fault's build line (``make -B build/layout/CELL.gds``) rebuilds both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - MOS in Magic's extraction
+     - MOS in the lean netlist
+     - dummies dropped
+   * - refswap
+     - 116
+     - 44
+     - none
+   * - trimdac
+     - 84
+     - 44
+     - 40 MOS
+   * - preamp, preamp_p
+     - 26, 30
+     - 6, 9
+     - 5 and 6 MOS, 2 and 2 rppd
+   * - strongarm, strongarm_p
+     - 38 each
+     - 23 each
+     - 6 MOS each
+   * - rstring
+     - none
+     - none
+     - 95 rppd
+   * - tgate, gates, shifters
+     - 34 in all
+     - 34
+     - none
+
+The buffer and the bias stay on signoff's own extraction. signoff gives a bench no value when a cell's project extraction does not match its schematic ("is not an extraction of this cell"), and its fault check counts a row with no value as no catch. A trial of the Miller-capacitor fault with the buffer's lean netlist rebuilt from the faulted GDS left phase_margin with no value in all four runs and the fault uncaught. The Miller-capacitor and bias start-up faults change their cell's device list, while signoff's own extraction of a layout that does not match is still simulated, so these two cells keep it and both faults still fail their rows. The StrongARM fault leaves LVS matched, and with the lean netlist rebuilt by its build line it still failed strongarm_offset in a trial at the four corners. The open list carries the two cells as a tool item.
+
+Latch levels from the drawn preamps (design review L1)
+------------------------------------------------------
+
+The latch bench held its StrongARM inputs at 2.42 V and 0.58 V and the co-simulation bench at 2.81 V and 0.65 V, the preamps' outputs at tt, at every corner. The latch bench now holds a drawn bias and an enabled drawn preamp of each kind, with both inputs on the code-48 tap. A first transient of 8 us lets the bias start and reads the preamps' output level, which then sets the common mode that each latch input takes through a copy of its preamp's load resistor. The searches' vectors are made in ngspice's constant plot (``setplot const``), because after that first transient a ``let`` belongs to its plot and the next transient no longer sees it. At tt the levels are 2.828 V and 0.625 V, and the latches trip at -0.138 mV (n) and 0.072 mV (p) with no wrong decision. The co-simulation bench now feeds each latch from a drawn preamp, enabled by cal_n or cal_p through its shifter and fed by one drawn bias as in the channel, with the pattern added in series at the latch input; at tt it still ends on trims 9 and 26.
+
+One comparator deck (design review S3)
+--------------------------------------
+
+The channel's comparator bench took its preamp current from an ideal 5 uA source and loaded only QB, while the core's deck held the drawn bias and loaded both outputs. The channel's bench is gone. The core's deck now loads each latch as the channel does, QB into a drawn level_down with 18 fF of wire and Q open, and signoff/core.toml holds comparator_trip, comparator_p_trip and both decision-error goals on it beside the trip rows of the preamps and StrongARMs, with the same limits, corners and eight samples. With no mismatch at tt it trips at 0.841 mV (n) and -1.073 mV (p).
+
+String dummies (design review L2)
+---------------------------------
+
+Each row's turn-in slot was left empty for the metal1 link to the next row, and no dummy level lay above the top row or below the bottom one. The link now rises on Metal2 from the turn's outer head and crosses the slot to the next row's first head, where its tap is, so the slot holds a dummy like every other free place. A level of dummies lies below row 0 and another above row 7, each as long as the longest bar of the slot beside it in the adjacent row, and every dummy run reaches the tie ring. The string passes the kit's DRC and LVS, holds 95 dummies, and grew from 23,130 to 26,251 um2.
+
+Code-bit wire loads and the level-down delay (design review L4, L5)
+-------------------------------------------------------------------
+
+DA0 to DA5 had no wire load. The select-wire subcircuit that the channel and the decoder bench share now loads each with 20 fF, for about 100 um across the decoders and fold gates, and the shifter bench's code copy carries the same. The down shifter's delays were timed from its input at half of AVDD, which a rising input reaches after the DVDD inverter has already switched, so the falling delay read 0.17 ns. Both benches now time its input at DVDD/2, near where that inverter switches. A unit test times a ramped input with known delays in both orders, which the old level would read 1.2 ns short. At ss_cold the shifter bench gives 0.216 ns falling and 2.72 ns rising.
+
 Runs on commits that did not land
 ---------------------------------
 
