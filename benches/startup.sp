@@ -40,7 +40,9 @@ xslow avdd_s bias_s channel_load
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option klu method=gear reltol=1e-4 numdgt=7
+* the default solver: with klu the fast ramp's start-up at ff_cold stopped with timestep
+* too small on the lean extraction, where the default solver ran through
+option method=gear reltol=1e-4 numdgt=7
 
 * the reference current, then that copy switched off for the ramps
 op

@@ -315,7 +315,7 @@ The buffer and the trim DAC are drawn in Magic from the kit's device generators 
 
 The gamma string (``layout/string.tcl``) reads the same step table as its schematic, which ``tools/gen_rstring.py`` writes from the gamma equation and the kit's rppd sheet and head figures. Every step is 4.5 um wide. A step longer than 24 um is drawn as an odd number of equal series segments, each counted with its own heads. The steps lie in eight rows of eight, and alternate rows are reversed, so tap k lies beside taps k - 1 and k + 1 and the column lines run straight. Each row end has a dummy rppd, every free place in a row holds one, a level of dummies lies below the first row and above the last, and a substrate-tie ring runs round the array. Each turn's link to the next row runs on Metal2 over the dummy in the end slot to the next row's first head, which is that row's first tap. A row is as many bars high as its longest step has segments, the bars 5.5 um apart with no channel between rows, since the links, straps and taps all lie in the gaps between bar ends. The decoder gates (``layout/gates.tcl``) and both level shifters (``layout/shifters.tcl``) are drawn from the kit's device generators with explicit wires. The up shifter's half is one subcell placed twice, the second copy mirrored, so that its cross-coupled devices are symmetric.
 
-A sheet gradient of 0.1 percent per 100 um, applied to the drawn positions of the string's segments by ``tools/string_gradient.py``, moves no tap by more than 0.16 mV (0.0054 local LSB) across the rows and 0.32 mV (0.0051 local LSB) along them. The model's random ratio errors are larger: from the same table and the kit's rppd mismatch coefficients, the same tool gives a tap sigma of at most 0.28 mV (code 14), or 0.010 local LSB (code 36). Both figures are estimates, not simulations: they come from the tool's run on the redrawn string of commit STRINGRUN (the same figures as on commit 8673306, before the dummy levels), on the committed table and the GDS of ``make layout``, with ``--models`` set to the kit's ngspice model folder.
+A sheet gradient of 0.1 percent per 100 um, applied to the drawn positions of the string's segments by ``tools/string_gradient.py``, moves no tap by more than 0.16 mV (0.0054 local LSB) across the rows and 0.32 mV (0.0051 local LSB) along them. The model's random ratio errors are larger: from the same table and the kit's rppd mismatch coefficients, the same tool gives a tap sigma of at most 0.28 mV (code 14), or 0.010 local LSB (code 36). Both figures are estimates, not simulations: they come from the tool's run on the redrawn string of commit b6ec319 (the same figures as on commit 8673306, before the dummy levels), on the committed table and the GDS of ``make layout``, with ``--models`` set to the kit's ngspice model folder.
 
 .. list-table::
    :header-rows: 1
