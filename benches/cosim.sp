@@ -109,11 +109,11 @@ xld_dac0 h_dac0 ld_dac0 avdd 0 inv_hv
 xldb_dac0 hb_dac0 ldb_dac0 avdd 0 inv_hv
 
 * latches strobed by the shifted cmp_clk, the n latch on its true output and the p latch on its
-* complement, each fed by its drawn preamp, which cal_n or cal_p enables through its shifter and
-* whose inputs sit on the code-48 tap of its search; the preamps share one drawn bias, as in the
-* channel. The pattern is added in series at the latch input, 0.7 us ahead of every strobe: the
-* n search's strobes at 14.5u to 34.5u make the decisions 1 0 1 1 0 (trim_n 01001), the p
-* search's at 42.5u to 62.5u make 0 0 1 0 1 (trim_p 11010).
+* complement, each fed by its drawn preamp, which cal_n or cal_p enables through its shifter; the
+* preamps share one drawn bias, as in the channel. Each preamp's inputs sit on the code-48 tap of
+* its search with the pattern on its INP, 0.7 us ahead of every strobe and far beyond the
+* comparator's own trip point: the n search's strobes at 14.5u to 34.5u make the decisions
+* 1 0 1 1 0 (trim_n 01001), the p search's at 42.5u to 62.5u make 0 0 1 0 1 (trim_p 11010).
 vtap tap 0 2.42
 vtap_p tap_p 0 0.58
 xbias avdd 0 ipre vbp vbn vbpc vbnc vref bias
@@ -122,16 +122,16 @@ cw_cal_n h_cal_n 0 27f
 cw_cal_nb hb_cal_n 0 27f
 cw_cal_p h_cal_p 0 27f
 cw_cal_pb hb_cal_p 0 27f
-xpre tap tap pre_p pre_n h_cal_n hb_cal_n ipre avdd 0 preamp
-xpre_p tap_p tap_p pre_pp pre_pn h_cal_p hb_cal_p ipre avdd 0 preamp_p
 
-vpattern inp pre_p pwl(0 -5m 13.8u -5m 13.81u 5m 18.8u 5m 18.81u -5m 23.8u -5m 23.81u 5m
+vpattern inp tap pwl(0 -5m 13.8u -5m 13.81u 5m 18.8u 5m 18.81u -5m 23.8u -5m 23.81u 5m
 + 33.8u 5m 33.81u -5m)
-xsa inp pre_n h_cmp_clk sa_q sa_qb avdd 0 strongarm
+xpre inp tap pre_p pre_n h_cal_n hb_cal_n ipre avdd 0 preamp
+xsa pre_p pre_n h_cmp_clk sa_q sa_qb avdd 0 strongarm
 .ic v(sa_q)=0
 
-vpattern_p inp_p pre_pp pwl(0 -5m 51.8u -5m 51.81u 5m 56.8u 5m 56.81u -5m 61.8u -5m 61.81u 5m)
-xsa_p inp_p pre_pn hb_cmp_clk sa_p_q sa_p_qb avdd 0 strongarm_p
+vpattern_p inp_p tap_p pwl(0 -5m 51.8u -5m 51.81u 5m 56.8u 5m 56.81u -5m 61.8u -5m 61.81u 5m)
+xpre_p inp_p tap_p pre_pp pre_pn h_cal_p hb_cal_p ipre avdd 0 preamp_p
+xsa_p pre_pp pre_pn hb_cmp_clk sa_p_q sa_p_qb avdd 0 strongarm_p
 .ic v(sa_p_q)=0
 
 * decisions back into dvdd; qb gives a decision high when the input is above its reference
