@@ -125,7 +125,8 @@ cw_down_qb_p_stiff down_qb_p_stiff 0 18f
 
 .control
 set num_threads=1
-option klu method=gear reltol=1e-4
+* the default solver: on the lean extraction klu gave the same trip points in 30 percent more time
+option method=gear reltol=1e-4
 save v(vp) v(vp_p) v(avdd) v(q_real) v(q_stiff) v(q_p_real) v(q_p_stiff)
 
 * bisection on all four copies, 14 steps from +-20 mV; each step is one row of comparator.dat

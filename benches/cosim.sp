@@ -152,10 +152,11 @@ shell ln -sf $ROOT/build/rtl/nestap_cal.vvp nestap_cal.vvp
 set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4 numdgt=7
-* xspice devices hold trtol at 1, ten times tighter than this run needs
+* xspice devices hold trtol at 1, ten times tighter than this run needs. The 20 ns step
+* limit replaces the 1 ns one that the print step set by default
 set xtrtol=7
-echo "truncation: xtrtol $xtrtol from 0 s"
-tran 1n 76u
+echo "truncation: xtrtol $xtrtol from 0 s, step limit 20 ns"
+tran 1n 76u 0 20n
 
 let clk = v(clk)
 let rst_n = v(rst_n)

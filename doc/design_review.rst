@@ -245,7 +245,7 @@ The channel with every leaf drawn was read from the string's generator and layou
    * - L1
      - The latch bench held the StrongARM inputs at 2.42 V and 0.58 V and the co-simulation bench at 2.81 V and 0.65 V at every corner, while the drawn preamps deliver 2.48 to 3.16 V (n) and 0.53 to 0.68 V (p) over the corners, so the rows that guard the latches' offset and memory were judged at levels that never occur.
      - moderate
-     - The latch bench reads the output level of a drawn preamp fed by a drawn bias at the run's corner and feeds each latch input from it through a copy of the preamp's load resistor. The co-simulation bench feeds each latch from a drawn preamp enabled by the logic's cal_n or cal_p, with its pattern in series.
+     - The latch bench reads the output level of a drawn preamp fed by a drawn bias at the run's corner and feeds each latch input from it through a copy of the preamp's load resistor. The co-simulation bench feeds each latch from a drawn preamp enabled by the logic's cal_n or cal_p, with its pattern on the preamp's input.
      - strongarm_offset, strongarm_p_offset, strongarm_memory and strongarm_p_memory in signoff/core.toml and cosim_trim and cosim_trim_p in signoff/nestap.toml, at every corner, RUNREF.
    * - L2
      - Each row's turn-in slot was empty and no dummy level lay above the top row or below the bottom one, so the first step of rows 1 to 7 and the smallest steps at the top had no dummy beside them.

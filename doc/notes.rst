@@ -368,7 +368,7 @@ The buffer and the bias stay on signoff's own extraction. signoff gives a bench 
 Latch levels from the drawn preamps (design review L1)
 ------------------------------------------------------
 
-The latch bench held its StrongARM inputs at 2.42 V and 0.58 V and the co-simulation bench at 2.81 V and 0.65 V, the preamps' outputs at tt, at every corner. The latch bench now holds a drawn bias and an enabled drawn preamp of each kind, with both inputs on the code-48 tap. A first transient of 8 us lets the bias start and reads the preamps' output level, which then sets the common mode that each latch input takes through a copy of its preamp's load resistor. The searches' vectors are made in ngspice's constant plot (``setplot const``), because after that first transient a ``let`` belongs to its plot and the next transient no longer sees it. At tt the levels are 2.828 V and 0.625 V, and the latches trip at -0.138 mV (n) and 0.072 mV (p) with no wrong decision. The co-simulation bench now feeds each latch from a drawn preamp, enabled by cal_n or cal_p through its shifter and fed by one drawn bias as in the channel, with the pattern added in series at the latch input; at tt it still ends on trims 9 and 26.
+The latch bench held its StrongARM inputs at 2.42 V and 0.58 V and the co-simulation bench at 2.81 V and 0.65 V, the preamps' outputs at tt, at every corner. The latch bench now holds a drawn bias and an enabled drawn preamp of each kind, with both inputs on the code-48 tap. A first transient of 8 us lets the bias start and reads the preamps' output level, which then sets the common mode that each latch input takes through a copy of its preamp's load resistor. The searches' vectors are made in ngspice's constant plot (``setplot const``), because after that first transient a ``let`` belongs to its plot and the next transient no longer sees it. At tt the levels are 2.828 V and 0.625 V, and the latches trip at -0.138 mV (n) and 0.072 mV (p) with no wrong decision. The co-simulation bench now feeds each latch from a drawn preamp, enabled by cal_n or cal_p through its shifter and fed by one drawn bias as in the channel. Its pattern first went in series at the latch input, ±5 mV as before. In the clean-clone run of commit 587b592 the p search then ended on trim_p 0 at ff_cold, where 26 was expected, because the preamp's own trip point, about 1 mV at its input, is ten times that at the latch input and outweighed the pattern. The pattern is now ±5 mV on each preamp's INP, and the bench ends on trims 9 and 26 at tt and at ff_cold (``signoff sim``, nominal).
 
 One comparator deck (design review S3)
 --------------------------------------
@@ -384,6 +384,11 @@ Code-bit wire loads and the level-down delay (design review L4, L5)
 -------------------------------------------------------------------
 
 DA0 to DA5 had no wire load. The select-wire subcircuit that the channel and the decoder bench share now loads each with 20 fF, for about 100 um across the decoders and fold gates, and the shifter bench's code copy carries the same. The down shifter's delays were timed from its input at half of AVDD, which a rising input reaches after the DVDD inverter has already switched, so the falling delay read 0.17 ns. Both benches now time its input at DVDD/2, near where that inverter switches. A unit test times a ramped input with known delays in both orders, which the old level would read 1.2 ns short. At ss_cold the shifter bench gives 0.216 ns falling and 2.72 ns rising.
+
+Run time of the comparator and co-simulation decks
+--------------------------------------------------
+
+The clean-clone run of commit 587b592 took 61.5 minutes and 400 CPU-minutes, with every row and fault met but cosim_trim_p at ff_cold (see 'Latch levels from the drawn preamps'). Two decks had grown. The core's comparator deck, now on the lean extraction, took 3,409 s over its 36 runs against 2,335 s. Each of its 14 bisection transients starts from an operating point that needs gmin stepping at a StrongARM device, and with two samples at tt the deck took 103 and 106 s with KLU and 75 and 79 s with the default solver, with the same trip points to the last digit, so it now uses the default solver. The co-simulation deck had no step limit of its own, so ngspice took its 1 ns print step as the limit, about 76,000 steps over 76 us. With a 20 ns limit it took 70 s at tt instead of 385 s, with the same trims and the shifter delays within 0.4 ps. The latch and decoder benches were timed with both solvers at tt too, and KLU stayed a few seconds ahead, so they keep it.
 
 Runs on commits that did not land
 ---------------------------------
