@@ -61,7 +61,7 @@ Configuration
      - -30 C
      - fast NMOS against slow PMOS in the same devices
 
-``make crossings`` runs ``signoff sim signoff/crossings/crossings.toml BENCH --corner NAME --samples 0`` for the startup, stability, settling, comparator and cosim benches at the first four crossings, the comparator and cosim benches alone at the two skew corners, and the function bench at ss_cold_high as well. It runs at most three simulations at once (``CROSSING_JOBS``, 3 unless set lower). Each run writes ``build/crossings/CORNER/BENCH.log`` and its own folder beside it, and the rows of all runs are gathered in ``build/crossings/values.csv``. The target fails when a run does not print its figures. A missed row does not stop it, and is printed with the other rows.
+``make crossings`` runs ``signoff sim CONFIG BENCH --corner NAME --samples 0`` with one of two configurations. ``signoff/crossings/crossings.toml`` serves the channel's startup, stability, settling and cosim benches at the first four crossings, the cosim bench at the two skew corners and the function bench at ss_cold_high. ``signoff/crossings/core.toml`` includes ``signoff/core.toml`` and adds the same six corners and sf_cold_high (below); it serves the core's comparator deck, which now carries the comparator_trip rows as well, at the first four crossings and the two skew corners, and the shifter and decoder benches at ss_cold_high and sf_cold_high. It runs at most three simulations at once unless ``CROSSING_JOBS`` says otherwise. Each run writes ``build/crossings/CORNER/BENCH.log`` and its own folder beside it, and the rows of all runs are gathered in ``build/crossings/values.csv``. The target fails when a run does not print its figures. A missed row does not stop it, and is printed with the other rows.
 
 Results
 -------

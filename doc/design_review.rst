@@ -246,27 +246,27 @@ The channel with every leaf drawn was read from the string's generator and layou
      - The latch bench held the StrongARM inputs at 2.42 V and 0.58 V and the co-simulation bench at 2.81 V and 0.65 V at every corner, while the drawn preamps deliver 2.48 to 3.16 V (n) and 0.53 to 0.68 V (p) over the corners, so the rows that guard the latches' offset and memory were judged at levels that never occur.
      - moderate
      - The latch bench reads the output level of a drawn preamp fed by a drawn bias at the run's corner and feeds each latch input from it through a copy of the preamp's load resistor. The co-simulation bench feeds each latch from a drawn preamp enabled by the logic's cal_n or cal_p, with its pattern on the preamp's input.
-     - strongarm_offset, strongarm_p_offset, strongarm_memory and strongarm_p_memory in signoff/core.toml and cosim_trim and cosim_trim_p in signoff/nestap.toml, at every corner, RUNREF.
+     - strongarm_offset, strongarm_p_offset, strongarm_memory and strongarm_p_memory in signoff/core.toml and cosim_trim and cosim_trim_p in signoff/nestap.toml, at every corner, in the signoff runs of both configurations on a clean clone of commit 1527022 (2026-12-26, 50.7 minutes, 356 CPU-minutes).
    * - L2
      - Each row's turn-in slot was empty and no dummy level lay above the top row or below the bottom one, so the first step of rows 1 to 7 and the smallest steps at the top had no dummy beside them.
      - minor
      - The turn's link runs on Metal2 so that its slot holds a dummy, and a level of dummies lies below row 0 and above row 7. The README and datasheet describe the string as drawn.
-     - string_error at every corner and LVS of rstring in signoff/core.toml, RUNREF.
+     - string_error at every corner and LVS of rstring in signoff/core.toml, in the signoff runs of both configurations on a clean clone of commit 1527022 (2026-12-26, 50.7 minutes, 356 CPU-minutes).
    * - L3
      - The level shifters are weakest with slow devices, DVDD at 1.08 V and AVDD at 3.6 V, which no lock corner holds, and the crossings that showed it ran on a commit that did not land.
      - moderate
      - The four shifter rows of signoff/core.toml are also judged with AVDD at 3.6 V at ss_hot and ss_cold. ``make crossings`` runs the core's shifter, decoder and comparator decks at their crossings too, and was run again on a commit that landed.
-     - level_up_rise_avdd_high, level_up_fall_avdd_high, level_down_rise_avdd_high and level_down_fall_avdd_high, RUNREF; ``make crossings`` (doc/crossings.rst).
+     - level_up_rise_avdd_high, level_up_fall_avdd_high, level_down_rise_avdd_high and level_down_fall_avdd_high, in the signoff runs of both configurations on a clean clone of commit 1527022 (2026-12-26, 50.7 minutes, 356 CPU-minutes); ``make crossings`` (doc/crossings.rst).
    * - L4
      - The code-bit lines DA0 to DA5 fan out across both decoders and the fold gates but carried no wire load.
      - minor
      - 20 fF on each in the select-wire subcircuit that the channel and the decoder bench share, and on the shifter bench's code copy.
-     - decode_delay and decoder_miscodes, RUNREF.
+     - decode_delay and decoder_miscodes, in the signoff runs of both configurations on a clean clone of commit 1527022 (2026-12-26, 50.7 minutes, 356 CPU-minutes).
    * - L5
      - level_down_fall timed the input at half of AVDD, which a rising input reaches after the DVDD inverter has switched, so the figure stayed near zero however weak the pull-down.
      - moderate
      - The input is timed at DVDD/2 in the shifter and co-simulation benches. A unit test gives a ramped input with known delays in both orders.
-     - level_down_fall in signoff/core.toml, RUNREF; ``tests/test_measure.py``.
+     - level_down_fall in signoff/core.toml, in the signoff runs of both configurations on a clean clone of commit 1527022 (2026-12-26, 50.7 minutes, 356 CPU-minutes); ``tests/test_measure.py``.
 
 Review of the sign-off cost plan
 --------------------------------
@@ -286,7 +286,7 @@ The plan to cut the sign-off cost (truncation control, a lean extraction, one co
      - A layout fault rebuilds only its GDS, so a lean extraction made from the clean layout would still be simulated and seven fault entries would catch nothing.
      - serious
      - One make target writes each drawn cell's GDS and its lean extraction, which names the GDS by its SHA-256 and which ``make check`` refuses once the GDS has changed. The buffer and bias, whose layout faults change their device lists, keep signoff's own extraction, because a lean netlist that does not match its schematic gives every row no value, which signoff counts as no catch (design notes, 'Lean extraction').
-     - every fault of both configurations failing the row it names, RUNREF; ``tests/test_lean.py``.
+     - every fault of both configurations failing the row it names (6 of 6 in each), in the signoff runs of both configurations on a clean clone of commit 1527022 (2026-12-26, 50.7 minutes, 356 CPU-minutes); ``tests/test_lean.py``.
    * - S2
      - Removing the clock's 50 fF would leave the logic an ideal ramp, and a kit buffer in the clock path costs more than today's source.
      - moderate
@@ -296,14 +296,14 @@ The plan to cut the sign-off cost (truncation control, a lean extraction, one co
      - The channel's comparator deck took an ideal 5 uA source and loaded QB only, while the core's deck held the drawn bias and loaded both outputs, so neither carried the other's rows faithfully.
      - moderate
      - One deck in signoff/core.toml with the drawn bias, the real source networks and the channel's latch load carries comparator_trip, comparator_p_trip and both goals beside the core's trip rows.
-     - those rows and goals at every corner and sample, RUNREF.
+     - those rows and goals at every corner and sample, in the signoff runs of both configurations on a clean clone of commit 1527022 (2026-12-26, 50.7 minutes, 356 CPU-minutes).
    * - S4
      - The measured levers did not reach the first budget, and a 2-core machine would need 150 minutes or more for 300 CPU-minutes.
      - moderate
      - The budget is 360 CPU-minutes with 240 as the aim, ci_time stays open until a whole run meets 30 minutes, and the README gives the per-bench sums before and after.
-     - the README's run-time table, RUNREF.
+     - the README's run-time table, from the whole run of a clean clone of commit 1527022 (2026-12-26): 50.7 minutes and 356 CPU-minutes, within the budget and over the aim; ci_time stays open.
    * - S5
      - A slip in the bias schematic reaches only LVS, because every bench reads the bias's extraction.
      - moderate
      - The bias start-up fault is a slip in its layout script.
-     - bias_startup in both configurations and LVS in signoff/core.toml, RUNREF.
+     - bias_startup in both configurations and LVS in signoff/core.toml, in the signoff runs of both configurations on a clean clone of commit 1527022 (2026-12-26, 50.7 minutes, 356 CPU-minutes).

@@ -113,6 +113,9 @@ def test_source_read_from_the_run_netlist(tmp_path):
     assert "| extracted buffer and trimdac, other cells schematic | met |" in lines(tmp_path)["phase_margin"]
     cells_spice(run, "stability", ["trimdac", "bias", "buffer"], ["tgate"])
     assert "| extracted bias, buffer and trimdac, other cells schematic | met |" in lines(tmp_path)["phase_margin"]
+    (run / "cells.spice").write_text("* The cells of bench stability\n* buffer, extracted by Magic\n"
+                                     "* tgate, extracted by the project\n* tgate\n* trimdac\n")
+    assert "| extracted buffer and tgate, other cells schematic | met |" in lines(tmp_path)["phase_margin"]
     assert "SIGNOFF OPEN" in results.table(["signoff/demo.toml"], tmp_path, {"demo:spec:model_agreement": "x"})
 
 

@@ -52,14 +52,18 @@ def run_cells(run):
         raise ResultsError(f"{path}: {error.strerror}") from error
     if not lines or not lines[0].startswith("* The cells of bench "):
         raise ResultsError(f"{path}: no header naming the bench's cells")
-    extracted, schematic = [], []
+    extracted, named = set(), set()
     for line in lines[1:]:
-        match = re.match(r"^\* (\w+)(, extracted by Magic)?$", line)
+        # signoff heads its own extraction "by Magic" and a project one "by the project", whose
+        # own first comment names the cell again
+        match = re.match(r"^\* (\w+)(, extracted by (?:Magic|the project))?$", line)
         if match:
-            (extracted if match.group(2) else schematic).append(match.group(1))
-    if not extracted and not schematic:
+            named.add(match.group(1))
+            if match.group(2):
+                extracted.add(match.group(1))
+    if not named:
         raise ResultsError(f"{path}: no cell headers")
-    return sorted(extracted), sorted(schematic)
+    return sorted(extracted), sorted(named - extracted)
 
 
 def run_folder(folder, bench, where):
