@@ -66,7 +66,7 @@ Configuration
 Results
 -------
 
-The figures below come from one run of ``make crossings`` on commit 8e852d6 on 2026-12-25 (a commit that did not land; see the design notes, 'Runs on commits that did not land'), with every leaf cell simulated from its extraction (the buffer, trim DAC, bias, both preamps and StrongARMs, transmission gate, crossbar, string, decoder gates and both level shifters), the nominal device models (``--samples 0``) and one ngspice thread a run. All 25 runs printed their figures, and all 50 rows that they judge were met. No block stopped working at a crossing. The co-simulation bench then still held the latches' inputs at 2.42 V and 0.58 V; the run of that bench with the latches at the preamps' levels is given under the skew corners below.
+The figures below come from one run of ``make crossings`` on commit 1527022 on 2026-12-26, with six simulations at once (``CROSSING_JOBS=6``), the nominal device models (``--samples 0``) and one ngspice thread a run. Every drawn cell was simulated from its extraction, the buffer and bias from signoff's own and the other thirteen from their lean netlists. All 29 runs printed their figures, and all 74 rows that they judge were met. No block stopped working at a crossing.
 
 .. list-table::
    :header-rows: 1
@@ -129,25 +129,18 @@ The figures below come from one run of ``make crossings`` on commit 8e852d6 on 2
      - reported (review case V6)
    * - comparator
      - trip_mv
-     - 0.673
-     - 0.992
-     - 0.743
-     - 0.953
+     - 0.758
+     - 0.846
+     - 0.717
+     - 0.958
      - -5 to 5 mV
    * - comparator
      - trip_p_mv
-     - -0.861
-     - -1.154
-     - -0.792
-     - -1.251
+     - -1.080
+     - -0.980
+     - -0.802
+     - -1.342
      - -5 to 5 mV
-   * - comparator
-     - preamp gain, n and p
-     - 12.9, 12.0
-     - 8.65, 8.13
-     - 10.5, 9.86
-     - 10.6, 9.95
-     - reported
    * - cosim
      - trim_code, trim_p_code
      - 9, 26
@@ -157,17 +150,17 @@ The figures below come from one run of ``make crossings`` on commit 8e852d6 on 2
      - exactly 9 and 26
    * - cosim
      - level_up_rise_ns, level_up_fall_ns
-     - 1.12, 6.09
-     - 0.82, 4.78
-     - 1.07, 6.32
+     - 1.12, 6.08
+     - 0.81, 4.78
+     - 1.07, 6.31
      - 0.63, 3.55
      - at most 50 ns
    * - cosim
      - level_down rise, fall (ns)
-     - 1.52, -0.013
-     - 0.99, 0.014
-     - 1.56, 0.028
-     - 0.72, -0.003
+     - 1.26, 0.228
+     - 0.71, 0.245
+     - 1.30, 0.276
+     - 0.47, 0.189
      - reported
    * - cosim
      - clocks, reset to done
@@ -184,14 +177,14 @@ The figures below come from one run of ``make crossings`` on commit 8e852d6 on 2
      - not run
      - at most 0.5 LSB
 
-A negative settled_us means that the bias reached 95 percent of its current before its supply ramp ended, as the README explains for the start-up row. A negative level_down fall time means that the down shifter's output fell before its input had crossed half of AVDD. The unity-gain frequency again reaches 1.89 MHz at ss_bcs and 1.78 MHz at ff_hot_low, above the 0.7 to 1.7 MHz window planned for the buffer, with 63.7 and 63.5 deg of phase margin. The rising full-scale step overshoots by 145 to 252 mV, the class-A second stage's overshoot that the design review records as case V6; the settling rows are met regardless. The slowest shifter edge, the up shifter's falling output, is 6.32 ns at ss_bcs, below the 7.63 ns that the shifter bench gives at ss_hot, so no crossing is the shifters' worst case.
+A negative settled_us means that the bias reached 95 percent of its current before its supply ramp ended, as the README explains for the start-up row. The down shifter's delays are timed from its input at DVDD/2, where it switches. The unity-gain frequency reaches 1.89 MHz at ss_bcs and 1.78 MHz at ff_hot_low, above the 0.7 to 1.7 MHz window planned for the buffer, with 63.5 deg or more of phase margin. The comparator's trip points are those of the core's deck, which loads each latch as the channel does and no longer prints the preamps' gains.
 
-The runs of 2026-12-24, with only the buffer and trim DAC drawn, gave figures within a few percent of these: a phase margin of 63.7 to 70.9 deg, settling within 1.63 to 2.56 us and a trim of 9 at every crossing.
+The run of commit 8e852d6 (2026-12-25, a commit that did not land; see the design notes, 'Runs on commits that did not land'), with the full extraction of every cell, gave the same start-up, stability, settling and up-shifter figures to the digits shown, within 0.01 ns. The comparator's trip points moved by up to 0.22 mV, because that run used the channel's comparator deck, with its ideal preamp current, where this one uses the core's.
 
 Drawn gates and shifters
 ------------------------
 
-``signoff/crossings/core.toml`` includes ``signoff/core.toml`` and adds ss_cold_high as above and sf_cold_high, the same supplies and temperature with the sf MOS corner (slow NMOS pull-downs against fast PMOS loads). The shifter and decoder benches were run there on the drawn level shifters, decoder gates, switches and latches with ``signoff sim signoff/crossings/core.toml BENCH --corner NAME -j 1``, nominal device models. Every row was met.
+``signoff/crossings/core.toml`` includes ``signoff/core.toml`` and adds the crossings above and sf_cold_high, the supplies and temperature of ss_cold_high with the sf MOS corner (slow NMOS pull-downs against fast PMOS loads). The shifter and decoder benches run there at ss_cold_high and sf_cold_high in the same ``make crossings``. The last column gives the worst lock corner in the clean-clone run of commit 1527022, where the shifter rows are also judged with AVDD at 3.6 V at ss_hot and ss_cold.
 
 .. list-table::
    :header-rows: 1
@@ -206,25 +199,25 @@ Drawn gates and shifters
      - level_up_rise_ns
      - 4.41
      - 2.93
-     - 4.22 (ss_cold)
+     - 4.21 (ss_cold)
      - at most 50 ns
    * - shifters
      - level_up_fall_ns
-     - 6.61
-     - 5.00
-     - 7.63 (ss_hot)
+     - 6.78
+     - 5.15
+     - 7.87 (ss_hot)
      - at most 50 ns
    * - shifters
      - level_down_rise_ns
-     - 2.90
-     - 1.74
-     - 2.86 (ss_cold)
+     - 2.76
+     - 1.61
+     - 2.72 (ss_cold)
      - at most 50 ns
    * - shifters
      - level_down_fall_ns
-     - 0.097
-     - 0.091
-     - 0.166 (ss_hot)
+     - 0.213
+     - 0.188
+     - 0.281 (ss_hot)
      - at most 50 ns
    * - decoder
      - miscodes
@@ -234,17 +227,17 @@ Drawn gates and shifters
      - at most 0
    * - decoder
      - delay_ns
-     - 7.95
-     - 6.12
-     - 9.58 (ss_hot)
+     - 8.56
+     - 6.64
+     - 10.44 (ss_hot)
      - at most 50 ns
 
-The slowest edge at either crossing is the up shifter's falling output at ss_cold_high (6.61 ns), below the 7.63 ns of ss_hot, and the decoders too are slowest at ss_hot, so neither crossing is the worst case of these cells.
+The slowest edge at either crossing is the up shifter's falling output at ss_cold_high (6.78 ns), below the 7.87 ns of ss_hot, and the decoders too are slowest at ss_hot, so neither crossing is the worst case of these cells.
 
 Skew corners
 ------------
 
-The skew corners were added after the repair of the drawn StrongARM (see the design notes, 'Systematic offset and memory of the drawn StrongARM'). The figures below come from the same run of ``make crossings`` on commit 8e852d6, with every leaf extracted. The lock corners bound the comparator rows, so none is judged at a skew corner, and the figures are reported against the limits of the lock corners.
+The skew corners were added after the repair of the drawn StrongARM (see the design notes, 'Systematic offset and memory of the drawn StrongARM'). The figures below come from the same run of ``make crossings`` on commit 1527022. The lock corners bound the comparator rows, so none is judged at a skew corner, and the figures are reported against the limits of the lock corners.
 
 .. list-table::
    :header-rows: 1
@@ -256,35 +249,23 @@ The skew corners were added after the repair of the drawn StrongARM (see the des
      - limit
    * - comparator
      - trip_mv
-     - 0.760 mV
-     - 0.900 mV
+     - 0.699
+     - 0.951
      - -5 to 5 mV
    * - comparator
      - trip_p_mv
-     - -0.924 mV
-     - -1.075 mV
+     - -0.878
+     - -1.237
      - -5 to 5 mV
-   * - comparator
-     - preamp gain, n and p
-     - 9.31, 8.93
-     - 12.09, 11.04
-     - reported
    * - cosim
      - trim_code, trim_p_code
      - 9, 26
      - 9, 26
      - exactly 9 and 26
    * - cosim
-     - level_up_rise_ns
-     - 1.03
-     - 0.62
+     - level_up_rise_ns, level_up_fall_ns
+     - 1.03, 5.57
+     - 0.62, 3.37
      - at most 50 ns
-   * - cosim
-     - level_up_fall_ns
-     - 5.58
-     - 3.38
-     - at most 50 ns
-
-After the co-simulation bench moved the latches' inputs to the preamps' output levels (2.81 V and 0.65 V), it was run again at sf_hot_low alone, with ``signoff sim signoff/crossings/crossings.toml cosim --corner sf_hot_low --samples 0 -j 1`` on the change that commit b2341a8 holds, every leaf extracted. It gave trim codes 9 and 26 and the same shifter edges (1.03 and 5.58 ns).
 
 With the StrongARM as first drawn, the cosim bench at sf_hot_low gave no trim code, because the n latch read every decision as high, so its QB output never rose after the first strobe.

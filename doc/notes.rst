@@ -324,7 +324,7 @@ The first version raised xtrtol only once the supply ramp was over (``stop when 
 Bias start-up bench on the lean extraction
 ------------------------------------------
 
-In the first clean-clone run with the lean extraction the start-up bench stopped at ff_cold with "timestep too small" at 4.73 us, trouble with node xfast.vbp, while the bias of the fast ramp snapped on, so bias_startup had no value there and the bias fault's row failed without the fault. Every other row and fault of signoff/core.toml passed in that run. The bench holds the bias with its loads, of which the preamp, trim DAC and transmission gate are now lean. At ff_cold a 0.1 us step limit or the default solver in place of KLU each ran the bench through. It now uses the default solver, as it did before KLU was taken, and the four lock corners gave -4.57 (tt), -3.94 (ss_hot), -3.80 (ss_cold) and -5.16 us (ff_cold) in runs with ``signoff sim``.
+In the first clean-clone run with the lean extraction (commit 1603fc2) the start-up bench stopped at ff_cold with "timestep too small" at 4.73 us, trouble with node xfast.vbp, while the bias of the fast ramp snapped on, so bias_startup had no value there and the bias fault's row failed without the fault. Every other row and fault of signoff/core.toml passed in that run. The bench holds the bias with its loads, of which the preamp, trim DAC and transmission gate are now lean. At ff_cold a 0.1 us step limit or the default solver in place of KLU each ran the bench through. It now uses the default solver, as it did before KLU was taken, and the four lock corners gave -4.57 (tt), -3.94 (ss_hot), -3.80 (ss_cold) and -5.16 us (ff_cold) in runs with ``signoff sim``.
 
 Lean extraction
 ---------------
