@@ -256,7 +256,7 @@ The channel with every leaf drawn was read from the string's generator and layou
      - The level shifters are weakest with slow devices, DVDD at 1.08 V and AVDD at 3.6 V, which no lock corner holds, and the crossings that showed it ran on a commit that did not land.
      - moderate
      - The four shifter rows of signoff/core.toml are also judged with AVDD at 3.6 V at ss_hot and ss_cold. ``make crossings`` runs the core's shifter, decoder and comparator decks at their crossings too, and was run again on a commit that landed.
-     - level_up_rise_avdd_high, level_up_fall_avdd_high, level_down_rise_avdd_high and level_down_fall_avdd_high, in the signoff runs of both configurations on a clean clone of commit 1527022 (2026-12-26, 50.7 minutes, 356 CPU-minutes); ``make crossings`` (doc/crossings.rst).
+     - level_up_rise_avdd_high, level_up_fall_avdd_high, level_down_rise_avdd_high and level_down_fall_avdd_high, in the signoff runs of both configurations on a clean clone of commit 1527022 (2026-12-26, 50.7 minutes, 356 CPU-minutes); ``make crossings`` on commit 1527022, with the shifter and decoder benches at ss_cold_high and sf_cold_high (doc/crossings.rst).
    * - L4
      - The code-bit lines DA0 to DA5 fan out across both decoders and the fold gates but carried no wire load.
      - minor
