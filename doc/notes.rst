@@ -319,7 +319,7 @@ Truncation control with the logic in the deck
 
 With any XSPICE device in a deck, ngspice sets trtol to 1 whatever ``option trtol`` asks, and says so in the run log ("Reducing trtol to 1 for xspice 'A' devices"). The trial of trtol=10 that the README's run times and review case W3 recorded therefore never took effect, and the finding that a larger trtol made the calibration transient no faster was wrong. ``set xtrtol=N`` is the control that reaches a deck with the logic in it. Every deck and command bench that co-simulates the logic now sets xtrtol=7 and prints the value in each run's log.
 
-The first version raised xtrtol only once the supply ramp was over (``stop when time > 11u``, ``set xtrtol=7``, ``resume``), as the plan asked. Its condition stays armed after ``resume``, so the run stopped again on its next step until a ``delete all`` came before the ``resume``. On the lean netlist the nominal calibration run at ss_cold then stopped with "timestep too small" at 6.418 us, before xtrtol had been raised. The raw file of that run shows the cause: 14 level shifters leave their power-up state together there, their XB nodes falling from 1.44 to 1.25 V in two steps of 46 ns at the 50 ns step limit, and the step then collapsed. Set before the transient, xtrtol gave the same failure at tt at 4.58 us, and the late-reference deck at ss_cold stopped at 5.32 us. Changes of gmin, itl4 or the integration method left the failure where it was, while a 20 ns step limit, a 10 pA absolute tolerance, the default solver or another moment for xtrtol each let one of the failing runs through, so the failure depends on how the solver strides into the shifters' flip and not on one setting. The whole-channel decks now step at 20 ns at most and set xtrtol=7 from the start. At tt the calibration run then took 42,748 Newton iterations and 12,503 time points, against 56,714 and 15,893 on the full extraction with trtol 1 and a 50 ns step limit (both with seven other simulations on the machine, 207 s against 334 s), and its offsets moved by 0.01 uV (n), 0.00 uV (p) and 0.29 uV (dc residue), with the same trims. With a 50 ns limit and xtrtol raised at 11 us the same run took 41,895 iterations, so the smaller limit costs about 2 percent, because the clock and logic edges set most time points. The supply-order record (``make supply-order``, outside CI) sets xtrtol=7 from the start with its own 100 ns step limit and has not been run since.
+The first version raised xtrtol only once the supply ramp was over (``stop when time > 11u``, ``set xtrtol=7``, ``resume``), as the plan asked. Its condition stays armed after ``resume``, so the run stopped again on its next step until a ``delete all`` came before the ``resume``. On the lean netlist the nominal calibration run at ss_cold then stopped with "timestep too small" at 6.418 us, before xtrtol had been raised. The raw file of that run shows the cause: the level shifters leave their power-up state together there, their XB nodes falling from 1.44 to 1.25 V in two steps of 46 ns at the 50 ns step limit, and the step then collapsed. Set before the transient, xtrtol gave the same failure at tt at 4.58 us, and the late-reference deck at ss_cold stopped at 5.32 us. Changes of gmin, itl4 or the integration order left the failure at the same time and trapezoidal integration moved it 18 ns later, while a 20 ns step limit, a 10 pA absolute tolerance, the default solver or another moment for xtrtol each let one of the failing runs through, so the failure depends on how the solver strides into the shifters' flip and not on one setting. The whole-channel decks now step at 20 ns at most and set xtrtol=7 from the start. At tt the calibration run then took 42,748 Newton iterations and 12,503 time points, against 56,714 and 15,893 on the full extraction with trtol 1 and a 50 ns step limit (both with seven other simulations on the machine, 207 s against 334 s), and its offsets moved by 0.01 uV (n), 0.00 uV (p) and 0.29 uV (dc residue), with the same trims. With a 50 ns limit and xtrtol raised at 11 us the same run took 41,895 iterations, so the smaller limit costs about 2 percent, because the clock and logic edges set most time points. The supply-order record (``make supply-order``, outside CI) sets xtrtol=7 from the start with its own 100 ns step limit and has not been run since.
 
 Bias start-up bench on the lean extraction
 ------------------------------------------
