@@ -319,12 +319,12 @@ Truncation control with the logic in the deck
 
 With any XSPICE device in a deck, ngspice sets trtol to 1 whatever ``option trtol`` asks, and says so in the run log ("Reducing trtol to 1 for xspice 'A' devices"). The trial of trtol=10 that the README's run times and review case W3 recorded therefore never took effect, and the finding that a larger trtol made the calibration transient no faster was wrong. ``set xtrtol=N`` is the control that reaches a deck with the logic in it. Every deck and command bench that co-simulates the logic now sets xtrtol=7 and prints the value in each run's log.
 
-The first version raised xtrtol only once the supply ramp was over (``stop when time > 11u``, ``set xtrtol=7``, ``resume``), as the plan asked. Its condition stays armed after ``resume``, so the run stopped again on its next step until a ``delete all`` came before the ``resume``. On the lean netlist the nominal calibration run at ss_cold then stopped with "timestep too small" at 6.418 us, before xtrtol had been raised. The raw file of that run shows the cause: the level shifters leave their power-up state together there, their XB nodes falling from 1.44 to 1.25 V in two steps of 46 ns at the 50 ns step limit, and the step then collapsed. Set before the transient, xtrtol gave the same failure at tt at 4.58 us, and the late-reference deck at ss_cold stopped at 5.32 us. Changes of gmin, itl4 or the integration order left the failure at the same time and trapezoidal integration moved it 18 ns later, while a 20 ns step limit, a 10 pA absolute tolerance, the default solver or another moment for xtrtol each let one of the failing runs through, so the failure depends on how the solver strides into the shifters' flip and not on one setting. The whole-channel decks now step at 20 ns at most and set xtrtol=7 from the start. At tt the calibration run then took 42,748 Newton iterations and 12,503 time points, against 56,714 and 15,893 on the full extraction with trtol 1 and a 50 ns step limit (both with seven other simulations on the machine, 207 s against 334 s), and its offsets moved by 0.01 uV (n), 0.00 uV (p) and 0.29 uV (dc residue), with the same trims. With a 50 ns limit and xtrtol raised at 11 us the same run took 41,895 iterations, so the smaller limit costs about 2 percent, because the clock and logic edges set most time points. The supply-order record (``make supply-order``, outside CI) sets xtrtol=7 from the start with its own 100 ns step limit and has not been run since.
+The first version raised xtrtol only once the supply ramp was over (``stop when time > 11u``, ``set xtrtol=7``, ``resume``), as the plan asked. Its condition stays armed after ``resume``, so the run stopped again on its next step until a ``delete all`` came before the ``resume``. On the lean netlist the nominal calibration run at ss_cold then stopped with "timestep too small" at 6.418 us, before xtrtol had been raised. The raw file of that run shows the cause: the level shifters leave their power-up state together there, their XB nodes falling from 1.44 to 1.25 V in two steps of 46 ns at the 50 ns step limit, and the step then collapsed. Set before the transient, xtrtol gave the same failure at tt at 4.58 us, and the late-reference deck at ss_cold stopped at 5.32 us. Changes of gmin, itl4 or the integration order left the failure at the same time and trapezoidal integration moved it 18 ns later, while a 20 ns step limit, a 10 pA absolute tolerance, the default solver or another moment for xtrtol each let one of the failing runs through, so the failure depends on how the solver strides into the shifters' flip and not on one setting. The whole-channel decks now step at 20 ns at most and set xtrtol=7 from the start. In development runs with ``signoff sim`` on the tree of commit b6ec319 (extracted layout, nominal device models), the calibration run at tt then took 42,748 Newton iterations and 12,503 time points, against 56,714 and 15,893 on the full extraction with trtol 1 and a 50 ns step limit (both with seven other simulations on the machine, 207 s against 334 s), and its offsets moved by 0.01 uV (n), 0.00 uV (p) and 0.29 uV (dc residue), with the same trims. With a 50 ns limit and xtrtol raised at 11 us the same run took 41,895 iterations, so the smaller limit costs about 2 percent, because the clock and logic edges set most time points. The supply-order record (``make supply-order``, outside CI) sets xtrtol=7 from the start with its own 100 ns step limit and has not been run since.
 
 Bias start-up bench on the lean extraction
 ------------------------------------------
 
-In the first clean-clone run with the lean extraction (commit 1603fc2) the start-up bench stopped at ff_cold with "timestep too small" at 4.73 us, trouble with node xfast.vbp, while the bias of the fast ramp snapped on, so bias_startup had no value there and the bias fault's row failed without the fault. Every other row and fault of signoff/core.toml passed in that run. The bench holds the bias with its loads, of which the preamp, trim DAC and transmission gate are now lean. At ff_cold a 0.1 us step limit or the default solver in place of KLU each ran the bench through. It now uses the default solver, as it did before KLU was taken, and the four lock corners gave -4.57 (tt), -3.94 (ss_hot), -3.80 (ss_cold) and -5.16 us (ff_cold) in runs with ``signoff sim``.
+In the first clean-clone run with the lean extraction (commit 1603fc2) the start-up bench stopped at ff_cold with "timestep too small" at 4.73 us, trouble with node xfast.vbp, while the bias of the fast ramp snapped on, so bias_startup had no value there and the bias fault's row failed without the fault. Every other row and fault of signoff/core.toml passed in that run. The bench holds the bias with its loads, of which the preamp, trim DAC and transmission gate are now lean. At ff_cold a 0.1 us step limit or the default solver in place of KLU each ran the bench through. It now uses the default solver, as it did before KLU was taken, and the four lock corners gave -4.57 (tt), -3.94 (ss_hot), -3.80 (ss_cold) and -5.16 us (ff_cold) in runs with ``signoff sim`` on the tree of commit 587b592 (extracted layout).
 
 Lean extraction
 ---------------
@@ -368,27 +368,27 @@ The buffer and the bias stay on signoff's own extraction. signoff gives a bench 
 Latch levels from the drawn preamps (design review L1)
 ------------------------------------------------------
 
-The latch bench held its StrongARM inputs at 2.42 V and 0.58 V and the co-simulation bench at 2.81 V and 0.65 V, the preamps' outputs at tt, at every corner. The latch bench now holds a drawn bias and an enabled drawn preamp of each kind, with both inputs on the code-48 tap. A first transient of 8 us lets the bias start and reads the preamps' output level, which then sets the common mode that each latch input takes through a copy of its preamp's load resistor. The searches' vectors are made in ngspice's constant plot (``setplot const``), because after that first transient a ``let`` belongs to its plot and the next transient no longer sees it. At tt the levels are 2.828 V and 0.625 V, and the latches trip at -0.138 mV (n) and 0.072 mV (p) with no wrong decision. The co-simulation bench now feeds each latch from a drawn preamp, enabled by cal_n or cal_p through its shifter and fed by one drawn bias as in the channel. Its pattern first went in series at the latch input, ±5 mV as before. In the clean-clone run of commit 587b592 the p search then ended on trim_p 0 at ff_cold, where 26 was expected, because the preamp's own trip point, about 1 mV at its input, is ten times that at the latch input and outweighed the pattern. The pattern is now ±5 mV on each preamp's INP, and the bench ends on trims 9 and 26 at tt and at ff_cold (``signoff sim``, nominal).
+The latch bench held its StrongARM inputs at 2.42 V and 0.58 V and the co-simulation bench at 2.81 V and 0.65 V, the preamps' outputs at tt, at every corner. The latch bench now holds a drawn bias and an enabled drawn preamp of each kind, with both inputs on the code-48 tap. A first transient of 8 us lets the bias start and reads the preamps' output level, which then sets the common mode that each latch input takes through a copy of its preamp's load resistor. The searches' vectors are made in ngspice's constant plot (``setplot const``), because after that first transient a ``let`` belongs to its plot and the next transient no longer sees it. In a development run with ``signoff sim`` on the tree of commit cf20eb5 (extracted layout), the levels at tt are 2.828 V and 0.625 V, and the latches trip at -0.138 mV (n) and 0.072 mV (p) with no wrong decision. The co-simulation bench now feeds each latch from a drawn preamp, enabled by cal_n or cal_p through its shifter and fed by one drawn bias as in the channel. Its pattern first went in series at the latch input, ±5 mV as before. In the clean-clone run of commit 587b592 the p search then ended on trim_p 0 at ff_cold, where 26 was expected, because the preamp's own trip point, about 1 mV at its input, is ten times that at the latch input and outweighed the pattern. The pattern is now ±5 mV on each preamp's INP, and the bench ends on trims 9 and 26 at tt and at ff_cold (``signoff sim``, nominal).
 
 One comparator deck (design review S3)
 --------------------------------------
 
-The channel's comparator bench took its preamp current from an ideal 5 uA source and loaded only QB, while the core's deck held the drawn bias and loaded both outputs. The channel's bench is gone. The core's deck now loads each latch as the channel does, QB into a drawn level_down with 18 fF of wire and Q open, and signoff/core.toml holds comparator_trip, comparator_p_trip and both decision-error goals on it beside the trip rows of the preamps and StrongARMs, with the same limits, corners and eight samples. With no mismatch at tt it trips at 0.841 mV (n) and -1.073 mV (p).
+The channel's comparator bench took its preamp current from an ideal 5 uA source and loaded only QB, while the core's deck held the drawn bias and loaded both outputs. The channel's bench is gone. The core's deck now loads each latch as the channel does, QB into a drawn level_down with 18 fF of wire and Q open, and signoff/core.toml holds comparator_trip, comparator_p_trip and both decision-error goals on it beside the trip rows of the preamps and StrongARMs, with the same limits, corners and eight samples. With no mismatch at tt it trips at 0.841 mV (n) and -1.073 mV (p), in a development run with ``signoff sim`` on the tree of commit cf20eb5 (extracted layout).
 
 String dummies (design review L2)
 ---------------------------------
 
-Each row's turn-in slot was left empty for the metal1 link to the next row, and no dummy level lay above the top row or below the bottom one. The link now rises on Metal2 from the turn's outer head and crosses the slot to the next row's first head, where its tap is, so the slot holds a dummy like every other free place. A level of dummies lies below row 0 and another above row 7, each as long as the longest bar of the slot beside it in the adjacent row, and every dummy run reaches the tie ring. The string passes the kit's DRC and LVS, holds 95 dummies, and grew from 23,130 to 26,251 um2.
+Each row's turn-in slot was left empty for the metal1 link to the next row, and no dummy level lay above the top row or below the bottom one. The link now rises on Metal2 from the turn's outer head and crosses the slot to the next row's first head, where its tap is, so the slot holds a dummy like every other free place. A level of dummies lies below row 0 and another above row 7, each as long as the longest bar of the slot beside it in the adjacent row, and every dummy run reaches the tie ring. The string passes the kit's DRC and LVS in the clean-clone run of commit 1527022, holds 95 dummies, and grew from 23,130 to 26,251 um2.
 
 Code-bit wire loads and the level-down delay (design review L4, L5)
 -------------------------------------------------------------------
 
-DA0 to DA5 had no wire load. The select-wire subcircuit that the channel and the decoder bench share now loads each with 20 fF, for about 100 um across the decoders and fold gates, and the shifter bench's code copy carries the same. The down shifter's delays were timed from its input at half of AVDD, which a rising input reaches after the DVDD inverter has already switched, so the falling delay read 0.17 ns. Both benches now time its input at DVDD/2, near where that inverter switches. A unit test times a ramped input with known delays in both orders, which the old level would read 1.2 ns short. At ss_cold the shifter bench gives 0.216 ns falling and 2.72 ns rising.
+DA0 to DA5 had no wire load. The select-wire subcircuit that the channel and the decoder bench share now loads each with 20 fF, for about 100 um across the decoders and fold gates, and the shifter bench's code copy carries the same. The down shifter's delays were timed from its input at half of AVDD, which a rising input reaches after the DVDD inverter has already switched, so the falling delay read 0.17 ns. Both benches now time its input at DVDD/2, near where that inverter switches. A unit test times a ramped input with known delays in both orders, which the old level would read 1.2 ns short. At ss_cold the shifter bench gives 0.216 ns falling and 2.72 ns rising, in a development run with ``signoff sim`` on the tree of commit cf20eb5 (extracted layout).
 
 Run time of the comparator and co-simulation decks
 --------------------------------------------------
 
-The clean-clone run of commit 587b592 took 61.5 minutes and 400 CPU-minutes, with every row and fault met but cosim_trim_p at ff_cold (see 'Latch levels from the drawn preamps'). Two decks had grown. The core's comparator deck, now on the lean extraction, took 3,409 s over its 36 runs against 2,335 s. Each of its 14 bisection transients starts from an operating point that needs gmin stepping at a StrongARM device, and with two samples at tt the deck took 103 and 106 s with KLU and 75 and 79 s with the default solver, with the same trip points to the last digit, so it now uses the default solver. The co-simulation deck had no step limit of its own, so ngspice took its 1 ns print step as the limit, about 76,000 steps over 76 us. With a 20 ns limit it took 70 s at tt instead of 385 s, with the same trims and the shifter delays within 0.4 ps. The latch and decoder benches were timed with both solvers at tt too, and KLU stayed a few seconds ahead, so they keep it.
+The clean-clone run of commit 587b592 took 61.5 minutes and 400 CPU-minutes, with every row and fault met but cosim_trim_p at ff_cold (see 'Latch levels from the drawn preamps'). Two decks had grown. The core's comparator deck, now on the lean extraction, took 3,409 s over its 36 runs against 2,335 s. Each of its 14 bisection transients starts from an operating point that needs gmin stepping at a StrongARM device, and with two samples at tt (development runs with ``signoff sim`` on the tree of commit 0e60dd1, extracted layout) the deck took 103 and 106 s with KLU and 75 and 79 s with the default solver, with the same trip points to the last digit, so it now uses the default solver. The co-simulation deck had no step limit of its own, so ngspice took its 1 ns print step as the limit, about 76,000 steps over 76 us. With a 20 ns limit it took 70 s at tt instead of 385 s, with the same trims and the shifter delays within 0.4 ps. The latch and decoder benches were timed with both solvers at tt too, and KLU stayed a few seconds ahead, so they keep it.
 
 Runs on commits that did not land
 ---------------------------------
